@@ -1,0 +1,143 @@
+"""Lane measurements: PRBS streams, bit compare, eye at the pad, energy."""
+import numpy as np
+
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) bits, first bit first."""
+    state = seed & 0x7F
+    if state == 0:
+        raise ValueError("PRBS7 seed must be non-zero")
+    bits = np.empty(count, dtype=np.int8)
+    for i in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits[i] = state >> 6 & 1
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        if not names:
+            raise ValueError(f"{path}: no header")
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.size == 0:
+        raise ValueError(f"{path}: no data")
+    if rows.shape[1] != len(names):
+        raise ValueError(f"{path}: {rows.shape[1]} columns for {len(names)} names")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: non-finite values")
+    return {name.lower(): rows[:, i] for i, name in enumerate(names)}
+
+
+def crossings(time, signal, level, rising=True):
+    """Interpolated times where signal crosses level in one direction."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_bytes(time, rxd, rclk, level, skew):
+    """Bytes on rxd[0..7], sampled skew after each rising edge of rclk.
+
+    Returns a list of bit lists, rxd0 first."""
+    if len(rxd) != 8:
+        raise ValueError("rxd needs eight bits")
+    edges = crossings(time, rclk, level, rising=True)
+    edges = edges[edges + skew < time[-1]]
+    if len(edges) == 0:
+        raise ValueError("rclk never rises")
+    words = []
+    for edge in edges:
+        words.append([int(np.interp(edge + skew, time, bit) > level) for bit in rxd])
+    return words
+
+
+def compare(sent, received, guard=0):
+    """Errors of received against sent at the best alignment.
+
+    The received stream may start anywhere in the sent one (receive latency
+    and byte rotation are unknown to the bench); every alignment of at least
+    half the received stream is tried and the one with the fewest errors is
+    kept. guard bits at each end of the overlap are not compared. Returns
+    (errors, compared, offset)."""
+    sent = np.asarray(sent, dtype=np.int8)
+    received = np.asarray(received, dtype=np.int8)
+    if sent.size == 0 or received.size == 0:
+        raise ValueError("nothing to compare")
+    best = None
+    for offset in range(-received.size + 1, sent.size):
+        lo = max(0, offset)
+        hi = min(sent.size, offset + received.size)
+        if hi - lo - 2 * guard < max(1, received.size // 2):
+            continue
+        a = sent[lo + guard:hi - guard]
+        b = received[lo - offset + guard:hi - offset - guard]
+        errors = int(np.count_nonzero(a != b))
+        if best is None or errors < best[0] or (errors == best[0] and a.size > best[1]):
+            best = (errors, int(a.size), offset)
+    if best is None:
+        raise ValueError("streams too short to align")
+    return best
+
+
+def eye(time, voltage, bits, t_first, ui, threshold, phases=64, margin=1):
+    """Eye height and width of a waveform that carries bits.
+
+    bits[k] occupies [t_first + k*ui, t_first + (k+1)*ui). For each phase
+    across the UI, the lowest one and the highest zero are found over all
+    bits but the first and last margin; the height is the largest opening,
+    and the width is the run of phases around it in which the ones stay above
+    threshold and the zeros below. Returns (height in volts, width in UI,
+    the phase in UI at the middle of that run)."""
+    bits = np.asarray(bits, dtype=np.int8)
+    if bits.size < 2 * margin + 4 or not (np.any(bits == 1) and np.any(bits == 0)):
+        raise ValueError("too few bits, or only one level, for an eye")
+    if t_first < time[0] or t_first + bits.size * ui > time[-1] + 1e-15:
+        raise ValueError("bits run outside the waveform")
+    index = np.arange(margin, bits.size - margin)
+    ones = index[bits[index] == 1]
+    zeros = index[bits[index] == 0]
+    grid = (np.arange(phases) + 0.5) / phases
+    opening = np.empty(phases)
+    low_one = np.empty(phases)
+    high_zero = np.empty(phases)
+    for p, phase in enumerate(grid):
+        v1 = np.interp(t_first + (ones + phase) * ui, time, voltage)
+        v0 = np.interp(t_first + (zeros + phase) * ui, time, voltage)
+        low_one[p], high_zero[p] = v1.min(), v0.max()
+        opening[p] = low_one[p] - high_zero[p]
+    best = int(np.argmax(opening))
+    height = max(0.0, float(opening[best]))
+    inside = (low_one > threshold) & (high_zero < threshold)
+    if not inside[best]:
+        return height, 0.0, float(grid[best])
+    left = best
+    while left > 0 and inside[left - 1]:
+        left -= 1
+    right = best
+    while right < phases - 1 and inside[right + 1]:
+        right += 1
+    return height, (right - left + 1) / phases, float(grid[left] + grid[right]) / 2
+
+
+def energy(time, supplies, t_start, t_stop):
+    """Energy drawn from supplies between two times, in joules.
+
+    supplies is a list of (volts, current) pairs, with the current of an
+    ngspice voltage source, which is negative while the source delivers."""
+    if t_start < time[0] or t_stop > time[-1] or t_stop <= t_start:
+        raise ValueError("energy window outside the waveform")
+    mask = (time >= t_start) & (time <= t_stop)
+    total = 0.0
+    for volts, current in supplies:
+        power = -volts * current[mask]
+        t = time[mask]
+        total += float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(t)))
+    return total
