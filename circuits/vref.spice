@@ -49,7 +49,7 @@ XMP4 c4_b c4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XMN4 c4_b c4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * tap tree, c0 at the leaves
-* taps stay below 0.45 v, so nmos alone passes them with the gate at vdd.
+* taps stay below 0.45 V, so nmos alone passes them with the gate at vdd.
 * minimum switches, five in series add about as much as the ladder itself
 XS1_0 vss c0_b mux1_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS1_1 tap1 c0 mux1_0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -115,7 +115,7 @@ XS5_0 mux4_0 c4_b vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd
 XS5_1 mux4_1 c4 vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * decoupling
-* about 1 pf filters preamp kickback and still settles in 80 ns
+* about 1 pF filters preamp kickback and still settles in 80 ns
 XC1 vref vss cap_cmim w=25u l=25u
 cw_vref vref vss 10f
 .ends vref
