@@ -9,6 +9,7 @@ vq vddq 0 {vddq}
 vdin src 0 pulse(0 {vdd} 400p 40p 40p 585p 1250p)
 rdin src din 300
 ren vdd en 1k
+* every code bit set, the heaviest gate load
 rcode vdd hi 1k
 
 xpre din en hi hi hi hi hi hi hi hi hi hi hi hi hi hi gu gu0 gu1 gu2 gu3 gu4 gu5 gu6 gd gd0 gd1 gd2 gd3 gd4 gd5 gd6 vdd 0 predrv
@@ -29,7 +30,8 @@ meas tran gu_rise trig v(gu) val=$&lo rise=2 targ v(gu) val=$&hi rise=2
 meas tran gd_rise trig v(gd) val=$&lo rise=2 targ v(gd) val=$&hi rise=2
 meas tran gu0_rise trig v(gu0) val=$&lo rise=2 targ v(gu0) val=$&hi rise=2
 meas tran gd0_rise trig v(gd0) val=$&lo rise=2 targ v(gd0) val=$&hi rise=2
-* overlap: from the earliest gate of one side rising through 0.45 V to the latest gate of the other falling through it
+* a gate counts as on above 0.45 V, where its leg passes about 0.5 % of its full current
+* overlap runs from the first gate of one side turning on to the last gate of the other turning off, negative for a gap
 meas tran t_gu_on when v(gu)=0.45 rise=2
 meas tran t_gu6_on when v(gu6)=0.45 rise=2
 meas tran t_gu0_on when v(gu0)=0.45 rise=2
