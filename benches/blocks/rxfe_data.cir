@@ -83,13 +83,20 @@ while k < 72
   let rx_bits = rx_bits + 1
   let k = k + 1
 end
-meas tran clk_q_r trig v(clk_r) val=$&half rise=1 td=5.9n targ v(q_r) val=$&half rise=1 td=5.9n
-meas tran clk_q_f trig v(clk_f) val=$&half rise=1 td=10.3n targ v(q_f) val=$&half rise=1 td=10.3n
-let rx_clk_q_ps = clk_q_r * 1e12
-if clk_q_f < clk_q_r
-  let rx_clk_q_ps = clk_q_f * 1e12
-end
-echo "rx_clk_q_ps = $&rx_clk_q_ps"
+* clock to q at 100 mV, rising and falling, bits 6, 8, 13 and 15
+meas tran q_r_rise trig v(clk_r) val=$&half rise=1 td=5.9n targ v(q_r) val=$&half rise=1 td=5.9n
+meas tran q_r_fall trig v(clk_r) val=$&half rise=1 td=7.2n targ v(q_r) val=$&half fall=1 td=7.2n
+meas tran q_f_rise trig v(clk_f) val=$&half rise=1 td=10.3n targ v(q_f) val=$&half rise=1 td=10.3n
+meas tran q_f_fall trig v(clk_f) val=$&half rise=1 td=11.5n targ v(q_f) val=$&half fall=1 td=11.5n
+let delays = vector(4)
+let delays[0] = q_r_rise
+let delays[1] = q_r_fall
+let delays[2] = q_f_rise
+let delays[3] = q_f_fall
+let rx_clk_q_min_ps = minimum(delays) * 1e12
+let rx_clk_q_max_ps = maximum(delays) * 1e12
+echo "rx_clk_q_min_ps = $&rx_clk_q_min_ps"
+echo "rx_clk_q_max_ps = $&rx_clk_q_max_ps"
 echo "rx_bits = $&rx_bits"
 echo "rx_errors = $&rx_errors"
 .endc
