@@ -58,10 +58,11 @@ def test_package_values():
 
 def test_fewest_sections_within_10ps():
     sections = channel.section_count()
-    bound = link.delay_bound()
-    assert bound / sections <= 10e-12
-    assert bound / (sections - 1) > 10e-12
-    assert len([name for name in elements(channel.SPICE) if name.startswith("Lx_dq_")]) == sections
+    delays = [link.phase_delay(frequency) for frequency in (link.NYQUIST, 2e9, 5e9, 20e9)]
+    assert max(delays) == delays[0]
+    assert delays[0] / sections <= 10e-12 < delays[0] / (sections - 1)
+    for prefix in ("Lx_dq_", "Lx_n1_", "Lx_t_", "Lx_c_"):
+        assert len([name for name in elements(channel.SPICE) if name.startswith(prefix)]) == sections
 
 
 def test_ladder_totals_match_line():
@@ -200,7 +201,7 @@ def test_spice_pulse_matches_fft(spice):
     assert spice_height == pytest.approx(height, rel=PEAK_TOLERANCE)
 
     # the top still rises until the falling edge, so timing is held at the half-height edges
-    section = link.delay_bound() / channel.section_count()
+    section = link.phase_delay(link.NYQUIST) / channel.section_count()
     spice_edges = link.edge_times(spice["time"], spice["value"], spice_height / 2)
     fft_edges = link.edge_times(time, value, height / 2)
     assert np.all(np.abs(np.subtract(spice_edges, fft_edges)) < section)
