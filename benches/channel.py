@@ -5,6 +5,8 @@ import math
 import pathlib
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -22,9 +24,9 @@ START = 100e-12
 def section_count(line=link.LINE):
     """Fewest sections that keep each one within MAX_SECTION_DELAY at 800 MHz and above.
 
-    The internal inductance of the skin cell lifts the delay towards DC (by 14 %
-    at the limit), where a section is electrically short anyway, so the count is
-    taken at the Nyquist frequency, which also bounds every higher frequency."""
+    The internal inductance of the skin cell lifts the delay towards DC, where a
+    section is electrically short anyway, so the count is taken at 800 MHz. The
+    delay only falls above it."""
     return math.ceil(link.phase_delay(link.NYQUIST, line) / MAX_SECTION_DELAY * (1 - 1e-9))
 
 
@@ -154,16 +156,15 @@ def ac_deck(spice=SPICE):
                     [".meas ac s21 find vm(b_dq) at=800meg"], spice)
 
 
-def crosstalk_deck(aggressor, stop=5e-9, step=2e-12, spice=SPICE):
+def crosstalk_deck(aggressor, edge=EDGE, stop=5e-9, step=2e-12, spice=SPICE):
     """A 1 V step behind 50 ohm into one neighbour, the rest quiet."""
-    source = f"PULSE(0 1 {number(START)} {number(EDGE)} {number(EDGE)} 1 2)"
+    source = f"PULSE(0 1 {number(START)} {number(edge)} {number(edge)} 1 2)"
     return dq_bench(f"channel crosstalk from {aggressor}", {aggressor: source},
                     [f".tran {number(step)} {number(stop)} 0 {number(step)}"],
                     [".meas tran fext_high max v(b_dq)",
                      ".meas tran fext_low min v(b_dq)",
                      ".meas tran next_high max v(a_dq)",
-                     ".meas tran next_low min v(a_dq)",
-                     f".meas tran victim_far find v(b_dq) at={number(stop)}"], spice)
+                     ".meas tran next_low min v(a_dq)"], spice)
 
 
 def crosstalk_percent(high, low, incident=0.5):
@@ -176,9 +177,7 @@ def crosstalk_percent(high, low, incident=0.5):
 
 
 def measure(rundir):
-    """Run the pulse, loss and crosstalk decks and print their figures."""
-    import numpy as np
-
+    """Run the pulse, loss and crosstalk decks and return their figures."""
     rundir = ngspice.prepare(rundir)
     figures = {"sections": section_count(), "delay_dc_ps": link.delay_bound() * 1e12,
                "delay_800mhz_ps": link.phase_delay(link.NYQUIST) * 1e12,
@@ -201,11 +200,12 @@ def measure(rundir):
                    pulse_fall_shift_ps=(spice_edges[1] - fft_edges[1]) * 1e12)
 
     for aggressor in ("a_n1", "a_n2"):
-        log = ngspice.run(crosstalk_deck(aggressor), rundir, f"channel_xtalk_{aggressor[2:]}")
-        values = ngspice.measures(log)
-        label = aggressor[2:]
-        figures[f"fext_{label}_pct"] = crosstalk_percent(values["fext_high"], values["fext_low"])
-        figures[f"next_{label}_pct"] = crosstalk_percent(values["next_high"], values["next_low"])
+        for edge in (EDGE, 2 * EDGE):
+            label = f"{aggressor[2:]}_{edge * 1e12:.0f}ps"
+            values = ngspice.measures(ngspice.run(crosstalk_deck(aggressor, edge), rundir,
+                                                  f"channel_xtalk_{label}"))
+            figures[f"fext_{label}_pct"] = crosstalk_percent(values["fext_high"], values["fext_low"])
+            figures[f"next_{label}_pct"] = crosstalk_percent(values["next_high"], values["next_low"])
     return figures
 
 

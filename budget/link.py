@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Link budget of the Souva lane: the RLGC line, its S21 and pulse response."""
+"""RLGC line of the bench channel, its S21 and its pulse response."""
 import argparse
 import dataclasses
 import math
@@ -7,7 +7,6 @@ import pathlib
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE = 50.0
 NYQUIST = 800e6
 UI = 625e-12
@@ -23,12 +22,16 @@ class Line:
     tau_diel / c_diel. c_self is the whole lossless capacitance of the line,
     mutual capacitance to its neighbours included.
     """
+    # 15 cm of narrow 50 ohm microstrip on lossy laminate, 3.0 dB at 800 MHz
     length: float = 0.15
     r_dc: float = 13.0
     l_ext: float = 275e-9
     r_skin: float = 218.0
     tau_skin: float = 0.45e-9
     c_self: float = 106e-12
+    # The dielectric pole sits at 3.2 GHz, not near 800 MHz, so that G keeps rising
+    # where the single skin cell levels off. The loss then follows
+    # 2.5 dB sqrt(f / 800 MHz) + 0.5 dB f / 800 MHz within 0.2 dB rms from 0.1 to 3.2 GHz.
     c_diel: float = 12e-12
     tau_diel: float = 0.05e-9
     l_mutual: float = 12.4e-9
@@ -53,6 +56,7 @@ class Line:
 
 
 LINE = Line()
+# weaker coupling inside the strobe pair
 STROBE_LINE = dataclasses.replace(LINE, l_mutual=LINE.l_mutual / 2, c_mutual=LINE.c_mutual / 2)
 
 

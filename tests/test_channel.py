@@ -65,26 +65,43 @@ def test_fewest_sections_within_10ps():
         assert len([name for name in elements(channel.SPICE) if name.startswith(prefix)]) == sections
 
 
-def test_ladder_totals_match_line():
-    text = channel.SPICE.read_text().split(".ends channel_dq")[0]
+@pytest.mark.parametrize("subckt, label, neighbours, line", [
+    ("channel_dq", "dq", 2, link.LINE),
+    ("channel_dq", "n1", 1, link.LINE),
+    ("channel_dqs", "t", 1, link.STROBE_LINE),
+])
+def test_ladder_totals_match_line(subckt, label, neighbours, line):
+    text = channel.SPICE.read_text()
+    text = text[text.index(f".subckt {subckt} "):text.index(f".ends {subckt}")]
     values = {}
-    for line in text.splitlines():
-        fields = line.split()
+    for row in text.splitlines():
+        fields = row.split()
         if len(fields) == 4 and fields[0][0] in "RLC":
             values[fields[0]] = float(fields[3])
-    line = link.LINE
-    assert sum(v for k, v in values.items() if k.startswith("Rdc_dq_")) == pytest.approx(line.r_dc * line.length, rel=1e-4)
-    assert sum(v for k, v in values.items() if k.startswith("Lx_dq_")) == pytest.approx(line.l_ext * line.length, rel=1e-4)
-    own = sum(v for k, v in values.items() if k.startswith("C_dq_"))
-    mutual = sum(v for k, v in values.items() if k.startswith("Cm_") and "dq" in k)
-    assert own + mutual == pytest.approx(line.c_self * line.length, rel=1e-4)
-    assert sum(v for k, v in values.items() if k.startswith("Cd_dq_")) == pytest.approx(line.c_diel * line.length, rel=1e-4)
+
+    def total(prefix):
+        return sum(value for name, value in values.items() if name.startswith(prefix))
+
+    length = line.length
+    assert total(f"Rdc_{label}_") == pytest.approx(line.r_dc * length, rel=1e-4)
+    assert total(f"Lx_{label}_") == pytest.approx(line.l_ext * length, rel=1e-4)
+    assert total(f"Rsk_{label}_") == pytest.approx(line.r_skin * length, rel=1e-4)
+    assert total(f"C_{label}_") == pytest.approx((line.c_self - neighbours * line.c_mutual) * length, rel=1e-4)
+    assert total(f"Cd_{label}_") == pytest.approx(line.c_diel * length, rel=1e-4)
+    mutual = [value for name, value in values.items() if name.startswith("Cm_") and f"_{label}_" in name + "_"]
+    assert sum(mutual) == pytest.approx(neighbours * line.c_mutual * length, rel=1e-4)
 
 
 # exact line
 
 def test_loss_at_nyquist():
     assert 2.5 <= link.loss_db(link.NYQUIST)[0] <= 3.5
+
+
+def test_loss_follows_skin_and_dielectric_laws():
+    frequency = np.linspace(0.1e9, 3.2e9, 32)
+    law = 2.5 * np.sqrt(frequency / link.NYQUIST) + 0.5 * frequency / link.NYQUIST
+    assert np.sqrt(np.mean((link.loss_db(frequency) - law) ** 2)) < 0.2
 
 
 def test_lossless_matched_line():
