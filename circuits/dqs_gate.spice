@@ -68,8 +68,8 @@ XMNK enqb enq vss vss sg13_lv_nmos w=0.2u l=1u ad=0.068p as=0.068p pd=1.08u ps=1
 * gated strobe
 XMPO1 po enqb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ series pair, even edges into the delay line
 XMPO2 out dqsb po vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ series pair, even edges into the delay line
-XMNO1 out dqsb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ even edges into the delay line
-XMNO2 out enqb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMNO1
+XMNO1 out dqsb vss vss sg13_lv_nmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u $ even edges into the delay line
+XMNO2 out enqb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static while the gate is open
 
 * reset held two ck800 periods past the closing gate
 xd1 late0 d1 ckb ck800 vdd vss dqs_gate_latch

@@ -1,0 +1,91 @@
+dqs_gate window and pulse count at gate_delay 2
+.include header.spice
+.include cells.spice
+
+vdd vdd 0 {vdd}
+
+* ck800, word-clock edge on its fifth rising edge
+vck ck 0 pulse(0 {vdd} 0 40p 40p 585p 1.25n)
+rck ck ck800 100
+
+* gate_en 0.3 ns after the word-clock edge, held three word clocks
+vgate gate_src 0 pwl(0 0 5.3n 0 5.35n {vdd} 20.3n {vdd} 20.35n 0)
+rgate gate_src gate_en 100
+
+* received strobe: junk while the driver is off, a static-low preamble
+* from 7.19 ns, eight periods from 9.69 ns, low until 25.5 ns, then junk
+vdqs dqs_src 0 pwl(0.000n 0 3.995n 0 4.045n {vdd} 5.495n {vdd} 5.545n 0 5.895n 0 5.945n {vdd} 6.045n {vdd}
++ 6.095n 0 6.595n 0 6.645n {vdd} 6.745n {vdd} 6.795n 0 9.665n 0 9.715n {vdd} 10.290n {vdd}
++ 10.340n 0 10.915n 0 10.965n {vdd} 11.540n {vdd} 11.590n 0 12.165n 0 12.215n {vdd} 12.790n {vdd}
++ 12.840n 0 13.415n 0 13.465n {vdd} 14.040n {vdd} 14.090n 0 14.665n 0 14.715n {vdd} 15.290n {vdd}
++ 15.340n 0 15.915n 0 15.965n {vdd} 16.540n {vdd} 16.590n 0 17.165n 0 17.215n {vdd} 17.790n {vdd}
++ 17.840n 0 18.415n 0 18.465n {vdd} 19.040n {vdd} 19.090n 0 25.495n 0 25.545n {vdd} 25.645n {vdd}
++ 25.695n 0 26.195n 0 26.245n {vdd} 27.495n {vdd} 27.545n 0)
+rdqs dqs_src dqs 100
+
+xgate dqs gate_en ck800 0 vdd 0 out rx_rst vdd 0 dqs_gate
+* delay line input and divider reset
+cout out 0 10f
+crst rx_rst 0 8f
+
+.tran 5p 29n
+
+.meas tran wclk_edge when v(ck800)={vdd/2} rise=5
+.meas tran open when v(xgate.enq)={vdd/2} rise=1 td=5n
+.meas tran close when v(xgate.enq)={vdd/2} fall=1 td=15n
+.meas tran release when v(rx_rst)={vdd/2} fall=1 td=5n
+.meas tran hold when v(rx_rst)={vdd/2} rise=1 td=15n
+.meas tran first_edge when v(dqs)={vdd/2} rise=1 td=9n
+.meas tran last_edge when v(dqs)={vdd/2} fall=1 td=18.5n
+.meas tran first_pass when v(out)={vdd/2} rise=1
+.meas tran last_pass when v(out)={vdd/2} fall=8
+.meas tran dqs_gate_open_ns param='(open-wclk_edge)*1e9'
+.meas tran dqs_gate_preamble_lead_ns param='(open-first_edge+2.5e-9)*1e9'
+.meas tran dqs_gate_preamble_lag_ns param='(first_edge-open)*1e9'
+.meas tran dqs_gate_close_after_last_ns param='(close-last_edge)*1e9'
+.meas tran dqs_gate_release_ps param='(release-open)*1e12'
+.meas tran dqs_gate_rst_hold_ns param='(hold-close)*1e9'
+.meas tran dqs_gate_rst_after_last_ns param='(hold-last_pass)*1e9'
+.meas tran dqs_gate_delay_ps param='(first_pass-first_edge)*1e12'
+
+.control
+run
+* pulses at out and the narrowest high and low times
+let level = v(vdd)[0] / 2
+let x = v(out)
+let t = time
+let n = length(t)
+let pulses = 0
+let tr = 0
+let tf = 0
+let min_high = 1
+let min_low = 1
+let i = 1
+while i < n
+  if x[i-1] < level
+    if x[i] >= level
+      let tr = t[i-1] + (level - x[i-1]) / (x[i] - x[i-1]) * (t[i] - t[i-1])
+      let pulses = pulses + 1
+      if tf > 0
+        if tr - tf < min_low
+          let min_low = tr - tf
+        end
+      end
+    end
+  end
+  if x[i-1] >= level
+    if x[i] < level
+      let tf = t[i-1] + (level - x[i-1]) / (x[i] - x[i-1]) * (t[i] - t[i-1])
+      if tf - tr < min_high
+        let min_high = tf - tr
+      end
+    end
+  end
+  let i = i + 1
+end
+let dqs_gate_pulses = pulses
+let dqs_gate_min_high_ps = min_high * 1e12
+let dqs_gate_min_low_ps = min_low * 1e12
+print dqs_gate_pulses dqs_gate_min_high_ps dqs_gate_min_low_ps
+.endc
+.end
