@@ -7,7 +7,7 @@ XMN1 n a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd
 .ends
 
 .subckt deser4 d ck rclk q0 q1 q2 q3 vdd vss
-* local ckb, drives 11 clocked stages (about 12 fF)
+* local ckb, drives 10 clocked stages (about 12 fF)
 XMP1 ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XMN1 ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -27,7 +27,7 @@ XS4M s3 m4 ckb ck vdd vss deser4_cinv
 
 * load enable, rclk as seen at the ck falling edge
 XEN rclk enb ck ckb vdd vss deser4_cinv
-* nor gate, two-high pmos stack
+* load = ck low and enable, pmos tripled for its stack
 XMP2 g1 ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMP3 load enb g1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMN2 load ck vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u

@@ -7,12 +7,14 @@ XMN1 n a vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u p
 .ends
 
 .subckt rx_div clk_r clk_f rst rclk vdd vss
+* rstb, one gate to drive
 XMP1 rstb rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN1 rstb rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * johnson counter on clk_f rising, reset to a=1 b=0
 * Reset acts on the master nodes, which float while clk_f is high, so rst
 * must only be high while the strobe is parked with clk_r low and clk_f high.
+* The reset devices only hold floating nodes and are near minimum width.
 XAM bb ma clk_r clk_f vdd vss rx_div_cinv
 XAS ma a clk_f clk_r vdd vss rx_div_cinv
 XMN2 ma rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -46,7 +46,7 @@ Cslf clk_f vss 20f
 Vrst rst_src vss pwl(0 {vdd} 4.98n {vdd} 5.02n 0 67.98n 0 68.02n {vdd} 72.48n {vdd} 72.52n 0)
 Rrst rst_src rst 1k
 
-* slicer outputs, each bit valid 250 ps after its decision edge
+* slicer outputs, each bit valid 250 ps after its decision edge at typical
 Vdr dr_src vss pwl(0p 0 5863p 0 5903p {vdd} 7113p {vdd} 7153p 0 8363p 0 8403p {vdd} 
 + 12113p {vdd} 12153p 0 14613p 0 14653p {vdd} 17113p {vdd} 17153p 0 19613p 0 19653p {vdd} 
 + 20863p {vdd} 20903p 0 22113p 0 22153p {vdd} 23363p {vdd} 23403p 0 24613p 0 24653p {vdd} 
@@ -116,6 +116,16 @@ meas tran t_rclk13 when v(rclk)=$&vmid rise=13
 let rclk_rise_delay2 = t_rclk13 - t_f4b
 echo "rclk_rise_delay2 = $&rclk_rise_delay2"
 
+* The enable latch of the deser4 on clk_r closes on the clk_r falling edge that
+* also launches rclk, so rclk must arrive after its ckb has risen.
+meas tran t_ckb4 when v(xfall.ckb)=$&vmid rise=4
+meas tran t_ckb5 when v(xfall.ckb)=$&vmid rise=5
+let enable_hold = t_rclk1 - t_ckb4
+if t_rclk1f - t_ckb5 lt enable_hold
+  let enable_hold = t_rclk1f - t_ckb5
+end
+echo "enable_hold = $&enable_hold"
+
 * output latches open after the rclk rising edge
 meas tran t_load_rise when v(xrise.load)=$&vmid rise=1
 meas tran t_load_fall when v(xfall.load)=$&vmid rise=1
@@ -128,6 +138,7 @@ echo "load_fall_after_rclk = $&load_fall_after_rclk"
 * them: 10 from the first burst (rclk edges 2 to 11), 6 from the second (15 to 20)
 compose bits values 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0
 let errors = 0
+let q_level_margin = vmid
 let n = 0
 while n < 16
   let base = 8 * n
@@ -143,48 +154,80 @@ while n < 16
   let qv = -1
   meas tran qv find v(rq0) at=$&ts
   let got = qv gt vmid
+  let level = abs(qv - vmid)
+  if level lt q_level_margin
+    let q_level_margin = level
+  end
   if got ne bits[base + 0]
     let errors = errors + 1
   end
   let qv = -1
   meas tran qv find v(fq0) at=$&ts
   let got = qv gt vmid
+  let level = abs(qv - vmid)
+  if level lt q_level_margin
+    let q_level_margin = level
+  end
   if got ne bits[base + 1]
     let errors = errors + 1
   end
   let qv = -1
   meas tran qv find v(rq1) at=$&ts
   let got = qv gt vmid
+  let level = abs(qv - vmid)
+  if level lt q_level_margin
+    let q_level_margin = level
+  end
   if got ne bits[base + 2]
     let errors = errors + 1
   end
   let qv = -1
   meas tran qv find v(fq1) at=$&ts
   let got = qv gt vmid
+  let level = abs(qv - vmid)
+  if level lt q_level_margin
+    let q_level_margin = level
+  end
   if got ne bits[base + 3]
     let errors = errors + 1
   end
   let qv = -1
   meas tran qv find v(rq2) at=$&ts
   let got = qv gt vmid
+  let level = abs(qv - vmid)
+  if level lt q_level_margin
+    let q_level_margin = level
+  end
   if got ne bits[base + 4]
     let errors = errors + 1
   end
   let qv = -1
   meas tran qv find v(fq2) at=$&ts
   let got = qv gt vmid
+  let level = abs(qv - vmid)
+  if level lt q_level_margin
+    let q_level_margin = level
+  end
   if got ne bits[base + 5]
     let errors = errors + 1
   end
   let qv = -1
   meas tran qv find v(rq3) at=$&ts
   let got = qv gt vmid
+  let level = abs(qv - vmid)
+  if level lt q_level_margin
+    let q_level_margin = level
+  end
   if got ne bits[base + 6]
     let errors = errors + 1
   end
   let qv = -1
   meas tran qv find v(fq3) at=$&ts
   let got = qv gt vmid
+  let level = abs(qv - vmid)
+  if level lt q_level_margin
+    let q_level_margin = level
+  end
   if got ne bits[base + 7]
     let errors = errors + 1
   end
@@ -192,5 +235,6 @@ while n < 16
 end
 echo "deser_bytes = $&n"
 echo "deser_errors = $&errors"
+echo "q_level_margin = $&q_level_margin"
 .endc
 .end
