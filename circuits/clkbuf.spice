@@ -3,11 +3,11 @@
 * source select
 XMPC calb cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static control, minimum
 XMNC calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static control, minimum
-XMPS1 ps dqs_d vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ series pair, even edges into the splitter
+XMPS1 ps dqs_d vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ series pair, width sets the clk_r duty cycle
 XMPS2 ps calb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMPS1
 XMPS3 sel wclk ps vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMPS1
 XMPS4 sel cal ps vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMPS1
-XMNS1 sel dqs_d ns1 vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ series pair, even edges into the splitter
+XMNS1 sel dqs_d ns1 vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ series pair, width sets the clk_r duty cycle
 XMNS2 ns1 calb vss vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ as XMNS1
 XMNS3 sel wclk ns2 vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ as XMNS1
 XMNS4 ns2 cal vss vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ as XMNS1
@@ -23,8 +23,8 @@ XMPY rise fall vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u 
 XMNY rise fall vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ as XMPX
 
 * drivers, 30 fF each
-XMPR clk_r rise vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ about 40 ps edges into 30 fF
-XMNR clk_r rise vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ about 40 ps edges into 30 fF
+XMPR clk_r rise vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ 30 fF of slicer, deserialiser and divider clock
+XMNR clk_r rise vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 30 fF of slicer, deserialiser and divider clock
 XMPF clk_f fall vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ as XMPR
 XMNF clk_f fall vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as XMNR
 

@@ -17,7 +17,10 @@ XMNG1 gd1b gd1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u 
 XMPG2 gd2b gd2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static code
 XMNG2 gd2b gd2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static code
 
-* sample on the ck800 rising edge
+* gate_en is taken on the ck800 rising edge one period after the word-clock
+* edge. The gate opens (3 + gate_delay) half cycles after the word-clock edge
+* plus 0.30 ns at typical, 0.34 ns for odd codes because their last latch
+* switches on ckb.
 xs1 gate_en s1 ckb ck800 vdd vss dqs_gate_latch
 xs2 s1 s2 ck800 ckb vdd vss dqs_gate_latch
 
