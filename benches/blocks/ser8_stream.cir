@@ -12,7 +12,7 @@ vrst rst_src 0 pwl(0 0 6n 0 6.1n {vdd} 12.1n {vdd} 12.2n 0)
 rrst rst_src rst 1k
 
 * word k is bits 8k to 8k+7 of PRBS7 (x^7+x^6+1, seed all ones), d0 first
-* each word changes 0.3 ns after the wclk edge that launches it, as the logic does
+* each word changes 0.3 ns after the wclk edge that launches it at typical, and ser8_launch_ps gives the offset at the corner run
 vd0 d0_src 0 pwl(0n 0 30.79n 0 30.85n {vdd} 35.79n {vdd} 35.85n 0 40.79n 0 40.85n {vdd} 45.79n {vdd} 45.85n 0 60.79n 0 60.85n {vdd} 80.79n {vdd} 80.85n 0)
 vd1 d1_src 0 pwl(0n 0 30.79n 0 30.85n {vdd} 35.79n {vdd} 35.85n 0 40.79n 0 40.85n {vdd} 50.79n {vdd} 50.85n 0 60.79n 0 60.85n {vdd} 75.79n {vdd} 75.85n 0 80.79n 0 80.85n {vdd})
 vd2 d2_src 0 pwl(0n 0 25.79n 0 25.85n {vdd} 50.79n {vdd} 50.85n 0 55.79n 0 55.85n {vdd} 60.79n {vdd} 60.85n 0 80.79n 0 80.85n {vdd})
