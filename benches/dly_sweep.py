@@ -19,7 +19,7 @@ LINE = re.compile(r"^dly_delay band (\d) code (\d+) rise (\S+) fall (\S+)\s*$")
 # rough delay at typical, only to size each run's stop time
 TYPICAL_INSERTION = {0: 1.5e-9, 1: 2.0e-9}
 TYPICAL_STEP = {0: 10e-12, 1: 18e-12}
-CORNER_STRETCH = {"typical": 1.4, "fast": 1.2, "slow": 2.0}
+CORNER_STRETCH = {"typical": 1.2, "fast": 1.0, "slow": 1.8}
 
 
 def stop_time(band, code, corner):
