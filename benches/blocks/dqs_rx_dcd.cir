@@ -2,15 +2,16 @@ dqs_rx duty cycle and delay at 800 MHz
 .include header.spice
 .include cells.spice
 
-.param period=1.25n edge=170p preamble=3n
+.param period=1.25n rise=200p fall=150p preamble=3n
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 pwl(0 0 0.5n 0 0.55n {vdd})
 
-* driver, far-end termination and pad of each strobe line
-vt srct 0 pulse(0 {vddq} {preamble} {edge} {edge} {period/2-edge} {period})
-vc srcc 0 pulse({vddq} 0 {preamble} {edge} {edge} {period/2-edge} {period})
+* driver, far-end termination and pad of each strobe line, with the slow
+* rising edge of the nmos pull-up
+vt srct 0 pulse(0 {vddq} {preamble} {rise} {fall} {period/2-(rise+fall)/2} {period})
+vc srcc 0 pulse({vddq} 0 {preamble} {fall} {rise} {period/2-(rise+fall)/2} {period})
 rdt srct dqs_t 50
 rdc srcc dqs_c 50
 rtt dqs_t 0 50
