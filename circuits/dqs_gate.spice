@@ -1,5 +1,5 @@
 .subckt dqs_gate_latch d q on onb vdd vss
-XMP1 p d vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ one gate load per half cycle
+XMP1 p d vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ one latch and a pass gate within a half cycle
 XMP2 q onb p vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ as XMP1
 XMN2 q on n vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ as XMP1
 XMN1 n d vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ as XMP1

@@ -12,8 +12,8 @@ rck ck ck800 100
 vgate gate_src 0 pwl(0 0 5.3n 0 5.35n {vdd} 20.3n {vdd} 20.35n 0)
 rgate gate_src gate_en 100
 
-* received strobe: junk while the driver is off, a static-low preamble
-* from 7.19 ns, eight periods from 9.69 ns, low until 25.5 ns, then junk
+* received strobe: spurious pulses while the driver is off, a static-low preamble
+* from 7.19 ns, eight periods from 9.69 ns, low until 25.5 ns, then spurious pulses
 vdqs dqs_src 0 pwl(0.000n 0 3.995n 0 4.045n {vdd} 5.495n {vdd} 5.545n 0 5.895n 0 5.945n {vdd} 6.045n {vdd}
 + 6.095n 0 6.595n 0 6.645n {vdd} 6.745n {vdd} 6.795n 0 9.665n 0 9.715n {vdd} 10.290n {vdd}
 + 10.340n 0 10.915n 0 10.965n {vdd} 11.540n {vdd} 11.590n 0 12.165n 0 12.215n {vdd} 12.790n {vdd}
