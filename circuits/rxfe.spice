@@ -1,10 +1,11 @@
 .subckt rxfe_slicer pre_p pre_n clock_b dp dn vdd vss
 
-* tail sized for 340 ps at the slow corner, on while clock_b is low
+* tail sized for 390 ps at the slow corner, on while clock_b is low
 XMT tail clock_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u
-* 1.2 um2 each keeps this pair near 1 mV of input-referred offset behind the preamp gain
-XMIP x_p pre_n tail vdd sg13_lv_pmos w=8u l=0.15u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XMIN x_n pre_p tail vdd sg13_lv_pmos w=8u l=0.15u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+* l=0.3u because the 2 nm length mismatch of the kit dominates the offset at minimum length.
+* 2.4 um2 each keeps this pair near 1 mV at the pad behind the preamp gain.
+XMIP x_p pre_n tail vdd sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XMIN x_n pre_p tail vdd sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
 * cross pair, pmos wide for the pull-up through three devices in series
 XMCP dp dn x_p vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
@@ -40,17 +41,17 @@ XMNB q_b q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 XMEP en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMEN en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* bias mirror, 29 uA in the diode and 1:11 into the tail.
+* bias mirror, 29 uA in the diode and 1:25 into a 0.72 mA tail.
 * en_b at ground draws the bias current, en_b at vdd shuts the tail.
 XMD bias bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRB bias en_b vss rhigh w=0.5u l=4u
-XMT tail bias vdd vdd sg13_lv_pmos w=22u l=0.5u ng=4 ad=3.74p as=5.61p pd=23.36u ps=35.04u
-* 6 um2 each for about 1.3 mV of offset sigma
-XMA pre_n inp tail vdd sg13_lv_pmos w=24u l=0.25u ng=8 ad=4.08p as=5.1p pd=26.72u ps=33.4u
-XMB pre_p vref tail vdd sg13_lv_pmos w=24u l=0.25u ng=8 ad=4.08p as=5.1p pd=26.72u ps=33.4u
-* 2 kohm loads give a gain of 2.4 at 2 GHz and hold the common mode near 0.3 V
-XRN pre_n vss vss rppd w=0.5u l=3.75u
-XRP pre_p vss vss rppd w=0.5u l=3.75u
+XMT tail bias vdd vdd sg13_lv_pmos w=55u l=0.5u ng=10 ad=9.35p as=11.22p pd=58.4u ps=70.08u
+* 20 um2 each, wide for gm/id as much as for the 0.7 mV of vt mismatch
+XMA pre_n inp tail vdd sg13_lv_pmos w=80u l=0.25u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
+XMB pre_p vref tail vdd sg13_lv_pmos w=80u l=0.25u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
+* 1 kohm loads give a gain of 3.1 at 1.75 GHz with the common mode at 0.35 V (0.43 V fast)
+XRN pre_n vss vss rppd w=1.25u l=4.5u
+XRP pre_p vss vss rppd w=1.25u l=4.5u
 
 * slicers
 * the rise slicer runs on clk_f, whose falling edge is the rising edge of clk_r.
