@@ -46,10 +46,10 @@ XMEN en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XMD bias bias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRB bias en_b vss rhigh w=0.5u l=4u
 XMT tail bias vdd vdd sg13_lv_pmos w=55u l=0.5u ng=10 ad=9.35p as=11.22p pd=58.4u ps=70.08u
-* 20 um2 each, wide for gm/id as much as for the 0.7 mV of vt mismatch
-XMA pre_n inp tail vdd sg13_lv_pmos w=80u l=0.25u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
-XMB pre_p vref tail vdd sg13_lv_pmos w=80u l=0.25u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
-* 1 kohm loads give a gain of 3.1 at 1.75 GHz with the common mode at 0.35 V (0.43 V fast)
+* 16 um2 each, wide for gm/id as much as for the 0.8 mV of vt mismatch
+XMA pre_n inp tail vdd sg13_lv_pmos w=80u l=0.2u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
+XMB pre_p vref tail vdd sg13_lv_pmos w=80u l=0.2u ng=16 ad=13.6p as=15.3p pd=85.44u ps=96.12u
+* 1 kohm loads give a gain of 3.3 at 1.8 GHz with the common mode at 0.35 V (0.43 V fast)
 XRN pre_n vss vss rppd w=1.25u l=4.5u
 XRP pre_p vss vss rppd w=1.25u l=4.5u
 
