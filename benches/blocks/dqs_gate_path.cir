@@ -2,32 +2,33 @@ dqs_gate in the strobe path from the pads to the divider
 .include header.spice
 .include cells.spice
 
-* the default sparse solver finds no operating point for the whole path
-.option rshunt=1e12 klu
+* No operating point is found for the whole path at the fast corner, so the
+* run starts from zero with the supply ramping up.
+.option rshunt=1e12
 
 * supply net named apart from the vdd parameter, as the delay line needs
-vcore vcore 0 {vdd}
+vcore vcore 0 pwl(0 0 1n {vdd})
 
 vck ck 0 pulse(0 {vdd} 0 40p 40p 585p 1.25n)
 rck ck ck800 100
-vgate gate_src 0 pwl(0 0 5.3n 0 5.35n {vdd} 20.3n {vdd} 20.35n 0)
+vgate gate_src 0 pwl(0 0 10.3n 0 10.35n {vdd} 25.3n {vdd} 25.35n 0)
 rgate gate_src gate_en 100
 vwclk wclk 0 0
 vcal cal 0 0
-ven en 0 {vdd}
+ven en 0 pwl(0 0 1n {vdd})
 
-* strobe pads: driver off, preamble from 5.52 ns, eight periods from 9.52 ns,
-* driven low until 29 ns, driver off again
-vt srct 0 pwl(0.000n 0 5.520n 0 5.690n 0 9.435n 0 9.605n {vddq} 10.060n {vddq} 10.230n 0 10.685n 0
-+ 10.855n {vddq} 11.310n {vddq} 11.480n 0 11.935n 0 12.105n {vddq} 12.560n {vddq} 12.730n 0 13.185n 0
-+ 13.355n {vddq} 13.810n {vddq} 13.980n 0 14.435n 0 14.605n {vddq} 15.060n {vddq} 15.230n 0 15.685n 0
+* strobe pads: driver off, preamble from 10.52 ns, eight periods from 14.52 ns,
+* driven low until 34 ns, driver off again
+vt srct 0 pwl(0.000n 0 10.520n 0 10.690n 0 14.435n 0 14.605n {vddq} 15.060n {vddq} 15.230n 0 15.685n 0
 + 15.855n {vddq} 16.310n {vddq} 16.480n 0 16.935n 0 17.105n {vddq} 17.560n {vddq} 17.730n 0 18.185n 0
-+ 18.355n {vddq} 18.810n {vddq} 18.980n 0 29.020n 0 29.190n 0)
-vc srcc 0 pwl(0.000n 0 5.520n 0 5.690n {vddq} 9.435n {vddq} 9.605n 0 10.060n 0 10.230n {vddq} 10.685n {vddq}
-+ 10.855n 0 11.310n 0 11.480n {vddq} 11.935n {vddq} 12.105n 0 12.560n 0 12.730n {vddq} 13.185n {vddq}
-+ 13.355n 0 13.810n 0 13.980n {vddq} 14.435n {vddq} 14.605n 0 15.060n 0 15.230n {vddq} 15.685n {vddq}
++ 18.355n {vddq} 18.810n {vddq} 18.980n 0 19.435n 0 19.605n {vddq} 20.060n {vddq} 20.230n 0 20.685n 0
++ 20.855n {vddq} 21.310n {vddq} 21.480n 0 21.935n 0 22.105n {vddq} 22.560n {vddq} 22.730n 0 23.185n 0
++ 23.355n {vddq} 23.810n {vddq} 23.980n 0 34.020n 0 34.190n 0)
+vc srcc 0 pwl(0.000n 0 10.520n 0 10.690n {vddq} 14.435n {vddq} 14.605n 0 15.060n 0 15.230n {vddq} 15.685n {vddq}
 + 15.855n 0 16.310n 0 16.480n {vddq} 16.935n {vddq} 17.105n 0 17.560n 0 17.730n {vddq} 18.185n {vddq}
-+ 18.355n 0 18.810n 0 18.980n {vddq} 29.020n {vddq} 29.190n 0)
++ 18.355n 0 18.810n 0 18.980n {vddq} 19.435n {vddq} 19.605n 0 20.060n 0 20.230n {vddq} 20.685n {vddq}
++ 20.855n 0 21.310n 0 21.480n {vddq} 21.935n {vddq} 22.105n 0 22.560n 0 22.730n {vddq} 23.185n {vddq}
++ 23.355n 0 23.810n 0 23.980n {vddq} 34.020n {vddq} 34.190n 0)
 rdt srct dqs_t 50
 rdc srcc dqs_c 50
 rtt dqs_t 0 50
@@ -185,15 +186,15 @@ vu125 u125 0 0
 vu126 u126 0 0
 vu127 u127 0 0
 
-.tran 10p 34n
+.tran 10p 39n uic
 
-.meas tran first_pad when v(dqs_t)=v(dqs_c) rise=1 td=9n
-.meas tran first_clk when v(clk_r)={vdd/2} rise=1
-.meas tran last_clk when v(clk_r)={vdd/2} fall=8
-.meas tran open when v(xgate.enq)={vdd/2} rise=1 td=5n
-.meas tran release when v(rx_rst)={vdd/2} fall=1 td=5n
-.meas tran hold when v(rx_rst)={vdd/2} rise=1 td=15n
-.meas tran first_rclk when v(rclk)={vdd/2} rise=1 td=5n
+.meas tran first_pad when v(dqs_t)=v(dqs_c) rise=1 td=14n
+.meas tran first_clk when v(clk_r)={vdd/2} rise=1 td=14n
+.meas tran last_clk when v(clk_r)={vdd/2} fall=8 td=14n
+.meas tran open when v(xgate.enq)={vdd/2} rise=1 td=10n
+.meas tran release when v(rx_rst)={vdd/2} fall=1 td=10n
+.meas tran hold when v(rx_rst)={vdd/2} rise=1 td=20n
+.meas tran first_rclk when v(rclk)={vdd/2} rise=1 td=10n
 .meas tran dqs_path_delay_ns param='(first_clk-first_pad)*1e9'
 .meas tran dqs_path_release_lead_ns param='(first_clk-release)*1e9'
 .meas tran dqs_path_hold_after_last_ns param='(hold-last_clk)*1e9'
@@ -201,17 +202,22 @@ vu127 u127 0 0
 
 .control
 run
-* clk_r and rclk pulses and the narrowest clk_r high and low times
-let level = v(vcore)[0] / 2
+* clk_r and rclk pulses and the narrowest clk_r high and low times, counted
+* once the supply is up and the strobe path has parked
+let level = v(vcore)[length(time)-1] / 2
 let t = time
 let n = length(t)
+let start = 1
+while t[start] < 12e-9
+  let start = start + 1
+end
 let x = v(clk_r)
 let pulses = 0
 let tr = 0
 let tf = 0
 let min_high = 1
 let min_low = 1
-let i = 1
+let i = start
 while i < n
   if x[i-1] < level
     if x[i] >= level
@@ -236,7 +242,7 @@ while i < n
 end
 let y = v(rclk)
 let words = 0
-let i = 1
+let i = start
 while i < n
   if y[i-1] < level
     if y[i] >= level
