@@ -74,7 +74,7 @@ XMPO2 out dqsb po vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.
 XMNO1 out dqsb vss vss sg13_lv_nmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u $ even edges into the delay line
 XMNO2 out enqb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static while the gate is open
 
-* reset held two ck800 periods past the closing gate
+* divider reset, held four half cycles past the closing gate (five for even codes)
 xd1 late0 d1 ckb ck800 vdd vss dqs_gate_latch
 xd2 d1 d2 ck800 ckb vdd vss dqs_gate_latch
 xd3 d2 d3 ckb ck800 vdd vss dqs_gate_latch
