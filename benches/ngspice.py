@@ -63,6 +63,8 @@ def header_text(corner):
 def cells_text():
     parts = []
     for path in sorted((ROOT / "circuits").glob("*.spice")):
+        if path.name == "slice.spice":
+            continue
         parts.append(f"* {path.name}\n" + path.read_text())
     return "\n".join(parts)
 
