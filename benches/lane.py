@@ -41,9 +41,12 @@ RX_APERTURE = 80e-12
 RXD_SETUP = 50e-12
 STEP = "25p"
 DLY_CODES = list(range(0, 128, 16)) + [127]
+# supplies ramp up and the run starts from zero: the lane's operating point
+# costs a minute of gmin and source stepping, more than the first nanosecond
+RAMP = 1e-9
 OPTIONS = [
     "* the delay line's switched capacitors float at dc",
-    ".option rshunt=1e9",
+    ".option rshunt=1e9 klu",
 ]
 
 
@@ -60,11 +63,13 @@ def tie(bit):
 
 
 class Pwl:
-    """Piecewise-linear logic waveform with fixed edges."""
+    """Piecewise-linear logic waveform with fixed edges.
+
+    A waveform that starts high rises with the supply ramp."""
 
     def __init__(self, high, initial=0):
         self.high = high
-        self.points = [(0.0, initial * high)]
+        self.points = [(0.0, 0.0), (RAMP, initial * high)] if initial else [(0.0, 0.0)]
         self.level = initial
 
     def set(self, time, level):
@@ -129,10 +134,14 @@ def serial_pwl(stream, t_first, ui, vdd):
     return wave
 
 
+def supply(name, node, value):
+    return f"{name} {node} 0 pwl(0 0 {RAMP:.3e} {{{value}}})"
+
+
 def header_lines(title, period, vdd):
     lines = [title, ".include header.spice", ".include cells.spice"] + OPTIONS
     lines += [
-        "vtie1 tie1s 0 {vdd}",
+        supply("vtie1", "tie1s", "vdd"),
         "rtie1 tie1s tie1 100",
         "vtie0 tie0s 0 0",
         "rtie0 tie0s tie0 100",
@@ -143,7 +152,7 @@ def header_lines(title, period, vdd):
 
 
 def control_lines(stop, table, probes):
-    return [f".tran {STEP} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
+    return [f".tran {STEP} {stop:.4e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=7", "save " + " ".join(probes), "run", f"wrdata {table} " + " ".join(probes),
             "quit", ".endc", ".end"]
 
@@ -165,12 +174,12 @@ def deck(corner, found, waves, aggressors, stop, probes, receiver="slice"):
         f".include {PACKAGE}",
         "",
         "* supplies of the ip, aggressors apart",
-        "vvdd_a vdd_a 0 {vdd}",
-        "vvddq_a vddq_a 0 {vddq}",
-        "vvdd_b vdd_b 0 {vdd}",
-        "vvddq_b vddq_b 0 {vddq}",
-        "vvdd_x vdd_x 0 {vdd}",
-        "vvddq_x vddq_x 0 {vddq}",
+        supply("vvdd_a", "vdd_a", "vdd"),
+        supply("vvddq_a", "vddq_a", "vddq"),
+        supply("vvdd_b", "vdd_b", "vdd"),
+        supply("vvddq_b", "vddq_b", "vddq"),
+        supply("vvdd_x", "vdd_x", "vdd"),
+        supply("vvddq_x", "vddq_x", "vddq"),
         "",
         "* logic inputs",
     ]
@@ -274,7 +283,7 @@ def clock_run(corner, vdd, mode, rundir):
     rst = Pwl(vdd, initial=1)
     rst.set(RESET_RELEASE, 0)
     lines = header_lines(f"* souva word clocks, {corner}", period, vdd)
-    lines += ["vvdd vdd 0 {vdd}", f"vrst rst_s 0 pwl({rst.spice()})", f"rrst rst_s rst {SOURCE_OHM}"]
+    lines += [supply("vvdd", "vdd", "vdd"), f"vrst rst_s 0 pwl({rst.spice()})", f"rrst rst_s rst {SOURCE_OHM}"]
     for name in ("a", "b"):
         lines.append(f"xser_{name} ck800 rst tie0 tie0 " + " ".join(["tie0"] * 8)
                      + f" wclk_{name} dq_{name} dqs_{name} dqsb_{name} vdd 0 ser8")
@@ -310,7 +319,7 @@ def strobe_delay_table(corner, vdd, mode, rundir):
     def one(code):
         lines = header_lines(f"* strobe path at code {code}, {corner}", period, vdd)
         lines += [
-            "vvdd vcore 0 {vdd}",
+            supply("vvdd", "vcore", "vdd"),
             f"vin in_s 0 pulse(0 {{vdd}} 0.3n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
             f"rin in_s in {SOURCE_OHM}",
             f"xdly in delayed {tie(band)} " + " ".join(tie(b) for b in thermometer(code)) + " vcore 0 dly",
