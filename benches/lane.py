@@ -41,6 +41,8 @@ RX_APERTURE = 80e-12
 RXD_SETUP = 50e-12
 STEP = "25p"
 DLY_CODES = list(range(0, 128, 16)) + [127]
+# the delay line and clock buffer settle from the supply ramp with their input low
+SETTLE = 5e-9
 # supplies ramp up and the run starts from zero: the lane's operating point
 # costs a minute of gmin and source stepping, more than the first nanosecond
 RAMP = 1e-9
@@ -320,24 +322,27 @@ def strobe_delay_table(corner, vdd, mode, rundir):
         lines = header_lines(f"* strobe path at code {code}, {corner}", period, vdd)
         lines += [
             supply("vvdd", "vcore", "vdd"),
-            f"vin in_s 0 pulse(0 {{vdd}} 0.3n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
+            f"vin in_s 0 pulse(0 {{vdd}} {SETTLE:.3e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
             f"rin in_s in {SOURCE_OHM}",
             f"xdly in delayed {tie(band)} " + " ".join(tie(b) for b in thermometer(code)) + " vcore 0 dly",
             "xclk delayed tie0 tie0 clk_r clk_f vcore 0 clkbuf",
             "cl_r clk_r 0 30f",
             "cl_f clk_f 0 30f",
         ]
-        lines += control_lines(0.3e-9 + 4 * period, "lane.txt", ["v(in)", "v(clk_r)"])
+        # up to 3 ns of insertion and 2 ns of range at the slow corner in the half band
+        lines += control_lines(SETTLE + period + 6e-9, "lane.txt", ["v(in)", "v(clk_r)"])
         table = simulate("\n".join(lines) + "\n", rundir, f"strobe{code}")
         time = table["time"]
         delays = []
         for rising in (True, False):
             t_in = measure.crossings(time, table["v(in)"], vdd / 2, rising)
-            t_out = measure.crossings(time, table["v(clk_r)"], vdd / 2, rising)
-            if t_in.size < 3:
+            t_in = t_in[t_in > SETTLE - EDGE]
+            if t_in.size == 0:
                 raise RuntimeError(f"strobe path at code {code}: no input edge")
-            # the delay can pass one period, so follow the third input edge
-            delays.append(after(t_out, t_in[2], "slicer clock edge") - t_in[2])
+            # the line has settled with its input low, so the first output edge after the
+            # first input edge is that edge's own, however long the delay
+            delays.append(after(measure.crossings(time, table["v(clk_r)"], vdd / 2, rising), t_in[0],
+                                "slicer clock edge") - t_in[0])
         return delays
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
@@ -504,9 +509,12 @@ def evaluate(vdd, vddq, found, results):
     eyes = []
     for stream, table, timeline in results:
         time = table["time"]
-        # a byte is read on the rclk edge after the one that loads it
+        # bytes count from the gate's opening, as the receive FIFO restarts there, and a
+        # byte is read on the rclk edge after the one that loads it
+        opened = after(measure.crossings(time, table["v(xb.rx_rst)"], vdd / 2, rising=False),
+                       timeline.launch(found["gate_word"]), "gate opening")
         rxd = [table[f"v(rxd{i})"] for i in range(8)]
-        words = measure.sample_bytes(time, rxd, table["v(rclk)"], vdd / 2, -RXD_SETUP)[1:]
+        words = measure.sample_bytes(time, rxd, table["v(rclk)"], vdd / 2, -RXD_SETUP, after=opened)[1:]
         received = [b for word in words for b in word]
         errors, compared, offset = measure.compare(stream, received)
         figures["errors"] += errors

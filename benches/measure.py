@@ -43,14 +43,17 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def sample_bytes(time, rxd, rclk, level, skew):
+def sample_bytes(time, rxd, rclk, level, skew, after=None):
     """Bytes on rxd[0..7], sampled skew after each rising edge of rclk.
 
-    Returns a list of bit lists, rxd0 first."""
+    Only rclk edges later than after count, when it is given. Returns a list
+    of bit lists, rxd0 first."""
     if len(rxd) != 8:
         raise ValueError("rxd needs eight bits")
     edges = crossings(time, rclk, level, rising=True)
     edges = edges[edges + skew < time[-1]]
+    if after is not None:
+        edges = edges[edges > after]
     if len(edges) == 0:
         raise ValueError("rclk never rises")
     words = []

@@ -121,4 +121,8 @@ yet, the row names the key of ``signoff/pending`` that holds it.
        dqs_gate raises rx_rst only about two ck800 periods after it closes,
        and the drivers turn off a word later.
      - The lane ends every transfer so and compares every received bit,
-       the last data byte included (``last_byte_ok``).
+       the last data byte included (``last_byte_ok``). Note that rx_rst's
+       hold of 2.3 to 2.9 ns after the gate closes is shorter than the
+       strobe still in the delay line at long codes at the slow corner, so
+       the last byte relies on the gate closing a word after the last
+       strobe edge, as the lane's transfer does.

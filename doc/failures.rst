@@ -207,3 +207,20 @@ Lane operating point
    With ``rshunt=1e12`` the lane's operating point failed in gmin and source
    stepping. ``rshunt=1e9`` converges, and a 1 Gohm leak changes no node that
    holds charge for less than a microsecond.
+
+Strobe delay read a period short
+   The first sweep of dly and clkbuf took the first slicer clock edge after
+   the third strobe edge. At the slow corner the path is longer than a
+   strobe period, so that edge belonged to an earlier strobe edge, and the
+   table read 1.25 ns short at some codes and not at others. The delay code
+   then came from an interpolation across the wrap. The sweep now lets the
+   line settle with its input low and times the first edge, and the table
+   reads 2.33 to 4.23 ns at slow.
+
+Bytes counted from a start-up glitch
+   At the slow corner rclk gave one edge during the supply ramp, long before
+   the gate opened. The bench dropped that edge as the first, unread byte and
+   then compared a byte of idle zeros, so the first run at slow reported five
+   errors in bits that were received correctly. The bench now counts rclk
+   edges from the gate's opening, as the receive FIFO does, and the same
+   waveforms give no error.

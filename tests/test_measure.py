@@ -146,6 +146,7 @@ def test_sample_bytes_and_crossings():
     rxd = [np.full(time.size, 1.2 * (k % 2)) for k in range(8)]
     words = measure.sample_bytes(time, rxd, rclk, 0.6, 1e-9)
     assert len(words) == 4
+    assert len(measure.sample_bytes(time, rxd, rclk, 0.6, 1e-9, after=8e-9)) == 2
     assert words[0] == [0, 1, 0, 1, 0, 1, 0, 1]
     rising = measure.crossings(time, rclk, 0.6)
     falling = measure.crossings(time, rclk, 0.6, rising=False)

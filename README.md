@@ -28,7 +28,76 @@ model and the half-speed and idle modes are not built yet (see
 
 ## Results
 
-RESULTS_TABLE
+The lane figures come from the schematic, from `signoff sim signoff/souva.toml
+lane --corner C` run on 2026-12-19, one corner a run. Each run finds its
+codes from block runs at the corner, then sends PRBS7 on DQ in two runs of
+104 bits with switching neighbours, and compares every byte that slice B
+deserialises with the bits sent. 208 bits at a corner prove no error rate:
+they show a working lane.
+
+| Figure | typical | fast | slow | Limit |
+|---|---|---|---|---|
+| PRBS7 bits compared | 208 | 208 | SLOW_BITS | at least 127 |
+| PRBS7 errors | 0 | 0 | SLOW_ERRORS | 0 |
+| last data byte received | yes | yes | SLOW_LAST | |
+| eye height at slice B's pad (mV) | 146.5 | 146.3 | SLOW_HEIGHT | at least 60 |
+| eye width at slice B's pad (UI) | 0.781 | 0.875 | SLOW_WIDTH | at least 0.5 |
+| energy, both slices' supplies, data words (pJ/bit) | 3.97 | 4.69 | SLOW_ENERGY | at most 14 (typical) |
+| pull-up / pull-down at VDDQ/2 (ohm) | 49.95 / 50.00 | 50.03 / 50.36 | SLOW_ZQ | 44 to 56 |
+| word-clock skew between slices after reset (ps) | 0.00 | 0.00 | SLOW_SKEW | |
+| gate opening to the nearer end of the preamble (ps) | 1192 | 1111 | SLOW_GATE | 600 |
+
+The eye is measured at slice B's DQ pad against VREF over every bit but the
+first and last four of each run. The energy is drawn from the vdd and vddq
+sources of slice A and slice B over the data words, the neighbours' own
+supplies left out. The eye of the typical run is in `doc/eye_typical.png`.
+
+![typical eye](doc/eye_typical.png)
+
+### Codes
+
+Until the training logic exists, `benches/lane.py` finds the codes at each
+corner from block runs. The driver legs come from per-leg DC currents at the
+pad held at VDDQ/2 (`benches/codes.py`). VREF is the tap nearest the middle of
+the ones and zeros levels that a short run of the lane leaves at slice B's
+pad. gate_delay and the gate's word clock put the opening nearest the middle
+of the last two strobe periods before the first strobe edge. The delay code
+puts both slicer clocks nearest the middle of the data bits, from a sweep of
+dly and clkbuf at nine codes and the strobe and data edges of the short run,
+with the preamplifier's delay taken as 80 ps.
+
+| Code | typical | fast | slow |
+|---|---|---|---|
+| pu_code / pd_code | 51 / 56 | 19 / 34 | SLOW_PUPD |
+| vref_code | 8 | 7 | SLOW_VREF |
+| dly_units (thermometer count) | 30 | 32 | SLOW_DLY |
+| gate word / gate_delay | 3 / 7 | 3 / 7 | SLOW_GD |
+
+### Blocks
+
+These figures come from the block decks in `benches/blocks/`, run with
+`benches/ngspice.py` at the corner named, on the schematic.
+
+| Block | MOSFETs | Figure at typical | Deck |
+|---|---|---|---|
+| ser8 | 136 | 0 bit errors in 80, DQ to DQS skew 6.5 ps, mux setup 340 ps (205 ps slow) | ser8_stream.cir |
+| predrv | 74 | leg gate edge 55 ps (72.6 ps slow), sides never both on | predrv_edges.cir |
+| drv | 16 | 50 ohm at every corner with 15 % code spare, step 1.57 % at fast | drv_impedance.cir |
+| pad | 2 | 198.8 fF at 0.1 V | pad_cap.cir |
+| odt | 1 | 50.0 ohm, switch 13.3 % | odt_dc.cir |
+| vref | 72 | 12.5 mV step, settles to 1 mV in 80 ns | vref_ladder.cir |
+| rxfe | 44 | resolves 20 mV in 280 ps (388 ps slow), preamplifier gain 3.3 | rxfe_resolve.cir, rxfe_preamp.cir |
+| deser4 | 64 | 0 errors in 16 bytes, setup 59 ps (84 ps slow) | deser4_bytes.cir, deser4_setup.cir |
+| rx_div | 35 | first rclk 160 ps after the fourth clk_f edge | rx_div_reset.cir |
+| dqs_rx | 12 | duty-cycle error 1.2 ps | dqs_rx_dcd.cir |
+| dqs_gate | 100 | opening 2.17 ns + 0.625 ns a code after the word-clock edge | dqs_gate_delay.cir |
+| dly | 340 | monotonic, 10.6 ps largest step, 1209 ps range (full band) | dly_delay.cir, `benches/dly_sweep.py` |
+| clkbuf | 22 | clk_r to clk_f skew 0.83 ps | clkbuf_skew.cir |
+
+The channel loses 3.00 dB at 800 MHz over its 15 cm (`budget/link.py`,
+checked against the ngspice ladder by `tests/test_channel.py`).
+
+![channel loss](doc/channel_loss.png)
 
 ## Running
 
@@ -36,12 +105,11 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane at the typical corner: finds the codes, sends PRBS7 through pads and channel, prints the figures and writes `doc/eye_typical.png` |
-| `make test` | unit tests, the pending list, and `signoff run` on every configuration in `signoff/` |
+| `python3 -m pip install -r requirements.txt && make lane` | the lane at the typical corner: finds the codes, sends PRBS7 through pads and channel, prints the figures and writes `doc/eye_typical.png` (about 20 minutes on two cores) |
+| `bash .ci/run` | installs what the tests use, then `make test`: the unit tests, the pending list, and `signoff run` on every configuration in `signoff/` (about 25 minutes on 8 cores) |
 
-`bash .ci/run` installs the Python packages (numpy, matplotlib, pytest) and
-runs `make test`. It needs ngspice, the IHP SG13G2 kit under `PDK_ROOT` and
-`signoff`.
+Both need ngspice, the IHP SG13G2 kit under `PDK_ROOT` and `signoff`, which
+the machine provides.
 
 ## Sign-off
 
