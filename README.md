@@ -29,7 +29,11 @@ model and the half-speed and idle modes are not built yet (see
 ## Results
 
 The lane figures come from the schematic, from `signoff sim signoff/souva.toml
-lane --corner C` run on 2026-12-19, one corner a run. Each run finds its
+lane --corner C` run on 2026-12-19, one corner a run. The typical and fast
+runs were made before the strobe sweep timed its first edge and before the
+bench counted bytes from the gate's opening (see `doc/failures.rst`). Their
+waveforms give the same figures under the present counting. The slow run was
+made after both changes. Each run finds its
 codes from block runs at the corner, then sends PRBS7 on DQ in two runs of
 104 bits with switching neighbours, and compares every byte that slice B
 deserialises with the bits sent. 208 bits at a corner prove no error rate:
@@ -37,15 +41,15 @@ they show a working lane.
 
 | Figure | typical | fast | slow | Limit |
 |---|---|---|---|---|
-| PRBS7 bits compared | 208 | 208 | SLOW_BITS | at least 127 |
-| PRBS7 errors | 0 | 0 | SLOW_ERRORS | 0 |
-| last data byte received | yes | yes | SLOW_LAST | |
-| eye height at slice B's pad (mV) | 146.5 | 146.3 | SLOW_HEIGHT | at least 60 |
-| eye width at slice B's pad (UI) | 0.781 | 0.875 | SLOW_WIDTH | at least 0.5 |
-| energy, both slices' supplies, data words (pJ/bit) | 3.97 | 4.69 | SLOW_ENERGY | at most 14 (typical) |
-| pull-up / pull-down at VDDQ/2 (ohm) | 49.95 / 50.00 | 50.03 / 50.36 | SLOW_ZQ | 44 to 56 |
-| word-clock skew between slices after reset (ps) | 0.00 | 0.00 | SLOW_SKEW | |
-| gate opening to the nearer end of the preamble (ps) | 1192 | 1111 | SLOW_GATE | 600 |
+| PRBS7 bits compared | 208 | 208 | 208 | at least 127 |
+| PRBS7 errors | 0 | 0 | 0 | 0 |
+| last data byte received | yes | yes | yes | |
+| eye height at slice B's pad (mV) | 146.5 | 146.3 | 142.9 | at least 60 |
+| eye width at slice B's pad (UI) | 0.781 | 0.875 | 0.688 | at least 0.5 |
+| energy, both slices' supplies, data words (pJ/bit) | 3.97 | 4.69 | 3.26 | at most 14 (typical) |
+| pull-up / pull-down at VDDQ/2 (ohm) | 49.95 / 50.00 | 50.03 / 50.36 | 49.95 / 49.89 | 44 to 56 |
+| word-clock skew between slices after reset (ps) | 0.00 | 0.00 | 0.00 | |
+| gate opening to the nearer end of the preamble (ps) | 1192 | 1111 | 1194 | 600 (design budget) |
 
 The eye is measured at slice B's DQ pad against VREF over every bit but the
 first and last four of each run. The energy is drawn from the vdd and vddq
@@ -68,10 +72,10 @@ with the preamplifier's delay taken as 80 ps.
 
 | Code | typical | fast | slow |
 |---|---|---|---|
-| pu_code / pd_code | 51 / 56 | 19 / 34 | SLOW_PUPD |
-| vref_code | 8 | 7 | SLOW_VREF |
-| dly_units (thermometer count) | 30 | 32 | SLOW_DLY |
-| gate word / gate_delay | 3 / 7 | 3 / 7 | SLOW_GD |
+| pu_code / pd_code | 51 / 56 | 19 / 34 | 108 / 96 |
+| vref_code | 8 | 7 | 8 |
+| dly_units (thermometer count) | 30 | 32 | 6 |
+| gate word / gate_delay | 3 / 7 | 3 / 7 | 3 / 7 |
 
 ### Blocks
 
@@ -98,6 +102,24 @@ The channel loses 3.00 dB at 800 MHz over its 15 cm (`budget/link.py`,
 checked against the ngspice ladder by `tests/test_channel.py`).
 
 ![channel loss](doc/channel_loss.png)
+
+## Open items
+
+Besides the rows in `signoff/pending`, these block budgets of the design are
+not met yet. Each figure is from the block deck named, on the schematic.
+
+| Item | Budget | Figure |
+|---|---|---|
+| deser4 setup at slow | at least 100 ps | 84 ps of setup needed, from a 625 ps window (deser4_setup.cir) |
+| rxfe offset sigma | at most 2 mV | 2.3 mV, 16 mismatch seeds at typical (rxfe_threshold.cir) |
+| dly half-band range at fast | at least 1.4 ns | 1353 ps, codes 0 and 127 (dly_delay.cir) |
+| dly rise and fall delay | within 20 ps | 97 ps apart at code 127, slow corner (the lane's strobe sweep) |
+| dqs_gate steps | 625 ps | alternate by 39 ps |
+| rx_rst hold after the gate closes | longer than the strobe in flight | 2.3 to 2.9 ns, against up to 4.3 ns of dly and clkbuf at slow |
+| predrv size | about 60 MOSFETs | 74 |
+
+The lane still received every compared bit at all three corners in the runs
+above, because its transfer closes the gate a word after the last strobe edge.
 
 ## Running
 
