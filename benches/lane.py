@@ -109,9 +109,9 @@ def schedule(timeline, data_bytes, gate_word, vdd):
 
     rx_en wakes the receiver early. tx_en turns the drivers on one word
     before the strobe (a driven static-low preamble), the data words go
-    with the strobe, one more strobed word flushes the receive pipeline, the
-    strobe then stays driven low for a word in which the gate closes, and
-    the drivers turn off a word later."""
+    with the strobe (the caller's last byte only flushes the receive
+    pipeline), the strobe then stays driven low for a word in which the gate
+    closes, and the drivers turn off a word later."""
     names = ["rx_en", "tx_en", "dqs_en", "gate_en"] + [f"d{i}" for i in range(8)]
     waves = {name: Pwl(vdd) for name in names}
     first = FIRST_WORD
