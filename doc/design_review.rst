@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 and again after a second reading of the plan. Each finding below was worked
 as a concrete case. The table gives the failing case, its severity, the fix
-in the design and the test or run that covers it. Where the part is not built
+in the design and the test or run that covers it. The figures of the failing
+cases were worked out by hand from the plan, not simulated. Where the part is not built
 yet, the row names the key of ``signoff/pending`` that holds it.
 
 .. list-table::
@@ -32,9 +33,10 @@ yet, the row names the key of ``signoff/pending`` that holds it.
      - serious
      - The strobe is measured end to end from the DQS pad to the slicer
        clock, and the data from the DQ pad to the slicer input.
-     - The lane finds its delay code from the strobe path measured from the
-       pad (``strobe_path0_ps`` and the dly sweep at the corner). The model
-       side is not yet covered (``model``).
+     - The lane finds its delay code from the strobe measured from the pad
+       through dqs_rx and the gate in its short run, and through dly and
+       clkbuf in its sweep at the corner, and prints the remaining error as
+       ``sample_error_ps``. The model side is not yet covered (``model``).
    * - 3
      - A driver tabulated at the trained code gives a pad that never moves
        with the code on the model, so calibration times out.
@@ -122,7 +124,8 @@ yet, the row names the key of ``signoff/pending`` that holds it.
        and the drivers turn off a word later.
      - The lane ends every transfer so and compares every received bit,
        the last data byte included (``last_byte_ok``). Note that rx_rst's
-       hold of 2.3 to 2.9 ns after the gate closes is shorter than the
+       hold of 2.3 to 2.9 ns after the gate closes
+       (``benches/blocks/dqs_gate_delay.cir`` at typical, schematic) is shorter than the
        strobe still in the delay line at long codes at the slow corner, so
        the last byte relies on the gate closing a word after the last
        strobe edge, as the lane's transfer does.

@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and
-its fix. Figures are from schematic simulations of the block decks in
-``benches/blocks/`` unless the entry says otherwise.
+its fix. Every figure is from a schematic simulation: the block decks in
+``benches/blocks/`` for the blocks, ``python3 benches/channel.py --measure``
+and ``tests/test_channel.py`` for the channel, and
+``signoff sim signoff/souva.toml lane --corner C`` for the lane.
 
 Channel
 -------
