@@ -159,7 +159,7 @@ def control_lines(stop, table, probes):
             "quit", ".endc", ".end"]
 
 
-def deck(corner, found, waves, aggressors, stop, probes, receiver="slice"):
+def deck(corner, found, waves, aggressors, stop, probes, name, receiver="slice"):
     """Lane deck text.
 
     receiver "slice" puts slice B's whole receive half at the far end;
@@ -251,7 +251,7 @@ def deck(corner, found, waves, aggressors, stop, probes, receiver="slice"):
         lines.append("cl_gated b_gated 0 20f")
         lines.append("cl_rx_rst b_rx_rst 0 10f")
     lines.append("")
-    lines += control_lines(stop, "lane.txt", probes)
+    lines += control_lines(stop, f"{name}.txt", probes)
     return "\n".join(lines) + "\n"
 
 
@@ -263,10 +263,11 @@ TIMING_PROBES = ["v(wclk)", "v(xa.ser_dq)", "v(b_dq)", "v(b_dqs_t)", "v(b_dqs_c)
 
 
 def simulate(text, rundir, name):
+    """Run a deck that writes its waveforms to NAME.txt, and read them back.
+
+    Decks that run side by side in one folder need names of their own."""
     ngspice.run(text, rundir, name)
-    rundir = pathlib.Path(rundir)
-    (rundir / "lane.txt").rename(rundir / f"{name}.txt")
-    return measure.read_table(rundir / f"{name}.txt")
+    return measure.read_table(pathlib.Path(rundir) / f"{name}.txt")
 
 
 def after(times, t, what):
@@ -295,7 +296,7 @@ def clock_run(corner, vdd, mode, rundir):
     lines.append(".ic " + " ".join(f"v(xser_{name}.{node})={level * vdd}"
                                    for name, state in zip("ab", DIVIDER_STATES) for node, level in state.items()))
     stop = RESET_RELEASE + 6 * 4 * period
-    lines += control_lines(stop, "lane.txt", ["v(wclk_a)", "v(wclk_b)"])
+    lines += control_lines(stop, "clocks.txt", ["v(wclk_a)", "v(wclk_b)"])
     table = simulate("\n".join(lines) + "\n", rundir, "clocks")
     time = table["time"]
     edges = []
@@ -330,7 +331,7 @@ def strobe_delay_table(corner, vdd, mode, rundir):
             "cl_f clk_f 0 30f",
         ]
         # up to 3 ns of insertion and 2 ns of range at the slow corner in the half band
-        lines += control_lines(SETTLE + period + 6e-9, "lane.txt", ["v(in)", "v(clk_r)"])
+        lines += control_lines(SETTLE + period + 6e-9, f"strobe{code}.txt", ["v(in)", "v(clk_r)"])
         table = simulate("\n".join(lines) + "\n", rundir, f"strobe{code}")
         time = table["time"]
         delays = []
@@ -415,7 +416,7 @@ def find_codes(corner, vdd, vddq, mode, rundir):
         probe = {"pu": found["pu_code"], "pd": found["pd_code"], "vref": 8, "gate_delay": 0, "dly": 0,
                  "ck800": period}
         waves, stop = schedule(timeline, [0xFF, 0x00, 0xFF], FIRST_WORD, vdd)
-        text = deck(corner, probe, waves, (None, None), stop, TIMING_PROBES, receiver="timing")
+        text = deck(corner, probe, waves, (None, None), stop, TIMING_PROBES, "timing", receiver="timing")
         table = simulate(text, ngspice.prepare(rundir / "timing", corner), "timing")
         sweep = strobe.result()
     time = table["time"]
@@ -473,7 +474,7 @@ def segment(corner, vdd, vddq, found, start, count, rundir):
     # neighbours switch in step with dq's bits
     t_bits = timeline.edge(FIRST_WORD) + found["ser_latency"]
     aggressors = [serial_pwl(measure.prbs7(total + 16, seed), t_bits - 8 * ui, ui, vdd) for seed in SEED_AGGRESSOR]
-    text = deck(corner, found, waves, aggressors, stop, LANE_PROBES)
+    text = deck(corner, found, waves, aggressors, stop, LANE_PROBES, "lane")
     table = simulate(text, rundir, "lane")
     return stream, table, timeline
 

@@ -226,3 +226,9 @@ Bytes counted from a start-up glitch
    errors in bits that were received correctly. The bench now counts rclk
    edges from the gate's opening, as the receive FIFO does, and the same
    waveforms give no error.
+
+Strobe sweeps overwrote each other's waveforms
+   The sweep runs three codes at a time in one folder, and every deck wrote
+   the same file name before the bench renamed it, so one run of ``.ci/run``
+   stopped at typical when a thread renamed another's file. Each deck now
+   writes a file of its own name.
