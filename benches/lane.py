@@ -187,9 +187,9 @@ def deck(corner, found, waves, aggressors, stop, probes, name, receiver="slice")
     ]
     rst = Pwl(vdd, initial=1)
     rst.set(RESET_RELEASE, 0)
-    for name, wave in dict(waves, rst=rst).items():
-        lines.append(f"v{name} {name}_s 0 pwl({wave.spice()})")
-        lines.append(f"r{name} {name}_s {name} {SOURCE_OHM}")
+    for signal, wave in dict(waves, rst=rst).items():
+        lines.append(f"v{signal} {signal}_s 0 pwl({wave.spice()})")
+        lines.append(f"r{signal} {signal}_s {signal} {SOURCE_OHM}")
 
     lines += ["", "* slice a transmits"]
     a_ports = (["ck800", "rst", "tx_en", "dqs_en"] + [f"d{i}" for i in range(8)]

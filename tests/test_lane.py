@@ -115,3 +115,12 @@ def test_align_too_short_fails():
 def test_thermometer_and_bits():
     assert lane.thermometer(3, 8) == [1, 1, 1, 0, 0, 0, 0, 0]
     assert lane.bits(6, 3) == [0, 1, 1]
+
+
+def test_deck_writes_its_own_table():
+    timeline = lane.Timeline([5e-9 + 5e-9 * k for k in range(10)], 5e-9)
+    waves, stop = lane.schedule(timeline, [0x5A], lane.FIRST_WORD, 1.2)
+    found = {"pu": 51, "pd": 56, "vref": 8, "gate_delay": 0, "dly": 0, "ck800": PERIOD}
+    for name, receiver in (("timing", "timing"), ("lane", "slice")):
+        text = lane.deck("typical", found, waves, (None, None), stop, ["v(wclk)"], name, receiver=receiver)
+        assert f"wrdata {name}.txt v(wclk)" in text
