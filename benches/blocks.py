@@ -105,7 +105,8 @@ def timing_figures(table, vdd, edges):
 
     launch runs from that word-clock edge to bit 0 at the serialiser output,
     dqs_skew is the DQ edge minus the DQS edge there, pad_skew the same at
-    slice A's pads and pad_delay the serialiser output to the pad."""
+    slice A's pads and pad_delay the serialiser output to the pad. edge_rise and
+    edge_fall are the pad's 20 to 80 % times."""
     time = table["time"]
     start = edges[1] + stimulus.LAUNCH
     ser = stimulus.after(measure.crossings(time, table["v(xa.ser_dq)"], vdd / 2), start, "serialiser data edge")
@@ -118,7 +119,12 @@ def timing_figures(table, vdd, edges):
     dq = stimulus.after(measure.crossings(time, table["v(dq)"], pad_level), ser, "pad data edge")
     differential = table["v(dqs_t)"] - table["v(dqs_c)"]
     dqs = stimulus.after(measure.crossings(time, differential, 0.0), ser_dqs, "pad strobe edge")
-    return {"launch": ser - edges[1], "dqs_skew": ser - ser_dqs, "pad_delay": dq - ser, "pad_skew": dq - dqs}
+    # the pad's own edges into 50 ohm, 20 to 80 % of its swing: the lane's neighbours copy them
+    high = float(np.max(table["v(dq)"]))
+    edge_rise = measure.edge_time(time, table["v(dq)"], 0.0, high, True, ser)
+    edge_fall = measure.edge_time(time, table["v(dq)"], 0.0, high, False, dq)
+    return {"launch": ser - edges[1], "dqs_skew": ser - ser_dqs, "pad_delay": dq - ser, "pad_skew": dq - dqs,
+            "edge_rise": edge_rise, "edge_fall": edge_fall}
 
 
 def check_edges(table, vdd, edges, tolerance=5e-12):
@@ -204,9 +210,16 @@ def characterise(corner, rundir, speeds=("full", "half")):
     """Every block at the corner, then the model's parameters in rundir/model."""
     rundir = pathlib.Path(rundir)
     bands = (0, 1) if "half" in speeds else (0,)
+
+    def driver_and_steps():
+        # the step responses need the driver's codes, and run beside the long strobe sweep
+        driver = codes.driver_codes(rundir / "driver", corner)
+        line = steps.step_responses(rundir / "steps", corner, driver["pu_code"], driver["pd_code"], 16)
+        return driver, line
+
     jobs = {
         "strobe": lambda: strobe.strobe_table(rundir / "strobe", corner, bands=bands),
-        "driver": lambda: codes.driver_codes(rundir / "driver", corner),
+        "driver": driver_and_steps,
         "receiver": lambda: receiver.characterise(rundir / "receiver", corner),
         "timing": lambda: transmit_timing(rundir / "timing", corner),
         "gate_full": lambda: gate.gate_table(rundir / "gate_full", corner, "full"),
@@ -217,8 +230,7 @@ def characterise(corner, rundir, speeds=("full", "half")):
     # a full-speed run alone leaves the half-speed gate table to the full one, as with the
     # strobe's half band; the model reads it only at half speed
     found.setdefault("gate_half", found["gate_full"])
-    driver = found["driver"]
-    found["steps"] = steps.step_responses(rundir / "steps", corner, driver["pu_code"], driver["pd_code"], 16)
+    found["driver"], found["steps"] = found["driver"]
     model_dir = rundir / "model"
     params.write(model_dir, model_parameters(corner, found))
     return found, model_dir
@@ -264,7 +276,8 @@ def main():
     (rundir / "found.json").write_text(json.dumps(found, indent=1, default=float))
 
     # training on the model, then the transistor driver at the codes found
-    trained = {speed: icarus.train(model_dir, rundir / f"train_{speed}", speed) for speed in ("full", "half")}
+    trained = pool_map({speed: (lambda speed=speed: icarus.train(model_dir, rundir / f"train_{speed}", speed))
+                        for speed in ("full", "half")})
     full = trained["full"]
     shift = gate.PREAMBLE_WORD - LOGIC_PREAMBLE_WORD
     driver = (full["pu_code"], full["pd_code"])

@@ -5,11 +5,11 @@
     python3 benches/icarus.py train --params DIR --speed full
 """
 import argparse
+import concurrent.futures
 import json
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -20,6 +20,7 @@ DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_typical"
 CASES = (
     "training",
     "zq_open",
+    "calibrate_only",
     "latency_75",
     "reset_vref",
     "prbs_errors",
@@ -28,6 +29,11 @@ CASES = (
     "divider_states",
 )
 RESET_CASE = "reset"
+# the training case trains first and prints the codes it found; the later cases that only
+# need a trained lane load them through the registers instead of training again
+TRAINING_CASE = "training"
+CODE_KEYS = ("pu_code", "pd_code", "vref_code", "dly_code", "latency")
+WORKERS = 3
 SPEEDS = ("full", "half")
 
 TRAIN_KEYS = (
@@ -122,15 +128,16 @@ def compile_bench(bench, rundir):
 
 
 def simulate(image, plusargs, log):
-    """Run one vvp image; returns (return code, printed text, CPU seconds)."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Run one vvp image; returns (return code, printed text, CPU seconds).
+
+    The CPU time is this run's own, so that runs side by side are not counted twice."""
     command = [tool("vvp"), "-n", str(image)] + [f"+{key}={value}" for key, value in plusargs.items()]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = done.stdout + done.stderr
-    pathlib.Path(log).write_text(text)
-    return done.returncode, text, cpu
+    log = pathlib.Path(log)
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT, cwd=ROOT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, log.read_text(), usage.ru_utime + usage.ru_stime
 
 
 def check_params(param_dir):
@@ -226,10 +233,29 @@ def case_failures(result):
     return count
 
 
-def run_case(image, params, case, rundir):
+def parse_codes(text):
+    """The codes that the training case printed, as plusargs for the later cases."""
+    values = {}
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line.startswith("TRAIN"):
+            continue
+        match = TRAIN.match(line)
+        if not match:
+            raise GarbledOutput(f"garbled line: {line}")
+        values[match.group(1)] = int(match.group(2))
+    missing = [key for key in CODE_KEYS if key not in values]
+    if missing:
+        raise GarbledOutput("the training case printed no " + ", ".join(missing))
+    return {key: values[key] for key in CODE_KEYS}
+
+
+def run_case(image, params, case, rundir, codes=None):
     """One case of the compiled logic bench; a case that exits with an error has not ended."""
-    code, text, seconds = simulate(image, {"params": params, "case": case}, pathlib.Path(rundir) / f"{case}.log")
+    plusargs = {"params": params, "case": case} | (codes or {})
+    code, text, seconds = simulate(image, plusargs, pathlib.Path(rundir) / f"{case}.log")
     result = parse_case(text, case)
+    result["text"] = text
     result["return_code"] = code
     result["cpu_seconds"] = seconds
     if code != 0:
@@ -244,7 +270,19 @@ def logic(param_dir, rundir):
     params = check_params(param_dir)
     rundir = pathlib.Path(rundir)
     image = compile_bench("logic_tb", rundir)
-    results = {case: run_case(image, params, case, rundir) for case in CASES + (RESET_CASE,)}
+    results = {TRAINING_CASE: run_case(image, params, TRAINING_CASE, rundir)}
+    try:
+        codes = parse_codes(results[TRAINING_CASE]["text"])
+    except GarbledOutput:
+        # the cases that need codes then die, and count as failed
+        codes = {}
+    later = [case for case in CASES + (RESET_CASE,) if case != TRAINING_CASE]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {case: pool.submit(run_case, image, params, case, rundir, codes) for case in later}
+        results.update({case: future.result() for case, future in futures.items()})
+    results = {case: results[case] for case in CASES + (RESET_CASE,)}
+    for result in results.values():
+        result.pop("text")
     cpu = sum(result["cpu_seconds"] for result in results.values())
     reset = results[RESET_CASE]
     figures = {

@@ -45,6 +45,10 @@ OPTIONS = [
 ]
 # the model's pad waveform is sampled this finely for its eye
 MODEL_STEP = 5e-12
+# the neighbours are bench sources with the driver's impedance, its calibration target,
+# and the driver's edges: a linear ramp's 20 to 80 % time is 0.6 of the whole ramp
+AGGRESSOR_OHM = 50.0
+RAMP_FRACTION = 0.6
 
 
 def bits(value, width):
@@ -102,11 +106,27 @@ def schedule(timeline, data_bytes, gate_word, vdd):
     return waves, timeline.edge(last + 3)
 
 
-def serial_pwl(stream, t_first, ui, vdd):
-    wave = Pwl(vdd)
+def aggressor_pwl(stream, t_first, ui, high, rise, fall):
+    """Bench source of one neighbour, idle low before its first bit.
+
+    Bit k's edge is a linear ramp centred at t_first + k ui whose 20 to 80 %
+    time is rise or fall, as the driver's edges at its pad."""
+    if len(stream) == 0:
+        raise ValueError("a neighbour needs bits")
+    if not (0 < rise and 0 < fall and max(rise, fall) / RAMP_FRACTION < ui):
+        raise ValueError(f"edges of {rise * 1e12:.1f} and {fall * 1e12:.1f} ps do not fit in a bit")
+    points, level = [(0.0, 0.0)], 0
     for k, bit in enumerate(stream):
-        wave.set(t_first + k * ui, int(bit))
-    return wave
+        bit = int(bit)
+        if bit == level:
+            continue
+        whole = (rise if bit else fall) / RAMP_FRACTION
+        t = t_first + k * ui
+        if t - whole / 2 <= points[-1][0]:
+            raise ValueError("the neighbour's first edge starts before time zero")
+        points += [(t - whole / 2, level * high), (t + whole / 2, bit * high)]
+        level = bit
+    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
 def deck(corner, found, waves, aggressors, stop, probes, name):
@@ -144,17 +164,12 @@ def deck(corner, found, waves, aggressors, stop, probes, name):
     for pin in ("dq", "dqs_t", "dqs_c"):
         lines.append(f"xa_odt_{pin} a_{pin} tie0 0 odt")
 
-    lines += ["", "* neighbours, driven by copies of the predriver and driver"]
-    code_pins = " ".join([tie(b) for b in pu] + [tie(b) for b in pd])
+    lines += ["", "* neighbours: bench sources with the driver's impedance and edges, as the specification's lane"]
     for side, wave in zip(("n1", "n2"), aggressors):
         if wave is None:
             continue
-        gates_u = " ".join(f"{side}_gu{x}" for x in [""] + list(range(7)))
-        gates_d = " ".join(f"{side}_gd{x}" for x in [""] + list(range(7)))
-        lines.append(f"v{side} {side}_s 0 pwl({wave.spice()})")
-        lines.append(f"r{side} {side}_s {side}_din {stimulus.SOURCE_OHM}")
-        lines.append(f"x{side}_pre {side}_din tx_en {code_pins} {gates_u} {gates_d} vdd_x 0 predrv")
-        lines.append(f"x{side}_drv a_{side} {gates_u} {gates_d} vddq_x 0 drv")
+        lines.append(f"v{side} {side}_s 0 pwl({wave})")
+        lines.append(f"r{side} {side}_s a_{side} {AGGRESSOR_OHM:g}")
     for side in ("n1", "n2"):
         lines.append(f"x{side}_pad_a a_{side} vdd_x vddq_x 0 pad")
         lines.append(f"x{side}_pad_b b_{side} vdd_x vddq_x 0 pad")
@@ -213,9 +228,10 @@ def segment(corner, vdd, vddq, found, start, count, rundir):
     stream, data, neighbours = transfer(start, count)
     timeline = Timeline(found["wclk"], 4 * period)
     waves, stop = schedule(timeline, data, found["gate_word"], vdd)
-    # neighbours switch in step with dq's bits, from a byte before the first
-    t_bits = timeline.edge(FIRST_WORD) + found["launch"]
-    aggressors = [serial_pwl(bits_, t_bits - 8 * ui, ui, vdd) for bits_ in neighbours]
+    # neighbours switch at the victim's pad edges, from a byte before its first bit
+    t_pad = timeline.edge(FIRST_WORD) + found["launch"] + found["pad_delay"]
+    aggressors = [aggressor_pwl(bits_, t_pad - 8 * ui, ui, vddq, found["edge_rise"], found["edge_fall"])
+                  for bits_ in neighbours]
     text = deck(corner, found, waves, aggressors, stop, LANE_PROBES, "lane")
     table = stimulus.simulate(text, rundir, "lane")
     return stream, table, timeline
@@ -383,7 +399,8 @@ def main():
     found = {"pu": trained["pu_code"], "pd": trained["pd_code"], "vref": trained["vref_code"],
              "dly": trained["dly_code"], "band": 0, "gate_word": trained["gate_word"],
              "gate_delay": trained["gate_delay"], "ck800": CK800["full"], "wclk": timing["wclk"],
-             "launch": timing["launch"]}
+             "launch": timing["launch"], "pad_delay": timing["pad_delay"], "edge_rise": timing["edge_rise"],
+             "edge_fall": timing["edge_fall"]}
     (rundir / "codes.json").write_text(json.dumps(found, indent=1))
 
     per = -(-args.bits // args.segments)

@@ -43,6 +43,25 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def edge_time(time, signal, low, high, rising, after, fraction=0.2):
+    """Time from fraction to 1 - fraction of the swing low..high, on the first edge
+    in one direction after a time (20 to 80 % by default)."""
+    if not high > low:
+        raise ValueError(f"the high level {high:g} is not above the low level {low:g}")
+    first, last = low + fraction * (high - low), low + (1 - fraction) * (high - low)
+    if not rising:
+        first, last = last, first
+    starts = crossings(time, signal, first, rising)
+    starts = starts[starts > after]
+    if starts.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} edge after {after * 1e9:.3f} ns")
+    ends = crossings(time, signal, last, rising)
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise ValueError("the edge never completes its swing")
+    return float(ends[0] - starts[0])
+
+
 def sample_bytes(time, rxd, rclk, level, skew, after=None):
     """Bytes on rxd[0..7], sampled skew after each rising edge of rclk.
 

@@ -30,6 +30,7 @@ module regs (
 
     output logic        idle,
     output logic        odt_off,
+    output logic        calibrate_only,
     output logic [3:0]  burst_words,
     output logic [6:0]  pu_code,
     output logic [6:0]  pd_code,
@@ -69,6 +70,7 @@ module regs (
         if (rst) begin
             idle <= 1'b0;
             odt_off <= 1'b0;
+            calibrate_only <= 1'b0;
             burst_words <= 4'd8;
             pu_code <= 7'd64;
             pd_code <= 7'd64;
@@ -96,7 +98,7 @@ module regs (
             // host writes win over training
             if (we) begin
                 case (addr)
-                    MODE: {odt_off, idle} <= wdata[1:0];
+                    MODE: {calibrate_only, odt_off, idle} <= wdata[2:0];
                     BURST_WORDS: burst_words <= at_least(wdata[3:0], 4'd2);
                     PU_CODE: pu_code <= wdata[6:0];
                     PD_CODE: pd_code <= wdata[6:0];
@@ -113,7 +115,7 @@ module regs (
 
     always_comb begin
         case (addr)
-            MODE: rdata = {14'd0, odt_off, idle};
+            MODE: rdata = {13'd0, calibrate_only, odt_off, idle};
             STATUS: rdata = status;
             ERROR_FLAGS: rdata = error_flags;
             CHECK_ERRORS: rdata = check_errors;

@@ -71,7 +71,7 @@ module souva_top (
     localparam logic [15:0] MARKER = second_word(SEED);
 
     // registers
-    logic        idle, odt_off;
+    logic        idle, odt_off, calibrate_only;
     logic [3:0]  burst_words;
     logic [6:0]  reg_pu, reg_pd, reg_dly;
     logic [4:0]  reg_vref;
@@ -125,7 +125,7 @@ module souva_top (
         .status(status), .error_flags(error_flags), .check_errors(check_errors), .train_cycles(train_cycles),
         .first_delay(first_delay), .vref_low(vref_low), .vref_high(vref_high), .eye_width(eye_width),
         .pd_steps(pd_steps), .pu_steps(pu_steps),
-        .idle(idle), .odt_off(odt_off), .burst_words(burst_words), .pu_code(reg_pu), .pd_code(reg_pd),
+        .idle(idle), .odt_off(odt_off), .calibrate_only(calibrate_only), .burst_words(burst_words), .pu_code(reg_pu), .pd_code(reg_pd),
         .vref_code(reg_vref), .dly_code(reg_dly), .latency(latency),
         .gate_word_full(gate_word_full), .gate_delay_full(gate_delay_full),
         .gate_word_half(gate_word_half), .gate_delay_half(gate_delay_half)
@@ -137,7 +137,7 @@ module souva_top (
     vref_settle settle (.wclk(wclk), .rst(rst), .vref_code(vref_code), .ready(vref_ready));
 
     trainer training (
-        .wclk(wclk), .rst(rst), .start(train_start), .vref_ready(vref_ready && awake),
+        .wclk(wclk), .rst(rst), .start(train_start), .calibrate_only(calibrate_only), .vref_ready(vref_ready && awake),
         .zq_start(zq_start), .zq_abort(zq_abort), .zq_done(zq_done),
         .zq_pd_timeout(zq_pd_timeout), .zq_pu_timeout(zq_pu_timeout),
         .eye_start(eye_start), .eye_abort(eye_abort), .eye_done(eye_done), .eye_failure(eye_failure),

@@ -2,6 +2,8 @@ module trainer (
     input  logic        wclk,
     input  logic        rst,
     input  logic        start,
+    // a start with calibrate_only set calibrates the driver and ends, keeping the receiver's codes
+    input  logic        calibrate_only,
     input  logic        vref_ready,
     output logic        zq_start,
     output logic        zq_abort,
@@ -49,6 +51,7 @@ module trainer (
     logic [14:0] limit;
     logic [3:0]  tries;
     logic        requested;
+    logic        only_zq;
     logic        seen;
     logic [7:0]  seen_position;
 
@@ -76,6 +79,7 @@ module trainer (
             timer <= '0;
             tries <= '0;
             requested <= 1'b0;
+            only_zq <= 1'b0;
             seen <= 1'b0;
             seen_position <= '0;
             zq_start <= 1'b0;
@@ -114,6 +118,7 @@ module trainer (
                         check_errors <= '0;
                         cycles <= '0;
                         timer <= '0;
+                        only_zq <= calibrate_only;
                         state <= VREF;
                     end
                 end
@@ -137,9 +142,13 @@ module trainer (
                                        | (zq_pu_timeout ? flag(ZQ_PU_SEARCH) : 16'd0);
                         if (error == 4'd0)
                             error <= zq_pd_timeout ? ZQ_PD_SEARCH : zq_pu_timeout ? ZQ_PU_SEARCH : 4'd0;
-                        eye_start <= 1'b1;
                         timer <= '0;
-                        state <= EYE;
+                        if (only_zq) begin
+                            state <= FINISH;
+                        end else begin
+                            eye_start <= 1'b1;
+                            state <= EYE;
+                        end
                     end else if (timer == limit) begin
                         zq_abort <= 1'b1;
                         error <= (error == 4'd0) ? ZQ_TIMEOUT : error;

@@ -18,6 +18,7 @@ module lane;
     localparam logic [4:0] RX_LATENCY = 5'h09;
     localparam logic [4:0] GATE_FULL = 5'h0a;
     localparam logic [4:0] GATE_HALF = 5'h0b;
+    localparam logic [4:0] ZQ_STEPS = 5'h10;
 
     localparam logic [2:0] PHASE_CHECK = 3'd5;
 

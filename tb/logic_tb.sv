@@ -14,6 +14,10 @@ module logic_tb;
     localparam int IDLE_EXIT_LIMIT = 32;
     // leaves about 100 ps to either edge of the 0.64 UI eye budgeted at the slow corner
     localparam real CENTRE_TOLERANCE = 0.15;
+    // the logic's own wait after a VREF change, and some
+    localparam int VREF_WAIT = 300;
+    // the VREF wait and both driver searches, far short of the eye scan's 20,000
+    localparam int CALIBRATION_LIMIT = 4096;
 
     lane lane ();
 
@@ -55,6 +59,35 @@ module logic_tb;
                              lane.pu_code[s], lane.pd_code[s], value));
     endtask
 
+    // the codes that the training case found, handed to the later cases by the runner as
+    // plusargs, so that only the training case and the cases about training train the lane
+    task automatic load_trained();
+        int code [0:4];
+        int found;
+        string key [0:4] = '{"pu_code", "pd_code", "vref_code", "dly_code", "latency"};
+        for (int k = 0; k < 5; k++) begin
+            if (!$value$plusargs({key[k], "=%d"}, found))
+                $fatal(1, "logic_tb: case %s needs +%s from the training case", lane.case_name, key[k]);
+            code[k] = found;
+        end
+        lane.reg_write(A, lane.PU_CODE, 16'(code[0]));
+        lane.reg_write(A, lane.PD_CODE, 16'(code[1]));
+        lane.reg_write(B, lane.VREF_CODE, 16'(code[2]));
+        lane.reg_write(B, lane.DLY_CODE, 16'(code[3]));
+        lane.reg_write(B, lane.RX_LATENCY, 16'(code[4]));
+        // the VREF ladder settles as after a change in training
+        lane.wait_wclk(B, VREF_WAIT);
+    endtask
+
+    task automatic print_trained();
+        lane.reg_read(B, lane.RX_LATENCY, value);
+        $display("TRAIN pu_code = %0d", lane.pu_code[A]);
+        $display("TRAIN pd_code = %0d", lane.pd_code[A]);
+        $display("TRAIN vref_code = %0d", lane.vref_code[B]);
+        $display("TRAIN dly_code = %0d", lane.thermometer_count(lane.dly_units[B]));
+        $display("TRAIN latency = %0d", value[7:0]);
+    endtask
+
     task automatic train_lane(input bit both_ways);
         lane.train_both(TRAINING_LIMIT, clocks_a, clocks_b);
         expect_calibrated(A, clocks_a);
@@ -70,6 +103,7 @@ module logic_tb;
     task automatic case_training();
         bring_up("training", 4 * TRAINING_LIMIT);
         train_lane(1'b1);
+        print_trained();
         lane.reg_read(B, lane.CHECK_ERRORS, value);
         lane.check(value == 16'd0, $sformatf("slice B counted %0d errors in its final PRBS words", value));
         expect_words(A, BURSTS, "user words from A to B");
@@ -121,6 +155,29 @@ module logic_tb;
         lane.check(value == 16'(pd_before), $sformatf("PD_CODE reads %0d", value));
     endtask
 
+    // a start with calibrate_only set calibrates the driver and ends, keeping the receiver's codes
+
+    task automatic case_calibrate_only();
+        int clocks;
+        bring_up("calibrate_only", 2 * CALIBRATION_LIMIT);
+        lane.reg_write(B, lane.VREF_CODE, 16'd21);
+        lane.reg_write(B, lane.DLY_CODE, 16'd77);
+        lane.reg_write(B, lane.MODE, 16'h0004);
+        lane.train(B, CALIBRATION_LIMIT, clocks);
+        lane.check(lane.train_done[B] === 1'b1 && clocks < CALIBRATION_LIMIT,
+                   $sformatf("calibration alone done in %0d wclk (limit %0d)", clocks, CALIBRATION_LIMIT));
+        lane.check(lane.train_error[B] === 4'd0, $sformatf("train_error %0d", lane.train_error[B]));
+        lane.reg_read(B, lane.ZQ_STEPS, value);
+        lane.check(value[7:0] != 8'd0 && value[15:8] != 8'd0,
+                   $sformatf("both searches stepped (%0d pull-down, %0d pull-up)", value[7:0], value[15:8]));
+        lane.reg_read(B, lane.VREF_CODE, value);
+        lane.check(value == 16'd21, $sformatf("VREF_CODE kept at %0d", value));
+        lane.reg_read(B, lane.DLY_CODE, value);
+        lane.check(value == 16'd77, $sformatf("DLY_CODE kept at %0d", value));
+        lane.check(lane.dly_units[B] === {128{1'b1}} >> (128 - 77),
+                   $sformatf("dly_units %h at the port", lane.dly_units[B]));
+    endtask
+
     // 75 bits of extra receive latency at slice B: nine bytes and three bits. The model holds
     // the extra bits across bursts, so a burst's tail arrives in the next one and only the
     // repeated PRBS bursts of training can be checked as whole words.
@@ -130,8 +187,8 @@ module logic_tb;
         logic signed [7:0] moved;
         int delay, retrained;
         real shift;
-        bring_up("latency_75", 4 * TRAINING_LIMIT);
-        train_lane(1'b0);
+        bring_up("latency_75", 2 * TRAINING_LIMIT);
+        load_trained();
         lane.reg_read(B, lane.RX_LATENCY, latency);
         delay = lane.thermometer_count(lane.dly_units[B]);
 
@@ -231,13 +288,12 @@ module logic_tb;
 
     task automatic case_prbs_errors();
         int expected;
-        bring_up("prbs_errors", 3 * TRAINING_LIMIT);
+        bring_up("prbs_errors", 2 * TRAINING_LIMIT);
         expected = 0;
         for (int k = 0; k < 3; k++)
             expected += $countones(flip_mask[k]);
 
-        lane.train(A, TRAINING_LIMIT, clocks_a);
-        expect_calibrated(A, clocks_a);
+        load_trained();
         @(posedge lane.wclk_b);
         lane.train_start[B] <= 1'b1;
         @(posedge lane.wclk_b);
@@ -305,8 +361,8 @@ module logic_tb;
     string parity_name [0:1] = '{"even", "odd"};
 
     task automatic case_gate_parity();
-        bring_up("gate_parity", 3 * TRAINING_LIMIT);
-        train_lane(1'b0);
+        bring_up("gate_parity", TRAINING_LIMIT);
+        load_trained();
         for (int parity = 0; parity < 2; parity++) begin
             do
                 @(negedge lane.wclk_b);
@@ -328,7 +384,7 @@ module logic_tb;
 
     task automatic case_divider_states();
         real edge_a, edge_b, worst;
-        lane.begin_case("divider_states", 3 * TRAINING_LIMIT);
+        lane.begin_case("divider_states", TRAINING_LIMIT);
         lane.divider_rst = 1'b0;
         lane.start_clock(1'b0);
         repeat (4) @(posedge lane.ck800);
@@ -350,7 +406,7 @@ module logic_tb;
             if (edge_a - edge_b > worst) worst = edge_a - edge_b;
         end
         lane.check(worst == 0.0, $sformatf("after reset the word clocks rise %0.0f ps apart at most", worst));
-        train_lane(1'b0);
+        load_trained();
         expect_words(A, BURSTS, "user words from A to B");
     endtask
 
@@ -388,6 +444,7 @@ module logic_tb;
             $fatal(1, "logic_tb needs +case=NAME");
         if (name == "training") case_training();
         else if (name == "zq_open") case_zq_open();
+        else if (name == "calibrate_only") case_calibrate_only();
         else if (name == "latency_75") case_latency_75();
         else if (name == "reset_vref") case_reset_vref();
         else if (name == "prbs_errors") case_prbs_errors();

@@ -21,7 +21,11 @@ module train_tb;
         lane.begin_case("train", 2 * TRAINING_LIMIT + 4000);
         lane.start_clock(speed == "half");
         lane.reset_lane();
-        lane.train_both(TRAINING_LIMIT, clocks_a, clocks_b);
+        // slice A only calibrates its driver: the lane sends from A to B
+        lane.reg_write(A, lane.MODE, 16'h0004);
+        lane.train(A, TRAINING_LIMIT, clocks_a);
+        lane.reg_write(A, lane.MODE, 16'h0000);
+        lane.train(B, TRAINING_LIMIT, clocks_b);
 
         lane.reg_read(B, speed == "half" ? lane.GATE_HALF : lane.GATE_FULL, gate);
         lane.reg_read(B, lane.RX_LATENCY, latency);
@@ -37,7 +41,7 @@ module train_tb;
         $display("TRAIN training_clocks = %0d", clocks_b);
         $display("TRAIN train_error = %0d", lane.train_error[B]);
         $display("TRAIN train_done = %0d", lane.train_done[B] === 1'b1);
-        $display("TRAIN training_clocks_a = %0d", clocks_a);
+        $display("TRAIN calibration_clocks_a = %0d", clocks_a);
         $display("TRAIN train_error_a = %0d", lane.train_error[A]);
         $display("TRAIN train_done_a = %0d", lane.train_done[A] === 1'b1);
 

@@ -23,7 +23,7 @@ def clock_table(late=1e-12, count=8):
     return {"time": time, "v(wclk_a)": wclk["a"], "v(wclk_b)": wclk["b"]}
 
 
-def timing_table(edges, launch=1.36e-9, skew=5e-12, pad=280e-12, strobe_lead=40e-12):
+def timing_table(edges, launch=1.36e-9, skew=5e-12, pad=280e-12, strobe_lead=40e-12, rise=50e-12, fall=50e-12):
     time = np.arange(0.0, 45e-9, 2e-12)
     # bit 0 of the byte taken at edges[1], alone high; the strobe toggles from it on
     bit0 = edges[1] + launch
@@ -31,7 +31,7 @@ def timing_table(edges, launch=1.36e-9, skew=5e-12, pad=280e-12, strobe_lead=40e
     ser_dqs = np.zeros_like(time)
     for k in range(8):
         ser_dqs += ramp(time, bit0 - skew + k * PERIOD, 0, 1.2) - ramp(time, bit0 - skew + (k + 0.5) * PERIOD, 0, 1.2)
-    dq = ramp(time, bit0 + pad, 0, 0.2) - ramp(time, bit0 + pad + PERIOD / 2, 0, 0.2)
+    dq = ramp(time, bit0 + pad, 0, 0.2, rise) - ramp(time, bit0 + pad + PERIOD / 2, 0, 0.2, fall)
     dqs_t = np.zeros_like(time)
     for k in range(8):
         first = bit0 + pad - strobe_lead + k * PERIOD
@@ -57,6 +57,18 @@ def test_timing_figures_known_answer():
     assert figures["dqs_skew"] == pytest.approx(5e-12, abs=2e-12)
     assert figures["pad_delay"] == pytest.approx(280e-12, abs=2e-12)
     assert figures["pad_skew"] == pytest.approx(40e-12, abs=3e-12)
+    assert figures["edge_rise"] == pytest.approx(30e-12, abs=1e-12)
+    assert figures["edge_fall"] == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_timing_figures_pad_edges_each_way():
+    edges = 5.6e-9 + WORD * np.arange(6)
+    figures = blocks.timing_figures(timing_table(edges, rise=120e-12, fall=40e-12), 1.2, edges)
+    assert figures["edge_rise"] == pytest.approx(72e-12, abs=1e-12)
+    assert figures["edge_fall"] == pytest.approx(24e-12, abs=1e-12)
+    figures = blocks.timing_figures(timing_table(edges, rise=40e-12, fall=120e-12), 1.2, edges)
+    assert figures["edge_rise"] == pytest.approx(24e-12, abs=1e-12)
+    assert figures["edge_fall"] == pytest.approx(72e-12, abs=1e-12)
 
 
 def test_timing_figures_sign_of_the_skews():

@@ -28,6 +28,43 @@ TRAIN train_done = 1
 """
 
 
+CODES_TEXT = """\
+TRAIN pu_code = 43
+TRAIN pd_code = 54
+TRAIN vref_code = 7
+TRAIN dly_code = 65
+TRAIN latency = 4
+"""
+
+
+def test_codes_from_the_training_case():
+    assert icarus.parse_codes(CODES_TEXT + CASE_TEXT) == {
+        "pu_code": 43, "pd_code": 54, "vref_code": 7, "dly_code": 65, "latency": 4}
+
+
+def test_codes_missing_or_garbled_raise():
+    with pytest.raises(icarus.GarbledOutput):
+        icarus.parse_codes(CODES_TEXT.replace("TRAIN latency = 4\n", ""))
+    with pytest.raises(icarus.GarbledOutput):
+        icarus.parse_codes(CODES_TEXT.replace("= 65", "= 6x5"))
+
+
+def test_cases_without_codes_die(tmp_path, monkeypatch):
+    """A training case that prints no codes leaves the later cases none."""
+    seen = {}
+
+    def fake_simulate(image, plusargs, log):
+        seen[plusargs["case"]] = plusargs
+        return 0, f"PASS {plusargs['case']}: fine\nDONE {plusargs['case']} checks = 1 failures = 0\n", 0.1
+
+    monkeypatch.setattr(icarus, "compile_bench", lambda bench, rundir: tmp_path / "logic_tb.vvp")
+    monkeypatch.setattr(icarus, "simulate", fake_simulate)
+    (tmp_path / "params").mkdir()
+    (tmp_path / "params" / "main.txt").write_text("# canned\n")
+    icarus.logic(tmp_path / "params", tmp_path)
+    assert "pu_code" not in seen["latency_75"]
+
+
 def test_case_counts():
     result = icarus.parse_case(CASE_TEXT, "training")
     assert result == {"passes": 2, "failures": 1, "errors": 0, "done": True, "aborted": False}
@@ -149,8 +186,13 @@ def test_logic_figures_from_canned_runs(tmp_path, monkeypatch):
     def fake_compile(bench, rundir):
         return tmp_path / "logic_tb.vvp"
 
+    seen = {}
+
     def fake_simulate(image, plusargs, log):
         case = plusargs["case"]
+        seen[case] = plusargs
+        if case == "training":
+            return 0, CODES_TEXT + "PASS training: fine\nDONE training checks = 1 failures = 0\n", 0.1
         if case == "zq_open":
             return 1, "FATAL: model parameters missing\n", 0.1
         if case == "registers":
@@ -170,7 +212,10 @@ def test_logic_figures_from_canned_runs(tmp_path, monkeypatch):
     figures = icarus.logic(params, tmp_path)
     # zq_open died (1 for the error line, 1 for no end), registers failed once, gate_parity twice
     assert figures["failures"] == 5
-    assert figures["cases"] == 6
+    assert figures["cases"] == 7
     assert figures["reset_unknown_outputs"] == 1
     assert figures["died"] == ["zq_open"]
     assert figures["aborted"] == ["gate_parity"]
+    # the later cases get the training case's codes, and the training case none
+    assert seen["latency_75"]["pu_code"] == 43 and seen["latency_75"]["latency"] == 4
+    assert "pu_code" not in seen["training"]

@@ -121,3 +121,40 @@ def test_transfer_appends_a_flush_byte():
     assert data[0] == int("".join(str(b) for b in stream[:8][::-1]), 2)
     assert [len(n) for n in neighbours] == [88, 88]
     assert not np.array_equal(neighbours[0], neighbours[1])
+
+
+def pwl_points(text):
+    values = [float(v) for v in text.split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_aggressor_edges_known_answer_each_way():
+    ui = 625e-12
+    for rise, fall in ((60e-12, 30e-12), (30e-12, 60e-12)):
+        points = pwl_points(lane.aggressor_pwl([0, 1, 1, 0], 1e-9, ui, 0.4, rise, fall))
+        assert points[0] == (0.0, 0.0)
+        (t0, v0), (t1, v1), (t2, v2), (t3, v3) = points[1:]
+        # bit 1 rises about 1 ns + 1 UI, bit 3 falls about 1 ns + 3 UI
+        assert (t0 + t1) / 2 == pytest.approx(1e-9 + ui, abs=0.1e-12)
+        assert t1 - t0 == pytest.approx(rise / 0.6, abs=0.1e-12)
+        assert (v0, v1) == (0.0, 0.4)
+        assert (t2 + t3) / 2 == pytest.approx(1e-9 + 3 * ui, abs=0.1e-12)
+        assert t3 - t2 == pytest.approx(fall / 0.6, abs=0.1e-12)
+        assert (v2, v3) == (0.4, 0.0)
+
+
+def test_aggressor_starts_low_and_rises_on_a_first_one():
+    points = pwl_points(lane.aggressor_pwl([1, 0], 1e-9, 625e-12, 0.4, 60e-12, 60e-12))
+    assert points[1][1] == 0.0 and points[2][1] == 0.4
+    assert (points[1][0] + points[2][0]) / 2 == pytest.approx(1e-9, abs=0.1e-12)
+
+
+def test_aggressor_refuses_missing_bits_or_impossible_edges():
+    with pytest.raises(ValueError):
+        lane.aggressor_pwl([], 1e-9, 625e-12, 0.4, 60e-12, 60e-12)
+    with pytest.raises(ValueError):
+        lane.aggressor_pwl([0, 1], 1e-9, 625e-12, 0.4, 400e-12, 60e-12)
+    with pytest.raises(ValueError):
+        lane.aggressor_pwl([0, 1], 1e-9, 625e-12, 0.4, 60e-12, -1e-12)
+    with pytest.raises(ValueError):
+        lane.aggressor_pwl([1, 0], 10e-12, 625e-12, 0.4, 60e-12, 60e-12)

@@ -190,3 +190,39 @@ def test_read_table_rejects_garbled(tmp_path):
         measure.read_table(empty)
     with pytest.raises(OSError):
         measure.read_table(tmp_path / "missing.txt")
+
+
+def pulse(rise, fall, start=1e-9, width=2e-9, high=0.2):
+    """0 to high with a linear rise of rise seconds, then back with a fall of fall seconds."""
+    time = np.arange(0.0, 6e-9, 1e-12)
+    up = np.clip((time - start) / rise, 0.0, 1.0)
+    down = np.clip((time - start - width) / fall, 0.0, 1.0)
+    return time, high * (up - down)
+
+
+def test_edge_time_known_answer_each_way():
+    time, wave = pulse(100e-12, 40e-12)
+    assert measure.edge_time(time, wave, 0.0, 0.2, True, 0.0) == pytest.approx(60e-12, abs=1e-12)
+    assert measure.edge_time(time, wave, 0.0, 0.2, False, 0.0) == pytest.approx(24e-12, abs=1e-12)
+    # the other way round, so that a swapped edge cannot pass
+    time, wave = pulse(40e-12, 100e-12)
+    assert measure.edge_time(time, wave, 0.0, 0.2, True, 0.0) == pytest.approx(24e-12, abs=1e-12)
+    assert measure.edge_time(time, wave, 0.0, 0.2, False, 0.0) == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_edge_time_takes_the_first_edge_after_the_time_given():
+    time, first = pulse(100e-12, 100e-12, start=0.5e-9, width=1e-9)
+    _, second = pulse(40e-12, 40e-12, start=3e-9, width=1e-9)
+    wave = first + second
+    assert measure.edge_time(time, wave, 0.0, 0.2, True, 2e-9) == pytest.approx(24e-12, abs=1e-12)
+
+
+def test_edge_time_fails_without_an_edge_or_a_swing():
+    time, wave = pulse(100e-12, 40e-12)
+    with pytest.raises(ValueError):
+        measure.edge_time(time, wave, 0.0, 0.2, True, 4e-9)
+    with pytest.raises(ValueError):
+        measure.edge_time(time, wave, 0.2, 0.2, True, 0.0)
+    # a pulse that stops at half its swing never completes the edge
+    with pytest.raises(ValueError):
+        measure.edge_time(time, wave / 2, 0.0, 0.2, True, 0.0)

@@ -55,6 +55,9 @@ At each corner the lane bench characterises the blocks, writes the model's
 parameters, trains the logic on the model in Icarus, and then sends 128 bits
 of PRBS7 on DQ with PRBS7 neighbours of other seeds, through pads, packages
 and the channel, to slice B's receive half at the codes that the logic found.
+The neighbours are bench sources behind 50 ohm, the driver's calibrated
+impedance, with the 20 to 80 % edges of slice A's own pad, switching at the
+victim's pad edges.
 Every byte that slice B deserialises is compared with the bits sent. About
 130 bits at a corner prove no error rate: they show a working lane.
 
@@ -73,7 +76,7 @@ The eye is measured at slice B's DQ pad against the trained VREF over every
 bit but the first and last four, and its height is taken at the middle of its
 width, where a centred strobe samples. The model's eye is simulated in Icarus
 on the same bit patterns. The energy is drawn from the vdd and vddq sources of
-slice A and slice B over the data words, the neighbours' own supplies left
+slice A and slice B over the data words; the neighbours' sources are left
 out.
 
 ![typical eye](doc/eye_typical.png)
@@ -81,6 +84,10 @@ out.
 ![fast eye](doc/eye_fast.png)
 
 ### Codes found by the logic on the model
+
+Slice A calibrates its driver alone (MODE bit 2), as the lane sends from A to
+B; slice B then trains in full: VREF wait, calibration, eye scan, word lock
+and the final PRBS check. The word clocks count slice B's training.
 
 | Code | typical | slow | fast |
 |---|---|---|---|
@@ -126,11 +133,16 @@ the fast corner is under 2 % of 50 ohm. The channel is described in
 
 The logic bench (`tb/logic_tb.sv`, `python3 benches/icarus.py logic`) runs
 two slices of logic on two model slices at the committed typical parameters.
+The training case runs first and prints the codes it found; latency_75,
+prbs_errors, gate_parity and divider_states load those codes through the
+registers instead of training the lane again, and latency_75 and prbs_errors
+then train slice B once more for what they check.
 
 | Case | What it checks |
 |---|---|
 | training | both slices train at full speed to error-free whole words, words both ways, sampling point near the middle of the eye |
 | zq_open | an open bench resistor ends calibration in its time-out and error code, the previous codes kept |
+| calibrate_only | a training start with MODE bit 2 set calibrates the driver alone and keeps the receiver's codes |
 | latency_75 | 75 bits of extra receive latency give whole words |
 | reset_vref | a reset in the middle of the VREF sweep, then calibration, reaches a clean start's codes |
 | prbs_errors | seven flipped bits are counted exactly |
