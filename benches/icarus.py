@@ -209,7 +209,8 @@ def parse_unknowns(text):
     return sorted(names)
 
 
-def parse_train(text):
+def parse_train(text, keys=TRAIN_KEYS):
+    """TRAIN lines as values; every one of keys must be there."""
     values = {}
     for raw in text.splitlines():
         line = raw.strip()
@@ -219,7 +220,7 @@ def parse_train(text):
         if not match:
             raise GarbledOutput(f"garbled line: {line}")
         values[match.group(1)] = int(match.group(2))
-    missing = [key for key in TRAIN_KEYS if key not in values]
+    missing = [key for key in keys if key not in values]
     if missing:
         raise GarbledOutput("training printed no " + ", ".join(missing))
     return values
@@ -235,18 +236,7 @@ def case_failures(result):
 
 def parse_codes(text):
     """The codes that the training case printed, as plusargs for the later cases."""
-    values = {}
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line.startswith("TRAIN"):
-            continue
-        match = TRAIN.match(line)
-        if not match:
-            raise GarbledOutput(f"garbled line: {line}")
-        values[match.group(1)] = int(match.group(2))
-    missing = [key for key in CODE_KEYS if key not in values]
-    if missing:
-        raise GarbledOutput("the training case printed no " + ", ".join(missing))
+    values = parse_train(text, CODE_KEYS)
     return {key: values[key] for key in CODE_KEYS}
 
 
