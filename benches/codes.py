@@ -154,7 +154,7 @@ def driver_codes(rundir, corner=None):
 def crossed_codes(rundir, corner, vdd, vddq, temp):
     """driver_codes at a corner's process with other supplies and temperature, by hand only."""
     rundir = ngspice.prepare(rundir, corner)
-    (rundir / "header.spice").write_text(crossing_header(corner, vdd, vddq, temp))
+    (rundir / "header.spice").write_text(crossing_header(corner, vdd, vddq, temp) + ngspice.TOLERANCES)
     result = sweep_codes(rundir, vddq)
     result.update(vdd=vdd, temp=temp)
     return result

@@ -77,14 +77,27 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
+# Every bench deck includes header.spice. Newton's absolute tolerances are raised to 1 nA and
+# 10 uV, far below the microamperes and millivolts that the benches measure (the VREF ladder
+# carries 32 uA): the full-band delay sweep then reads within 0.05 ps and takes 10 % fewer
+# Newton iterations. KLU is left to the decks that choose it, as it finds the gate bench's
+# idle ODT tails singular.
+TOLERANCES = "\n".join([
+    "* bench tolerances (benches/ngspice.py)",
+    ".option abstol=1e-9 vntol=1e-5",
+    "",
+])
+
+
 def prepare(rundir, corner=None):
-    """Write header.spice, cells.spice and .spiceinit into rundir."""
+    """Write header.spice (the corner and the bench tolerances), cells.spice and .spiceinit into rundir."""
     rundir = pathlib.Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     corner = corner or corner_name()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    (rundir / "header.spice").write_text(pathlib.Path(header).read_text() if header else header_text(corner))
+    text = pathlib.Path(header).read_text() if header else header_text(corner)
+    (rundir / "header.spice").write_text(text.rstrip("\n") + "\n" + TOLERANCES)
     (rundir / "cells.spice").write_text(pathlib.Path(netlist).read_text() if netlist else cells_text())
     if not os.environ.get("SPICE_USERINIT_DIR"):
         (rundir / ".spiceinit").write_text(spiceinit_text())

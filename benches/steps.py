@@ -32,7 +32,9 @@ SETTLE_LIMIT = 0.02
 # one event a window: n1 and the strobe rise, both fall, then dq rises and falls
 EVENTS = (("xt_rise", "n1", 1), ("xt_fall", "n1", 0), ("dq_rise", "dq", 1), ("dq_fall", "dq", 0))
 STROBE_EVENTS = (("dqs_rise", 1), ("dqs_fall", 0))
-DRIVERS = ("dq", "n1", "n2", "dqs_t", "dqs_c")
+DRIVERS = ("dq", "n1", "dqs_t", "dqs_c")
+# the second neighbour never switches: its driver holding it low is 50 ohm, its calibrated impedance
+QUIET_OHM = 50
 PROBES = ["v(b_dq)", "v(b_dqs_t)", "v(b_dqs_c)"] + [f"v({name}_din)" for name in DRIVERS]
 
 UI = 625e-12
@@ -115,6 +117,7 @@ def deck(corner, pu_code, pd_code, vref_code, vdd):
             f"x{name}_pre {name}_din tie1 {code_pins} {gates_u} {gates_d} vdd_{supply} 0 predrv",
             f"x{name}_drv a_{name} {gates_u} {gates_d} vddq_{supply} 0 drv",
         ]
+    lines.append(f"rn2_low a_n2 0 {QUIET_OHM}")
     lines.append("xa_pads a_dq a_dqs_t a_dqs_c vdd_a vddq_a 0 slice_pads")
     for pin in ("dq", "dqs_t", "dqs_c"):
         lines.append(f"xa_odt_{pin} a_{pin} tie0 0 odt")

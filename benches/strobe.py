@@ -31,8 +31,9 @@ PERIODS = 5
 # periods of each path block left out of its means: the line's and the channel's start from rest
 START_PERIODS = 2
 WARMUP = 3
-# long enough for the line to empty at code 0 and to switch every unit at once
-PAUSE = 10e-9
+# long enough for the line to empty at code 0 and to switch every unit at once: the whole
+# path at code 127 takes up to 5.3 ns in the full band and 7.9 ns in the half band (slow)
+PAUSE = {0: 7e-9, 1: 10e-9}
 TAIL = 1.5e-9
 # a unit switches late in its node's low phase, and only while the node is this close to its rail
 SWITCH_PHASE = 0.8
@@ -133,9 +134,9 @@ def path_deck(band, vdd, nodes):
     """Pads through dqs_rx, the open gate, dly and clkbuf, first at code 0 and then at code 127."""
     period = PERIOD[band]
     first = FIRST_EDGE[band]
-    second = first + PERIODS * period + PAUSE
+    second = first + PERIODS * period + PAUSE[band]
     switch = second - 2e-9
-    stop = second + PERIODS * period + PAUSE
+    stop = second + PERIODS * period + PAUSE[band]
     true, comp = pad_sources(band, (first, second))
     units = [f"u{i}" for i in range(CODES)]
     lines = [
@@ -205,7 +206,7 @@ def measure_path(waves, band, vdd, starts, nodes):
     differential = waves["v(dqs_t)"] - waves["v(dqs_c)"]
     result = {}
     for label, start in zip((0, CODES - 1), starts):
-        window = (time > start - period / 4) & (time < start + PERIODS * period + PAUSE - 1e-9)
+        window = (time > start - period / 4) & (time < start + PERIODS * period + PAUSE[band] - 1e-9)
         t, diff, gated, clk = time[window], differential[window], waves["v(gated)"][window], waves["v(clk_r)"][window]
         entry = {}
         for edge, rising in (("rise", True), ("fall", False)):

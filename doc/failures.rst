@@ -425,6 +425,23 @@ Receiver woken too late
    lane raised rx_en only 15 ns ahead of its data. The lane now asks for the
    transfer at word 3, so the data starts more than 30 ns after rx_en.
 
+CI over its budget
+   The whole of ``.ci/run`` took about 180 CPU minutes and 44 minutes on
+   8 cores against 150 and 30. Every blocks and lane run trained slice A's
+   receiver as well as slice B's, although the lane only sends from A to B;
+   four logic cases trained the lane again before checking something else;
+   the lane's neighbours were transistor copies of predrv and drv (208 PSP
+   devices) where the specification asks for bench sources with the
+   driver's impedance and edges; and Newton's default tolerances (1 pA,
+   1 uV) took 10 % more iterations than the benches' figures need. Slice A
+   now calibrates alone (MODE bit 2), the later logic cases load the codes
+   of the training case, the neighbours are sources behind 50 ohm with the
+   pad's measured edges, the step deck's quiet neighbour is 50 ohm to
+   ground, and the bench tolerances are 1 nA and 10 uV (a full-band delay
+   sweep moves by 0.05 ps at most). Each measured CPU minute also grows by
+   about a quarter when all eight cores are busy: the blocks bench takes
+   19.8 CPU minutes alone at typical and 24 in CI.
+
 Logic
 -----
 

@@ -290,12 +290,6 @@ module lane;
         clocks = clocks - 1;
     endtask
 
-    // both slices calibrate their own driver and train their receiver on the partner's bursts
-    task automatic train_both(input int limit, output int clocks_a, output int clocks_b);
-        train(A, limit, clocks_a);
-        train(B, limit, clocks_b);
-    endtask
-
     // strobe path delay of a slice at a delay code, from the model's own table, s
     function automatic real strobe_delay(input int s, input int code);
         if (s == A)

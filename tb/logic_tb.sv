@@ -47,11 +47,11 @@ module logic_tb;
         lane.reset_lane();
     endtask
 
-    // slice A's first training sees B's driver at its reset codes, so only its calibration is
-    // held; A trains its receiver again once B has calibrated where B's words to A are checked
+    // slice A calibrates its driver alone first (MODE bit 2), as B's driver is still at its
+    // reset codes; B then trains on A's bursts, and A trains its receiver on B's
     task automatic expect_calibrated(input int s, input int clocks);
         lane.check(lane.train_done[s] === 1'b1 && clocks <= TRAINING_LIMIT,
-                   $sformatf("slice %s trained in %0d wclk (limit %0d)", lane.slice_name(s), clocks,
+                   $sformatf("slice %s calibrated in %0d wclk (limit %0d)", lane.slice_name(s), clocks,
                              TRAINING_LIMIT));
         lane.reg_read(s, lane.ERROR_FLAGS, value);
         lane.check(value[4:2] == 3'd0,
@@ -88,21 +88,22 @@ module logic_tb;
         $display("TRAIN latency = %0d", value[7:0]);
     endtask
 
-    task automatic train_lane(input bit both_ways);
-        lane.train_both(TRAINING_LIMIT, clocks_a, clocks_b);
+    task automatic train_lane();
+        lane.reg_write(A, lane.MODE, 16'h0004);
+        lane.train(A, TRAINING_LIMIT, clocks_a);
         expect_calibrated(A, clocks_a);
+        lane.reg_write(A, lane.MODE, 16'h0000);
+        lane.train(B, TRAINING_LIMIT, clocks_b);
         expect_trained(B, clocks_b);
-        if (both_ways) begin
-            lane.train(A, TRAINING_LIMIT, clocks_a);
-            expect_trained(A, clocks_a);
-        end
+        lane.train(A, TRAINING_LIMIT, clocks_a);
+        expect_trained(A, clocks_a);
     endtask
 
     // training at full speed, then user words both ways
 
     task automatic case_training();
         bring_up("training", 4 * TRAINING_LIMIT);
-        train_lane(1'b1);
+        train_lane();
         print_trained();
         lane.reg_read(B, lane.CHECK_ERRORS, value);
         lane.check(value == 16'd0, $sformatf("slice B counted %0d errors in its final PRBS words", value));

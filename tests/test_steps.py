@@ -145,7 +145,9 @@ def test_deck_has_every_block():
     for pattern in ("predrv", "ser8_inv", "slice_pads", "channel_dq", "channel_dqs", " package",
                     "xb_rxfe b_dq b_vref tie1", " dqs_rx", " vref", " odt"):
         assert pattern in text
-    assert text.count(" drv\n") == 5 + 3
+    # four driven lines of slice A, three idle drivers at slice B, the quiet neighbour held low
+    assert text.count(" drv\n") == 4 + 3
+    assert "rn2_low a_n2 0 50" in text
     assert text.startswith("* souva")
 
 

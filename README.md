@@ -140,7 +140,7 @@ then train slice B once more for what they check.
 
 | Case | What it checks |
 |---|---|
-| training | both slices train at full speed to error-free whole words, words both ways, sampling point near the middle of the eye |
+| training | slice A calibrates alone, then both slices train at full speed to error-free whole words, words both ways, sampling point near the middle of the eye |
 | zq_open | an open bench resistor ends calibration in its time-out and error code, the previous codes kept |
 | calibrate_only | a training start with MODE bit 2 set calibrates the driver alone and keeps the receiver's codes |
 | latency_75 | 75 bits of extra receive latency give whole words |
@@ -161,7 +161,7 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | Item | Figure |
 |---|---|
 | strobe rise against fall | up to 85 ps at slow, full band, code 127, against 20 ps after three attempts (`doc/failures.rst`) |
-| trained sampling point | the transistors sample 32 ps (typical) to 73 ps (slow) after the middle of the eye at the slicer input, while the model centres it; the delay table's clock load (30 fF) and the switched-off units' plate levels at start-up differ from the lane |
+| trained sampling point | the transistors sample 32 ps (typical) to 73 ps (slow) after the middle of the eye at the slicer input, while the model centres it; the delay table's clock load (30 fF) and the switched-off units' plate levels at start-up differ from the lane, and the lane's 25 ps time step lengthens the delay line: the typical sweep deck reads 2.5, 11 and 44 ps longer at 10, 20 and 50 ps steps than at 5 ps |
 | receiver offset sigma | 1.78, 2.05 and 1.83 mV at typical, slow and fast from 64 seeds by hand, against the 2 mV plan at slow |
 | training budget | 25,205 word clocks at typical with the eye scan's two bursts a point, against about 28,200 planned and 50,000 allowed |
 | CI cost | about 180 CPU minutes and 44 minutes on 8 cores for the whole of `.ci/run`, against 150 CPU minutes and 30 minutes planned (table below) |
