@@ -167,7 +167,8 @@ def timing_deck(vddq, vref, divider):
     codes = ["tie0", "tie0", "tie0", "tie1", "tie0"]
     lines = netlist("receiver timing", pad_source(levels, changes), strobe, "tie1", codes)
     lines += [f".tran 5p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7", "run", "wrdata timing.txt " + " ".join(PROBES), ".endc", ".end", ""]
+              "option numdgt=7", "save " + " ".join(PROBES), "run", "wrdata timing.txt " + " ".join(PROBES),
+              ".endc", ".end", ""]
     return "\n".join(lines), changes
 
 
@@ -183,7 +184,8 @@ def static_deck(vddq, vref, divider):
               f"vc3 c3_s 0 {falling}", f"rc3 c3_s c3 {TIE_OHM}",
               f"vc4 c4_s 0 {rising}", f"rc4 c4_s c4 {TIE_OHM}", "",
               f".tran 50p {VREF_STOP:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7", "run", "wrdata static.txt " + " ".join(STATIC_PROBES), ".endc", ".end", ""]
+              "option numdgt=7", "save " + " ".join(STATIC_PROBES), "run",
+              "wrdata static.txt " + " ".join(STATIC_PROBES), ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -149,7 +149,8 @@ def deck(corner, pu_code, pd_code, vref_code, vdd):
         lines.append(f"x{side}_odt b_{side} tie1 0 odt")
 
     lines += ["", f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7", "run", "wrdata steps.txt " + " ".join(PROBES), "quit", ".endc", ".end"]
+              "option numdgt=7", "save " + " ".join(PROBES), "run", "wrdata steps.txt " + " ".join(PROBES), "quit",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

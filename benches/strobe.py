@@ -188,6 +188,8 @@ def path_deck(band, vdd, nodes):
     lines += [
         f".tran {STEP} {stop:.5e} uic",
         ".control",
+        "* only the probes are kept: the whole line's vectors would take 0.4 GB",
+        "save " + " ".join(probes),
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -307,6 +309,8 @@ def sweep_deck(band, vdd, first, last, times, stop_delay, nodes, plates):
     lines += [
         f".tran {STEP} {stop:.5e}",
         ".control",
+        "* only the probes are kept: the whole line's vectors would take 0.4 GB",
+        "save " + " ".join(probes),
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
