@@ -46,7 +46,7 @@ gate_en falls with the sender's dqs_en.
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit 550b477 on 2026-12-20, whose
+`bash .ci/run` on a clean clone of commit 693a906 on 2026-12-20, whose
 `signoff run signoff/souva.toml` runs each command bench once a corner.
 
 ### Lane
@@ -65,11 +65,11 @@ Every byte that slice B deserialises is compared with the bits sent. About
 |---|---|---|---|---|
 | PRBS7 bits compared | 132 | 133 | 131 | at least 127 |
 | PRBS7 errors | 0 | 0 | 0 | 0 |
-| eye height at slice B's pad, middle of the eye width (mV) | 138.3 | 137.9 | 136.6 | at least 60 |
+| eye height at slice B's pad, middle of the eye width (mV) | 138.2 | 138.4 | 137.0 | at least 60 |
 | eye width at slice B's pad (UI) | 0.688 | 0.656 | 0.719 | at least 0.5 |
-| model eye height / width against the lane (%) | 0.90 / 4.55 | 1.18 / 4.76 | 2.26 / 0.00 | at most 20 |
-| energy, both slices' supplies, data words (pJ/bit) | 4.26 | 3.53 | 5.14 | at most 14 (typical) |
-| trained sampling point after the middle of the eye at the slicer input, rise / fall slicer (ps) | 31.9 / 31.7 | 73.2 / 58.0 | 72.2 / 56.4 | |
+| model eye height / width against the lane (%) | 0.94 / 4.55 | 0.68 / 4.76 | 1.30 / 2.17 | at most 20 |
+| energy, both slices' supplies, data words (pJ/bit) | 4.26 | 3.54 | 5.15 | at most 14 (typical) |
+| trained sampling point after the middle of the eye at the slicer input, rise / fall slicer (ps) | 34.4 / 33.2 | 70.7 / 55.2 | 68.0 / 52.5 | |
 | word-clock skew between slices after reset (ps) | 0.00 | 0.00 | 0.00 | |
 
 The eye is measured at slice B's DQ pad against the trained VREF over every
@@ -92,8 +92,8 @@ and the final PRBS check. The word clocks count slice B's training.
 | Code | typical | slow | fast |
 |---|---|---|---|
 | pu_code / pd_code | 43 / 54 | 83 / 95 | 21 / 33 |
-| vref_code | 7 | 7 | 6 |
-| dly_units (thermometer count) | 65 | 21 | 107 |
+| vref_code | 7 | 7 | 7 |
+| dly_units (thermometer count) | 65 | 21 | 109 |
 | gate word / gate_delay (logic constants) | 2 / 3 | 2 / 3 | 2 / 3 |
 | training (word clocks) | 25,205 | 25,661 | 26,237 |
 
@@ -109,7 +109,7 @@ B's DQS pads after the channel to the slicer clock.
 | DQS delay steps that add no delay | 0 | 0 | 0 | 0 |
 | full band: largest step / range (ps) | 11.7 / 1274 | 19.3 / 2010 | 7.7 / 789 | at most 20 / at least 700 |
 | half band: largest step / range (ps) | 21.6 / 2381 | 35.7 / 3855 | 13.4 / 1464 | at most 40 / at least 1400 |
-| strobe rise against fall, worst code, full / half band (ps) | 31.4 / 44.5 | 84.9 / 55.5 | 34.3 / 46.4 | 20 (project), not met |
+| strobe rise against fall, worst code, full / half band (ps) | 31.4 / 44.5 | 84.9 / 55.5 | 34.3 / 46.3 | 20 (project), not met |
 | slicer resolve, 20 mV either side of VREF (ps) | 287 | 393 | 213 | at most 625 (500 project) |
 | gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1027 / 1105 | 834 / 1208 | 1157 / 1041 | at least 600 (project) |
 | the same at half speed (ps) | 2236 / 2396 | 2027 / 2515 | 2376 / 2322 | at least 600 (project) |
@@ -161,27 +161,34 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | Item | Figure |
 |---|---|
 | strobe rise against fall | up to 85 ps at slow, full band, code 127, against 20 ps after three attempts (`doc/failures.rst`) |
-| trained sampling point | the transistors sample 32 ps (typical) to 73 ps (slow) after the middle of the eye at the slicer input, while the model centres it; the delay table's clock load (30 fF) and the switched-off units' plate levels at start-up differ from the lane, and the lane's 25 ps time step lengthens the delay line: the typical sweep deck reads 2.5, 11 and 44 ps longer at 10, 20 and 50 ps steps than at 5 ps |
+| trained sampling point | the transistors sample 34 ps (typical) to 71 ps (slow) after the middle of the eye at the slicer input, while the model centres it; the delay table's clock load (30 fF) and the switched-off units' plate levels at start-up differ from the lane, and the lane's 25 ps time step lengthens the delay line: the typical sweep deck reads 2.5, 11 and 44 ps longer at 10, 20 and 50 ps steps than at 5 ps |
 | receiver offset sigma | 1.78, 2.05 and 1.83 mV at typical, slow and fast from 64 seeds by hand, against the 2 mV plan at slow |
 | training budget | 25,205 word clocks at typical with the eye scan's two bursts a point, against about 28,200 planned and 50,000 allowed |
-| CI cost | about 180 CPU minutes and 44 minutes on 8 cores for the whole of `.ci/run`, against 150 CPU minutes and 30 minutes planned (table below) |
+| CI cost | 192 CPU minutes and 35 minutes on 8 cores for the whole of `.ci/run` (693a906), against 150 CPU minutes and 30 minutes planned; the two runs before it, with a little more work, took 157 and 165 CPU minutes and 30 and 31 minutes (table below) |
 
 ### CPU minutes of CI
 
 From the run of `bash .ci/run` named above, each command bench's own count of
 its CPU time and its simulators' (`cpu_minutes`), and Icarus's time for the
-logic bench.
+logic bench; the whole run's count is from `/usr/bin/time`.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| blocks | 26.4 | 25.6 | 26.9 |
-| lane | 23.5 | 23.4 | 24.7 |
-| logic (no corner), and again under fault_logic | 10.3 | | |
-| driver, 25 runs at corners and crossings | 4.6 in all | | |
+| blocks | 30.2 | 30.2 | 31.5 |
+| lane | 26.5 | 27.4 | 27.9 |
+| logic (no corner), and again under fault_logic | 5.1 | | |
+| whole of `.ci/run` | 192 in all, 35 minutes | | |
 
-The sweep of all 128 delay codes in both bands costs about 10 CPU minutes a
-corner in the blocks bench (full band only, about 5, in the lane), and the
-transistor lane's 128 bits about 13.
+The same benches take less CPU time when the machine is not full. Run by
+hand on the same machine with at most one other bench beside it, the blocks
+bench took 19.8 CPU minutes at
+typical and 21.1 at slow, the lane 17.9 at typical, and the logic bench 3.6
+(the benches as committed in f3bb189 and 882e746), against 24 to 31, 23 to
+28 and 4 to 5 inside CI. The same typical full-band delay sweep deck took
+258 s and, an hour later, 339 s, each beside one other deck. In those runs
+the strobe table's path and sweep decks (all 128 codes of both bands) take 14.6
+of the blocks bench's 19.8 CPU minutes at typical, and the lane's strobe
+table 4.8 and its 128-bit transistor deck 9.2 of the lane's 17.9.
 
 ## Running
 
