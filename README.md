@@ -79,6 +79,9 @@ on the same bit patterns. The energy is drawn from the vdd and vddq sources of
 slice A and slice B over the data words; the neighbours' sources are left
 out.
 
+The plots below come from `benches/lane.py --plot` run by hand at each corner
+on commit a90ebb6's benches, whose figures equal the CI run's.
+
 ![typical eye](doc/eye_typical.png)
 ![slow eye](doc/eye_slow.png)
 ![fast eye](doc/eye_fast.png)
