@@ -438,9 +438,9 @@ CI over its budget
    of the training case, the neighbours are sources behind 50 ohm with the
    pad's measured edges, the step deck's quiet neighbour is 50 ohm to
    ground, and the bench tolerances are 1 nA and 10 uV (a full-band delay
-   sweep moves by 0.05 ps at most). The budget is still missed: three
-   clean-clone runs took 157, 165 and 192 CPU minutes and 30, 31 and 35
-   minutes, the last with the least work. The machine's speed moves by a
+   sweep moves by 0.05 ps at most). The budget is still missed: four
+   clean-clone runs took 157, 165, 192 and 166 CPU minutes and 30, 31, 35
+   and 30 minutes, the last two on the same code with the least work. The machine's speed moves by a
    third between runs and under load: the blocks bench takes 19.8 CPU
    minutes at typical beside one other bench and 24 to 30 in CI, and one
    sweep deck took 258 s and an hour later 339 s. The strobe table (three

@@ -46,7 +46,8 @@ gate_en falls with the sender's dqs_en.
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit 693a906 on 2026-12-20, whose
+`bash .ci/run` on a clean clone of commit 338b819 on 2026-12-20 (the same
+figures as the run of 693a906, the last code change), whose
 `signoff run signoff/souva.toml` runs each command bench once a corner.
 
 ### Lane
@@ -80,7 +81,7 @@ slice A and slice B over the data words; the neighbours' sources are left
 out.
 
 The plots below come from `benches/lane.py --plot` run by hand at each corner
-on commit a90ebb6's benches, whose figures equal the CI run's.
+on commit a90ebb6's benches (schematic), whose figures equal the CI run's.
 
 ![typical eye](doc/eye_typical.png)
 ![slow eye](doc/eye_slow.png)
@@ -167,7 +168,7 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | trained sampling point | the transistors sample 34 ps (typical) to 71 ps (slow) after the middle of the eye at the slicer input, while the model centres it; the delay table's clock load (30 fF) and the switched-off units' plate levels at start-up differ from the lane, and the lane's 25 ps time step lengthens the delay line: the typical sweep deck reads 2.5, 11 and 44 ps longer at 10, 20 and 50 ps steps than at 5 ps |
 | receiver offset sigma | 1.78, 2.05 and 1.83 mV at typical, slow and fast from 64 seeds by hand, against the 2 mV plan at slow |
 | training budget | 25,205 word clocks at typical with the eye scan's two bursts a point, against about 28,200 planned and 50,000 allowed |
-| CI cost | 192 CPU minutes and 35 minutes on 8 cores for the whole of `.ci/run` (693a906), against 150 CPU minutes and 30 minutes planned; the two runs before it, with a little more work, took 157 and 165 CPU minutes and 30 and 31 minutes (table below) |
+| CI cost | 166 CPU minutes and 30 minutes on 8 cores for the whole of `.ci/run` (338b819), against 150 CPU minutes and 30 minutes planned, not met; the same code took 192 CPU minutes and 35 minutes in the run before, and runs with a little more work 157 and 165 (table below) |
 
 ### CPU minutes of CI
 
@@ -177,10 +178,10 @@ logic bench; the whole run's count is from `/usr/bin/time`.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| blocks | 30.2 | 30.2 | 31.5 |
-| lane | 26.5 | 27.4 | 27.9 |
-| logic (no corner), and again under fault_logic | 5.1 | | |
-| whole of `.ci/run` | 192 in all, 35 minutes | | |
+| blocks | 27.0 | 26.5 | 27.2 |
+| lane | 22.4 | 23.2 | 23.6 |
+| logic (no corner), and again under fault_logic | 4.0 | | |
+| whole of `.ci/run` | 166 in all, 30 minutes | | |
 
 The same benches take less CPU time when the machine is not full. Run by
 hand on the same machine with at most one other bench beside it, the blocks
