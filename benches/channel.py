@@ -324,15 +324,14 @@ def run_decks(rundir, corner="typical"):
     out = {}
     for source in ("a_dq", "a_n1"):
         tag = source[2:]
-        ngspice.run(ac_deck(source, f"ac_{tag}.txt"), rundir, f"channel_ac_{tag}", timeout=120)
+        ngspice.run(ac_deck(source, f"ac_{tag}.txt"), rundir, f"channel_ac_{tag}")
         out[f"ac_{tag}"] = read_ac(rundir / f"ac_{tag}.txt")
-    ngspice.run(strobe_ac_deck("ac_dqs.txt"), rundir, "channel_ac_dqs", timeout=120)
+    ngspice.run(strobe_ac_deck("ac_dqs.txt"), rundir, "channel_ac_dqs")
     out["ac_dqs"] = read_ac(rundir / "ac_dqs.txt")
     # long enough for the pulse to pass and for the near end to see the whole line
-    ngspice.run(tran_deck("a_dq", "pulse_dq.txt", stop=TRAN_STOP), rundir, "channel_pulse_dq", timeout=120)
+    ngspice.run(tran_deck("a_dq", "pulse_dq.txt", stop=TRAN_STOP), rundir, "channel_pulse_dq")
     out["pulse_dq"] = read_tran(rundir / "pulse_dq.txt")
-    ngspice.run(tran_deck("a_n1", "step_n1.txt", width=4e-9, stop=TRAN_STOP), rundir, "channel_step_n1",
-                timeout=120)
+    ngspice.run(tran_deck("a_n1", "step_n1.txt", width=4e-9, stop=TRAN_STOP), rundir, "channel_step_n1")
     out["step_n1"] = read_tran(rundir / "step_n1.txt")
     return out
 

@@ -14,6 +14,9 @@ import shutil
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import slots  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_typical"
 
@@ -133,7 +136,7 @@ def simulate(image, plusargs, log):
     The CPU time is this run's own, so that runs side by side are not counted twice."""
     command = [tool("vvp"), "-n", str(image)] + [f"+{key}={value}" for key, value in plusargs.items()]
     log = pathlib.Path(log)
-    with open(log, "w") as stream:
+    with slots.slot(), open(log, "w") as stream:
         process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT, cwd=ROOT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

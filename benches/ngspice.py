@@ -12,6 +12,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import slots  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = "ihp-sg13g2/libs.tech/ngspice"
 
@@ -104,10 +107,12 @@ def prepare(rundir, corner=None):
     return rundir
 
 
-def run(deck_text, rundir, name="deck", timeout=None):
+def run(deck_text, rundir, name="deck"):
     """Run one deck in rundir (prepared) and return its log text.
 
-    Raises RuntimeError when ngspice fails or reports an error."""
+    The log ends with the run's own CPU seconds (user and system, this ngspice alone, so that
+    runs side by side are not counted twice). Raises RuntimeError when ngspice fails or
+    reports an error."""
     rundir = pathlib.Path(rundir)
     deck = rundir / f"{name}.cir"
     deck.write_text(deck_text)
@@ -116,15 +121,20 @@ def run(deck_text, rundir, name="deck", timeout=None):
     if not (pathlib.Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit").exists():
         env["SPICE_USERINIT_DIR"] = str(rundir)
         (rundir / ".spiceinit").write_text(spiceinit_text())
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, env=env,
-                          capture_output=True, text=True, timeout=timeout)
-    log = proc.stdout + proc.stderr
-    (rundir / f"{name}.log").write_text(log)
+    path = rundir / f"{name}.log"
+    with slots.slot(), open(path, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=rundir, env=env,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    log = path.read_text(errors="replace")
+    with open(path, "a") as stream:
+        stream.write(f"* cpu {usage.ru_utime + usage.ru_stime:.1f} s\n")
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|singular matrix|timestep too small|unable to find definition", line, re.I)
            and "no error" not in line.lower()]
-    if proc.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {proc.returncode}): " + "; ".join(bad[:5]))
+    if code != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {code}): " + "; ".join(bad[:5]))
     return log
 
 
