@@ -33,7 +33,9 @@ pending:
 signoff:
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
-test: synth unit pending signoff
+# the unit tests run beside the sign-off run, which needs nothing from them
+test: synth pending
+	@$(MAKE) --no-print-directory -j2 unit signoff
 
 # the channel ladder from the line's geometry, and its loss plot
 channel:

@@ -248,7 +248,6 @@ def run_case(image, params, case, rundir, codes=None):
     plusargs = {"params": params, "case": case} | (codes or {})
     code, text, seconds = simulate(image, plusargs, pathlib.Path(rundir) / f"{case}.log")
     result = parse_case(text, case)
-    result["text"] = text
     result["return_code"] = code
     result["cpu_seconds"] = seconds
     if code != 0:
@@ -265,7 +264,7 @@ def logic(param_dir, rundir):
     image = compile_bench("logic_tb", rundir)
     results = {TRAINING_CASE: run_case(image, params, TRAINING_CASE, rundir)}
     try:
-        codes = parse_codes(results[TRAINING_CASE]["text"])
+        codes = parse_codes((rundir / f"{TRAINING_CASE}.log").read_text())
     except GarbledOutput:
         # the cases that need codes then die, and count as failed
         codes = {}
@@ -274,8 +273,6 @@ def logic(param_dir, rundir):
         futures = {case: pool.submit(run_case, image, params, case, rundir, codes) for case in later}
         results.update({case: future.result() for case, future in futures.items()})
     results = {case: results[case] for case in CASES + (RESET_CASE,)}
-    for result in results.values():
-        result.pop("text")
     cpu = sum(result["cpu_seconds"] for result in results.values())
     reset = results[RESET_CASE]
     figures = {

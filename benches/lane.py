@@ -21,6 +21,7 @@ import icarus  # noqa: E402
 import measure  # noqa: E402
 import model_eye  # noqa: E402
 import ngspice  # noqa: E402
+import slots  # noqa: E402
 import stimulus  # noqa: E402
 from stimulus import Pwl  # noqa: E402
 
@@ -382,6 +383,8 @@ def main():
     parser.add_argument("--segments", type=int, default=1)
     parser.add_argument("--plot", default=None, help="write the eye plot here")
     args = parser.parse_args()
+    # the lane is the sign-off run's longest chain, and takes the slots kept for it
+    slots.use_reserved()
 
     rundir = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/lane").resolve()
     corner = args.corner or ngspice.corner_name()

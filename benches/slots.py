@@ -2,10 +2,14 @@
 
 signoff runs up to eight benches at once and each bench runs its decks side by side, so
 without a limit some forty simulators share eight cores. Each run then takes more CPU time
-for the same work: one strobe sweep deck took 60 s of CPU with eight copies side by side
-and 66 s with sixteen (benches/strobe.py, typical, on this project's 8-core CI machine).
+for the same work: a short strobe sweep deck (benches/strobe.py, typical) took 60 s of CPU
+with eight copies side by side and 66 s with sixteen on this project's 8-core CI machine.
 A run takes a slot, a lock on one of the files in the slot folder, and the kernel frees it
 when the run's process ends, however it ends.
+
+The lane is the longest chain of a sign-off run (its characterisation, its training, then
+one deck of about ten minutes at each corner), so some slots are kept for its runs: the
+other benches wait for the rest rather than hold the lane back.
 """
 import contextlib
 import fcntl
@@ -16,11 +20,28 @@ import time
 
 # how often a run waiting for a slot looks again
 POLL = 0.05
+# slots that only the lane's runs take, one a corner, on machines with more than twice as many
+RESERVED = 3
+
+_reserved = False
 
 
 def count():
     """Slots on this machine: its cores."""
     return max(1, len(os.sched_getaffinity(0)))
+
+
+def use_reserved():
+    """Let this process's runs take the reserved slots too (the lane bench)."""
+    global _reserved
+    _reserved = True
+
+
+def open_to(slots, reserved):
+    """How many of the slots a run may take."""
+    if reserved or slots <= 2 * RESERVED:
+        return slots
+    return slots - RESERVED
 
 
 def folder():
@@ -29,10 +50,14 @@ def folder():
     return path
 
 
-def try_acquire(slots=None):
-    """The open lock file of a free slot, or None when every slot is taken."""
+def try_acquire(slots=None, reserved=None):
+    """The open lock file of a free slot, or None when every slot open to the run is taken."""
     base = folder()
-    for k in range(slots or count()):
+    total = slots or count()
+    reserved = _reserved if reserved is None else reserved
+    # the lane takes the kept slots first, so that the others stay open to the other benches
+    order = range(total - 1, -1, -1) if reserved else range(open_to(total, False))
+    for k in order:
         handle = open(base / f"slot{k}", "a")
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

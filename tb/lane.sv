@@ -290,6 +290,16 @@ module lane;
         clocks = clocks - 1;
     endtask
 
+    // driver calibration alone (MODE bit 2, calibrate_only): the VREF wait and both driver
+    // searches, keeping the receiver's codes; MODE returns to 0 after it
+    localparam logic [15:0] CALIBRATE_ONLY = 16'h0004;
+
+    task automatic calibrate(input int s, input int limit, output int clocks);
+        reg_write(s, MODE, CALIBRATE_ONLY);
+        train(s, limit, clocks);
+        reg_write(s, MODE, 16'h0000);
+    endtask
+
     // strobe path delay of a slice at a delay code, from the model's own table, s
     function automatic real strobe_delay(input int s, input int code);
         if (s == A)

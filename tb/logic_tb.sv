@@ -60,39 +60,36 @@ module logic_tb;
     endtask
 
     // the codes that the training case found, handed to the later cases by the runner as
-    // plusargs, so that only the training case and the cases about training train the lane
+    // plusargs, so that only the training case and the cases about training train the lane:
+    // slice A's driver codes and slice B's receiver codes, each with its register
+    localparam int CODES = 5;
+    string code_key [0:CODES-1] = '{"pu_code", "pd_code", "vref_code", "dly_code", "latency"};
+    int code_slice [0:CODES-1] = '{A, A, B, B, B};
+    logic [4:0] code_register [0:CODES-1] = '{lane.PU_CODE, lane.PD_CODE, lane.VREF_CODE, lane.DLY_CODE,
+                                               lane.RX_LATENCY};
+
     task automatic load_trained();
-        int code [0:4];
         int found;
-        string key [0:4] = '{"pu_code", "pd_code", "vref_code", "dly_code", "latency"};
-        for (int k = 0; k < 5; k++) begin
-            if (!$value$plusargs({key[k], "=%d"}, found))
-                $fatal(1, "logic_tb: case %s needs +%s from the training case", lane.case_name, key[k]);
-            code[k] = found;
+        for (int k = 0; k < CODES; k++) begin
+            if (!$value$plusargs({code_key[k], "=%d"}, found))
+                $fatal(1, "logic_tb: case %s needs +%s from the training case", lane.case_name, code_key[k]);
+            lane.reg_write(code_slice[k], code_register[k], 16'(found));
         end
-        lane.reg_write(A, lane.PU_CODE, 16'(code[0]));
-        lane.reg_write(A, lane.PD_CODE, 16'(code[1]));
-        lane.reg_write(B, lane.VREF_CODE, 16'(code[2]));
-        lane.reg_write(B, lane.DLY_CODE, 16'(code[3]));
-        lane.reg_write(B, lane.RX_LATENCY, 16'(code[4]));
         // the VREF ladder settles as after a change in training
         lane.wait_wclk(B, VREF_WAIT);
     endtask
 
     task automatic print_trained();
-        lane.reg_read(B, lane.RX_LATENCY, value);
-        $display("TRAIN pu_code = %0d", lane.pu_code[A]);
-        $display("TRAIN pd_code = %0d", lane.pd_code[A]);
-        $display("TRAIN vref_code = %0d", lane.vref_code[B]);
-        $display("TRAIN dly_code = %0d", lane.thermometer_count(lane.dly_units[B]));
-        $display("TRAIN latency = %0d", value[7:0]);
+        for (int k = 0; k < CODES; k++) begin
+            lane.reg_read(code_slice[k], code_register[k], value);
+            // RX_LATENCY holds the locked latency in its low byte
+            $display("TRAIN %s = %0d", code_key[k], code_key[k] == "latency" ? value[7:0] : value);
+        end
     endtask
 
     task automatic train_lane();
-        lane.reg_write(A, lane.MODE, 16'h0004);
-        lane.train(A, TRAINING_LIMIT, clocks_a);
+        lane.calibrate(A, TRAINING_LIMIT, clocks_a);
         expect_calibrated(A, clocks_a);
-        lane.reg_write(A, lane.MODE, 16'h0000);
         lane.train(B, TRAINING_LIMIT, clocks_b);
         expect_trained(B, clocks_b);
         lane.train(A, TRAINING_LIMIT, clocks_a);

@@ -22,9 +22,7 @@ module train_tb;
         lane.start_clock(speed == "half");
         lane.reset_lane();
         // slice A only calibrates its driver: the lane sends from A to B
-        lane.reg_write(A, lane.MODE, 16'h0004);
-        lane.train(A, TRAINING_LIMIT, clocks_a);
-        lane.reg_write(A, lane.MODE, 16'h0000);
+        lane.calibrate(A, TRAINING_LIMIT, clocks_a);
         lane.train(B, TRAINING_LIMIT, clocks_b);
 
         lane.reg_read(B, speed == "half" ? lane.GATE_HALF : lane.GATE_FULL, gate);

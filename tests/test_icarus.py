@@ -1,3 +1,4 @@
+import pathlib
 import shutil
 
 import pytest
@@ -55,7 +56,9 @@ def test_cases_without_codes_die(tmp_path, monkeypatch):
 
     def fake_simulate(image, plusargs, log):
         seen[plusargs["case"]] = plusargs
-        return 0, f"PASS {plusargs['case']}: fine\nDONE {plusargs['case']} checks = 1 failures = 0\n", 0.1
+        text = f"PASS {plusargs['case']}: fine\nDONE {plusargs['case']} checks = 1 failures = 0\n"
+        pathlib.Path(log).write_text(text)
+        return 0, text, 0.1
 
     monkeypatch.setattr(icarus, "compile_bench", lambda bench, rundir: tmp_path / "logic_tb.vvp")
     monkeypatch.setattr(icarus, "simulate", fake_simulate)
@@ -192,7 +195,10 @@ def test_logic_figures_from_canned_runs(tmp_path, monkeypatch):
         case = plusargs["case"]
         seen[case] = plusargs
         if case == "training":
-            return 0, CODES_TEXT + "PASS training: fine\nDONE training checks = 1 failures = 0\n", 0.1
+            # the real run writes its log, which the runner reads the codes from
+            text = CODES_TEXT + "PASS training: fine\nDONE training checks = 1 failures = 0\n"
+            pathlib.Path(log).write_text(text)
+            return 0, text, 0.1
         if case == "zq_open":
             return 1, "FATAL: model parameters missing\n", 0.1
         if case == "registers":

@@ -52,3 +52,23 @@ def test_slot_context_releases(monkeypatch, tmp_path):
 
 def test_count_is_the_cores():
     assert slots.count() >= 1
+
+
+def test_reserved_slots_are_the_lanes(monkeypatch, tmp_path):
+    use_folder(monkeypatch, tmp_path)
+    others = [slots.try_acquire(8, reserved=False) for _ in range(5)]
+    assert all(others) and slots.try_acquire(8, reserved=False) is None
+    lane = [slots.try_acquire(8, reserved=True) for _ in range(3)]
+    assert all(lane) and slots.try_acquire(8, reserved=True) is None
+    lane[0].close()
+    # a slot the lane lets go of stays the lane's
+    assert slots.try_acquire(8, reserved=False) is None
+    for handle in others + lane[1:]:
+        handle.close()
+
+
+def test_small_machines_keep_no_slots():
+    assert slots.open_to(2, False) == 2
+    assert slots.open_to(6, False) == 6
+    assert slots.open_to(8, False) == 5
+    assert slots.open_to(8, True) == 8
