@@ -2,8 +2,11 @@
 
 signoff runs up to eight benches at once and each bench runs its decks side by side, so
 without a limit some forty simulators share eight cores. Each run then takes more CPU time
-for the same work: a short strobe sweep deck (benches/strobe.py, typical) took 60 s of CPU
-with eight copies side by side and 66 s with sixteen on this project's 8-core CI machine.
+for the same work, the more the more runs share the machine: a short strobe sweep deck
+(benches/strobe.py, typical, 24 codes) took 44 s of CPU alone on this project's 8-core CI
+machine, 52 s each with four copies side by side, 60 s with six, 60 to 66 s with eight and
+66 s with sixteen. A machine of more than four cores therefore runs three simulators for
+every four cores, which keeps a whole sign-off run within its wall time.
 A run takes a slot, a lock on one of the files in the slot folder, and the kernel frees it
 when the run's process ends, however it ends.
 
@@ -20,15 +23,16 @@ import time
 
 # how often a run waiting for a slot looks again
 POLL = 0.05
-# slots that only the lane's runs take, one a corner, on machines with more than twice as many
+# slots that only the lane's runs take, one a corner, on machines with at least twice as many
 RESERVED = 3
 
 _reserved = False
 
 
 def count():
-    """Slots on this machine: its cores."""
-    return max(1, len(os.sched_getaffinity(0)))
+    """Slots on this machine: its cores, or three quarters of them beyond four."""
+    cores = max(1, len(os.sched_getaffinity(0)))
+    return cores if cores <= 4 else cores * 3 // 4
 
 
 def use_reserved():
@@ -39,7 +43,7 @@ def use_reserved():
 
 def open_to(slots, reserved):
     """How many of the slots a run may take."""
-    if reserved or slots <= 2 * RESERVED:
+    if reserved or slots < 2 * RESERVED:
         return slots
     return slots - RESERVED
 

@@ -383,10 +383,9 @@ def run_sweep(rundir, band, vdd, first, last, path, unit_nodes, order, plates):
     return measure_sweep(waves, band, vdd, first, last, origin, times, unit_nodes)
 
 
-def chunks(band, jobs, bands):
-    """Code ranges of the sweep runs: the half band split in two to balance the runs, and the
-    full band too when it is the only band asked for (the lane's table, which the lane waits for)."""
-    if jobs < 2 or (band == 0 and len(bands) > 1):
+def chunks(band, jobs):
+    """Code ranges of the sweep runs, the half band split in two to balance the runs."""
+    if jobs < 2 or band == 0:
         return [(0, CODES)]
     return [(0, CODES // 2), (CODES // 2, CODES)]
 
@@ -404,7 +403,7 @@ def strobe_table(rundir, corner, jobs=2, bands=BANDS):
         paths = {band: future.result() for band, future in paths.items()}
         runs = [(band, first, last, pool.submit(run_sweep, rundir, band, vdd, first, last, paths[band],
                                                 unit_nodes, order, plates))
-                for band in bands for first, last in chunks(band, jobs, bands)]
+                for band in bands for first, last in chunks(band, jobs)]
         line = {band: {"rise": np.zeros(CODES), "fall": np.zeros(CODES)} for band in bands}
         for band, first, last, future in runs:
             delays = future.result()

@@ -357,6 +357,15 @@ Code switched while its node moved
    then, and the sweep's check stopped it. Units now switch at 0.8 of the
    period after the rising edge, checked against 25 % of the supply.
 
+Half band swept at a shorter period
+   To make the half band's two sweep decks cheaper, the codes were stepped
+   every 1.25, 1.5 and 1.875 ns instead of the band's 2.5 ns (every code of
+   the half band in one deck at each corner). At slow the heavily loaded
+   nodes swallowed the shorter strobe pulses (34, 60 and 128 clock edges out
+   of 131), and at typical the delays moved by up to 326, 60 and 10.6 ps
+   from the 2.5 ns sweep, as the nodes no longer settled between edges. The
+   half band is swept at its own period.
+
 Floating plates at the wrong level
    An off unit's plate has no dc path but the simulator's shunt resistance,
    so the operating point left pmos-switched plates at 0.89 V and

@@ -156,7 +156,7 @@ module logic_tb;
     // a start with calibrate_only set calibrates the driver and ends, keeping the receiver's codes
 
     task automatic case_calibrate_only();
-        int clocks;
+        int clocks, pu, pd;
         bring_up("calibrate_only", 2 * CALIBRATION_LIMIT);
         lane.reg_write(B, lane.VREF_CODE, 16'd21);
         lane.reg_write(B, lane.DLY_CODE, 16'd77);
@@ -174,6 +174,16 @@ module logic_tb;
         lane.check(value == 16'd77, $sformatf("DLY_CODE kept at %0d", value));
         lane.check(lane.dly_units[B] === {128{1'b1}} >> (128 - 77),
                    $sformatf("dly_units %h at the port", lane.dly_units[B]));
+        // the codes of slice A's full training in the training case, on the same model; that
+        // search starts from A's first codes and not from reset, so it may stop one code to the
+        // other side of the target
+        if ($value$plusargs("pu_code=%d", pu) && $value$plusargs("pd_code=%d", pd))
+            lane.check(lane.pu_code[B] <= pu + 1 && lane.pu_code[B] + 1 >= pu
+                       && lane.pd_code[B] <= pd + 1 && lane.pd_code[B] + 1 >= pd,
+                       $sformatf("codes %0d and %0d, within one of the training case's %0d and %0d",
+                                 lane.pu_code[B], lane.pd_code[B], pu, pd));
+        else
+            lane.check(1'b0, "no driver codes from the training case to compare with");
     endtask
 
     // 75 bits of extra receive latency at slice B: nine bytes and three bits. The model holds

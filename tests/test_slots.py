@@ -50,7 +50,7 @@ def test_slot_context_releases(monkeypatch, tmp_path):
     handle.close()
 
 
-def test_count_is_the_cores():
+def test_count_is_at_least_one():
     assert slots.count() >= 1
 
 
@@ -69,6 +69,13 @@ def test_reserved_slots_are_the_lanes(monkeypatch, tmp_path):
 
 def test_small_machines_keep_no_slots():
     assert slots.open_to(2, False) == 2
-    assert slots.open_to(6, False) == 6
+    assert slots.open_to(5, False) == 5
+    assert slots.open_to(6, False) == 3
+    assert slots.open_to(6, True) == 6
     assert slots.open_to(8, False) == 5
-    assert slots.open_to(8, True) == 8
+
+
+def test_three_slots_for_four_cores_beyond_four(monkeypatch):
+    for cores, expected in ((1, 1), (2, 2), (4, 4), (8, 6), (16, 12)):
+        monkeypatch.setattr(slots.os, "sched_getaffinity", lambda pid, n=cores: set(range(n)))
+        assert slots.count() == expected

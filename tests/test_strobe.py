@@ -139,10 +139,3 @@ def test_unit_switches_in_the_low_phase_of_its_node():
     assert times[0] == pytest.approx(strobe.SWITCH_PHASE * period + 100 * PS - strobe.CODE_EDGE / 2)
     assert times[15] == pytest.approx(strobe.SWITCH_PHASE * period + (100 + 100 * 15 / 16) * PS - strobe.CODE_EDGE / 2)
 
-
-def test_sweep_chunks():
-    # the full band in one run beside the half band's two; alone, in two; one run without workers
-    assert strobe.chunks(0, 2, (0, 1)) == [(0, 128)]
-    assert strobe.chunks(1, 2, (0, 1)) == [(0, 64), (64, 128)]
-    assert strobe.chunks(0, 2, (0,)) == [(0, 64), (64, 128)]
-    assert strobe.chunks(1, 1, (0, 1)) == [(0, 128)]

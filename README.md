@@ -146,7 +146,7 @@ then train slice B once more for what they check.
 |---|---|
 | training | slice A calibrates alone, then both slices train at full speed to error-free whole words, words both ways, sampling point near the middle of the eye |
 | zq_open | an open bench resistor ends calibration in its time-out and error code, the previous codes kept |
-| calibrate_only | a training start with MODE bit 2 set calibrates the driver alone and keeps the receiver's codes |
+| calibrate_only | a training start with MODE bit 2 set calibrates the driver alone, within one code of the training case's, and keeps the receiver's codes |
 | latency_75 | 75 bits of extra receive latency give whole words |
 | reset_vref | a reset in the middle of the VREF sweep, then calibration, reaches a clean start's codes |
 | prbs_errors | seven flipped bits are counted exactly |
