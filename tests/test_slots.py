@@ -1,4 +1,5 @@
 """Simulator slots: a slot is held until its holder lets go, and no more than the count are handed out."""
+import fcntl
 import pathlib
 import subprocess
 import sys
@@ -54,16 +55,37 @@ def test_count_is_at_least_one():
     assert slots.count() >= 1
 
 
+def hold_lane_marker():
+    """A shared lock on the marker, as a running lane bench holds it."""
+    handle = open(slots.folder() / "lane", "a")
+    fcntl.flock(handle, fcntl.LOCK_SH)
+    return handle
+
+
 def test_reserved_slots_are_the_lanes(monkeypatch, tmp_path):
     use_folder(monkeypatch, tmp_path)
+    marker = hold_lane_marker()
+    assert slots.lane_running()
     others = [slots.try_acquire(8, reserved=False) for _ in range(5)]
     assert all(others) and slots.try_acquire(8, reserved=False) is None
     lane = [slots.try_acquire(8, reserved=True) for _ in range(3)]
     assert all(lane) and slots.try_acquire(8, reserved=True) is None
     lane[0].close()
-    # a slot the lane lets go of stays the lane's
+    # a slot the lane lets go of stays the lane's while a lane runs, and is open to all after
     assert slots.try_acquire(8, reserved=False) is None
-    for handle in others + lane[1:]:
+    marker.close()
+    assert not slots.lane_running()
+    freed = slots.try_acquire(8, reserved=False)
+    assert freed is not None
+    for handle in others + lane[1:] + [freed]:
+        handle.close()
+
+
+def test_without_a_lane_every_slot_is_open(monkeypatch, tmp_path):
+    use_folder(monkeypatch, tmp_path)
+    held = [slots.try_acquire(8, reserved=False) for _ in range(8)]
+    assert all(held) and slots.try_acquire(8, reserved=False) is None
+    for handle in held:
         handle.close()
 
 
@@ -75,7 +97,7 @@ def test_small_machines_keep_no_slots():
     assert slots.open_to(8, False) == 5
 
 
-def test_three_slots_for_four_cores_beyond_four(monkeypatch):
-    for cores, expected in ((1, 1), (2, 2), (4, 4), (8, 6), (16, 12)):
+def test_one_slot_a_core(monkeypatch):
+    for cores, expected in ((1, 1), (2, 2), (4, 4), (8, 8), (16, 16)):
         monkeypatch.setattr(slots.os, "sched_getaffinity", lambda pid, n=cores: set(range(n)))
         assert slots.count() == expected

@@ -206,10 +206,13 @@ On a fresh machine, from the project's root:
 | `make typical-params` | the committed typical parameter set `tests/cases/model_typical`, from the blocks bench |
 | `make crossed` | every block's shortest deck at the crossed corners (`doc/corners.rst`), outside CI |
 | `make channel`, `make steps` | the channel ladder from the line's geometry, its loss plot, and the step responses at `CORNER` |
-| `bash .ci/run` | installs what the tests use, then `make test`: synthesis of the logic, the unit tests, the pending list, and `signoff run` on every configuration in `signoff/` |
+| `bash .ci/run` | installs what the tests use, then `make test`: synthesis of the logic, the pending list, then the unit tests beside `signoff run` on every configuration in `signoff/` |
 
 They need ngspice, Icarus Verilog, Yosys, the IHP SG13G2 kit under
-`PDK_ROOT` and `signoff`, which the machine provides.
+`PDK_ROOT` and `signoff`, which the machine provides. Every bench takes a
+simulator slot (a lock file in `$TMPDIR/souva-slots`, `benches/slots.py`)
+for each ngspice or Icarus run, one slot a core, and while a lane bench
+runs three of the slots are kept for it.
 
 ## Sign-off
 
