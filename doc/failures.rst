@@ -456,6 +456,22 @@ CI over its budget
    quarters of the blocks bench) and the lane's 128-bit deck are what is
    left to make cheaper.
 
+   Next attempts. The strobe decks use KLU (10 to 15 % less time, the same
+   delays to 0.01 ps). Every ngspice and Icarus run takes a slot, one a
+   core (``benches/slots.py``), as sixteen simulators on eight cores took
+   10 % more CPU time each than eight; three slots are kept for the lane
+   while it runs, and the unit tests run beside ``signoff run``. Tried and
+   dropped: the path deck at code 127 alone with a line deck at code 0 (the
+   line deck took more than it saved: 58 and 28 s against 72 s for the old
+   path deck, typical full band, each beside two or three other decks); the
+   half band swept at a shorter period (see the delay line); the lane's
+   full-band sweep in two runs (30 s more CPU time a corner for 100 s less
+   wait); six slots instead of eight (151 CPU minutes both ways, 32 minutes
+   against 22, and two driver runs timed out waiting for a slot). The run
+   of cbaff99 (eight slots, the lane's kept slots open to all once no lane
+   runs) took 144 CPU minutes and 23 minutes, within the budget by less
+   than the machine's own spread between runs.
+
 Logic
 -----
 

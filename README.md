@@ -46,8 +46,8 @@ gate_en falls with the sender's dqs_en.
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit 338b819 on 2026-12-20 (the same
-figures as the run of 693a906, the last code change), whose
+`bash .ci/run` on a clean clone of commit cbaff99 on 2026-12-20 (the same
+figures as the runs of 693a906 and 338b819), whose
 `signoff run signoff/souva.toml` runs each command bench once a corner.
 
 ### Lane
@@ -168,7 +168,6 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | trained sampling point | the transistors sample 34 ps (typical) to 71 ps (slow) after the middle of the eye at the slicer input, while the model centres it; the delay table's clock load (30 fF) and the switched-off units' plate levels at start-up differ from the lane, and the lane's 25 ps time step lengthens the delay line: the typical sweep deck reads 2.5, 11 and 44 ps longer at 10, 20 and 50 ps steps than at 5 ps |
 | receiver offset sigma | 1.78, 2.05 and 1.83 mV at typical, slow and fast from 64 seeds by hand, against the 2 mV plan at slow |
 | training budget | 25,205 word clocks at typical with the eye scan's two bursts a point, against about 28,200 planned and 50,000 allowed |
-| CI cost | 166 CPU minutes and 30 minutes on 8 cores for the whole of `.ci/run` (338b819), against 150 CPU minutes and 30 minutes planned, not met; the same code took 192 CPU minutes and 35 minutes in the run before, and runs with a little more work 157 and 165 (table below) |
 
 ### CPU minutes of CI
 
@@ -178,21 +177,20 @@ logic bench; the whole run's count is from `/usr/bin/time`.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| blocks | 27.0 | 26.5 | 27.2 |
-| lane | 22.4 | 23.2 | 23.6 |
-| logic (no corner), and again under fault_logic | 4.0 | | |
-| whole of `.ci/run` | 166 in all, 30 minutes | | |
+| blocks | 22.0 | 21.5 | 22.2 |
+| lane | 19.2 | 20.5 | 20.5 |
+| logic (no corner), and again under fault_logic | 3.8 | | |
+| whole of `.ci/run` | 144 in all, 23 minutes | | |
 
-The same benches take less CPU time when the machine is not full. Run by
-hand on the same machine with at most one other bench beside it, the blocks
-bench took 19.8 CPU minutes at
-typical and 21.1 at slow, the lane 17.9 at typical, and the logic bench 3.6
-(the benches as committed in f3bb189 and 882e746), against 24 to 31, 23 to
-28 and 4 to 5 inside CI. The same typical full-band delay sweep deck took
-258 s and, an hour later, 339 s, each beside one other deck. In those runs
-the strobe table's path and sweep decks (all 128 codes of both bands) take 14.6
-of the blocks bench's 19.8 CPU minutes at typical, and the lane's strobe
-table 4.8 and its 128-bit transistor deck 9.2 of the lane's 17.9.
+That is within the 150 CPU minutes and 30 minutes on 8 cores that CI is
+allowed, but with little to spare: this machine's speed moves by several
+per cent between runs, and the two runs before it, on nearly the same work,
+took 151 CPU minutes each (22 and 32 minutes, the second with six simulator
+slots instead of eight), and earlier ones 157 to 192 (`doc/failures.rst`,
+CI over its budget). Each ngspice run logs its own CPU seconds as the last
+line of its log. In this run the strobe table's path and sweep decks took
+13.6 of the blocks bench's 22.0 CPU minutes at typical, and the lane's
+strobe table 4.9 and its 128-bit transistor deck 9.6 of the lane's 19.2.
 
 ## Running
 
