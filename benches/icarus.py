@@ -14,8 +14,7 @@ import shutil
 import subprocess
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import slots  # noqa: E402
+import slots
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_typical"

@@ -12,8 +12,7 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import slots  # noqa: E402
+import slots
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = "ihp-sg13g2/libs.tech/ngspice"

@@ -5,8 +5,7 @@ import subprocess
 import sys
 import tempfile
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import slots  # noqa: E402
+import slots
 
 
 def use_folder(monkeypatch, tmp_path):
