@@ -469,10 +469,10 @@ CI over its budget
    wait); six slots instead of eight (151 CPU minutes both ways, 32 minutes
    against 22, and two driver runs timed out waiting for a slot). The run
    of cbaff99 (eight slots, the lane's kept slots open to all once no lane
-   runs) took 144 CPU minutes and 23 minutes, and the next, of 1f4a0d4 with
-   the same benches, 162 and 24: every bench took about 13 % more CPU time.
-   The budget is met in one run and missed in the next, so the work itself
-   is still about 10 % too much for this machine's spread.
+   runs) took 144 CPU minutes and 23 minutes, and the next two, of 1f4a0d4
+   and e3eb23c with the same benches, 162 and 24, and 168 and 26: every
+   bench moved alike. The budget is met in one run of three, so the work
+   itself is still 10 to 15 % too much for this machine's spread.
 
 Logic
 -----

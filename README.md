@@ -46,8 +46,8 @@ gate_en falls with the sender's dqs_en.
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit 1f4a0d4 on 2026-12-20 (the same
-figures as the runs of 693a906, 338b819 and cbaff99), whose
+`bash .ci/run` on a clean clone of commit e3eb23c on 2026-12-20 (the same
+figures as the runs of 693a906, 338b819, cbaff99 and 1f4a0d4), whose
 `signoff run signoff/souva.toml` runs each command bench once a corner.
 
 ### Lane
@@ -168,7 +168,7 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | trained sampling point | the transistors sample 34 ps (typical) to 71 ps (slow) after the middle of the eye at the slicer input, while the model centres it; the delay table's clock load (30 fF) and the switched-off units' plate levels at start-up differ from the lane, and the lane's 25 ps time step lengthens the delay line: the typical sweep deck reads 2.5, 11 and 44 ps longer at 10, 20 and 50 ps steps than at 5 ps |
 | receiver offset sigma | 1.78, 2.05 and 1.83 mV at typical, slow and fast from 64 seeds by hand, against the 2 mV plan at slow |
 | training budget | 25,205 word clocks at typical with the eye scan's two bursts a point, against about 28,200 planned and 50,000 allowed |
-| CI cost | 162 CPU minutes and 24 minutes on 8 cores for the whole of `.ci/run` (1f4a0d4), against 150 CPU minutes and 30 minutes, not met; the run before it, of cbaff99 with the same benches, took 144 and 23 (table below) |
+| CI cost | 168 CPU minutes and 26 minutes on 8 cores for the whole of `.ci/run` (e3eb23c), against 150 CPU minutes and 30 minutes, not met; the runs of cbaff99 and 1f4a0d4, with the same benches, took 144 and 162 (table below) |
 
 ### CPU minutes of CI
 
@@ -178,22 +178,23 @@ logic bench; the whole run's count is from `/usr/bin/time`.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| blocks | 25.3 | 24.3 | 25.2 |
-| lane | 22.1 | 23.3 | 23.0 |
-| logic (no corner), and again under fault_logic | 4.2 | | |
-| whole of `.ci/run` | 162 in all, 24 minutes | | |
+| blocks | 26.5 | 25.7 | 25.6 |
+| lane | 23.6 | 23.8 | 23.6 |
+| logic (no corner), and again under fault_logic | 4.9 | | |
+| whole of `.ci/run` | 168 in all, 26 minutes | | |
 
 That is over the 150 CPU minutes that CI is allowed, and within its 30
-minutes on 8 cores. The run just before it, of cbaff99 (the same benches,
-with one unit test less), took 144 CPU minutes and 23 minutes: blocks 22.0,
-21.5 and 22.2, lane 19.2, 20.5 and 20.5, logic 3.8. Every bench took about
-13 % more CPU time in the later run, so the difference is this machine's
-speed, which moves between runs; earlier runs took 151, 151 and 157 to 192
-(`doc/failures.rst`, CI over its budget). Each ngspice run logs its own CPU
-seconds as the last line of its log. In the run of 1f4a0d4 the strobe
-table's path and sweep decks took 16.8 of the blocks bench's 25.3 CPU
-minutes at typical, and the lane's strobe table 5.4 and its 128-bit
-transistor deck 11.5 of the lane's 22.1.
+minutes on 8 cores. The two runs before it ran the same benches: cbaff99
+took 144 CPU minutes and 23 minutes (blocks 22.0, 21.5 and 22.2, lane 19.2,
+20.5 and 20.5, logic 3.8), and 1f4a0d4 162 and 24 (blocks 25.3, 24.3 and
+25.2, lane 22.1, 23.3 and 23.0, logic 4.2). Every bench moved alike between
+the three runs, so the difference is this machine's speed, which moves
+between runs; earlier runs took 151, 151 and 157 to 192 (`doc/failures.rst`,
+CI over its budget). Each ngspice run logs its own CPU seconds as the last
+line of its log. In the run of e3eb23c the strobe table's path and sweep
+decks took 17.1 of the blocks bench's 26.5 CPU minutes at typical, and the
+lane's strobe table 6.4 and its 128-bit transistor deck 11.0 of the lane's
+23.6.
 
 ## Running
 
