@@ -588,3 +588,61 @@ Model too slow
 $isunknown in Icarus 13
    It returns 1 for known vectors. The model tests for unknown bits with a
    reduction XOR.
+
+Strobe path
+-----------
+
+Strobe rise and fall apart after the line's halves alternated
+   With the units alternating between the line's halves, the strobe's rise
+   and fall delays from the pads to clk_r stayed up to 85 ps apart (slow,
+   full band, code 127) against 20 ps. The gate's output stage, which rises
+   through two PMOS in series and falls through one NMOS, was the first
+   suspect. With every stage node of the strobe path deck logged, the split
+   at slow, full band, is as follows (rise minus fall, ps, mean of periods
+   3 to 5, schematic).
+
+   ================================================  ======  ========
+   Stage                                             code 0  code 127
+   ================================================  ======  ========
+   pads to dqs_rx output                                0.5       0.5
+   dqs_gate                                             2.2       2.3
+   gated strobe to s1 (first loaded stage of dly)      21.1      27.4
+   s1 to s15 (idle-high nodes, PMOS-switched units)    38.9      69.6
+   s15 to s17 (two unloaded stages)                    -3.0      -5.7
+   s17 to s32 (idle-low nodes, NMOS-switched units)   -15.6     -19.6
+   s32 to clk_r                                         4.6       9.6
+   pads to clk_r                                       48.7      84.1
+   ================================================  ======  ========
+
+   The gated strobe itself is within 2.7 ps, and the 21 to 27 ps after it
+   belong to dly's first loaded stage. An output stage with equal stacks
+   (dqsb and enq in series, 2.5 um each, below the PMOS pair, with the enqb
+   pull-down kept) moved the gated strobe to 17 ps apart and left the stage
+   to s1 at 24 ps. Pads to clk_r went from 48.7 to 65.8 ps at code 0 (slow),
+   from 30.4 to 41.4 and 17.4 to 28.8 ps at typical, and to 40.4 and 30.7 ps
+   at fast (codes 0 and 127). At slow, code 127, the first strobe pulse of
+   the block died between s15 and s32, and periods 4 and 5 read 141.6 ps
+   against 91.3 ps before. The gate's output stage is kept as it was.
+
+   The cause is in the line. Each pair of stages in the idle-high half adds
+   5.5 ps at code 0 and 9 to 12 ps at code 127 (slow), and each pair in the
+   idle-low half only -1.5 and -1 ps, so the halves do not cancel. A wider
+   NMOS on the eight idle-high loaded stages pulls the full band in, but the
+   half band moves down by more than four times as much at code 127, as its
+   code slope has the opposite sign (pads to clk_r, ps, path deck).
+
+   ==============================  ==============  ==============  ==============
+   NMOS of s1 to s15 drivers       full, slow      full, typical   half, slow
+                                   code 0 / 127    code 0 / 127    code 0 / 127
+   ==============================  ==============  ==============  ==============
+   1.12 um (as built)              48.7 / 84.1     30.4 / 17.4     51.4 / 3.4
+   1.16 um                         18.5 / -38.9    10.9 / -23.4    5.2 / -161.8
+   1.25 um                         -42 / edges     -28.9 / -106.5  not run
+                                   lost
+   ==============================  ==============  ==============  ==============
+
+   No single width holds both bands within 20 ps, and the line is unchanged.
+   The code-dependent part differs between the bands and the corners
+   (+35 ps from code 0 to 127 in the full band and -48 ps in the half band
+   at slow, -13 ps in the full band at typical), so a fix must balance the
+   unit and twin switches of the two halves themselves.
