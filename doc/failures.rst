@@ -619,10 +619,11 @@ Strobe rise and fall apart after the line's halves alternated
    (dqsb and enq in series, 2.5 um each, below the PMOS pair, with the enqb
    pull-down kept) moved the gated strobe to 17 ps apart and left the stage
    to s1 at 24 ps. Pads to clk_r went from 48.7 to 65.8 ps at code 0 (slow),
-   from 30.4 to 41.4 and 17.4 to 28.8 ps at typical, and to 40.4 and 30.7 ps
-   at fast (codes 0 and 127). At slow, code 127, the first strobe pulse of
-   the block died between s15 and s32, and periods 4 and 5 read 141.6 ps
-   against 91.3 ps before. The gate's output stage is kept as it was.
+   from 30.4 to 41.4 and 17.4 to 28.8 ps at typical, and from 33.5 and 23.8
+   to 40.4 and 30.7 ps at fast (codes 0 and 127). At slow, code 127, the
+   first strobe pulse of the block died between s15 and s32, and periods 4
+   and 5 read 141.6 ps against 91.3 ps before. The gate's output stage is
+   kept as it was.
 
    The cause is in the line. Each pair of stages in the idle-high half adds
    5.5 ps at code 0 and 9 to 12 ps at code 127 (slow), and each pair in the
