@@ -3,13 +3,22 @@
 * source select
 XMPC calb cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static control, minimum
 XMNC calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static control, minimum
+
+* The word clock is gated by cal before the select. Ungated, it switched XMPS3 in and out
+* beside XMPS4 every two strobe periods and moved the strobe's falling edge by 46 ps.
+XMPW1 wclkn wclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ word clock only, minimum
+XMPW2 wclkn cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XMPW1
+XMNW1 wclkn wclk nw vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ series pair at twice the minimum
+XMNW2 nw cal vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as XMNW1
+XMPG wclkg wclkn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one select pair
+XMNG wclkg wclkn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives one select pair
 XMPS1 ps dqs_d vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ series pair, width sets the clk_r duty cycle
 XMPS2 ps calb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMPS1
-XMPS3 sel wclk ps vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMPS1
+XMPS3 sel wclkg ps vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMPS1
 XMPS4 sel cal ps vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMPS1
 XMNS1 sel dqs_d ns1 vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ series pair, width sets the clk_r duty cycle
 XMNS2 ns1 calb vss vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ as XMNS1
-XMNS3 sel wclk ns2 vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ as XMNS1
+XMNS3 sel wclkg ns2 vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ as XMNS1
 XMNS4 ns2 cal vss vss sg13_lv_nmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ as XMNS1
 
 * phase splitter, the pass gate stands in for one inverter delay
