@@ -194,8 +194,8 @@ def model_parameters(corner, found):
                                             "dqs_fall", "level_high", "level_low")}
         | {"ref_pu_code": driver["pu_code"], "ref_pd_code": driver["pd_code"]},
         "tx": {"launch": tx["launch"], "dqs_skew": tx["dqs_skew"]},
-        "rx": {"dq_delay_rise": rx["dq_delay_rise"], "dq_delay_fall": rx["dq_delay_fall"],
-               "offset_r": 0.0, "offset_f": 0.0, "resolve": rx["rx_resolve"], "wake": rx["wake"],
+        "rx": {"dq_delay_rise": table["data"]["dq_delay_rise"], "dq_delay_fall": table["data"]["dq_delay_fall"],
+               "offset_r": rx["offset_r"], "offset_f": rx["offset_f"], "resolve": rx["rx_resolve"], "wake": rx["wake"],
                "vref_step": rx["vref_step"], "vref_tau": rx["vref_tau"], "pin_cap": rx["pin_cap"]},
         "strobe": strobe_parameters(table),
         "gate": {"open_offset_full": found["gate_full"]["open_offset"],
@@ -211,15 +211,12 @@ def characterise(corner, rundir, speeds=("full", "half")):
     rundir = pathlib.Path(rundir)
     bands = (0, 1) if "half" in speeds else (0,)
 
-    def driver_and_steps():
-        # the step responses need the driver's codes, and run beside the long strobe sweep
-        driver = codes.driver_codes(rundir / "driver", corner)
-        line = steps.step_responses(rundir / "steps", corner, driver["pu_code"], driver["pd_code"], 16)
-        return driver, line
-
+    # the strobe and step decks drive the pads from slice A's driver at its calibrated codes
+    driver = codes.driver_codes(rundir / "driver", corner)
+    drive = (driver["pu_code"], driver["pd_code"])
     jobs = {
-        "strobe": lambda: strobe.strobe_table(rundir / "strobe", corner, bands=bands),
-        "driver": driver_and_steps,
+        "strobe": lambda: strobe.strobe_table(rundir / "strobe", corner, drive, bands=bands),
+        "steps": lambda: steps.step_responses(rundir / "steps", corner, *drive, 16),
         "receiver": lambda: receiver.characterise(rundir / "receiver", corner),
         "timing": lambda: transmit_timing(rundir / "timing", corner),
         "gate_full": lambda: gate.gate_table(rundir / "gate_full", corner, "full"),
@@ -230,10 +227,25 @@ def characterise(corner, rundir, speeds=("full", "half")):
     # a full-speed run alone leaves the half-speed gate table to the full one, as with the
     # strobe's half band; the model reads it only at half speed
     found.setdefault("gate_half", found["gate_full"])
-    found["driver"], found["steps"] = found["driver"]
+    found["driver"] = driver
     model_dir = rundir / "model"
     params.write(model_dir, model_parameters(corner, found))
     return found, model_dir
+
+
+def trained_path(rundir, corner, code, drive):
+    """Pad-to-clk_r delay of the full band at one code from the strobe path deck at the
+    finer check step, each edge."""
+    vdd, _ = ngspice.corner_supplies(corner)
+    rundir = ngspice.prepare(rundir, corner)
+    _, order = strobe.dly_units((rundir / "cells.spice").read_text())
+    result = strobe.run_path(rundir, corner, 0, vdd, order, drive, codes=(code,), step=strobe.CHECK_STEP)[code]
+    return {edge: result[edge]["to_gate"] + result[edge]["to_clock"] for edge in ("rise", "fall")}
+
+
+def table_errors(table, code, path):
+    """The strobe table's full band at code less the path deck's delay there, each edge (seconds)."""
+    return {edge: table[edge][0][code] - path[edge] for edge in ("rise", "fall")}
 
 
 def drift_pct(fresh, committed, path=""):
@@ -285,6 +297,7 @@ def main():
         rundir / f"margin_{speed}", corner, speed, trained[speed]["gate_word"] + shift,
         trained[speed]["gate_delay"], driver)) for speed in ("full", "half")}
     jobs["zq"] = lambda: codes.impedance(rundir / "zq", corner, full["pu_code"], full["pd_code"])
+    jobs["path"] = lambda: trained_path(rundir / "path", corner, full["dly_code"], driver)
     measured = pool_map(jobs)
 
     table = found["strobe"]
@@ -305,6 +318,10 @@ def main():
     print(f"dqs_step_half_ps = {table['step_half'] * 1e12:.2f}")
     print(f"dqs_range_half_ps = {table['range_half'] * 1e12:.1f}")
     print(f"rx_resolve_ps = {rx['rx_resolve'] * 1e12:.1f}")
+    errors = table_errors(table, full["dly_code"], measured["path"])
+    for edge in ("rise", "fall"):
+        print(f"strobe_table_error_{edge}_ps = {errors[edge] * 1e12:.2f}")
+    print(f"strobe_table_error_ps = {max(abs(v) for v in errors.values()) * 1e12:.2f}")
 
     # the project's own figures
     for speed in ("full", "half"):
@@ -316,7 +333,7 @@ def main():
     print(f"dqs_rise_fall_full_ps = {table['rise_fall_max'][0] * 1e12:.1f}")
     print(f"dqs_rise_fall_half_ps = {table['rise_fall_max'][1] * 1e12:.1f}")
     print(f"dq_pin_ff = {rx['pin_cap'] * 1e15:.1f}")
-    print(f"dq_delay_ps = {max(rx['dq_delay_rise'], rx['dq_delay_fall']) * 1e12:.1f}")
+    print(f"dq_delay_ps = {max(table['data'].values()) * 1e12:.1f}")
     print(f"deser_slack_ps = {rx['deser_slack'] * 1e12:.1f}")
     for band, speed in enumerate(("full", "half")):
         gates = found[f"gate_{speed}"]

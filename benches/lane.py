@@ -39,7 +39,11 @@ FIRST_WORD = REQUEST_WORD + 4
 SEED_DQ = 0x7F
 SEED_AGGRESSOR = (0x35, 0x4B)
 RXD_SETUP = 50e-12
-STEP = "25p"
+# The strobe path reads 2.3 ps long at a 15 ps step against 5 ps (path deck, typical, code 65),
+# and at 25 ps its delay moves by more than 5 ps from one strobe period to the next.
+STEP = "10p"
+# strobe edges of each kind that find the channel and the delay line at rest
+STROBE_SKIP = 2
 OPTIONS = [
     "* the delay line's switched capacitors float at dc",
     ".option rshunt=1e9 klu",
@@ -204,7 +208,7 @@ def deck(corner, found, waves, aggressors, stop, probes, name):
     return "\n".join(lines) + "\n"
 
 
-LANE_PROBES = (["v(wclk)", "v(b_dq)", "v(rclk)", "v(xb.clk_r)", "v(xb.rx_rst)",
+LANE_PROBES = (["v(wclk)", "v(b_dq)", "v(b_dqs_t)", "v(b_dqs_c)", "v(rclk)", "v(xb.clk_r)", "v(xb.rx_rst)",
                 "v(xb.xrxfe.pre_p)", "v(xb.xrxfe.pre_n)"]
                + [f"v(rxd{i})" for i in range(8)]
                + ["i(vvdd_a)", "i(vvddq_a)", "i(vvdd_b)", "i(vvddq_b)"])
@@ -281,12 +285,41 @@ def sampling_offsets(time, slicer_input, edges, stream, t_first, ui, margin=4):
     return offsets, width
 
 
+def strobe_delays(time, pads, clock, vdd, opened, skip=STROBE_SKIP):
+    """Mean delay from slice B's DQS pads crossing zero to the slicer clock, each edge.
+
+    Edges pair in order from the gate's opening, which falls in the driven-low preamble;
+    the first skip edges of each kind, which find the channel and the line at rest, are
+    left out, as are the last ones of the postamble."""
+    delays = {}
+    for edge, rising in (("rise", True), ("fall", False)):
+        starts = measure.crossings(time, pads, 0.0, rising)
+        ends = measure.crossings(time, clock, vdd / 2, rising)
+        starts, ends = starts[starts > opened], ends[ends > opened]
+        count = min(starts.size, ends.size) - 1
+        if count <= skip:
+            raise RuntimeError(f"{max(count, 0)} strobe {edge} edges after the gate opened")
+        paired = ends[:count] - starts[:count]
+        if np.any(paired <= 0):
+            raise RuntimeError(f"a slicer clock {edge} comes before its strobe edge")
+        delays[edge] = float(np.mean(paired[skip:]))
+    return delays
+
+
+def lane_strobe_error(table, lane):
+    """The lane's strobe delay less the model's table at the trained code, each edge, the
+    segment furthest from the table (seconds)."""
+    if not lane:
+        raise ValueError("no lane segment measured the strobe")
+    return {edge: max((segment[edge] - table[edge] for segment in lane), key=abs) for edge in ("rise", "fall")}
+
+
 def evaluate(vdd, vddq, found, results):
     """PRBS compare, eyes, sampling points and energy, summed over the segments."""
     ui = found["ck800"] / 2
     threshold = found["vref"] * vddq / 32
     figures = {"errors": 0, "bits": 0, "heights": [], "widths": [], "energy": 0.0, "energy_bits": 0,
-               "last_byte_ok": 1, "offsets": []}
+               "last_byte_ok": 1, "offsets": [], "strobe": []}
     eyes = []
     for stream, table, timeline in results:
         time = table["time"]
@@ -318,6 +351,7 @@ def evaluate(vdd, vddq, found, results):
         edges = {"rise": measure.crossings(time, clock, vdd / 2, rising=True),
                  "fall": measure.crossings(time, clock, vdd / 2, rising=False)}
         figures["offsets"].append(sampling_offsets(time, slicer, edges, stream, t_slicer, ui)[0])
+        figures["strobe"].append(strobe_delays(time, table["v(b_dqs_t)"] - table["v(b_dqs_c)"], clock, vdd, opened))
 
         t0 = timeline.edge(FIRST_WORD)
         t1 = timeline.edge(FIRST_WORD + len(stream) // 8 - 1)
@@ -414,6 +448,8 @@ def main():
                 for s, (start, count) in enumerate(segments)]
         results = [job.result() for job in jobs]
     figures, eyes = evaluate(vdd, vddq, found, results)
+    table = {edge: characterised["strobe"][edge][0][found["dly"]] for edge in ("rise", "fall")}
+    strobe_error = lane_strobe_error(table, figures["strobe"])
     height, width = min(figures["heights"]), min(figures["widths"])
     model_height, model_width = model_figures(model_dir, rundir, found, segments, vddq)
 
@@ -430,6 +466,11 @@ def main():
     for slicer in ("rise", "fall"):
         worst = max((o[slicer] for o in figures["offsets"]), key=abs)
         print(f"sample_offset_{slicer}_ps = {worst * 1e12:.1f}")
+    offsets = {slicer: max((o[slicer] for o in figures["offsets"]), key=abs) for slicer in ("rise", "fall")}
+    print(f"sample_offset_worst_ps = {max(abs(v) for v in offsets.values()) * 1e12:.1f}")
+    for edge in ("rise", "fall"):
+        print(f"strobe_lane_error_{edge}_ps = {strobe_error[edge] * 1e12:.2f}")
+    print(f"strobe_lane_error_ps = {max(abs(v) for v in strobe_error.values()) * 1e12:.2f}")
     for key in ("pu", "pd", "vref", "dly", "gate_delay", "gate_word"):
         print(f"code_{key} = {found[key]}")
     print(f"training_clocks = {trained['training_clocks']}")

@@ -60,6 +60,10 @@ STATIC_PROBES = ["v(vref)", "v(xrx.pre_p)", "v(xrx.pre_n)", "v(en)", "v(c4)"]
 # slicer outputs to rxd bits, first bit on the line is rxd0
 SLICER_BITS = {"rise": [0, 2, 4, 6], "fall": [1, 3, 5, 7]}
 
+# each slicer's threshold without mismatch, the model's receiver offsets
+THRESHOLD_DECK = pathlib.Path(__file__).resolve().parent / "blocks" / "rxfe_threshold.cir"
+OFFSET_LIMIT = 20e-3
+
 
 def netlist(title, source, strobe, enable, codes, source_ohm=SOURCE_OHM):
     """The receive path of slice B with the given sources for pad, strobe, enable and VREF code."""
@@ -313,6 +317,20 @@ def static_figures(table, vdd):
     return {"wake": woken - enabled[0], "vref_step": step, "vref_tau": tau}
 
 
+def read_offsets(log):
+    """Both slicers' decision thresholds against VREF from the threshold deck, in volts."""
+    values = ngspice.measures(log)
+    offsets = {}
+    for slicer in ("r", "f"):
+        key = f"rx_threshold_{slicer}_mv"
+        if key not in values or not math.isfinite(values[key]):
+            raise RuntimeError(f"threshold run gave no {key}")
+        if abs(values[key]) > OFFSET_LIMIT * 1e3:
+            raise RuntimeError(f"{key} = {values[key]:g} is not plausible")
+        offsets[f"offset_{slicer}"] = values[key] * 1e-3
+    return offsets
+
+
 def characterise(rundir, corner=None, jobs=1):
     """Receiver figures at a corner (schematic), all times in seconds.
 
@@ -336,6 +354,7 @@ def characterise(rundir, corner=None, jobs=1):
     static = measure.read_table(rundir / "static.txt")
 
     result = {"pin_cap": pin["pin_cap"], "pin_ohm": pin["pin_ohm"]}
+    result.update(read_offsets(ngspice.run(THRESHOLD_DECK.read_text(), rundir, "threshold")))
     result.update(path_delays(timing, changes))
     result.update(timing_figures(decisions(timing, vdd, pin["vref"])))
     result.update(static_figures(static, vdd))

@@ -19,29 +19,43 @@ BANDS = (0, 1)
 NAMES = {0: "full", 1: "half"}
 PERIOD = {0: 1.25e-9, 1: 2.5e-9}
 STEP = "10p"
+# The lane-driven path deck sets the table's end-to-end delay. At a 10 ps step it reads
+# within 1 ps of a 5 ps step at codes 0 and 127 (typical), so the table is built at 10 ps
+# and checked against one 5 ps run at the trained code.
+PATH_STEP = "10p"
+CHECK_STEP = "5p"
 PAD_EDGE = 80e-12
 CODE_EDGE = 100e-12
 CODE_OHM = 1000
-SOURCE_OHM = 50
+# ser8's output into each predriver
+DRIVE_EDGE = 60e-12
+DRIVE_OHM = 100
 RAMP = 1e-9
 GATE_ON = 2e-9
-# the gate opens within about 3.5 ck800 half cycles of gate_en
+# The gate opens within about 3.5 ck800 half cycles of gate_en. These are the predriver
+# inputs' first edges, and the driver and channel add about 1.2 ns to the pads.
 FIRST_EDGE = {0: 8e-9, 1: 13e-9}
 PERIODS = 5
 # periods of each path block left out of its means: the line's and the channel's start from rest
 START_PERIODS = 2
 WARMUP = 3
 # long enough for the line to empty at code 0 and to switch every unit at once: the whole
-# path at code 127 takes up to 5.3 ns in the full band and 7.9 ns in the half band (slow)
-PAUSE = {0: 7e-9, 1: 10e-9}
+# path at code 127 takes up to 5.3 ns in the full band and 7.9 ns in the half band (slow),
+# and the driver and channel 1.2 ns more
+PAUSE = {0: 8e-9, 1: 11e-9}
+SWITCH_LEAD = 2e-9
 TAIL = 1.5e-9
+# a DQ edge pair after each burst, long enough apart for the channel to settle
+DQ_LEAD = 0.5e-9
+DQ_HOLD = 2.5e-9
+VREF_CODE = 8
 # a unit switches late in its node's low phase, and only while the node is this close to its rail
 SWITCH_PHASE = 0.8
 QUIET = 0.25
-# The whole path and the line alone must agree within this at code 127. At code 0 the
-# off units' floating plates start from the supply ramp in the path deck, not from
-# their leakage levels, so that code is not compared.
-PATH_TOLERANCE = 5e-12
+# The path deck's end-to-end delay less the line sweep's, at codes 0 and 127, is the table's
+# correction. Its change from one end to the other is the sweep's error along the line
+# (time step, start-up plate levels), and is held to this.
+SPREAD_LIMIT = 25e-12
 SETTLED = 5e-12
 UNIT = re.compile(r"^XCU(\d+)\s+(s\d+)\s", re.M | re.I)
 PLATE = re.compile(r"^XC\w*\s+(s\d+)\s+(\w+)\s+cap_cmim", re.M | re.I)
@@ -114,107 +128,175 @@ def pair_edges(starts, ends, count):
     return delays
 
 
-def pad_sources(band, times):
-    """dqs_t and dqs_c source points: driven low, then strobe periods at the given start times."""
+def drive_sources(band, times, high):
+    """Inputs of slice A's two strobe predrivers: dqs low, then strobe periods at the given times."""
     period = PERIOD[band]
-    true, comp = [(0.0, 0.0)], [(0.0, 0.0), (RAMP, 1.0)]
+    true, comp = [(0.0, 0.0)], [(0.0, 0.0), (RAMP, high)]
     for start in times:
         for k in range(PERIODS):
             for offset, level in ((0.0, 1.0), (period / 2, 0.0)):
                 t = start + k * period + offset
-                true += [(t - PAD_EDGE / 2, 1.0 - level), (t + PAD_EDGE / 2, level)]
-                comp += [(t - PAD_EDGE / 2, level), (t + PAD_EDGE / 2, 1.0 - level)]
+                true += [(t - DRIVE_EDGE / 2, (1.0 - level) * high), (t + DRIVE_EDGE / 2, level * high)]
+                comp += [(t - DRIVE_EDGE / 2, level * high), (t + DRIVE_EDGE / 2, (1.0 - level) * high)]
 
     def text(points):
-        return " ".join(f"{t:.5e} {{{level:g}*vddq}}" for t, level in points)
+        return " ".join(f"{t:.5e} {level:.4g}" for t, level in points)
     return text(true), text(comp)
 
 
-def path_deck(band, vdd, nodes):
-    """Pads through dqs_rx, the open gate, dly and clkbuf, first at code 0 and then at code 127."""
+def data_source(band, times, high):
+    """Input of slice A's DQ predriver: one rising and one falling edge in the pause after each burst."""
+    points = [(0.0, 0.0)]
+    for start in times:
+        rise = start + PERIODS * PERIOD[band] + DQ_LEAD
+        for t, level in ((rise, high), (rise + DQ_HOLD, 0.0)):
+            points += [(t - DRIVE_EDGE / 2, high - level), (t + DRIVE_EDGE / 2, level)]
+    return " ".join(f"{t:.5e} {level:.4g}" for t, level in points), [
+        (start + PERIODS * PERIOD[band] + DQ_LEAD + offset, old, new)
+        for start in times for offset, old, new in ((0.0, "lo", "hi"), (DQ_HOLD, "hi", "lo"))]
+
+
+def bits(value, width):
+    return [(int(value) >> i) & 1 for i in range(width)]
+
+
+# deck names of the path deck's probes, and the names that the measurements read
+PATH_PROBES = {"v(dqs_t)": "v(dqs_t)", "v(dqs_c)": "v(dqs_c)", "v(xb.dqs_rx)": "v(rx_out)",
+               "v(xb.dqs_gated)": "v(gated)", "v(xb.clk_r)": "v(clk_r)", "v(dq)": "v(dq)",
+               "v(xb.vref)": "v(vref)", "v(xb.xrxfe.pre_p)": "v(xrx.pre_p)", "v(xb.xrxfe.pre_n)": "v(xrx.pre_n)"}
+
+
+def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=PATH_STEP):
+    """Slice A's strobe and data drivers at the calibrated codes, through packages and channel,
+    into slice B's whole receive half, at each code in turn.
+
+    drive is the (pull-up, pull-down) code pair. Each code gets PERIODS strobe periods and a
+    pause; the delay units of the next code switch on during the pause. A rising and a falling
+    DQ edge follow each burst, for the data's delay from the pad to the slicer input."""
     period = PERIOD[band]
-    first = FIRST_EDGE[band]
-    second = first + PERIODS * period + PAUSE[band]
-    switch = second - 2e-9
-    stop = second + PERIODS * period + PAUSE[band]
-    true, comp = pad_sources(band, (first, second))
-    units = [f"u{i}" for i in range(CODES)]
+    if list(codes) != sorted(codes) or not all(0 <= code < CODES for code in codes):
+        raise ValueError(f"path codes {codes} must rise within 0 to {CODES - 1}")
+    starts = [FIRST_EDGE[band] + k * (PERIODS * period + PAUSE[band]) for k in range(len(codes))]
+    stop = starts[-1] + PERIODS * period + PAUSE[band]
+    true, comp = drive_sources(band, starts, vdd)
+    data, changes = data_source(band, starts, vdd)
+    pu, pd = bits(drive[0], 7), bits(drive[1], 7)
+    ties = " ".join(("tie1" if b else "tie0") for b in pu + pd)
+    legs = lambda side: " ".join(f"{side}_{g}" for g in ["gu"] + [f"gu{k}" for k in range(7)]
+                                 + ["gd"] + [f"gd{k}" for k in range(7)])
+    units = " ".join(f"u{i}" for i in range(CODES))
     lines = [
-        f"strobe path, band {band}",
+        f"strobe path, band {band}, codes {' '.join(str(c) for c in codes)}",
         ".include header.spice",
         ".include cells.spice",
+        f".include {ROOT / 'circuits' / 'slice.spice'}",
         "* the delay line's switched capacitors float at dc; KLU reads the same delays to 0.01 ps",
         "* in 10 to 15 % less time",
         ".option rshunt=1e12 klu",
         "* no operating point is found for the gate at the fast corner, so the supplies ramp from zero",
         f"vcore vcore 0 pwl(0 0 {RAMP:g} {{vdd}})",
         f"vio vio 0 pwl(0 0 {RAMP:g} {{vddq}})",
+        f"vtie1 tie1s 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        "rtie1 tie1s tie1 100",
+        "rtie0 tie0 0 100",
         f"vck ck 0 pulse(0 {{vdd}} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})",
         "rck ck ck800 100",
         f"vgate gate_src 0 pwl(0 0 {GATE_ON:g} 0 {GATE_ON + 50e-12:g} {{vdd}})",
         "rgate gate_src gate_en 100",
-        f"ven en 0 pwl(0 0 {RAMP:g} {{vdd}})",
         "",
-        "* strobe driver of slice a, the package of each slice and the channel between them, so that",
-        "* the edges reach dqs_rx as slow as in the lane",
-        f"vt srct 0 pwl({true})",
-        f"vc srcc 0 pwl({comp})",
-        f"rst srct drvt {SOURCE_OHM}",
-        f"rsc srcc drvc {SOURCE_OHM}",
+        "* slice a's predrivers and drivers at the calibrated codes, fed as ser8 feeds them",
+        f"vst st_s 0 pwl({true})",
+        f"vsc sc_s 0 pwl({comp})",
+        f"vsd sd_s 0 pwl({data})",
+        f"rst st_s ser_t {DRIVE_OHM}",
+        f"rsc sc_s ser_c {DRIVE_OHM}",
+        f"rsd sd_s ser_d {DRIVE_OHM}",
+        f"xpre_t ser_t tie1 {ties} {legs('t')} vcore 0 predrv",
+        f"xpre_c ser_c tie1 {ties} {legs('c')} vcore 0 predrv",
+        f"xpre_d ser_d tie1 {ties} {legs('d')} vcore 0 predrv",
+        f"xdrv_t a_t {legs('t')} vio 0 drv",
+        f"xdrv_c a_c {legs('c')} vio 0 drv",
+        f"xdrv_d a_d {legs('d')} vio 0 drv",
+        "xpads_a a_d a_t a_c vcore vio 0 slice_pads",
+        "xodt_at a_t tie0 0 odt",
+        "xodt_ac a_c tie0 0 odt",
+        "xodt_ad a_d tie0 0 odt",
+        "",
+        "* packages and channels; the data line's neighbours idle behind 50 ohm",
         f".include {ROOT / 'benches' / 'package.spice'}",
         f".include {ROOT / 'benches' / 'channel.spice'}",
-        "xpkgta drvt balt_a 0 package",
-        "xpkgca drvc balc_a 0 package",
-        "xch balt_a balc_a balt_b balc_b 0 channel_dqs",
-        "xpkgtb dqs_t balt_b 0 package",
-        "xpkgcb dqs_c balc_b 0 package",
-        "xpadt dqs_t vcore vio 0 pad",
-        "xpadc dqs_c vcore vio 0 pad",
-        "xodtt dqs_t en 0 odt",
-        "xodtc dqs_c en 0 odt",
+        "xpkg_at a_t ca_t 0 package",
+        "xpkg_ac a_c ca_c 0 package",
+        "xpkg_ad a_d ca_d 0 package",
+        "xch_dqs ca_t ca_c cb_t cb_c 0 channel_dqs",
+        "xch_dq ca_n1 ca_d ca_n2 cb_n1 cb_d cb_n2 0 channel_dq",
+        "xpkg_bt dqs_t cb_t 0 package",
+        "xpkg_bc dqs_c cb_c 0 package",
+        "xpkg_bd dq cb_d 0 package",
+    ]
+    for side in ("n1", "n2"):
+        lines += [f"rn_a_{side} a_{side} 0 50", f"xpkg_a_{side} a_{side} ca_{side} 0 package",
+                  f"xpkg_b_{side} b_{side} cb_{side} 0 package", f"xpad_a_{side} a_{side} vcore vio 0 pad",
+                  f"xpad_b_{side} b_{side} vcore vio 0 pad", f"xodt_b_{side} b_{side} tie1 0 odt"]
+    vref = " ".join("tie1" if b else "tie0" for b in bits(VREF_CODE, 5))
+    off = " ".join(["tie0"] * 16)
+    lines += [
         "",
-        "xrx dqs_t dqs_c en dqs vcore 0 dqs_rx",
-        "xgate dqs gate_en ck800 0 0 0 gated rx_rst vcore 0 dqs_gate",
-        "xdly gated delayed band",
-        *thermometer_line(units, CODES),
-        "+ vcore 0 dly",
-        "xbuf delayed 0 0 clk_r clk_f vcore 0 clkbuf",
-        "cr clk_r 0 30f",
-        "cf clk_f 0 30f",
+        "* slice b: pads, idle drivers and the whole receive half, so that clkbuf drives both",
+        "* slicers, rx_div and both deser4 with their wires",
+        "xpads_b dq dqs_t dqs_c vcore vio 0 slice_pads",
+        *[f"xdrv_b_{pin} {pin} {off} vio 0 drv" for pin in ("dq", "dqs_t", "dqs_c")],
+        f"xb dq dqs_t dqs_c ck800 tie0 tie1 {vref} tie1 gate_en tie0 tie0 tie0 band tie0",
+        *thermometer_line(units.split(), CODES),
+        "+ " + " ".join(f"rxd{i}" for i in range(8)) + " rclk q_r vcore vio 0 slice_rx",
+        *[f"cl_rxd{i} rxd{i} 0 5f" for i in range(8)],
+        "cl_rclk rclk 0 10f",
+        "cl_q_r q_r 0 5f",
         f"vband band 0 {{{band}*vdd}}",
     ]
-    lines += [f"vu{i} u{i} 0 pwl(0 0 {switch:.5e} 0 {switch + CODE_EDGE:.5e} {{vdd}})" for i in range(CODES - 1)]
-    lines.append(f"vu{CODES - 1} u{CODES - 1} 0 0")
-    probes = ["v(dqs_t)", "v(dqs_c)", "v(gated)", "v(clk_r)"] + [f"v(xdly.{node})" for node in nodes]
+    for unit in range(CODES):
+        on = [k for k, code in enumerate(codes) if unit < code]
+        if not on:
+            lines.append(f"vu{unit} u{unit} 0 0")
+        elif on[0] == 0:
+            lines.append(f"vu{unit} u{unit} 0 pwl(0 0 {RAMP:g} {{vdd}})")
+        else:
+            at = starts[on[0]] - SWITCH_LEAD
+            lines.append(f"vu{unit} u{unit} 0 pwl(0 0 {at:.5e} 0 {at + CODE_EDGE:.5e} {{vdd}})")
+    deck_probes = list(PATH_PROBES) + [f"v(xb.xdly.{node})" for node in nodes]
+    names = list(PATH_PROBES.values()) + [f"v(xdly.{node})" for node in nodes]
     lines += [
-        f".tran {STEP} {stop:.5e} uic",
+        f".tran {step} {stop:.5e} uic",
         ".control",
         "* only the probes are kept: the whole line's vectors would take 0.4 GB",
-        "save " + " ".join(probes),
+        "save " + " ".join(deck_probes),
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata path_b{band}.txt " + " ".join(probes),
+        f"wrdata path_b{band}.txt " + " ".join(deck_probes),
         ".endc",
         ".end",
         "",
     ]
-    return "\n".join(lines), (first, second), probes
+    return "\n".join(lines), starts, names, changes
 
 
-def measure_path(waves, band, vdd, starts, nodes):
-    """Pad to gated strobe, gated strobe to clk_r and to every loaded node, per edge and code 0 and 127."""
+def measure_path(waves, band, vdd, starts, nodes, codes=(0, CODES - 1)):
+    """Pad to dqs_rx's output, pad to gated strobe, gated strobe to clk_r and to every loaded
+    node, per edge and code."""
     period = PERIOD[band]
     time = waves["time"]
     differential = waves["v(dqs_t)"] - waves["v(dqs_c)"]
     result = {}
-    for label, start in zip((0, CODES - 1), starts):
+    for label, start in zip(codes, starts):
         window = (time > start - period / 4) & (time < start + PERIODS * period + PAUSE[band] - 1e-9)
         t, diff, gated, clk = time[window], differential[window], waves["v(gated)"][window], waves["v(clk_r)"][window]
+        received = waves["v(rx_out)"][window]
         entry = {}
         for edge, rising in (("rise", True), ("fall", False)):
             pads = crossings(t, diff, 0.0, rising)
             pads = pads[pads > start - period / 4]
+            to_rx = pair_edges(pads, crossings(t, received, vdd / 2, rising), PERIODS)
             gates = crossings(t, gated, vdd / 2, rising)
             clocks = crossings(t, clk, vdd / 2, rising)
             to_gate = pair_edges(pads, gates, PERIODS)
@@ -224,7 +306,8 @@ def measure_path(waves, band, vdd, starts, nodes):
             inputs = pads[:PERIODS] + to_gate
             to_clock = pair_edges(inputs, clocks, PERIODS)
             settled = slice(START_PERIODS, None)
-            entry[edge] = {"to_gate": float(np.mean(to_gate[settled])), "to_clock": float(np.mean(to_clock[settled]))}
+            entry[edge] = {"to_rx": float(np.mean(to_rx[settled])), "to_gate": float(np.mean(to_gate[settled])),
+                           "to_clock": float(np.mean(to_clock[settled]))}
             if np.ptp(to_gate[settled]) > SETTLED or np.ptp(to_clock[settled]) > SETTLED:
                 raise RuntimeError(f"band {band} code {label}: strobe path not settled after one period")
         inputs = crossings(t, gated, vdd / 2, True)
@@ -238,6 +321,27 @@ def measure_path(waves, band, vdd, starts, nodes):
                                                             PERIODS)[START_PERIODS:]))
         result[label] = entry
     return result
+
+
+def measure_data(waves, changes):
+    """DQ delay from the pad crossing VREF to the preamplifier's output crossing zero, each edge,
+    averaged over the run's edges. changes holds (source time, old level, new level)."""
+    time = waves["time"]
+    pad = waves["v(dq)"] - waves["v(vref)"]
+    pre = waves["v(xrx.pre_p)"] - waves["v(xrx.pre_n)"]
+    delays = {"dq_delay_rise": [], "dq_delay_fall": []}
+    for at, old, new in changes:
+        rising = new == "hi"
+        found = [t for t in crossings(time, pad, 0.0, rising) if at < t < at + DQ_HOLD]
+        if len(found) != 1:
+            raise RuntimeError(f"the dq pad crosses VREF {len(found)} times after the edge at {at * 1e9:.2f} ns")
+        follow = [t for t in crossings(time, pre, 0.0, rising) if found[0] - DQ_HOLD / 8 < t < found[0] + DQ_HOLD / 4]
+        if not follow:
+            raise RuntimeError(f"the preamplifier does not follow the dq edge at {found[0] * 1e9:.2f} ns")
+        delays["dq_delay_rise" if rising else "dq_delay_fall"].append(follow[-1] - found[0])
+    if not all(delays.values()):
+        raise RuntimeError("the path run has no rising and falling dq edge")
+    return {key: float(np.mean(values)) for key, values in delays.items()}
 
 
 def switch_times(band, first, last, path, unit_nodes, order):
@@ -367,11 +471,12 @@ def figures(rise, fall):
     return result
 
 
-def run_path(rundir, corner, band, vdd, nodes):
-    text, starts, probes = path_deck(band, vdd, nodes)
-    ngspice.run(text, rundir, f"path_b{band}")
-    waves = read_waves(pathlib.Path(rundir) / f"path_b{band}.txt", probes)
-    return measure_path(waves, band, vdd, starts, nodes)
+def run_path(rundir, corner, band, vdd, nodes, drive, codes=(0, CODES - 1), step=PATH_STEP):
+    name = f"path_b{band}"
+    text, starts, probes, changes = path_deck(band, vdd, nodes, drive, codes, step)
+    ngspice.run(text, rundir, name)
+    waves = read_waves(pathlib.Path(rundir) / f"{name}.txt", probes)
+    return measure_path(waves, band, vdd, starts, nodes, codes) | {"data": measure_data(waves, changes)}
 
 
 def run_sweep(rundir, band, vdd, first, last, path, unit_nodes, order, plates):
@@ -390,16 +495,36 @@ def chunks(band, jobs):
     return [(0, CODES // 2), (CODES // 2, CODES)]
 
 
-def strobe_table(rundir, corner, jobs=2, bands=BANDS):
+def compose(path, line):
+    """Table of one band from the path deck's end-to-end delays at codes 0 and 127 and the line
+    sweep's per-code delays: the sweep's steps, moved onto the path at both ends.
+
+    The correction between the ends is linear in the code, as the number of units on."""
+    last = CODES - 1
+    table, corrections = {}, {}
+    for edge in ("rise", "fall"):
+        delays = np.asarray(line[edge], dtype=float)
+        if delays.shape != (CODES,) or not np.all(np.isfinite(delays)):
+            raise ValueError(f"the {edge} line sweep needs {CODES} finite delays")
+        ends = [path[code][edge]["to_gate"] + path[code][edge]["to_clock"] - delays[code] for code in (0, last)]
+        if abs(ends[1] - ends[0]) > SPREAD_LIMIT:
+            raise RuntimeError(f"{edge}: the line sweep drifts {(ends[1] - ends[0]) * 1e12:.1f} ps from the path "
+                               "deck between codes 0 and 127")
+        table[edge] = [float(d) for d in delays + ends[0] + (ends[1] - ends[0]) * np.arange(CODES) / last]
+        corrections[edge] = ends
+    return table, corrections
+
+
+def strobe_table(rundir, corner, drive, jobs=2, bands=BANDS):
     """Pad-to-clk_r delay of every code in the bands asked for, and, with both bands, the
-    delay line's figures."""
+    delay line's figures. drive is slice A's calibrated (pull-up, pull-down) code pair."""
     rundir = ngspice.prepare(rundir, corner)
     vdd, _ = ngspice.corner_supplies(corner)
     cells = (pathlib.Path(rundir) / "cells.spice").read_text()
     unit_nodes, order = dly_units(cells)
     plates = plate_levels(cells, vdd)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        paths = {band: pool.submit(run_path, rundir, corner, band, vdd, order) for band in bands}
+        paths = {band: pool.submit(run_path, rundir, corner, band, vdd, order, drive) for band in bands}
         paths = {band: future.result() for band, future in paths.items()}
         runs = [(band, first, last, pool.submit(run_sweep, rundir, band, vdd, first, last, paths[band],
                                                 unit_nodes, order, plates))
@@ -410,22 +535,18 @@ def strobe_table(rundir, corner, jobs=2, bands=BANDS):
             for edge in ("rise", "fall"):
                 line[band][edge][first:last] = delays[edge]
 
-    rise, fall, check = [], [], []
+    rise, fall, corrections = [], [], []
     for band in bands:
-        for code in (CODES - 1,):
-            for edge in ("rise", "fall"):
-                error = paths[band][code][edge]["to_clock"] - line[band][edge][code]
-                check.append(abs(error))
-                if abs(error) > PATH_TOLERANCE:
-                    raise RuntimeError(f"band {band} code {code} {edge}: the line alone is {error * 1e12:.1f} ps "
-                                       "away from the whole path")
-        rise.append([paths[band][0]["rise"]["to_gate"] + float(d) for d in line[band]["rise"]])
-        fall.append([paths[band][0]["fall"]["to_gate"] + float(d) for d in line[band]["fall"]])
+        table, ends = compose(paths[band], line[band])
+        rise.append(table["rise"])
+        fall.append(table["fall"])
+        corrections.append(ends)
     result = {"rise": rise, "fall": fall}
     if tuple(bands) == tuple(BANDS):
         result.update(figures(rise, fall))
     result["pad_to_gate"] = [[paths[band][0][edge]["to_gate"] for edge in ("rise", "fall")] for band in bands]
-    result["path_error"] = max(check)
+    result["corrections"] = corrections
+    result["data"] = paths[bands[0]]["data"]
     return result
 
 
@@ -433,17 +554,23 @@ def main():
     parser = argparse.ArgumentParser(description="strobe delay table of slice b at a corner")
     parser.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
     parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--drive", type=int, nargs=2, required=True, metavar=("PU", "PD"),
+                        help="slice a's calibrated pull-up and pull-down codes")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     corner = args.corner or ngspice.corner_name()
-    result = strobe_table(args.dir, corner, args.jobs)
+    result = strobe_table(args.dir, corner, tuple(args.drive), args.jobs)
     (pathlib.Path(args.dir) / f"strobe_{corner}.json").write_text(json.dumps(result))
     print(f"dqs_nonmonotonic_steps = {result['nonmonotonic_steps']}")
     for name in ("step_full", "range_full", "step_half", "range_half"):
         print(f"dqs_{name}_ps = {result[name] * 1e12:.2f}")
     for band in BANDS:
         print(f"dqs_rise_fall_{NAMES[band]}_ps = {result['rise_fall_max'][band] * 1e12:.2f}")
-    print(f"dqs_path_error_ps = {result['path_error'] * 1e12:.2f}")
+        for edge in ("rise", "fall"):
+            ends = result["corrections"][band][edge]
+            print(f"dqs_correction_{NAMES[band]}_{edge}_ps = {ends[0] * 1e12:.2f} {ends[1] * 1e12:.2f}")
+    for key, value in result["data"].items():
+        print(f"{key}_ps = {value * 1e12:.2f}")
     return 0
 
 

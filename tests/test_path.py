@@ -1,0 +1,171 @@
+import numpy as np
+import pytest
+
+import blocks
+import lane
+import receiver
+import strobe
+
+PS = 1e-12
+CODES = strobe.CODES
+
+
+def path_result(rise=(450, 1870, 3150), fall=(440, 1840, 3130)):
+    """Path deck figures at codes 0 and 127: (to_gate, to_clock at 0, to_clock at 127) in ps."""
+    result = {}
+    for code, index in ((0, 1), (CODES - 1, 2)):
+        result[code] = {edge: {"to_gate": values[0] * PS, "to_clock": values[index] * PS}
+                        for edge, values in (("rise", rise), ("fall", fall))}
+    return result
+
+
+def sweep(start, step):
+    return {edge: np.array([(start[i] + code * step[i]) * PS for code in range(CODES)])
+            for i, edge in enumerate(("rise", "fall"))}
+
+
+def test_compose_moves_the_sweep_onto_the_path_at_both_ends():
+    line = sweep((1800, 1790), (10, 10.1))
+    table, ends = strobe.compose(path_result(), line)
+    assert table["rise"][0] == pytest.approx(2320 * PS)
+    assert table["rise"][CODES - 1] == pytest.approx(3600 * PS)
+    assert table["fall"][0] == pytest.approx(2280 * PS)
+    assert table["fall"][CODES - 1] == pytest.approx(3570 * PS)
+    # the correction runs linearly between the ends: 520 ps at code 0, 530 ps at code 127
+    assert ends["rise"] == pytest.approx([520 * PS, 530 * PS])
+    middle = 64
+    assert table["rise"][middle] == pytest.approx((1800 + 640 + 520 + 10 * middle / 127) * PS)
+
+
+def test_compose_keeps_rise_and_fall_apart():
+    table, _ = strobe.compose(path_result(rise=(450, 1870, 3150), fall=(400, 1800, 3080)),
+                              sweep((1800, 1800), (10, 10)))
+    assert table["rise"][0] - table["fall"][0] == pytest.approx(120 * PS)
+    assert table["rise"][CODES - 1] - table["fall"][CODES - 1] == pytest.approx(120 * PS)
+
+
+def test_compose_refuses_a_sweep_that_drifts_from_the_path():
+    line = sweep((1800, 1790), (10, 10))
+    line["fall"][CODES - 1] -= 40 * PS
+    with pytest.raises(RuntimeError, match="fall"):
+        strobe.compose(path_result(), line)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan"])
+def test_compose_refuses_a_garbled_sweep(damage):
+    line = sweep((1800, 1790), (10, 10))
+    if damage == "short":
+        line["rise"] = line["rise"][:-1]
+    else:
+        line["rise"][5] = np.nan
+    with pytest.raises(ValueError):
+        strobe.compose(path_result(), line)
+
+
+def dq_waves(delay_rise, delay_fall, rise_at=2e-9, fall_at=4.5e-9):
+    """A 0 to 200 mV pad against a 100 mV VREF and a preamplifier output that follows it."""
+    time = np.arange(0, 7e-9, 1e-12)
+
+    def ramp(t0, t1, lo, hi):
+        return np.clip((time - t0) / (t1 - t0), 0, 1) * (hi - lo) + lo
+    pad = ramp(rise_at, rise_at + 100e-12, 0, 0.2) - ramp(fall_at, fall_at + 100e-12, 0, 0.2)
+    mid_rise, mid_fall = rise_at + 50e-12, fall_at + 50e-12
+    pre = (ramp(mid_rise + delay_rise - 20e-12, mid_rise + delay_rise + 20e-12, -0.1, 0.1)
+           - ramp(mid_fall + delay_fall - 20e-12, mid_fall + delay_fall + 20e-12, 0, 0.2))
+    return {"time": time, "v(dq)": pad, "v(vref)": np.full_like(time, 0.1),
+            "v(xrx.pre_p)": pre / 2 + 0.3, "v(xrx.pre_n)": 0.3 - pre / 2}
+
+
+def test_data_delay_known_answer_each_edge():
+    changes = [(1.0e-9, "lo", "hi"), (3.5e-9, "hi", "lo")]
+    for rise, fall in ((100 * PS, 80 * PS), (80 * PS, 100 * PS)):
+        found = strobe.measure_data(dq_waves(rise, fall), changes)
+        assert found["dq_delay_rise"] == pytest.approx(rise, abs=1 * PS)
+        assert found["dq_delay_fall"] == pytest.approx(fall, abs=1 * PS)
+
+
+def test_data_delay_fails_without_an_edge_or_a_following_output():
+    waves = dq_waves(100 * PS, 80 * PS)
+    with pytest.raises(RuntimeError):
+        strobe.measure_data(waves, [(1.0e-9, "lo", "hi")])
+    flat = dict(waves, **{"v(xrx.pre_p)": np.full_like(waves["time"], 0.3),
+                          "v(xrx.pre_n)": np.full_like(waves["time"], 0.3)})
+    with pytest.raises(RuntimeError):
+        strobe.measure_data(flat, [(1.0e-9, "lo", "hi"), (3.5e-9, "hi", "lo")])
+
+
+def test_path_deck_codes_must_rise():
+    with pytest.raises(ValueError):
+        strobe.path_deck(0, 1.2, ["s1"], (43, 54), codes=(64, 10))
+    with pytest.raises(ValueError):
+        strobe.path_deck(0, 1.2, ["s1"], (43, 54), codes=(128,))
+
+
+def test_path_deck_units_follow_the_codes():
+    text, starts, names, changes = strobe.path_deck(0, 1.2, ["s1"], (43, 54), codes=(2, 4))
+    assert len(starts) == 2 and len(changes) == 4
+    assert "vu1 u1 0 pwl(0 0 1e-09 {vdd})" in text
+    assert f"vu3 u3 0 pwl(0 0 {starts[1] - strobe.SWITCH_LEAD:.5e}" in text
+    assert "vu4 u4 0 0" in text
+    # pull-up code 43 is 0101011 from bit 0
+    assert "predrv" in text and " tie1 tie1 tie0 tie1 tie0 tie1 tie0 " in text
+
+
+def strobe_wave(delay_rise, delay_fall, period=1.25e-9, periods=12, start=10e-9):
+    """Differential pads and a slicer clock that follows each edge after its own delay."""
+    time = np.arange(0, start + (periods + 4) * period, 1e-12)
+    pads = np.full_like(time, -0.2)
+    clock = np.zeros_like(time)
+    for k in range(periods):
+        rise, fall = start + k * period, start + k * period + period / 2
+        pads[(time >= rise) & (time < fall)] = 0.2
+        clock[(time >= rise + delay_rise) & (time < fall + delay_fall)] = 1.2
+    return time, pads, clock
+
+
+@pytest.mark.parametrize("rise, fall", [(1500 * PS, 1460 * PS), (1460 * PS, 1500 * PS)])
+def test_lane_strobe_delay_known_answer_each_edge(rise, fall):
+    time, pads, clock = strobe_wave(rise, fall)
+    delays = lane.strobe_delays(time, pads, clock, 1.2, 9e-9)
+    assert delays["rise"] == pytest.approx(rise, abs=1 * PS)
+    assert delays["fall"] == pytest.approx(fall, abs=1 * PS)
+
+
+def test_lane_strobe_delay_fails_without_edges():
+    time, pads, clock = strobe_wave(1500 * PS, 1460 * PS, periods=2)
+    with pytest.raises(RuntimeError):
+        lane.strobe_delays(time, pads, clock, 1.2, 9e-9)
+    time, pads, clock = strobe_wave(1500 * PS, 1460 * PS)
+    with pytest.raises(RuntimeError):
+        lane.strobe_delays(time, pads, np.zeros_like(clock), 1.2, 9e-9)
+
+
+def test_lane_strobe_error_takes_the_worse_segment_with_its_sign():
+    table = {"rise": 2000 * PS, "fall": 1980 * PS}
+    for lane_delays in ([{"rise": 2003 * PS, "fall": 1975 * PS}, {"rise": 1994 * PS, "fall": 1982 * PS}],
+                        [{"rise": 1994 * PS, "fall": 1982 * PS}, {"rise": 2003 * PS, "fall": 1975 * PS}]):
+        error = lane.lane_strobe_error(table, lane_delays)
+        assert error["rise"] == pytest.approx(-6 * PS)
+        assert error["fall"] == pytest.approx(-5 * PS)
+    with pytest.raises(ValueError):
+        lane.lane_strobe_error(table, [])
+
+
+def test_table_error_sign_and_edges():
+    table = {"rise": [[0.0] * 64 + [2000 * PS] + [0.0] * 63, [0.0] * 128],
+             "fall": [[0.0] * 64 + [1990 * PS] + [0.0] * 63, [0.0] * 128]}
+    errors = blocks.table_errors(table, 64, {"rise": 1998 * PS, "fall": 1993 * PS})
+    assert errors["rise"] == pytest.approx(2 * PS)
+    assert errors["fall"] == pytest.approx(-3 * PS)
+
+
+def test_offsets_read_from_the_threshold_deck():
+    log = "rx_threshold_r_mv = 1.25\nrx_threshold_f_mv = -0.5\nrx_hysteresis_r_mv = 0.2\n"
+    assert receiver.read_offsets(log) == pytest.approx({"offset_r": 1.25e-3, "offset_f": -0.5e-3})
+
+
+@pytest.mark.parametrize("log", ["rx_threshold_r_mv = 1.25\n", "rx_threshold_r_mv = 1\nrx_threshold_f_mv = nan\n",
+                                 "rx_threshold_r_mv = 1\nrx_threshold_f_mv = 300\n"])
+def test_offsets_missing_or_garbled_fail(log):
+    with pytest.raises(RuntimeError):
+        receiver.read_offsets(log)
