@@ -262,6 +262,11 @@ def code_spare_pct(code, codes_in_range=128):
     return 100.0 * min(code, codes_in_range - 1 - code) / (codes_in_range - 1)
 
 
+def rx_rst_margin(hold, rise, fall):
+    """rx_rst's release after the longest strobe path of a band, over both edges and every code."""
+    return hold - max(max(rise), max(fall))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Souva blocks and the model at one corner")
     parser.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
@@ -319,9 +324,8 @@ def main():
     print(f"dq_delay_ps = {max(rx['dq_delay_rise'], rx['dq_delay_fall']) * 1e12:.1f}")
     print(f"deser_slack_ps = {rx['deser_slack'] * 1e12:.1f}")
     for band, speed in enumerate(("full", "half")):
-        gates = found[f"gate_{speed}"]
-        longest = max(max(table["rise"][band]), max(table["fall"][band]))
-        print(f"rx_rst_margin_{speed}_ps = {(gates['rx_rst_hold'] - longest) * 1e12:.1f}")
+        margin = rx_rst_margin(found[f"gate_{speed}"]["rx_rst_hold"], table["rise"][band], table["fall"][band])
+        print(f"rx_rst_margin_{speed}_ps = {margin * 1e12:.1f}")
     print(f"wclk_skew_ps = {found['timing']['wclk_skew'] * 1e12:.2f}")
     if corner == "typical":
         print(f"params_drift_pct = {drift_pct(params.read(model_dir), params.read(TYPICAL_PARAMS)):.2f}")

@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 import blocks
+import ngspice
+import params
 
 PERIOD = 1.25e-9
 WORD = 4 * PERIOD
@@ -123,3 +125,79 @@ def test_strobe_parameters_keep_both_bands_or_repeat_the_full_one():
     full = {"rise": [[1.0] * 128], "fall": [[1.5] * 128]}
     table = blocks.strobe_parameters(full)
     assert table["rise"] == [[1.0] * 128, [1.0] * 128] and table["fall"][1] == [1.5] * 128
+
+
+def leg_tables():
+    """Leg currents as the sweep reads them, the pull-down's negative, and the model's own tables."""
+    volts = [0.02 * k for k in range(21)]
+    pu_base = [2e-3 * (1 - v / 0.4) + 1e-4 for v in volts]
+    pd_base = [2.5e-3 * v / 0.4 + 2e-4 for v in volts]
+    pu_legs = [[(k + 1) * 1.1e-4 * (1 - v / 0.4) for v in volts] for k in range(7)]
+    pd_legs = [[(k + 1) * 1.3e-4 * v / 0.4 + 1e-6 for v in volts] for k in range(7)]
+    raw = {"pub": pu_base, "pdb": [-i for i in pd_base]}
+    for k in range(7):
+        raw[f"pu{k}"] = [a + b for a, b in zip(pu_base, pu_legs[k])]
+        raw[f"pd{k}"] = [-(a + b) for a, b in zip(pd_base, pd_legs[k])]
+    model = {"pad_volts": volts, "pu_base": pu_base, "pu_legs": pu_legs, "pd_base": pd_base, "pd_legs": pd_legs}
+    return {"pad_volts": volts, "tables": raw, "pu_code": 43, "pd_code": 54}, model
+
+
+def characterised():
+    driver, model = leg_tables()
+    line = {key: [0.1 * k + n for k in range(40)] for n, key in enumerate(params.STEPS)}
+    line |= {"dt": 5e-12, "t0": 20e-12, "level_high": 0.3, "level_low": 0.1}
+    codes = np.arange(128)
+    strobe = {"rise": [list(1.2e-9 + 10e-12 * codes), list(1.9e-9 + 18e-12 * codes)],
+              "fall": [list(1.21e-9 + 10.2e-12 * codes), list(1.93e-9 + 18.1e-12 * codes)]}
+    found = {
+        "driver": driver, "steps": line, "strobe": strobe,
+        "receiver": {"dq_delay_rise": 78e-12, "dq_delay_fall": 81e-12, "rx_resolve": 287e-12, "wake": 21e-9,
+                     "vref_step": 12.5e-3, "vref_tau": 40e-9, "pin_cap": 443e-15, "deser_slack": 338e-12},
+        "timing": {"launch": 1.36e-9, "dqs_skew": 5e-12, "pad_delay": 280e-12},
+        "gate_full": {"open_offset": [1e-9 + 0.625e-9 * d for d in range(8)], "rx_rst_hold": 5.6e-9,
+                      "first_rclk": 3.1e-9},
+        "gate_half": {"open_offset": [2e-9 + 1.25e-9 * d for d in range(8)], "rx_rst_hold": 11e-9,
+                      "first_rclk": 6.2e-9},
+    }
+    return found, model
+
+
+def test_model_parameters_known_answer(tmp_path):
+    found, model = characterised()
+    result = blocks.model_parameters("typical", found)
+    assert (result["vdd"], result["vddq"]) == ngspice.corner_supplies("typical")
+    for key in ("pad_volts", "pu_base", "pd_base"):
+        assert result["driver"][key] == pytest.approx(model[key], rel=1e-12)
+    for side in ("pu", "pd"):
+        assert len(result["driver"][f"{side}_legs"]) == 7
+        for fresh, made in zip(result["driver"][f"{side}_legs"], model[f"{side}_legs"]):
+            assert fresh == pytest.approx(made, rel=1e-9)
+    assert result["line"]["dq_fall"] == found["steps"]["dq_fall"]
+    assert result["line"]["ref_pu_code"] == 43 and result["line"]["ref_pd_code"] == 54
+    assert result["tx"] == {"launch": 1.36e-9, "dqs_skew": 5e-12}
+    assert result["rx"]["dq_delay_rise"] == 78e-12 and result["rx"]["dq_delay_fall"] == 81e-12
+    assert result["rx"]["resolve"] == 287e-12
+    assert result["strobe"] == found["strobe"]
+    assert result["gate"]["open_offset_half"] == found["gate_half"]["open_offset"]
+    assert result["gate"]["rx_rst_hold"] == 5.6e-9 and result["gate"]["first_rclk"] == 3.1e-9
+
+    # the model reads the set back with the same signs
+    back = params.read(params.write(tmp_path / "model", result, command="test"))
+    assert back["driver"]["pd_base"] == pytest.approx(model["pd_base"], rel=1e-9)
+    assert back["driver"]["pd_legs"][6] == pytest.approx(model["pd_legs"][6], rel=1e-9)
+
+
+def test_model_parameters_need_every_leg():
+    found, _ = characterised()
+    del found["driver"]["tables"]["pd6"]
+    with pytest.raises(KeyError):
+        blocks.model_parameters("typical", found)
+
+
+@pytest.mark.parametrize("longest", ["rise", "fall"])
+@pytest.mark.parametrize("code", [0, 70, 127])
+def test_rx_rst_margin_from_the_longest_strobe_path(longest, code):
+    tables = {"rise": [2.0e-9 + 1e-12 * k for k in range(128)], "fall": [2.1e-9 - 1e-12 * k for k in range(128)]}
+    tables[longest][code] = 2.4e-9
+    assert blocks.rx_rst_margin(3.0e-9, tables["rise"], tables["fall"]) == pytest.approx(0.6e-9, abs=1e-15)
+    assert blocks.rx_rst_margin(2.0e-9, tables["rise"], tables["fall"]) == pytest.approx(-0.4e-9, abs=1e-15)
