@@ -328,6 +328,10 @@ def evaluate(vdd, vddq, found, results):
     return figures, eyes
 
 
+def energy_per_bit(figures):
+    return figures["energy"] / figures["energy_bits"]
+
+
 def model_figures(model_dir, rundir, found, segments, vddq):
     """The model's eye at slice B's pad on the lane's own patterns, worst over the segments."""
     ui = found["ck800"] / 2
@@ -421,7 +425,7 @@ def main():
     print(f"prbs_bits = {figures['bits']}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {width:.3f}")
-    print(f"energy_pj_per_bit = {figures['energy'] / figures['energy_bits'] * 1e12:.3f}")
+    print(f"energy_pj_per_bit = {energy_per_bit(figures) * 1e12:.3f}")
     print(f"model_height_error_pct = {error_pct(model_height, height):.2f}")
     print(f"model_width_error_pct = {error_pct(model_width, width):.2f}")
     print(f"model_eye_height_mv = {model_height * 1e3:.2f}")

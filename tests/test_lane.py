@@ -158,3 +158,132 @@ def test_aggressor_refuses_missing_bits_or_impossible_edges():
         lane.aggressor_pwl([0, 1], 1e-9, 625e-12, 0.4, 60e-12, -1e-12)
     with pytest.raises(ValueError):
         lane.aggressor_pwl([1, 0], 10e-12, 625e-12, 0.4, 60e-12, 60e-12)
+
+
+WORD = 4 * PERIOD
+PAD_DELAY = 1.3e-9
+SLICER_DELAY = 80e-12
+# slice b's strobe path from its pads to clk_r, per edge
+STROBE_PATH = {"rise": 1.45e-9, "fall": 1.38e-9}
+# supply currents (A) of vvdd_a, vvddq_a, vvdd_b and vvddq_b over the data words
+CURRENTS = {"i(vvdd_a)": -2e-3, "i(vvddq_a)": -5e-3, "i(vvdd_b)": -1e-3, "i(vvddq_b)": -0.5e-3}
+
+
+def wave(time, rises, falls, high, low=0.0, edge=40e-12):
+    level = low
+    points = [(time[0], low)]
+    for t, new in sorted([(t, high) for t in rises] + [(t, low) for t in falls]):
+        points += [(t - edge / 2, level), (t + edge / 2, new)]
+        level = new
+    points.append((time[-1], level))
+    return np.interp(time, *zip(*points))
+
+
+def bit_wave(time, bits, t_first, low, high):
+    levels = np.concatenate([[0], bits, [0]])
+    change = t_first + np.arange(len(levels) - 1) * UI
+    steps = np.diff(levels)
+    return wave(time, change[steps > 0], change[steps < 0], high, low)
+
+
+def timeline():
+    return lane.Timeline([2e-9 + WORD * k for k in range(24)], WORD)
+
+
+def lane_table(stream, late=(30e-12, -20e-12), flips=(), currents=CURRENTS, vdd=1.2, vddq=0.4):
+    """Probes of a lane run that carries stream, idealised, with the strobe and supplies as given.
+
+    Bits at the indices in flips arrive inverted. The slicer clocks sample
+    late (rise, fall) after the middle of the eye at the slicer input, and
+    the currents flow over the data words, three times as much outside them."""
+    times = timeline()
+    t_first = times.edge(lane.FIRST_WORD) + PAD_DELAY
+    count = len(stream) // 8 - 1
+    first_rclk = t_first + 10e-9
+    time = np.arange(0.0, first_rclk + (count + 2) * WORD, 5e-12)
+    table = {"time": time, "v(b_dq)": bit_wave(time, stream, t_first, 0.1, 0.3)}
+
+    # preamplifier output, 0.1 V either side
+    slicer = bit_wave(time, stream, t_first + SLICER_DELAY, -0.05, 0.05)
+    table["v(xb.xrxfe.pre_p)"], table["v(xb.xrxfe.pre_n)"] = 0.6 + slicer, 0.6 - slicer
+
+    # slicer clocks, and the clean strobe at slice b's pads that they come from
+    pairs = np.arange(-8, len(stream) // 2 + 4)
+    rises = t_first + SLICER_DELAY + (2 * pairs + 0.5) * UI + late[0]
+    falls = t_first + SLICER_DELAY + (2 * pairs + 1.5) * UI + late[1]
+    table["v(xb.clk_r)"] = wave(time, rises, falls, vdd)
+    strobe = wave(time, rises - STROBE_PATH["rise"], falls - STROBE_PATH["fall"], vddq)
+    table["v(b_dqs_t)"], table["v(b_dqs_c)"] = strobe, vddq - strobe
+
+    opened = times.launch(lane.REQUEST_WORD + 2) + 2e-9
+    table["v(xb.rx_rst)"] = vdd - wave(time, [opened], [], vdd)
+
+    # one byte an rclk edge, the first edge's byte unread
+    edges = first_rclk + WORD * np.arange(count + 1)
+    table["v(rclk)"] = wave(time, edges, edges + WORD / 2, vdd)
+    received = np.array(stream[:8 * count], dtype=int)
+    received[list(flips)] ^= 1
+    word = np.floor((time - first_rclk) / WORD + 0.5).astype(int)
+    inside = (word >= 1) & (word <= count)
+    for i in range(8):
+        table[f"v(rxd{i})"] = np.where(inside, vdd * received[8 * np.clip(word - 1, 0, count - 1) + i], 0.0)
+
+    t0, t1 = times.edge(lane.FIRST_WORD), times.edge(lane.FIRST_WORD + len(stream) // 8 - 1)
+    words = (time >= t0) & (time <= t1)
+    for name, current in currents.items():
+        table[name] = np.where(words, current, 3 * current)
+    return stream, table, times
+
+
+FOUND = {"ck800": PERIOD, "vref": 16, "gate_word": 2}
+
+
+@pytest.mark.parametrize("late", [(30e-12, -20e-12), (-20e-12, 30e-12)])
+def test_evaluate_known_lane(late):
+    stream = lane.transfer(0, 64)[0]
+    figures, eyes = lane.evaluate(1.2, 0.4, FOUND, [lane_table(stream, late, flips=(5, 40))])
+    assert (figures["errors"], figures["bits"], figures["last_byte_ok"]) == (2, 64, 1)
+    assert figures["heights"] == [pytest.approx(0.2, abs=1e-3)]
+    assert figures["widths"] == [pytest.approx(1.0)]
+    assert eyes[0][2] == pytest.approx(timeline().edge(lane.FIRST_WORD) + PAD_DELAY, abs=3e-12)
+    assert figures["offsets"][0]["rise"] == pytest.approx(late[0], abs=3e-12)
+    assert figures["offsets"][0]["fall"] == pytest.approx(late[1], abs=3e-12)
+    # 5.8 mW over the eight data words of 5 ns
+    assert figures["energy"] == pytest.approx(232e-12, rel=1e-3)
+    assert figures["energy_bits"] == 64
+    assert lane.energy_per_bit(figures) == pytest.approx(3.625e-12, rel=1e-3)
+
+
+def test_evaluate_sums_segments():
+    first, second = lane.transfer(0, 64)[0], lane.transfer(64, 32)[0]
+    currents = {"i(vvdd_a)": -3e-3, "i(vvddq_a)": -4e-3, "i(vvdd_b)": -0.5e-3, "i(vvddq_b)": -1e-3}
+    results = [lane_table(first, flips=(7,)), lane_table(second, flips=(3, 11, 20), currents=currents)]
+    figures, _ = lane.evaluate(1.2, 0.4, FOUND, results)
+    assert (figures["errors"], figures["bits"]) == (4, 96)
+    assert len(figures["heights"]) == len(figures["offsets"]) == 2
+    # 232 pJ, then 6.2 mW over four data words
+    assert figures["energy"] == pytest.approx(356e-12, rel=1e-3)
+    assert figures["energy_bits"] == 96
+    assert lane.energy_per_bit(figures) == pytest.approx(356e-12 / 96, rel=1e-3)
+
+
+def test_evaluate_loses_the_last_byte():
+    stream, table, times = lane_table(lane.transfer(0, 64)[0])
+    # rclk stops before the edge that reads the last data byte
+    last = times.edge(lane.FIRST_WORD) + PAD_DELAY + 10e-9 + 8 * WORD
+    table["v(rclk)"][table["time"] > last - 0.3 * WORD] = 0.0
+    figures, _ = lane.evaluate(1.2, 0.4, FOUND, [(stream, table, times)])
+    assert (figures["bits"], figures["last_byte_ok"]) == (56, 0)
+
+
+@pytest.mark.parametrize("damage, error", [("v(xb.rx_rst)", RuntimeError), ("v(rclk)", ValueError),
+                                           ("v(xb.clk_r)", RuntimeError), ("i(vvddq_b)", KeyError)])
+def test_evaluate_fails_on_a_dead_or_missing_probe(damage, error):
+    stream, table, times = lane_table(lane.transfer(0, 64)[0])
+    if damage.startswith("i("):
+        del table[damage]
+    else:
+        # rx_rst held high is a gate that never opens
+        table[damage] = np.full(table["time"].size, 1.2 if damage == "v(xb.rx_rst)" else 0.0)
+    with pytest.raises(error):
+        lane.evaluate(1.2, 0.4, FOUND, [(stream, table, times)])
