@@ -139,3 +139,266 @@ def test_unit_switches_in_the_low_phase_of_its_node():
     assert times[0] == pytest.approx(strobe.SWITCH_PHASE * period + 100 * PS - strobe.CODE_EDGE / 2)
     assert times[15] == pytest.approx(strobe.SWITCH_PHASE * period + (100 + 100 * 15 / 16) * PS - strobe.CODE_EDGE / 2)
 
+
+
+def wave(time, rises, falls, high, idle_high=False, edge=20 * PS):
+    """Linear ramps centred on the given crossing times, between 0 and high."""
+    level = high if idle_high else 0.0
+    points = [(time[0], level)]
+    for t, new in sorted([(t, high) for t in rises] + [(t, 0.0) for t in falls]):
+        points += [(t - edge / 2, level), (t + edge / 2, new)]
+        level = new
+    points.append((time[-1], level))
+    return np.interp(time, *zip(*points))
+
+
+# settled path delays (ps) at codes 0 and 127, rise unequal to fall
+PATH = {"to_gate": {0: {"rise": 310, "fall": 345}, 127: {"rise": 318, "fall": 352}},
+        "to_clock": {0: {"rise": 720, "fall": 765}, 127: {"rise": 2960, "fall": 3075}},
+        "nodes": {0: {"s1": 40, "s2": 95}, 127: {"s1": 130, "s2": 260}}}
+# the periods before START_PERIODS run this much off their settled delays (ps)
+SETTLING = {"to_gate": 25, "to_clock": -30, "nodes": 20}
+
+
+def swapped(delays):
+    return {code: {"rise": edges["fall"], "fall": edges["rise"]} for code, edges in delays.items()}
+
+
+def path_waves(delays=PATH, band=0, vdd=1.2, vddq=0.4, skip=(), extra=None):
+    """Probes of a path run and its start times.
+
+    skip holds (signal, code, period) of pulses to leave out, extra maps
+    (delay, code, period) to picoseconds added to that period's delay."""
+    extra = extra or {}
+    period = strobe.PERIOD[band]
+    block = strobe.PERIODS * period + strobe.PAUSE[band]
+    starts = (8e-9, 8e-9 + block)
+    time = np.arange(0.0, starts[1] + block, 2 * PS)
+    edges = {name: ([], []) for name in ("pads", "gated", "clk_r", "s1", "s2")}
+
+    def add(name, code, k, rise, fall):
+        if (name, code, k) not in skip:
+            edges[name][0].append(rise)
+            edges[name][1].append(fall)
+
+    for code, start in zip((0, 127), starts):
+        for k in range(strobe.PERIODS):
+            settling = k < strobe.START_PERIODS
+
+            def delay(kind, key):
+                return (delays[kind][code][key] + settling * SETTLING[kind] + extra.get((kind, code, k), 0)) * PS
+
+            pad = start + k * period
+            gated = (pad + delay("to_gate", "rise"), pad + period / 2 + delay("to_gate", "fall"))
+            add("pads", code, k, pad, pad + period / 2)
+            add("gated", code, k, *gated)
+            add("clk_r", code, k, gated[0] + delay("to_clock", "rise"), gated[1] + delay("to_clock", "fall"))
+            # s1 inverts the strobe and s2 follows it
+            add("s1", code, k, gated[1] + delay("nodes", "s1"), gated[0] + delay("nodes", "s1"))
+            add("s2", code, k, gated[0] + delay("nodes", "s2"), gated[1] + delay("nodes", "s2"))
+
+    true = wave(time, *edges["pads"], vddq)
+    waves = {"time": time, "v(dqs_t)": true, "v(dqs_c)": vddq - true,
+             "v(gated)": wave(time, *edges["gated"], vdd), "v(clk_r)": wave(time, *edges["clk_r"], vdd),
+             "v(xdly.s1)": wave(time, *edges["s1"], vdd, idle_high=True),
+             "v(xdly.s2)": wave(time, *edges["s2"], vdd)}
+    return waves, starts
+
+
+@pytest.mark.parametrize("order", ["rise_first", "fall_first"])
+def test_path_known_delays_per_edge_code_and_node(order):
+    delays = dict(PATH)
+    if order == "fall_first":
+        delays["to_gate"], delays["to_clock"] = swapped(PATH["to_gate"]), swapped(PATH["to_clock"])
+    waves, starts = path_waves(delays)
+    result = strobe.measure_path(waves, 0, 1.2, starts, ["s1", "s2"])
+    for code in (0, 127):
+        for edge in ("rise", "fall"):
+            for key in ("to_gate", "to_clock"):
+                assert result[code][edge][key] == pytest.approx(delays[key][code][edge] * PS, abs=0.05 * PS)
+        for node in ("s1", "s2"):
+            assert result[code]["nodes"][node] == pytest.approx(PATH["nodes"][code][node] * PS, abs=0.05 * PS)
+
+
+def test_path_half_band():
+    waves, starts = path_waves(band=1)
+    result = strobe.measure_path(waves, 1, 1.2, starts, ["s1", "s2"])
+    assert result[127]["fall"]["to_clock"] == pytest.approx(3075 * PS, abs=0.05 * PS)
+    assert result[0]["rise"]["to_gate"] == pytest.approx(310 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("skip", [
+    {("gated", 127, k) for k in range(strobe.PERIODS)},
+    {("clk_r", 0, strobe.PERIODS - 1)},
+    {("pads", 0, k) for k in range(strobe.PERIODS)},
+    {("s2", 127, strobe.PERIODS - 1)},
+])
+def test_path_missing_edges_fail(skip):
+    waves, starts = path_waves(skip=skip)
+    with pytest.raises(RuntimeError):
+        strobe.measure_path(waves, 0, 1.2, starts, ["s1", "s2"])
+
+
+def test_path_missing_probe_fails():
+    waves, starts = path_waves()
+    del waves["v(xdly.s2)"]
+    with pytest.raises(KeyError):
+        strobe.measure_path(waves, 0, 1.2, starts, ["s1", "s2"])
+
+
+def test_path_unsettled_strobe_fails():
+    waves, starts = path_waves(extra={("to_gate", 0, strobe.PERIODS - 1): 8})
+    with pytest.raises(RuntimeError):
+        strobe.measure_path(waves, 0, 1.2, starts, ["s1", "s2"])
+    waves, starts = path_waves(extra={("to_clock", 127, strobe.PERIODS - 1): -8})
+    with pytest.raises(RuntimeError):
+        strobe.measure_path(waves, 0, 1.2, starts, ["s1", "s2"])
+
+
+def line_delays(first, last, order="fall_first"):
+    """Made-up sweep delays (s): rise and fall apart by 31 to 38 ps at every code."""
+    codes = np.arange(first, last)
+    early, late = (1462 + 9 * (codes - first)) * PS, (1500 + 10 * (codes - first)) * PS
+    return {"rise": late, "fall": early} if order == "fall_first" else {"rise": early, "fall": late}
+
+
+def sweep_waves(delays, band=0, first=60, last=68, vdd=1.2, moving=None):
+    """Probes of a sweep run: warm-up periods 700 ps (rise) and 650 ps (fall), then one code a period.
+
+    Every unit's node rests at its rail, except for a pulse on s2 moving after the origin."""
+    period = strobe.PERIOD[band]
+    origin = 1e-9 + strobe.WARMUP * period
+    total = strobe.WARMUP + last - first
+    rises = origin + (np.arange(total) - strobe.WARMUP) * period
+    falls = rises + period / 2
+    warmup = np.full(strobe.WARMUP, 1.0)
+    clock_rises = rises + np.concatenate([warmup * 700 * PS, delays["rise"]])
+    clock_falls = falls + np.concatenate([warmup * 650 * PS, delays["fall"]])
+    time = np.arange(0.0, origin + (last - first + 2) * period + 2e-9, 2 * PS)
+    waves = {"time": time, "v(in)": wave(time, rises, falls, vdd),
+             "v(clk_r)": wave(time, clock_rises, clock_falls, vdd),
+             "v(xdly.s1)": np.full(time.size, vdd), "v(xdly.s2)": np.zeros(time.size)}
+    if moving is not None:
+        waves["v(xdly.s2)"] = wave(time, [origin + moving - 50 * PS], [origin + moving + 150 * PS], vdd)
+    units = {code: "s1" if code % 2 else "s2" for code in range(128)}
+    times = {code: 0.9e-9 for code in range(first, last - 1)}
+    return waves, origin, times, units
+
+
+@pytest.mark.parametrize("order", ["fall_first", "rise_first"])
+@pytest.mark.parametrize("band", [0, 1])
+def test_sweep_known_delay_of_each_code_and_edge(order, band):
+    delays = line_delays(60, 68, order)
+    waves, origin, times, units = sweep_waves(delays, band)
+    result = strobe.measure_sweep(waves, band, 1.2, 60, 68, origin, times, units)
+    for edge in ("rise", "fall"):
+        assert len(result[edge]) == 8
+        assert result[edge] == pytest.approx(delays[edge], abs=0.05 * PS)
+
+
+def test_sweep_missing_clock_edge_fails():
+    delays = line_delays(60, 68)
+    waves, origin, times, units = sweep_waves(delays)
+    time = waves["time"]
+    # the last clk_r pulse never comes
+    waves["v(clk_r)"][time > origin + 7 * strobe.PERIOD[0] + 1e-9] = 0.0
+    with pytest.raises(RuntimeError):
+        strobe.measure_sweep(waves, 0, 1.2, 60, 68, origin, times, units)
+
+
+def test_sweep_missing_input_edge_fails():
+    delays = line_delays(60, 68)
+    waves, origin, times, units = sweep_waves(delays)
+    waves["v(in)"][waves["time"] > origin + 6.9 * strobe.PERIOD[0]] = 0.0
+    with pytest.raises(RuntimeError):
+        strobe.measure_sweep(waves, 0, 1.2, 60, 68, origin, times, units)
+
+
+def test_sweep_unit_switched_on_a_moving_node_fails():
+    delays = line_delays(60, 68)
+    # code 62 switches its unit on s2 two periods and 0.9 ns after the origin
+    waves, origin, times, units = sweep_waves(delays, moving=2 * strobe.PERIOD[0] + 0.9e-9)
+    with pytest.raises(RuntimeError):
+        strobe.measure_sweep(waves, 0, 1.2, 60, 68, origin, times, units)
+    waves, origin, times, units = sweep_waves(delays)
+    del waves["v(xdly.s1)"]
+    with pytest.raises(KeyError):
+        strobe.measure_sweep(waves, 0, 1.2, 60, 68, origin, times, units)
+
+
+def made_up_line(band):
+    """Sweep delays (s) of every code, rise and fall apart and different in each band."""
+    codes = np.arange(128)
+    scale = 1 + band
+    return {"rise": (900 + 10.5 * scale * codes) * PS, "fall": (870 + 10.9 * scale * codes) * PS}
+
+
+def made_up_path(band):
+    """A path run that agrees with the line at both ends, pad-to-gate delays rise unequal to fall."""
+    line = made_up_line(band)
+    gate = {"rise": (310 + 40 * band) * PS, "fall": (352 + 40 * band) * PS}
+    return {code: {edge: {"to_gate": gate[edge], "to_clock": float(line[edge][code])} for edge in ("rise", "fall")}
+            | {"nodes": {}} for code in (0, 127)}
+
+
+def composed(path, line, edge):
+    """Pad-to-clk_r table of one edge: the line plus the path's correction, interpolated over the codes."""
+    def correction(code):
+        return path[code][edge]["to_gate"] + path[code][edge]["to_clock"] - line[edge][code]
+    codes = np.arange(128)
+    return line[edge] + correction(0) + (correction(127) - correction(0)) * codes / 127
+
+
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    def prepare(rundir, *args, **kwargs):
+        rundir = tmp_path / "strobe"
+        rundir.mkdir(exist_ok=True)
+        (rundir / "cells.spice").write_text(cells())
+        return rundir
+
+    def run_path(*args, **kwargs):
+        return made_up_path(args[2])
+
+    def run_sweep(*args, **kwargs):
+        band, first, last = args[1], args[3], args[4]
+        line = made_up_line(band)
+        return {edge: line[edge][first:last].copy() for edge in ("rise", "fall")}
+
+    monkeypatch.setattr(strobe.ngspice, "prepare", prepare)
+    monkeypatch.setattr(strobe, "run_path", run_path)
+    monkeypatch.setattr(strobe, "run_sweep", run_sweep)
+    return tmp_path
+
+
+def test_table_composes_path_and_line_per_edge(fake_runs):
+    result = strobe.strobe_table(fake_runs / "strobe", "typical")
+    for band in (0, 1):
+        path, line = made_up_path(band), made_up_line(band)
+        for edge in ("rise", "fall"):
+            assert result[edge][band] == pytest.approx(composed(path, line, edge), abs=0.01 * PS)
+    # rise and fall differ by the pad-to-gate delays and the line's own edges
+    assert result["rise"][0][0] == pytest.approx(1210 * PS, abs=0.01 * PS)
+    assert result["fall"][0][0] == pytest.approx(1222 * PS, abs=0.01 * PS)
+    # half band at code 127: 30 - 42 - 127 * 0.8 ps
+    assert result["rise_fall_max"][1] == pytest.approx(113.6 * PS, abs=0.01 * PS)
+
+
+def test_table_of_the_full_band_alone(fake_runs):
+    result = strobe.strobe_table(fake_runs / "strobe", "typical", jobs=1, bands=(0,))
+    path, line = made_up_path(0), made_up_line(0)
+    assert len(result["rise"]) == 1
+    assert result["rise"][0] == pytest.approx(composed(path, line, "rise"), abs=0.01 * PS)
+    assert result["fall"][0] == pytest.approx(composed(path, line, "fall"), abs=0.01 * PS)
+
+
+def test_table_without_a_falling_edge_fails(fake_runs, monkeypatch):
+    def run_path(*args, **kwargs):
+        path = made_up_path(args[2])
+        for code in path:
+            del path[code]["fall"]
+        return path
+
+    monkeypatch.setattr(strobe, "run_path", run_path)
+    with pytest.raises(KeyError):
+        strobe.strobe_table(fake_runs / "strobe", "typical")
