@@ -148,10 +148,13 @@ def characterised():
     line |= {"dt": 5e-12, "t0": 20e-12, "level_high": 0.3, "level_low": 0.1}
     codes = np.arange(128)
     strobe = {"rise": [list(1.2e-9 + 10e-12 * codes), list(1.9e-9 + 18e-12 * codes)],
-              "fall": [list(1.21e-9 + 10.2e-12 * codes), list(1.93e-9 + 18.1e-12 * codes)]}
+              "fall": [list(1.21e-9 + 10.2e-12 * codes), list(1.93e-9 + 18.1e-12 * codes)],
+              "data": {"dq_delay_rise": 101e-12, "dq_delay_fall": 82e-12}}
     found = {
         "driver": driver, "steps": line, "strobe": strobe,
+        # the receiver deck's own dq delays, from ideal edges, must not reach the model
         "receiver": {"dq_delay_rise": 78e-12, "dq_delay_fall": 81e-12, "rx_resolve": 287e-12, "wake": 21e-9,
+                     "offset_r": 0.8e-3, "offset_f": -0.4e-3,
                      "vref_step": 12.5e-3, "vref_tau": 40e-9, "pin_cap": 443e-15, "deser_slack": 338e-12},
         "timing": {"launch": 1.36e-9, "dqs_skew": 5e-12, "pad_delay": 280e-12},
         "gate_full": {"open_offset": [1e-9 + 0.625e-9 * d for d in range(8)], "rx_rst_hold": 5.6e-9,
@@ -175,9 +178,10 @@ def test_model_parameters_known_answer(tmp_path):
     assert result["line"]["dq_fall"] == found["steps"]["dq_fall"]
     assert result["line"]["ref_pu_code"] == 43 and result["line"]["ref_pd_code"] == 54
     assert result["tx"] == {"launch": 1.36e-9, "dqs_skew": 5e-12}
-    assert result["rx"]["dq_delay_rise"] == 78e-12 and result["rx"]["dq_delay_fall"] == 81e-12
+    assert result["rx"]["dq_delay_rise"] == 101e-12 and result["rx"]["dq_delay_fall"] == 82e-12
+    assert result["rx"]["offset_r"] == 0.8e-3 and result["rx"]["offset_f"] == -0.4e-3
     assert result["rx"]["resolve"] == 287e-12
-    assert result["strobe"] == found["strobe"]
+    assert result["strobe"] == {"rise": found["strobe"]["rise"], "fall": found["strobe"]["fall"]}
     assert result["gate"]["open_offset_half"] == found["gate_half"]["open_offset"]
     assert result["gate"]["rx_rst_hold"] == 5.6e-9 and result["gate"]["first_rclk"] == 3.1e-9
 

@@ -153,11 +153,12 @@ def wave(time, rises, falls, high, idle_high=False, edge=20 * PS):
 
 
 # settled path delays (ps) at codes 0 and 127, rise unequal to fall
-PATH = {"to_gate": {0: {"rise": 310, "fall": 345}, 127: {"rise": 318, "fall": 352}},
+PATH = {"to_rx": {0: {"rise": 150, "fall": 162}, 127: {"rise": 151, "fall": 163}},
+        "to_gate": {0: {"rise": 310, "fall": 345}, 127: {"rise": 318, "fall": 352}},
         "to_clock": {0: {"rise": 720, "fall": 765}, 127: {"rise": 2960, "fall": 3075}},
         "nodes": {0: {"s1": 40, "s2": 95}, 127: {"s1": 130, "s2": 260}}}
 # the periods before START_PERIODS run this much off their settled delays (ps)
-SETTLING = {"to_gate": 25, "to_clock": -30, "nodes": 20}
+SETTLING = {"to_rx": 10, "to_gate": 25, "to_clock": -30, "nodes": 20}
 
 
 def swapped(delays):
@@ -174,7 +175,7 @@ def path_waves(delays=PATH, band=0, vdd=1.2, vddq=0.4, skip=(), extra=None):
     block = strobe.PERIODS * period + strobe.PAUSE[band]
     starts = (8e-9, 8e-9 + block)
     time = np.arange(0.0, starts[1] + block, 2 * PS)
-    edges = {name: ([], []) for name in ("pads", "gated", "clk_r", "s1", "s2")}
+    edges = {name: ([], []) for name in ("pads", "rx", "gated", "clk_r", "s1", "s2")}
 
     def add(name, code, k, rise, fall):
         if (name, code, k) not in skip:
@@ -191,6 +192,7 @@ def path_waves(delays=PATH, band=0, vdd=1.2, vddq=0.4, skip=(), extra=None):
             pad = start + k * period
             gated = (pad + delay("to_gate", "rise"), pad + period / 2 + delay("to_gate", "fall"))
             add("pads", code, k, pad, pad + period / 2)
+            add("rx", code, k, pad + delay("to_rx", "rise"), pad + period / 2 + delay("to_rx", "fall"))
             add("gated", code, k, *gated)
             add("clk_r", code, k, gated[0] + delay("to_clock", "rise"), gated[1] + delay("to_clock", "fall"))
             # s1 inverts the strobe and s2 follows it
@@ -198,7 +200,7 @@ def path_waves(delays=PATH, band=0, vdd=1.2, vddq=0.4, skip=(), extra=None):
             add("s2", code, k, gated[0] + delay("nodes", "s2"), gated[1] + delay("nodes", "s2"))
 
     true = wave(time, *edges["pads"], vddq)
-    waves = {"time": time, "v(dqs_t)": true, "v(dqs_c)": vddq - true,
+    waves = {"time": time, "v(dqs_t)": true, "v(dqs_c)": vddq - true, "v(rx_out)": wave(time, *edges["rx"], vdd),
              "v(gated)": wave(time, *edges["gated"], vdd), "v(clk_r)": wave(time, *edges["clk_r"], vdd),
              "v(xdly.s1)": wave(time, *edges["s1"], vdd, idle_high=True),
              "v(xdly.s2)": wave(time, *edges["s2"], vdd)}
@@ -209,12 +211,13 @@ def path_waves(delays=PATH, band=0, vdd=1.2, vddq=0.4, skip=(), extra=None):
 def test_path_known_delays_per_edge_code_and_node(order):
     delays = dict(PATH)
     if order == "fall_first":
-        delays["to_gate"], delays["to_clock"] = swapped(PATH["to_gate"]), swapped(PATH["to_clock"])
+        for key in ("to_rx", "to_gate", "to_clock"):
+            delays[key] = swapped(PATH[key])
     waves, starts = path_waves(delays)
     result = strobe.measure_path(waves, 0, 1.2, starts, ["s1", "s2"])
     for code in (0, 127):
         for edge in ("rise", "fall"):
-            for key in ("to_gate", "to_clock"):
+            for key in ("to_rx", "to_gate", "to_clock"):
                 assert result[code][edge][key] == pytest.approx(delays[key][code][edge] * PS, abs=0.05 * PS)
         for node in ("s1", "s2"):
             assert result[code]["nodes"][node] == pytest.approx(PATH["nodes"][code][node] * PS, abs=0.05 * PS)
@@ -231,6 +234,7 @@ def test_path_half_band():
     {("gated", 127, k) for k in range(strobe.PERIODS)},
     {("clk_r", 0, strobe.PERIODS - 1)},
     {("pads", 0, k) for k in range(strobe.PERIODS)},
+    {("rx", 0, strobe.PERIODS - 1)},
     {("s2", 127, strobe.PERIODS - 1)},
 ])
 def test_path_missing_edges_fail(skip):
@@ -333,12 +337,16 @@ def made_up_line(band):
     return {"rise": (900 + 10.5 * scale * codes) * PS, "fall": (870 + 10.9 * scale * codes) * PS}
 
 
+DATA = {"dq_delay_rise": 101 * PS, "dq_delay_fall": 82 * PS}
+DRIVE = (43, 54)
+
+
 def made_up_path(band):
     """A path run that agrees with the line at both ends, pad-to-gate delays rise unequal to fall."""
     line = made_up_line(band)
     gate = {"rise": (310 + 40 * band) * PS, "fall": (352 + 40 * band) * PS}
     return {code: {edge: {"to_gate": gate[edge], "to_clock": float(line[edge][code])} for edge in ("rise", "fall")}
-            | {"nodes": {}} for code in (0, 127)}
+            | {"nodes": {}} for code in (0, 127)} | {"data": DATA}
 
 
 def composed(path, line, edge):
@@ -372,7 +380,7 @@ def fake_runs(monkeypatch, tmp_path):
 
 
 def test_table_composes_path_and_line_per_edge(fake_runs):
-    result = strobe.strobe_table(fake_runs / "strobe", "typical")
+    result = strobe.strobe_table(fake_runs / "strobe", "typical", DRIVE)
     for band in (0, 1):
         path, line = made_up_path(band), made_up_line(band)
         for edge in ("rise", "fall"):
@@ -382,10 +390,31 @@ def test_table_composes_path_and_line_per_edge(fake_runs):
     assert result["fall"][0][0] == pytest.approx(1222 * PS, abs=0.01 * PS)
     # half band at code 127: 30 - 42 - 127 * 0.8 ps
     assert result["rise_fall_max"][1] == pytest.approx(113.6 * PS, abs=0.01 * PS)
+    assert result["data"] == DATA
+
+
+def test_table_interpolates_the_path_correction(fake_runs, monkeypatch):
+    def run_path(*args, **kwargs):
+        band = args[2]
+        line = made_up_line(band)
+        gate = {0: {"rise": 310 * PS, "fall": 352 * PS}, 127: {"rise": 314 * PS, "fall": 341 * PS}}
+        # the whole path runs 20 ps (rise) and 17 ps (fall) longer than the line at code 127
+        longer = {0: {"rise": 3 * PS, "fall": -4 * PS}, 127: {"rise": 20 * PS, "fall": 17 * PS}}
+        return {code: {edge: {"to_gate": gate[code][edge], "to_clock": float(line[edge][code]) + longer[code][edge]}
+                       for edge in ("rise", "fall")} for code in (0, 127)} | {"data": DATA}
+
+    monkeypatch.setattr(strobe, "run_path", run_path)
+    result = strobe.strobe_table(fake_runs / "strobe", "typical", DRIVE)
+    codes = np.arange(128)
+    for band in (0, 1):
+        line = made_up_line(band)
+        assert result["rise"][band] == pytest.approx(line["rise"] + (313 + (334 - 313) * codes / 127) * PS, abs=0.01 * PS)
+        assert result["fall"][band] == pytest.approx(line["fall"] + (348 + (358 - 348) * codes / 127) * PS, abs=0.01 * PS)
+    assert result["corrections"][0]["rise"] == pytest.approx([313 * PS, 334 * PS])
 
 
 def test_table_of_the_full_band_alone(fake_runs):
-    result = strobe.strobe_table(fake_runs / "strobe", "typical", jobs=1, bands=(0,))
+    result = strobe.strobe_table(fake_runs / "strobe", "typical", DRIVE, jobs=1, bands=(0,))
     path, line = made_up_path(0), made_up_line(0)
     assert len(result["rise"]) == 1
     assert result["rise"][0] == pytest.approx(composed(path, line, "rise"), abs=0.01 * PS)
@@ -401,4 +430,4 @@ def test_table_without_a_falling_edge_fails(fake_runs, monkeypatch):
 
     monkeypatch.setattr(strobe, "run_path", run_path)
     with pytest.raises(KeyError):
-        strobe.strobe_table(fake_runs / "strobe", "typical")
+        strobe.strobe_table(fake_runs / "strobe", "typical", DRIVE)
