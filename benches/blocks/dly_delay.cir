@@ -158,7 +158,8 @@ vu125 u125 0 {code>125 ? vdd : 0}
 vu126 u126 0 {code>126 ? vdd : 0}
 vu127 u127 0 {code>127 ? vdd : 0}
 
-.tran 10p {100p+period+2*(1.5n+code*12p)*(1+half)}
+* long enough for the falling edge at code 0 at the hot slow end (2.4 ns of delay)
+.tran 10p {100p+period+2*(2.5n+code*16p)*(1+half)}
 
 * second edges, after one full strobe period
 .meas tran dly_rise_delay trig v(in) val={vdd/2} rise=2 targ v(out) val={vdd/2} rise=2
