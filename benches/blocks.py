@@ -82,7 +82,7 @@ def timing_deck(corner, vdd, period, edges, stop):
     lines.append("xa_pads dq dqs_t dqs_c vdd_a vddq_a 0 slice_pads")
     lines += [f"rline_{pin} {pin} 0 {stimulus.SOURCE_OHM}" for pin in ("dq", "dqs_t", "dqs_c")]
     lines.append("cl_wclk wclk 0 20f")
-    probes = ["v(wclk)", "v(xa.ser_dq)", "v(xa.ser_dqs)", "v(dq)", "v(dqs_t)", "v(dqs_c)"]
+    probes = ["v(wclk)", "v(xa.ser_dq)", "v(xa.ser_dqs)", "v(xa.ser_dqsb)", "v(dq)", "v(dqs_t)", "v(dqs_c)"]
     lines += stimulus.control_lines(stop, "timing.txt", probes, step="10p")
     return "\n".join(lines) + "\n"
 
@@ -112,7 +112,10 @@ def timing_figures(table, vdd, edges):
     ser = stimulus.after(measure.crossings(time, table["v(xa.ser_dq)"], vdd / 2), start, "serialiser data edge")
     if ser > edges[3]:
         raise RuntimeError("bit 0 of the first strobed byte never left the serialiser")
-    ser_dqs = stimulus.after(measure.crossings(time, table["v(xa.ser_dqs)"], vdd / 2), start, "serialiser strobe edge")
+    # the strobe leaves as the mean of its two serialiser outputs, as the step responses time it
+    ser_dqs = (stimulus.after(measure.crossings(time, table["v(xa.ser_dqs)"], vdd / 2), start, "serialiser strobe edge")
+               + stimulus.after(measure.crossings(time, table["v(xa.ser_dqsb)"], vdd / 2, rising=False), start,
+                                "serialiser strobe complement edge")) / 2
     pad_level = 0.5 * float(np.max(table["v(dq)"]))
     if pad_level < 0.05:
         raise RuntimeError("slice A's pad never rises")

@@ -212,8 +212,13 @@ def extract(table, vdd, dt=STEP, lead=LEAD, window=WINDOW):
             out[key] = out[key] - np.mean(out[key][:int(lead / dt / 2)])
         if index < len(STROBE_EVENTS):
             strobe_key, strobe_level = STROBE_EVENTS[index]
-            strobe_edge = crossing(time, table["v(dqs_t_din)"], vdd / 2, bool(strobe_level),
-                                   nominal - window / 2, nominal + window / 2)
+            # The pair's edge is the mean of its two driver inputs' crossings, as the model's
+            # strobe launch is the mean of ser_dqs and ser_dqsb: each inverter rises and falls
+            # about 17 ps apart, so one input alone moves the strobe's falls against its rises.
+            strobe_edge = (crossing(time, table["v(dqs_t_din)"], vdd / 2, bool(strobe_level),
+                                    nominal - window / 2, nominal + window / 2)
+                           + crossing(time, table["v(dqs_c_din)"], vdd / 2, not strobe_level,
+                                      nominal - window / 2, nominal + window / 2)) / 2
             out[strobe_key] = resample(time, strobe, strobe_edge - lead, dt, samples)
 
     high = float(np.mean(out["dq_rise"][-int(SETTLE_SPAN / dt):]))

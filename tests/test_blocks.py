@@ -25,7 +25,8 @@ def clock_table(late=1e-12, count=8):
     return {"time": time, "v(wclk_a)": wclk["a"], "v(wclk_b)": wclk["b"]}
 
 
-def timing_table(edges, launch=1.36e-9, skew=5e-12, pad=280e-12, strobe_lead=40e-12, rise=50e-12, fall=50e-12):
+def timing_table(edges, launch=1.36e-9, skew=5e-12, pad=280e-12, strobe_lead=40e-12, rise=50e-12, fall=50e-12,
+                 complement=0.0):
     time = np.arange(0.0, 45e-9, 2e-12)
     # bit 0 of the byte taken at edges[1], alone high; the strobe toggles from it on
     bit0 = edges[1] + launch
@@ -33,12 +34,14 @@ def timing_table(edges, launch=1.36e-9, skew=5e-12, pad=280e-12, strobe_lead=40e
     ser_dqs = np.zeros_like(time)
     for k in range(8):
         ser_dqs += ramp(time, bit0 - skew + k * PERIOD, 0, 1.2) - ramp(time, bit0 - skew + (k + 0.5) * PERIOD, 0, 1.2)
+    # the complement output switches complement later than ser_dqs
+    ser_dqsb = 1.2 - np.interp(time - complement, time, ser_dqs)
     dq = ramp(time, bit0 + pad, 0, 0.2, rise) - ramp(time, bit0 + pad + PERIOD / 2, 0, 0.2, fall)
     dqs_t = np.zeros_like(time)
     for k in range(8):
         first = bit0 + pad - strobe_lead + k * PERIOD
         dqs_t += ramp(time, first, 0, 0.2) - ramp(time, first + PERIOD / 2, 0, 0.2)
-    return {"time": time, "v(xa.ser_dq)": ser_dq, "v(xa.ser_dqs)": ser_dqs, "v(dq)": dq,
+    return {"time": time, "v(xa.ser_dq)": ser_dq, "v(xa.ser_dqs)": ser_dqs, "v(xa.ser_dqsb)": ser_dqsb, "v(dq)": dq,
             "v(dqs_t)": dqs_t, "v(dqs_c)": 0.2 - dqs_t}
 
 
@@ -61,6 +64,13 @@ def test_timing_figures_known_answer():
     assert figures["pad_skew"] == pytest.approx(40e-12, abs=3e-12)
     assert figures["edge_rise"] == pytest.approx(30e-12, abs=1e-12)
     assert figures["edge_fall"] == pytest.approx(30e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("complement", [12e-12, -12e-12])
+def test_strobe_skew_from_both_serialiser_outputs(complement):
+    edges = 5.6e-9 + WORD * np.arange(6)
+    figures = blocks.timing_figures(timing_table(edges, complement=complement), 1.2, edges)
+    assert figures["dqs_skew"] == pytest.approx(5e-12 - complement / 2, abs=1e-12)
 
 
 def test_timing_figures_pad_edges_each_way():

@@ -26,8 +26,10 @@ def bump(time, centre, width=80e-12):
     return np.exp(-((time - centre) / width) ** 2)
 
 
-def synthetic(tau=TAU):
-    """Waveforms of a run with known delay, levels, crosstalk and strobe."""
+def synthetic(tau=TAU, complement=0.0):
+    """Waveforms of a run with known delay, levels, crosstalk and strobe.
+
+    The strobe complement's driver input switches complement after the others."""
     time = np.arange(0, steps.event_time(len(steps.EVENTS) - 1) + steps.WINDOW + 1e-12, 5e-12)
     edges = [steps.event_time(i) + INPUT_DELAY for i in range(len(steps.EVENTS))]
     table = {"time": time}
@@ -36,7 +38,7 @@ def synthetic(tau=TAU):
         wave = np.full(time.size, levels[name][0] * VDD)
         for i, edge in enumerate(edges):
             step = levels[name][i + 1] - levels[name][i]
-            wave = wave + step * VDD * ramp(time, edge - 20e-12)
+            wave = wave + step * VDD * ramp(time, edge - 20e-12 + (complement if name == "dqs_c" else 0.0))
         table[f"v({name}_din)"] = wave
     rise, fall = edges[2] + DELAY, edges[3] + DELAY
     table["v(b_dq)"] = (LOW + (HIGH - LOW) * settle(time, rise, tau) - (HIGH - LOW) * settle(time, fall, tau)
@@ -81,6 +83,18 @@ def test_known_steps():
     assert result["dqs_rise"][-1] == pytest.approx(STROBE, abs=1e-6)
     assert result["dqs_fall"][-1] == pytest.approx(-STROBE, abs=1e-6)
     assert result["dqs_rise"][0] == pytest.approx(-STROBE, abs=1e-6)
+
+
+@pytest.mark.parametrize("complement", [30e-12, -30e-12])
+def test_strobe_timed_from_both_driver_inputs(complement):
+    # the pair's edge is the mean of both inputs, so the step arrives half the complement's lag early
+    plain = steps.extract(synthetic(), VDD)
+    late = steps.extract(synthetic(complement=complement), VDD)
+    for key in ("dqs_rise", "dqs_fall"):
+        times = np.arange(len(plain[key])) * steps.STEP
+        level = plain[key][-1] * 0.5
+        first, second = (measure.crossings(times, np.asarray(r[key]), level, key == "dqs_rise")[0] for r in (plain, late))
+        assert first - second == pytest.approx(complement / 2, abs=1e-12)
 
 
 def test_missing_waveform_raises():
