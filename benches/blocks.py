@@ -174,15 +174,18 @@ def driver_parameters(driver):
             "pd_legs": [[b - a for a, b in zip(tables[f"pd{k}"], tables["pdb"])] for k in range(codes.LEGS)]}
 
 
-def strobe_parameters(table):
-    """Both bands of the strobe table.
+def strobe_parameters(table, aperture):
+    """Both bands of the strobe table, from the pads to each slicer's decision: the clock
+    table plus the slicer's aperture (rise slicer on rising strobe edges, fall slicer on
+    falling ones).
 
     A run at full speed alone sweeps only the full band; the half band's
     columns then repeat it, and the model reads them only with band set."""
     rise, fall = table["rise"], table["fall"]
     if len(rise) == 1:
         rise, fall = rise * 2, fall * 2
-    return {"rise": rise, "fall": fall}
+    return {"rise": [[delay + aperture["rise"] for delay in band] for band in rise],
+            "fall": [[delay + aperture["fall"] for delay in band] for band in fall]}
 
 
 def model_parameters(corner, found):
@@ -200,7 +203,7 @@ def model_parameters(corner, found):
         "rx": {"dq_delay_rise": table["data"]["dq_delay_rise"], "dq_delay_fall": table["data"]["dq_delay_fall"],
                "offset_r": rx["offset_r"], "offset_f": rx["offset_f"], "resolve": rx["rx_resolve"], "wake": rx["wake"],
                "vref_step": rx["vref_step"], "vref_tau": rx["vref_tau"], "pin_cap": rx["pin_cap"]},
-        "strobe": strobe_parameters(table),
+        "strobe": strobe_parameters(table, {"rise": rx["aperture_rise"], "fall": rx["aperture_fall"]}),
         "gate": {"open_offset_full": found["gate_full"]["open_offset"],
                  "open_offset_half": found["gate_half"]["open_offset"],
                  "rx_rst_hold": found["gate_full"]["rx_rst_hold"],
@@ -343,6 +346,7 @@ def main():
     print(f"dq_pin_ff = {rx['pin_cap'] * 1e15:.1f}")
     print(f"dq_delay_ps = {max(table['data'].values()) * 1e12:.1f}")
     print(f"deser_slack_ps = {rx['deser_slack'] * 1e12:.1f}")
+    print(f"rx_aperture_ps = {rx['aperture_rise'] * 1e12:.1f} {rx['aperture_fall'] * 1e12:.1f}")
     for band, speed in enumerate(("full", "half")):
         margin = rx_rst_margin(found[f"gate_{speed}"]["rx_rst_hold"], table["rise"][band], table["fall"][band])
         print(f"rx_rst_margin_{speed}_ps = {margin * 1e12:.1f}")

@@ -42,6 +42,7 @@ RXD_SETUP = 50e-12
 # The strobe path reads 2.3 ps long at a 15 ps step against 5 ps (path deck, typical, code 65),
 # and at 25 ps its delay moves by more than 5 ps from one strobe period to the next.
 STEP = "10p"
+EYE_PHASES = 250
 # strobe edges of each kind that find the channel and the delay line at rest
 STROBE_SKIP = 2
 OPTIONS = [
@@ -265,13 +266,13 @@ def align(time, voltage, stream, ui, threshold, t_min, span=12e-9, step=5e-12):
 
 
 def sampling_offsets(time, slicer_input, edges, stream, t_first, ui, margin=4):
-    """Mean distance of each slicer's clock edges from the middle of the eye at its input.
+    """Mean distance of each slicer's sampling instants from the middle of the eye at its input.
 
     slicer_input is the preamplifier's differential output, edges maps a
-    slicer to its clock edges. Only edges inside the bits but the first and
-    last margin count. A positive distance is a late sample. Returns
-    ({slicer: seconds}, eye width in UI)."""
-    _, width, middle = measure.eye(time, slicer_input, stream, t_first, ui, 0.0, margin=margin)
+    slicer to its sampling instants. Only instants inside the bits but the first and
+    last margin count. A positive distance is a late sample. The eye's middle is
+    found on a 2.5 ps grid. Returns ({slicer: seconds}, eye width in UI)."""
+    _, width, middle = measure.eye(time, slicer_input, stream, t_first, ui, 0.0, phases=EYE_PHASES, margin=margin)
     if width == 0.0:
         raise RuntimeError("the eye at the slicer input is closed")
     offsets = {}
@@ -348,8 +349,9 @@ def evaluate(vdd, vddq, found, results):
         slicer = table["v(xb.xrxfe.pre_p)"] - table["v(xb.xrxfe.pre_n)"]
         t_slicer = align(time, slicer, stream, ui, 0.0, timeline.edge(FIRST_WORD))
         clock = table["v(xb.clk_r)"]
-        edges = {"rise": measure.crossings(time, clock, vdd / 2, rising=True),
-                 "fall": measure.crossings(time, clock, vdd / 2, rising=False)}
+        # each slicer decides its aperture after its clock edge
+        edges = {"rise": measure.crossings(time, clock, vdd / 2, rising=True) + found["aperture"]["rise"],
+                 "fall": measure.crossings(time, clock, vdd / 2, rising=False) + found["aperture"]["fall"]}
         figures["offsets"].append(sampling_offsets(time, slicer, edges, stream, t_slicer, ui)[0])
         figures["strobe"].append(strobe_delays(time, table["v(b_dqs_t)"] - table["v(b_dqs_c)"], clock, vdd, opened))
 
@@ -441,7 +443,9 @@ def main():
              "dly": trained["dly_code"], "band": 0, "gate_word": trained["gate_word"],
              "gate_delay": trained["gate_delay"], "ck800": CK800["full"], "wclk": timing["wclk"],
              "launch": timing["launch"], "pad_delay": timing["pad_delay"], "edge_rise": timing["edge_rise"],
-             "edge_fall": timing["edge_fall"]}
+             "edge_fall": timing["edge_fall"],
+             "aperture": {"rise": characterised["receiver"]["aperture_rise"],
+                          "fall": characterised["receiver"]["aperture_fall"]}}
     (rundir / "codes.json").write_text(json.dumps(found, indent=1))
 
     per = -(-args.bits // args.segments)

@@ -60,6 +60,14 @@ STATIC_PROBES = ["v(vref)", "v(xrx.pre_p)", "v(xrx.pre_n)", "v(en)", "v(c4)"]
 # slicer outputs to rxd bits, first bit on the line is rxd0
 SLICER_BITS = {"rise": [0, 2, 4, 6], "fall": [1, 3, 5, 7]}
 
+# A data edge that crosses the slicer input up to the aperture after the slicer's clock still
+# sets its decision (about 60 ps at typical), so the model samples that long after the clock.
+# The run places edges at these times after each clock, from the pad edge's expected arrival.
+APERTURE_STEPS = np.arange(25e-12, 125.1e-12, 5e-12)
+APERTURE_LEAD = 3
+APERTURE_PATH = 86e-12
+APERTURE_PROBES = ["v(xrx.pre_p)", "v(xrx.pre_n)", "v(clk_r)", "v(q_r)", "v(q_f)"]
+
 # each slicer's threshold without mismatch, the model's receiver offsets
 THRESHOLD_DECK = pathlib.Path(__file__).resolve().parent / "blocks" / "rxfe_threshold.cir"
 OFFSET_LIMIT = 20e-3
@@ -331,6 +339,82 @@ def read_offsets(log):
     return offsets
 
 
+def aperture_deck(vddq):
+    """Full-swing pad edges placed at APERTURE_STEPS after each slicer's clock, one a clock.
+
+    Returns the deck and the plan: (cycle, pattern) for every judged cycle. Pattern up
+    rises near the rise slicer's clock and falls back near the fall slicer's, down the
+    reverse, so both slicers see an edge of each direction at every step."""
+    points, level, plan = [(0.0, 0.0)], 0.0, []
+    edges = [FIRST_EDGE + EDGE / 2 + n * STROBE for n in range(APERTURE_LEAD + 2 * len(APERTURE_STEPS) + 3)]
+
+    def move(at, new):
+        nonlocal level
+        points.extend([(at - PAD_EDGE / 2, level), (at + PAD_EDGE / 2, new)])
+        level = new
+
+    cycle = APERTURE_LEAD
+    for pattern, first, second in (("up", vddq, 0.0), ("down", 0.0, vddq)):
+        if level != second:
+            # a level change well away from both clocks, in a cycle of its own
+            move(edges[cycle] + CLOCK_DELAY + STROBE / 4, second)
+            cycle += 1
+        for step in APERTURE_STEPS:
+            move(edges[cycle] + CLOCK_DELAY + step - APERTURE_PATH, first)
+            move(edges[cycle] + STROBE / 2 + CLOCK_DELAY + step - APERTURE_PATH, second)
+            plan.append((cycle, pattern))
+            cycle += 1
+    strobe = (f"pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} "
+              f"{STROBE / 2 - EDGE:.4e} {STROBE:.4e})")
+    codes = ["tie0", "tie0", "tie0", "tie1", "tie0"]
+    lines = netlist("slicer aperture", pwl_text(points), strobe, "tie1", codes)
+    lines += [f".tran 5p {edges[cycle + 1]:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", "save " + " ".join(APERTURE_PROBES), "run",
+              "wrdata aperture.txt " + " ".join(APERTURE_PROBES), ".endc", ".end", ""]
+    return "\n".join(lines), plan
+
+
+def aperture_figures(table, plan, vdd):
+    """Time from each slicer's clock edge (vdd/2) to the last instant at which a data edge at
+    its input (the preamplifier's output through zero) still sets the decision, averaged over
+    the two edge directions. The rise slicer's clock is clk_r rising, the fall slicer's clk_r
+    falling, as the lane times them."""
+    time = column(table, "time")
+    pre = column(table, "v(xrx.pre_p)") - column(table, "v(xrx.pre_n)")
+    clock = column(table, "v(clk_r)")
+    edges = {"rise": measure.crossings(time, clock, vdd / 2, True),
+             "fall": measure.crossings(time, clock, vdd / 2, False)}
+    seen = {(slicer, pattern): ([], []) for slicer in ("rise", "fall") for pattern in ("up", "down")}
+    for cycle, pattern in plan:
+        start = FIRST_EDGE + EDGE / 2 + cycle * STROBE
+        for slicer, output, offset in (("rise", "v(q_r)", 0.0), ("fall", "v(q_f)", STROBE / 2)):
+            # the rise slicer meets the pattern's first edge, the fall slicer its second
+            rising = (pattern == "up") == (slicer == "rise")
+            clocks = edges[slicer][(edges[slicer] > start + offset) & (edges[slicer] < start + offset + STROBE / 2)]
+            if clocks.size != 1:
+                raise RuntimeError(f"{clocks.size} {slicer} slicer clock edges in aperture cycle {cycle}")
+            crossings = measure.crossings(time, pre, 0.0, rising)
+            crossings = crossings[np.abs(crossings - clocks[0]) < STROBE / 4]
+            if crossings.size != 1:
+                raise RuntimeError(f"the preamplifier crosses zero {crossings.size} times near the {slicer} "
+                                   f"clock of aperture cycle {cycle}")
+            decided = np.interp(clocks[0] + 0.9 * STROBE, time, column(table, output)) > vdd / 2
+            early, late = seen[(slicer, pattern)]
+            (early if decided == rising else late).append(float(crossings[0] - clocks[0]))
+    result = {}
+    for slicer in ("rise", "fall"):
+        middles = []
+        for pattern in ("up", "down"):
+            early, late = seen[(slicer, pattern)]
+            if not early or not late:
+                raise RuntimeError(f"the {slicer} slicer's aperture lies outside the run's steps ({pattern} edges)")
+            if max(early) >= min(late):
+                raise RuntimeError(f"the {slicer} slicer's decisions are not ordered in time ({pattern} edges)")
+            middles.append((max(early) + min(late)) / 2)
+        result[f"aperture_{slicer}"] = float(np.mean(middles))
+    return result
+
+
 def characterise(rundir, corner=None, jobs=1):
     """Receiver figures at a corner (schematic), all times in seconds.
 
@@ -342,14 +426,15 @@ def characterise(rundir, corner=None, jobs=1):
 
     timing_text, changes = timing_deck(vddq, pin["vref"], pin["divider"])
     static_text = static_deck(vddq, pin["vref"], pin["divider"])
-    for name in ("timing.txt", "static.txt"):
+    aperture_text, plan = aperture_deck(vddq)
+    for name in ("timing.txt", "static.txt", "aperture.txt"):
         if (rundir / name).exists():
             (rundir / name).unlink()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        timing_run = pool.submit(ngspice.run, timing_text, rundir, "timing")
-        static_run = pool.submit(ngspice.run, static_text, rundir, "static")
-        timing_run.result()
-        static_run.result()
+        runs = [pool.submit(ngspice.run, text, rundir, name)
+                for text, name in ((timing_text, "timing"), (static_text, "static"), (aperture_text, "aperture"))]
+        for run in runs:
+            run.result()
     timing = measure.read_table(rundir / "timing.txt")
     static = measure.read_table(rundir / "static.txt")
 
@@ -358,6 +443,7 @@ def characterise(rundir, corner=None, jobs=1):
     result.update(path_delays(timing, changes))
     result.update(timing_figures(decisions(timing, vdd, pin["vref"])))
     result.update(static_figures(static, vdd))
+    result.update(aperture_figures(measure.read_table(rundir / "aperture.txt"), plan, vdd))
     result["slicer_bits"] = SLICER_BITS
     return result
 

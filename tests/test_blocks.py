@@ -131,10 +131,18 @@ def test_code_spare_from_either_end():
 
 def test_strobe_parameters_keep_both_bands_or_repeat_the_full_one():
     both = {"rise": [[1.0] * 128, [2.0] * 128], "fall": [[1.5] * 128, [2.5] * 128]}
-    assert blocks.strobe_parameters(both) == both
+    assert blocks.strobe_parameters(both, {"rise": 0.0, "fall": 0.0}) == both
     full = {"rise": [[1.0] * 128], "fall": [[1.5] * 128]}
-    table = blocks.strobe_parameters(full)
+    table = blocks.strobe_parameters(full, {"rise": 0.0, "fall": 0.0})
     assert table["rise"] == [[1.0] * 128, [1.0] * 128] and table["fall"][1] == [1.5] * 128
+
+
+@pytest.mark.parametrize("aperture", [(0.06, 0.02), (0.02, 0.06)])
+def test_strobe_parameters_add_each_slicer_aperture_to_its_own_edge(aperture):
+    both = {"rise": [[1.0] * 128, [2.0] * 128], "fall": [[1.5] * 128, [2.5] * 128]}
+    table = blocks.strobe_parameters(both, {"rise": aperture[0], "fall": aperture[1]})
+    assert table["rise"][1][5] == pytest.approx(2.0 + aperture[0])
+    assert table["fall"][0][127] == pytest.approx(1.5 + aperture[1])
 
 
 def leg_tables():
@@ -164,7 +172,7 @@ def characterised():
         "driver": driver, "steps": line, "strobe": strobe,
         # the receiver deck's own dq delays, from ideal edges, must not reach the model
         "receiver": {"dq_delay_rise": 78e-12, "dq_delay_fall": 81e-12, "rx_resolve": 287e-12, "wake": 21e-9,
-                     "offset_r": 0.8e-3, "offset_f": -0.4e-3,
+                     "offset_r": 0.8e-3, "offset_f": -0.4e-3, "aperture_rise": 58e-12, "aperture_fall": 64e-12,
                      "vref_step": 12.5e-3, "vref_tau": 40e-9, "pin_cap": 443e-15, "deser_slack": 338e-12},
         "timing": {"launch": 1.36e-9, "dqs_skew": 5e-12, "pad_delay": 280e-12},
         "gate_full": {"open_offset": [1e-9 + 0.625e-9 * d for d in range(8)], "rx_rst_hold": 5.6e-9,
@@ -191,7 +199,9 @@ def test_model_parameters_known_answer(tmp_path):
     assert result["rx"]["dq_delay_rise"] == 101e-12 and result["rx"]["dq_delay_fall"] == 82e-12
     assert result["rx"]["offset_r"] == 0.8e-3 and result["rx"]["offset_f"] == -0.4e-3
     assert result["rx"]["resolve"] == 287e-12
-    assert result["strobe"] == {"rise": found["strobe"]["rise"], "fall": found["strobe"]["fall"]}
+    for edge, aperture in (("rise", 58e-12), ("fall", 64e-12)):
+        assert np.asarray(result["strobe"][edge]) == pytest.approx(np.asarray(found["strobe"][edge]) + aperture,
+                                                                   abs=1e-18)
     assert result["gate"]["open_offset_half"] == found["gate_half"]["open_offset"]
     assert result["gate"]["rx_rst_hold"] == 5.6e-9 and result["gate"]["first_rclk"] == 3.1e-9
 

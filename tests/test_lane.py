@@ -208,7 +208,8 @@ def lane_table(stream, late=(30e-12, -20e-12), flips=(), currents=CURRENTS, vdd=
     table["v(xb.xrxfe.pre_p)"], table["v(xb.xrxfe.pre_n)"] = 0.6 + slicer, 0.6 - slicer
 
     # slicer clocks, and the clean strobe at slice b's pads that they come from
-    pairs = np.arange(-8, len(stream) // 2 + 4)
+    # the strobe starts after the gate opens, in the preamble, as the lane's does
+    pairs = np.arange(-4, len(stream) // 2 + 4)
     rises = t_first + SLICER_DELAY + (2 * pairs + 0.5) * UI + late[0]
     falls = t_first + SLICER_DELAY + (2 * pairs + 1.5) * UI + late[1]
     table["v(xb.clk_r)"] = wave(time, rises, falls, vdd)
@@ -235,7 +236,9 @@ def lane_table(stream, late=(30e-12, -20e-12), flips=(), currents=CURRENTS, vdd=
     return stream, table, times
 
 
-FOUND = {"ck800": PERIOD, "vref": 16, "gate_word": 2}
+# each slicer decides this long after its clock edge
+APERTURE = {"rise": 55e-12, "fall": 63e-12}
+FOUND = {"ck800": PERIOD, "vref": 16, "gate_word": 2, "aperture": APERTURE}
 
 
 @pytest.mark.parametrize("late", [(30e-12, -20e-12), (-20e-12, 30e-12)])
@@ -246,8 +249,10 @@ def test_evaluate_known_lane(late):
     assert figures["heights"] == [pytest.approx(0.2, abs=1e-3)]
     assert figures["widths"] == [pytest.approx(1.0)]
     assert eyes[0][2] == pytest.approx(timeline().edge(lane.FIRST_WORD) + PAD_DELAY, abs=3e-12)
-    assert figures["offsets"][0]["rise"] == pytest.approx(late[0], abs=3e-12)
-    assert figures["offsets"][0]["fall"] == pytest.approx(late[1], abs=3e-12)
+    assert figures["offsets"][0]["rise"] == pytest.approx(late[0] + APERTURE["rise"], abs=1.5e-12)
+    assert figures["offsets"][0]["fall"] == pytest.approx(late[1] + APERTURE["fall"], abs=1.5e-12)
+    assert figures["strobe"][0]["rise"] == pytest.approx(STROBE_PATH["rise"], abs=1e-12)
+    assert figures["strobe"][0]["fall"] == pytest.approx(STROBE_PATH["fall"], abs=1e-12)
     # 5.8 mW over the eight data words of 5 ns
     assert figures["energy"] == pytest.approx(232e-12, rel=1e-3)
     assert figures["energy_bits"] == 64

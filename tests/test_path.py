@@ -169,3 +169,58 @@ def test_offsets_read_from_the_threshold_deck():
 def test_offsets_missing_or_garbled_fail(log):
     with pytest.raises(RuntimeError):
         receiver.read_offsets(log)
+
+
+def aperture_table(rise, fall, clock_delay=250e-12, shift=0.0, disorder=None, vdd=1.2):
+    """A made-up aperture run: slicer clocks, preamplifier edges where the plan puts them
+    (shift later), and decisions that follow an edge only when it crosses within each
+    slicer's aperture (rise, fall) of its clock. disorder flips the decision of one cycle."""
+    _, plan = receiver.aperture_deck(0.4)
+    period = receiver.STROBE
+    starts = [receiver.FIRST_EDGE + receiver.EDGE / 2 + n * period for n in range(plan[-1][0] + 3)]
+    time = np.arange(0.0, starts[-1] + period, 1e-12)
+    clock = np.zeros_like(time)
+    for start in starts:
+        clock[(time >= start + clock_delay) & (time < start + clock_delay + period / 2)] = vdd
+    pre = np.full_like(time, -0.1)
+    q = {"rise": np.zeros_like(time), "fall": np.zeros_like(time)}
+    steps = dict(zip(plan, list(receiver.APERTURE_STEPS) * 2))
+    level = -0.1
+    for cycle, start in enumerate(starts):
+        judged = (cycle, "up") if (cycle, "up") in steps else (cycle, "down") if (cycle, "down") in steps else None
+        if judged is None:
+            if cycle > plan[0][0] and level < 0 and any(p == "down" for c, p in plan if c > cycle):
+                pre[time >= start + clock_delay + period / 4] = 0.1
+                level = 0.1
+            continue
+        step = steps[judged] + shift
+        first = 0.1 if judged[1] == "up" else -0.1
+        for slicer, offset, new, aperture in (("rise", 0.0, first, rise), ("fall", period / 2, -first, fall)):
+            at = start + clock_delay + offset + step
+            pre[time >= at] = new
+            seen = step < aperture
+            if disorder == cycle:
+                seen = not seen
+            decided = new if seen else -new
+            q[slicer][(time >= at + 0.3e-9) & (time < at + 1.2e-9)] = vdd if decided > 0 else 0.0
+        level = -first
+    return {"time": time, "v(clk_r)": clock, "v(xrx.pre_p)": 0.6 + pre / 2, "v(xrx.pre_n)": 0.6 - pre / 2,
+            "v(q_r)": q["rise"], "v(q_f)": q["fall"]}, plan
+
+
+@pytest.mark.parametrize("rise, fall", [(57e-12, 64e-12), (64e-12, 57e-12)])
+def test_aperture_known_answer_each_slicer(rise, fall):
+    table, plan = aperture_table(rise, fall)
+    found = receiver.aperture_figures(table, plan, 1.2)
+    assert found["aperture_rise"] == pytest.approx(rise, abs=2.6e-12)
+    assert found["aperture_fall"] == pytest.approx(fall, abs=2.6e-12)
+
+
+def test_aperture_outside_the_steps_or_disordered_fails():
+    table, plan = aperture_table(200e-12, 60e-12)
+    with pytest.raises(RuntimeError, match="outside"):
+        receiver.aperture_figures(table, plan, 1.2)
+    _, plan = receiver.aperture_deck(0.4)
+    table, plan = aperture_table(60e-12, 60e-12, disorder=plan[1][0])
+    with pytest.raises(RuntimeError, match="ordered"):
+        receiver.aperture_figures(table, plan, 1.2)
