@@ -62,10 +62,10 @@ SLICER_BITS = {"rise": [0, 2, 4, 6], "fall": [1, 3, 5, 7]}
 
 # A data edge that crosses the slicer input up to the aperture after the slicer's clock still
 # sets its decision (about 60 ps at typical), so the model samples that long after the clock.
-# The run places edges at these times after each clock, from the pad edge's expected arrival.
+# The run places edges at these times after each clock, from the timing run's clock and data
+# delays.
 APERTURE_STEPS = np.arange(25e-12, 125.1e-12, 5e-12)
 APERTURE_LEAD = 3
-APERTURE_PATH = 86e-12
 APERTURE_PROBES = ["v(xrx.pre_p)", "v(xrx.pre_n)", "v(clk_r)", "v(q_r)", "v(q_f)"]
 
 # each slicer's threshold without mismatch, the model's receiver offsets
@@ -339,9 +339,22 @@ def read_offsets(log):
     return offsets
 
 
-def aperture_deck(vddq):
+def clock_delay(table, vdd):
+    """Strobe source edge to the rise slicer's clock, from the timing run."""
+    time = column(table, "time")
+    clocks = measure.crossings(time, column(table, "v(clk_r)"), vdd / 2, True)
+    edge = source_edges()[2]
+    later = clocks[(clocks > edge) & (clocks < edge + STROBE / 2)]
+    if later.size != 1:
+        raise RuntimeError(f"{later.size} rise slicer clock edges after strobe source edge 2")
+    return float(later[0] - edge)
+
+
+def aperture_deck(vddq, clock, path):
     """Full-swing pad edges placed at APERTURE_STEPS after each slicer's clock, one a clock.
 
+    clock is the strobe source edge to the slicer clock, path the pad edge to the
+    preamplifier's output crossing, both from the timing run.
     Returns the deck and the plan: (cycle, pattern) for every judged cycle. Pattern up
     rises near the rise slicer's clock and falls back near the fall slicer's, down the
     reverse, so both slicers see an edge of each direction at every step."""
@@ -357,11 +370,11 @@ def aperture_deck(vddq):
     for pattern, first, second in (("up", vddq, 0.0), ("down", 0.0, vddq)):
         if level != second:
             # a level change well away from both clocks, in a cycle of its own
-            move(edges[cycle] + CLOCK_DELAY + STROBE / 4, second)
+            move(edges[cycle] + clock + STROBE / 4, second)
             cycle += 1
         for step in APERTURE_STEPS:
-            move(edges[cycle] + CLOCK_DELAY + step - APERTURE_PATH, first)
-            move(edges[cycle] + STROBE / 2 + CLOCK_DELAY + step - APERTURE_PATH, second)
+            move(edges[cycle] + clock + step - path, first)
+            move(edges[cycle] + STROBE / 2 + clock + step - path, second)
             plan.append((cycle, pattern))
             cycle += 1
     strobe = (f"pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} "
@@ -426,21 +439,23 @@ def characterise(rundir, corner=None, jobs=1):
 
     timing_text, changes = timing_deck(vddq, pin["vref"], pin["divider"])
     static_text = static_deck(vddq, pin["vref"], pin["divider"])
-    aperture_text, plan = aperture_deck(vddq)
     for name in ("timing.txt", "static.txt", "aperture.txt"):
         if (rundir / name).exists():
             (rundir / name).unlink()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = [pool.submit(ngspice.run, text, rundir, name)
-                for text, name in ((timing_text, "timing"), (static_text, "static"), (aperture_text, "aperture"))]
-        for run in runs:
-            run.result()
-    timing = measure.read_table(rundir / "timing.txt")
+        static_run = pool.submit(ngspice.run, static_text, rundir, "static")
+        ngspice.run(timing_text, rundir, "timing")
+        timing = measure.read_table(rundir / "timing.txt")
+        delays = path_delays(timing, changes)
+        # the aperture run places its edges from the timing run's own delays
+        aperture_text, plan = aperture_deck(vddq, clock_delay(timing, vdd), np.mean(list(delays.values())))
+        ngspice.run(aperture_text, rundir, "aperture")
+        static_run.result()
     static = measure.read_table(rundir / "static.txt")
 
     result = {"pin_cap": pin["pin_cap"], "pin_ohm": pin["pin_ohm"]}
     result.update(read_offsets(ngspice.run(THRESHOLD_DECK.read_text(), rundir, "threshold")))
-    result.update(path_delays(timing, changes))
+    result.update(delays)
     result.update(timing_figures(decisions(timing, vdd, pin["vref"])))
     result.update(static_figures(static, vdd))
     result.update(aperture_figures(measure.read_table(rundir / "aperture.txt"), plan, vdd))

@@ -175,7 +175,7 @@ def aperture_table(rise, fall, clock_delay=250e-12, shift=0.0, disorder=None, vd
     """A made-up aperture run: slicer clocks, preamplifier edges where the plan puts them
     (shift later), and decisions that follow an edge only when it crosses within each
     slicer's aperture (rise, fall) of its clock. disorder flips the decision of one cycle."""
-    _, plan = receiver.aperture_deck(0.4)
+    _, plan = receiver.aperture_deck(0.4, 250e-12, 86e-12)
     period = receiver.STROBE
     starts = [receiver.FIRST_EDGE + receiver.EDGE / 2 + n * period for n in range(plan[-1][0] + 3)]
     time = np.arange(0.0, starts[-1] + period, 1e-12)
@@ -220,7 +220,17 @@ def test_aperture_outside_the_steps_or_disordered_fails():
     table, plan = aperture_table(200e-12, 60e-12)
     with pytest.raises(RuntimeError, match="outside"):
         receiver.aperture_figures(table, plan, 1.2)
-    _, plan = receiver.aperture_deck(0.4)
+    _, plan = receiver.aperture_deck(0.4, 250e-12, 86e-12)
     table, plan = aperture_table(60e-12, 60e-12, disorder=plan[1][0])
     with pytest.raises(RuntimeError, match="ordered"):
         receiver.aperture_figures(table, plan, 1.2)
+
+
+def test_clock_delay_from_the_timing_run():
+    edge = receiver.source_edges()[2]
+    time = np.arange(0.0, edge + 2e-9, 1e-12)
+    for delay in (180e-12, 320e-12):
+        clock = np.where((time > edge + delay) & (time < edge + delay + 0.6e-9), 1.2, 0.0)
+        assert receiver.clock_delay({"time": time, "v(clk_r)": clock}, 1.2) == pytest.approx(delay, abs=1.5e-12)
+    with pytest.raises(RuntimeError):
+        receiver.clock_delay({"time": time, "v(clk_r)": np.zeros_like(time)}, 1.2)
