@@ -588,3 +588,26 @@ Model too slow
 $isunknown in Icarus 13
    It returns 1 for known vectors. The model tests for unknown bits with a
    reduction XOR.
+
+VREF ladder
+-----------
+
+VREF ripple under data
+   With 200 mV of PRBS7 at 1.6 Gb/s on slice B's pad and the ladder at
+   code 8, VREF at the preamplifier moved 9.6, 12.0 and 14.3 mV peak to peak
+   at slow, typical and fast (8.8 mV at slow between samples at the bit
+   centres), against 2 mV (``benches/blocks/vref_ripple.cir``). The gate
+   charge of the 80 um input pair changes each time the pad crosses VREF, and
+   the 1.8 pF decoupling turned it into a step of about 7 mV at slow that
+   followed the data and decayed with the ladder's time constant. A lower
+   ladder resistance alone leaves that step as it is. With the ladder
+   segments, the tap switches and the decoupling all eight times stronger
+   (14.7 pF) the fast corner gave 2.02 mV. At ten times (40 um rhigh
+   segments, 20 um switches, four 55 um cmim, 18 pF) it gives 1.06, 1.35 and
+   1.64 mV, and the time constant stays at 9.7 ns at typical and 12.3 ns at
+   slow. The ladder now draws 0.33 mA from VDDQ instead of 32 uA, about
+   0.15 pJ a bit more for both slices at 1.6 Gb/s. The preamplifier's wake
+   fell from 23.1 to 4.7 ns at typical and from 25.8 to 5.4 ns at slow,
+   because its tail no longer kicks VREF far. A buffer was not tried, as it
+   would need the same capacitance against a kick at the bit rate and would
+   add an offset of its own.
