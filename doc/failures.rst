@@ -287,6 +287,19 @@ Slower first edge of the new strobe receiver
    the early gate margin at slow and full speed from 1.01 to 0.835 ns. It is
    still above 0.6 ns.
 
+Falling slicer clock moved by the word clock
+   clkbuf selects the strobe or wclk in an AND-OR-invert whose pull-up has
+   the wclk PMOS in parallel with the cal PMOS. In data mode (cal low) the
+   select node therefore rises through one PMOS while wclk is high and two
+   while it is low, and the falling edge of clk_r, on which the fall slicer
+   decides, is 46.6 ps later with wclk high (clkbuf alone, 30 fF loads,
+   typical). Every characterisation deck ties wclk low. In the lane wclk
+   toggles every two strobe periods, so every other pair of fall-slicer
+   clocks comes 46 ps late (272.6 against 226.7 ps from the delay line's
+   output, lane deck at a 10 ps step), 23 ps on average. Not mended yet:
+   wclk must be held static in data mode before one strobe table can stand
+   for the lane.
+
 Delay line
 ----------
 
@@ -473,6 +486,22 @@ CI over its budget
    and e3eb23c with the same benches, 162 and 24, and 168 and 26: every
    bench moved alike. The budget is met in one run of three, so the work
    itself is still 10 to 15 % too much for this machine's spread.
+
+Sampling point 34 ps late at typical
+   At typical the lane's slicer clocks land 37.2 / 36.1 ps (rise / fall)
+   after the middle of the eye at the slicer input, with the eye's middle
+   found to 1/1250 UI. The bench's 64 phases read 34.4 / 33.2 ps. Stage by
+   stage against the strobe table's own conditions at the trained code, the
+   parts are dqs_rx behind the driver and channel (10.6 / 11.1 ps), the real
+   slicer clock loads against 30 fF (18.9 / 15.6 ps), wclk in clkbuf (0 /
+   23.0 ps), the lane's 25 ps step against 10 ps (6.4 / 5.9 ps), the DQ path
+   behind the channel (-11.5 ps) and the model's own placement of the pair
+   with its strobe arrival (13.9 / -7.9 ps). The rest, under 1 ps, lies in
+   the gate, the delay line and the table's own sweep: at an equal step the
+   delay line agrees with the table within 0.4 ps, and the off units'
+   plates idle at the same levels in the lane as in the sweep. Not mended
+   yet: the strobe and DQ paths are still characterised with ideal edges,
+   30 fF clock loads and wclk low.
 
 Logic
 -----
@@ -670,3 +699,27 @@ VREF ripple under data
    because its tail no longer kicks VREF far. A buffer was not tried, as it
    would need the same capacitance against a kick at the bit rate and would
    add an offset of its own.
+
+Strobe fall step timed from the wrong driver input
+   The step deck times both strobe steps from dqs_t's own driver input,
+   whose inverter falls 16.5 ps later than it rises, while the pair crosses
+   zero half way between the crossings of its two inputs. The model's strobe
+   therefore falls 19.7 ps early against its rises at slice B's pads, where
+   the transistor lane's falls come 2.4 ps late. With the strobe table's
+   24.1 ps of rise against fall at the trained code, the model's two slicer
+   clocks lie 43.8 ps apart against 0.7 ps in the lane (typical, lane deck
+   at a 10 ps step). Training centres the two slicers as a pair, so the
+   model places its rise slicer 21.5 ps late and its fall slicer 22.3 ps
+   early in its own eye. Not mended yet:
+   each strobe step should be timed from the mean of the two inputs'
+   crossings, and dqs_skew from the mean of ser_dqs and ser_dqsb.
+
+Slicer aperture left out
+   The model decides on the pad where the slicer clock crosses vdd/2, but
+   a StrongARM decides on its input later: a full-swing data edge at the
+   preamplifier's output still flips the rise slicer's decision when it
+   crosses zero 54 to 60 ps after clk_r rises, and the fall slicer's 62 to
+   65 ps after clk_r falls (receiver netlist with 100 ps pad edges, typical,
+   5 ps steps of the edge). The lane bench times the clock, so its trained
+   sampling point reads that much earlier than the instant the slicers
+   decide. Not mended yet.
