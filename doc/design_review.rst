@@ -82,8 +82,7 @@ row names the key of ``signoff/pending`` that holds it.
      - Input-referred offset sigma of at most 2 mV and seven binary bits a
        side, so that one step is at most 2 %.
      - The row ``driver_step`` holds the step to 2 % at the fast corner and
-       its crossed supplies. The offset sigma (1.78, 2.05 and 1.83 mV at
-       typical, slow and fast, 64 seeds, by hand) and the 20-sample mismatch
+       its crossed supplies. The offset sigma and the 20-sample mismatch
        calibration are not yet covered (``rx_offset_bench``,
        ``zq_mismatch``).
    * - 7
@@ -229,7 +228,7 @@ row names the key of ``signoff/pending`` that holds it.
        eye whose largest opening lies elsewhere.
    * - 22
      - deser4's budget was read as 100 ps less the flop's setup (84 ps at
-       slow), not as the plan's time from the slowest slicer decision, and
+       slow), not as the project's time from the slowest slicer decision, and
        dqs_rx's duty-cycle error reached 19 of its 20 ps at ss, -40 C and
        1.14 V.
      - moderate

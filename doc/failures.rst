@@ -179,15 +179,15 @@ VREF kicked by the preamplifier
    decoupling capacitor from 25 to 35 um square. The kick is now 3 to 5 % of
    a pad step and the wake 20 to 26 ns (``benches/receiver.py``).
 
-Offset above the 2 mV plan
-   With mismatch switched off one group at a time (16 seeds), the preamplifier
-   pair gave 1.00 mV, its loads 1.08 mV and the slicers 1.59 mV. Loads of four
-   times the area with a split pair gave 2.09 mV over 64 seeds, and the split
-   gained nothing. Loads of 2.5 by 10.8 um (1.2 kohm, gain 3.55) give 1.78,
-   2.05 and 1.83 mV at typical, slow and fast, 64 seeds each, for 8 ps of DQ
-   delay and 7 fF of pin. Doubling the cross-coupled PMOS gave 2.52 mV, and
-   0.4 um slicer input pairs 1.95 and 2.24 mV. The slow corner stays above
-   the plan.
+Offset above the project's 2 mV budget
+   Exploration runs with the kit's mismatch, one group of devices at a time,
+   put most of the input-referred offset in the slicers, then in the
+   preamplifier's loads and its pair. The loads were enlarged to 2.5 by
+   10.8 um (1.2 kohm, gain 3.55), which costs 8 ps of DQ delay and 7 fF of
+   pin. Doubling the cross-coupled PMOS and 0.4 um slicer input pairs made
+   the offset worse. The seeded decks of those runs are not committed, so
+   their figures are not given here; the offset sigma will come from the
+   mismatch bench (``rx_offset_bench`` in ``signoff/pending``).
 
 Receiver decks slow to their operating point
    Gmin stepping took 3,126 iterations because the deser4 and rx_div latch

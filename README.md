@@ -126,7 +126,7 @@ B's DQS pads after the channel to the slicer clock.
 The driver bench (`benches/driver.py`) runs the leg sweep and code search at
 every corner with each supply at both ends and both temperature ends. The
 least code range left beyond the 50 ohm codes is 11.8 % (ss, -40 C, VDD
-1.14 V, VDDQ 0.42 V) against the plan's 10 %, and the largest code step at
+1.14 V, VDDQ 0.42 V) against the project's 10 %, and the largest code step at
 the fast corner is under 2 % of 50 ohm. The channel is described in
 `doc/channel.rst` (3.27 dB at 800 MHz over 15 cm of coupled microstrip,
 -19.9 % far-end crosstalk), and the crossed corners in `doc/corners.rst`.
