@@ -603,8 +603,8 @@ VREF ripple under data
    ladder resistance alone leaves that step as it is. With the ladder
    segments, the tap switches and the decoupling all eight times stronger
    (14.7 pF) the fast corner gave 2.02 mV. At ten times (40 um rhigh
-   segments, 20 um switches, four 55 um cmim, 18 pF) it gives 1.06, 1.35 and
-   1.64 mV, and the time constant stays at 9.7 ns at typical and 12.3 ns at
+   segments, 20 um switches, four 55 um cmim, 18 pF) it gives 1.06, 1.34 and
+   1.63 mV, and the time constant stays at 9.7 ns at typical and 12.3 ns at
    slow. The ladder now draws 0.33 mA from VDDQ instead of 32 uA, about
    0.15 pJ a bit more for both slices at 1.6 Gb/s. The preamplifier's wake
    fell from 23.1 to 4.7 ns at typical and from 25.8 to 5.4 ns at slow,
