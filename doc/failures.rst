@@ -296,9 +296,11 @@ Falling slicer clock moved by the word clock
    typical). Every characterisation deck ties wclk low. In the lane wclk
    toggles every two strobe periods, so every other pair of fall-slicer
    clocks comes 46 ps late (272.6 against 226.7 ps from the delay line's
-   output, lane deck at a 10 ps step), 23 ps on average. Not mended yet:
-   wclk must be held static in data mode before one strobe table can stand
-   for the lane.
+   output, lane deck at a 10 ps step), 23 ps on average. wclk now passes a
+   NAND with cal and an inverter before the select, so XMPS3 stays on in
+   data mode. The lane's strobe delay from slice B's pads to clk_r then
+   agrees with the model's table within 0.44 ps at fast (lane bench, 10 ps
+   step), against 23.2 ps on the falling edge at typical before.
 
 Delay line
 ----------
@@ -501,7 +503,16 @@ Sampling point 34 ps late at typical
    delay line agrees with the table within 0.4 ps, and the off units'
    plates idle at the same levels in the lane as in the sweep. Not mended
    yet: the strobe and DQ paths are still characterised with ideal edges,
-   30 fF clock loads and wclk low.
+   30 fF clock loads and wclk low. The strobe path deck of
+   ``benches/strobe.py`` now drives slice B's DQS pads from slice A's own
+   predrivers and drivers at the calibrated codes through packages and
+   channel, into slice B's whole receive half, at a 10 ps step; the same
+   deck gives the DQ delay behind the driver and channel. The line sweep
+   still gives the per-code steps, moved onto the path deck's end-to-end
+   delay at codes 0 and 127 with a correction linear in the code. The lane
+   runs at 10 ps, the model samples at each slicer's aperture after its
+   clock, and the strobe steps are timed from both driver inputs (entries
+   below).
 
 Logic
 -----
@@ -710,9 +721,9 @@ Strobe fall step timed from the wrong driver input
    clocks lie 43.8 ps apart against 0.7 ps in the lane (typical, lane deck
    at a 10 ps step). Training centres the two slicers as a pair, so the
    model places its rise slicer 21.5 ps late and its fall slicer 22.3 ps
-   early in its own eye. Not mended yet:
-   each strobe step should be timed from the mean of the two inputs'
-   crossings, and dqs_skew from the mean of ser_dqs and ser_dqsb.
+   early in its own eye. Each strobe step is now timed from the mean of
+   the two inputs' crossings, and dqs_skew from the mean of ser_dqs and
+   ser_dqsb (``benches/steps.py``, ``benches/blocks.py``).
 
 Slicer aperture left out
    The model decides on the pad where the slicer clock crosses vdd/2, but
@@ -722,4 +733,19 @@ Slicer aperture left out
    65 ps after clk_r falls (receiver netlist with 100 ps pad edges, typical,
    5 ps steps of the edge). The lane bench times the clock, so its trained
    sampling point reads that much earlier than the instant the slicers
-   decide. Not mended yet.
+   decide. The receiver bench now measures each slicer's aperture at the
+   corner (``benches/receiver.py``, full-swing edges in 5 ps steps after
+   each clock): 58.6 and 64.0 ps at typical, 74.3 and 81.6 ps at slow and
+   47.4 and 52.7 ps at fast for the rise and fall slicer (aperture deck run
+   alone at each corner). The model's strobe table adds it to the clock
+   table, and the lane times its sampling points at the clock plus the
+   aperture.
+
+Lane time step too coarse for the strobe
+   At the lane's 25 ps step the strobe path deck at code 65 (typical) moved
+   by more than 5 ps from one strobe period to the next, and at 15 ps it
+   read 2.3 ps longer than at 5 ps. The lane now runs at 10 ps, which cost
+   36 % more CPU time than 25 ps on the same deck (1,255 against 925 CPU
+   seconds, typical). The table's path deck runs at 10 ps too: it reads
+   within 1 ps of a 5 ps step at codes 0 and 127 (typical), and the blocks
+   bench checks the table against one 5 ps path deck at the trained code.

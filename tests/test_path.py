@@ -46,7 +46,7 @@ def test_compose_keeps_rise_and_fall_apart():
 
 def test_compose_refuses_a_sweep_that_drifts_from_the_path():
     line = sweep((1800, 1790), (10, 10))
-    line["fall"][CODES - 1] -= 40 * PS
+    line["fall"][CODES - 1] -= 60 * PS
     with pytest.raises(RuntimeError, match="fall"):
         strobe.compose(path_result(), line)
 
