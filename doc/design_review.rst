@@ -3,12 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 and again after a second reading of the plan. A third review read the first
-transistor lane and its bench scripts. Each finding below was worked as a
-concrete case. The table gives the failing case, its severity, the fix in the
-design and the test or run that covers it. The figures of findings 1 to 12
-were worked out by hand from the plan, and those of findings 13 to 23 come
-from the first lane's schematic runs. Where the part is not built yet, the
-row names the key of ``signoff/pending`` that holds it.
+transistor lane and its bench scripts, and a fourth the trained lane. Each
+finding below was worked as a concrete case. The table gives the failing
+case, its severity, the fix in the design and the test or run that covers
+it. The figures of findings 1 to 12 were worked out by hand from the plan,
+and those of findings 13 to 27 come from schematic runs of the lane. Where
+the part is not built yet, the row names the key of ``signoff/pending``
+that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +37,9 @@ row names the key of ``signoff/pending`` that holds it.
        30 to 60 ps inside the transition at the slow corner.
      - serious
      - The strobe is measured end to end from the DQS pad, after the channel,
-       to the slicer clock at all 128 codes (``benches/strobe.py``), and the
-       data from the DQ pad to the slicer input (``benches/receiver.py``).
-       The model uses both.
+       to the slicer clock at all 128 codes, and the data from the DQ pad
+       to the slicer input (both ``benches/strobe.py``). The model uses
+       both.
      - The lane trains on the model and prints ``sample_offset_rise_ps`` and
        ``sample_offset_fall_ps``, the transistors' sampling points against
        the middle of the eye at the slicer input, beside the rows
@@ -208,8 +209,9 @@ row names the key of ``signoff/pending`` that holds it.
      - The DQ path delay from the pad to the slicer input was a fixed 80 ps
        in the code choice.
      - moderate
-     - It is measured at the corner (75 to 98 ps) and the model uses it.
-     - The blocks bench prints ``dq_delay_ps`` from ``benches/receiver.py``
+     - It is measured at the corner behind slice A's driver and the channel
+       (the strobe path deck) and the model uses it.
+     - The blocks bench prints ``dq_delay_ps`` from ``benches/strobe.py``
        at every corner.
    * - 20
      - The DQ pin is 433 fF at typical while the receiver decks loaded the
@@ -248,3 +250,96 @@ row names the key of ``signoff/pending`` that holds it.
      - ``tests/test_channel.py`` holds each loss term to its own law from 100
        MHz to 4 GHz, the ladder to the exact S21, the pulse to the FFT and
        the crosstalk to the exact line, and the eye rows run on this channel.
+
+Review of the trained lane
+--------------------------
+
+The lane trained on the model at three corners was read and run again, each
+part by a reviewer who had not built it. The findings below are the ones
+that the strobe and data characterisation covers; their figures come from
+schematic runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The trained sampling point lay 34 / 33 ps (typical), 71 / 55 ps
+       (slow) and 68 / 53 ps (fast) after the middle of the eye at the
+       slicer input (rise / fall slicer), because the strobe table came from
+       ideal pad ramps and 30 fF clock loads, the DQ delay from ideal edges,
+       and the lane ran at a 25 ps step. A stage-by-stage budget at typical
+       found the rest: clkbuf's word-clock input moved every other pair of
+       falling slicer clocks by 46 ps, the model's strobe steps were timed
+       from one driver input, and the slicers decide 50 to 80 ps after
+       their clock, which the model took as zero.
+     - serious
+     - The strobe path deck drives slice B's DQS pads from slice A's own
+       driver through packages and channel into the whole receive half,
+       and gives the DQ delay too; the line sweep's steps are moved onto it
+       at codes 0 and 127. wclk is gated by cal in clkbuf. The strobe steps
+       and dqs_skew are timed from both driver inputs and both serialiser
+       outputs. Each slicer's aperture and threshold are measured at the
+       corner and the model samples at the decision instant. The lane runs
+       at 10 ps.
+     - Rows ``sample_offset`` (20 ps, decision instant against the middle
+       of the eye at the slicer input), ``strobe_lane_error`` (5 ps, the
+       lane's strobe against the table at the trained code) and
+       ``strobe_table_error`` (3 ps, the table against a 5 ps path deck).
+       Known answers in ``tests/test_path.py``, ``tests/test_steps.py`` and
+       ``tests/test_blocks.py``. Rows not met are in ``signoff/pending``.
+   * - 25
+     - The strobe's rise and fall reach the slicer clock up to 85 ps apart
+       (slow, full band, code 127). The gate's output stage adds 21 to
+       27 ps and the idle-high half of the line 39 to 70 ps.
+     - serious
+     - Not mended after three attempts (``doc/failures.rst``): twins on a
+       transmission-gate rail, units alternating between the line's halves
+       (kept), and a gate output stage with equal stacks or a wider NMOS on
+       the idle-high stages (neither kept). A line whose slicer clocks come
+       from matched edges follows the specification's other parts.
+     - Rows ``dqs_rise_fall_full`` and ``dqs_rise_fall_half``, pending with
+       their best figures.
+   * - 26
+     - Six one-line slips in the strobe and lane measurement code passed
+       every test near them.
+     - serious
+     - Known-answer tests on made-up waveforms, with rise unequal to fall,
+       settling periods unlike the settled ones, known currents and bits,
+       and worst values in both orders. Each slip applied to a copy of the
+       tree fails the tests named beside it (run of the six slips on the
+       final tree, none committed):
+
+       - rise and fall swapped in ``measure_sweep``:
+         ``test_sweep_known_delay_of_each_code_and_edge``;
+       - the rise table built from the falling pad-to-gate delay:
+         ``test_table_composes_path_and_line_per_edge``,
+         ``test_compose_keeps_rise_and_fall_apart``;
+       - the settling periods counted in ``measure_path``:
+         ``test_path_known_delays_per_edge_code_and_node``,
+         ``test_path_half_band``;
+       - the pull-down's sign flipped in the model parameters:
+         ``test_model_parameters_known_answer``;
+       - energy per bit halved: ``test_evaluate_known_lane``,
+         ``test_evaluate_sums_segments``;
+       - the rx_rst margin's sign flipped:
+         ``test_rx_rst_margin_from_the_longest_strobe_path``.
+     - ``tests/test_strobe.py``, ``tests/test_path.py``,
+       ``tests/test_lane.py`` and ``tests/test_blocks.py`` in the unit run.
+   * - 27
+     - VREF at the preamplifier wandered 8.8 mV peak to peak at slow under
+       200 mV of PRBS7 on the pad, kicked by the 80 um input pair into a
+       ladder of about 10.8 ns.
+     - moderate
+     - The ladder segments, tap switches and decoupling are ten times
+       stronger (18 pF), which keeps the time constant (9.7 ns at typical)
+       and draws 0.33 mA from VDDQ.
+     - Row ``vref_ripple`` (2 mV) on ``benches/blocks/vref_ripple.cir`` at
+       every corner: 1.06, 1.34 and 1.63 mV at slow, typical and fast
+       (schematic, the deck run alone at each corner); known answers in
+       ``tests/test_vref_ripple.py``.
