@@ -168,8 +168,8 @@ The driver impedance at the deck's own codes (pull-up 51, pull-down 56) and
 the ODT resistance are listed without a limit, because calibration moves the
 driver codes at every corner and the ODT has a nominal value only. The dly
 runs give the range and the mean step only. Monotonicity and the largest
-single step need the full code sweep of ``benches/dly_sweep.py``, which was
-not run at the crossings.
+single step need the full code sweep of the blocks bench (``benches/strobe.py``),
+which was not run at the crossings.
 
 The script runs at most two ngspice processes at once and exits with 1 when
 a run fails to simulate or a figure is missing or unreadable in its log, and
@@ -180,13 +180,18 @@ crossings is 187 runs and took 1,800 to 3,100 CPU seconds of ngspice.
 Results
 -------
 
-The table gives every figure at every crossing from the run
-``python3 benches/crossed.py --dir /work/runs/crossed/final --jobs 2`` of
-2026-12-20 07:00 UTC on the tree at commit b07b035, schematics with
-estimated wire loads. Times are in ps unless the budget says otherwise, and
+The table gives every figure at every crossing, schematics with estimated
+wire loads. The rows of vref, rxfe, dly and clkbuf come from
+``python3 benches/crossed.py --blocks rxfe vref dly clkbuf --jobs 1`` on the
+tree at commit 728cf26 (2026-12-21, 77 runs, 1,521 CPU seconds of
+ngspice), after the VREF ladder, the clkbuf select and the delay deck's stop
+time changed. The other rows come from the whole pass
+``python3 benches/crossed.py --jobs 2`` of 2026-12-20 07:00 UTC on the tree
+at commit b07b035 (3,056 CPU seconds of ngspice), whose blocks have not
+changed since. Times are in ps unless the budget says otherwise, and
 "(fail)" marks a figure outside its budget. An empty cell with "no run" is a
 run that did not finish or whose log could not be read. Figures without a
-budget are listed for reference. The run took 3,056 CPU seconds of ngspice.
+budget are listed for reference.
 
 .. list-table::
    :header-rows: 1
@@ -475,44 +480,44 @@ budget are listed for reference. The run took 3,056 CPU seconds of ngspice.
      - step
      - VDDQ/32 within half a step mV
      - 11.88
-     - 13.13
+     - 13.12
      - 13.13
      - 11.88
      - 11.88
      - 13.12
      - 13.13
-     - 11.88
+     - 11.87
      - 11.88
      - 11.88
      - 13.12
    * - vref
      - settle
      - <= 320 ns
-     - 70.49
-     - 74.06
-     - 64.53
-     - 63.14
-     - 54.88
-     - 42.17
+     - 64.51
+     - 67.54
+     - 59.02
+     - 58.45
+     - 50.79
      - 38.67
-     - 36.87
-     - 33.77
-     - 41.48
-     - 62.44
+     - 35.56
+     - 34.15
+     - 31.28
+     - 37.72
+     - 58.14
    * - rxfe
      - resolve
      - <= 500 ps
-     - 370
-     - 369.8
-     - 385.8
-     - 285.6
-     - 320.1
-     - 249
-     - 273.4
-     - 210.8
-     - 260.1
-     - 391.2
-     - 199.7
+     - 368.3
+     - 368.1
+     - 384.3
+     - 284.3
+     - 318.8
+     - 247.2
+     - 271.8
+     - 209.4
+     - 258.9
+     - 388.7
+     - 198.8
    * - deser4
      - setup
      - <= 100 ps
@@ -658,12 +663,12 @@ budget are listed for reference. The run took 3,056 CPU seconds of ngspice.
      - >= 700 ps
      - 2120
      - 2120
-     - no run
+     - 2027
      - 1619
      - 1652
      - 986.2
-     - 981.4
-     - 788.1
+     - 981.3
+     - 788
      - 827
      - 1653
      - 974.6
@@ -672,12 +677,12 @@ budget are listed for reference. The run took 3,056 CPU seconds of ngspice.
      - <= 20 ps
      - 16.72
      - 16.72
-     - no run
+     - 16.06
      - 12.83
      - 13.12
-     - 7.848
      - 7.847
-     - 6.288
+     - 7.847
+     - 6.287
      - 6.626
      - 13.1
      - 7.771
@@ -686,7 +691,7 @@ budget are listed for reference. The run took 3,056 CPU seconds of ngspice.
      - >= 1400 ps
      - 4116
      - 4116
-     - no run
+     - 3849
      - 3126
      - 3116
      - 1902
@@ -700,7 +705,7 @@ budget are listed for reference. The run took 3,056 CPU seconds of ngspice.
      - <= 40 ps
      - 32.43
      - 32.43
-     - no run
+     - 30.77
      - 24.74
      - 25.13
      - 15.27
@@ -712,35 +717,34 @@ budget are listed for reference. The run took 3,056 CPU seconds of ngspice.
    * - clkbuf
      - skew_strobe
      - <= 10 ps
-     - 2.129
-     - 2.129
-     - 1.109
-     - 2.044
-     - 1.887
-     - 1.862
-     - 2.725
-     - 0.3385
-     - 2.479
-     - 1.109
-     - 0.3385
+     - 2.222
+     - 2.222
+     - 1.006
+     - 2.121
+     - 1.857
+     - 1.896
+     - 2.645
+     - 0.381
+     - 2.393
+     - 1.006
+     - 0.381
    * - clkbuf
      - skew_calibration
      - <= 10 ps
-     - 0.1731
-     - 0.1731
-     - 0.6109
-     - 2.092
-     - 2.649
-     - 1.192
-     - 0.233
-     - 0.2045
-     - 0.8518
-     - 0.6109
-     - 0.2045
+     - 0.7073
+     - 0.7073
+     - 0.1166
+     - 1.693
+     - 2.295
+     - 1.507
+     - 0.4659
+     - 0.03489
+     - 0.6687
+     - 0.1166
+     - 0.03489
 
-Every figure that was read is within its budget. Two decks could not be
-judged: ``dqs_gate_window.cir`` at every crossing and ``dly_delay.cir`` at
-code 0 of the full band at ss_hot_low_high. The closest figures are the
+Every figure that was read is within its budget. ``dqs_gate_window.cir``
+could not be judged at any crossing (below). The closest figures are the
 setup of deser4 at ss_cold (98.9 ps of 100 ps, where the deck steps the data
 lead by about 6 ps), the slowest predriver gate edge at ss_bcs (75.2 ps of
 80 ps) and the pull-up code spare of the driver at ss_cold_low_high (11.8 %
@@ -771,14 +775,12 @@ DQS receiver duty cycle
    and draws 374 uA instead of 290 uA at typical.
 
 Delay deck stops too early at the hot slow end
-   ``dly_delay.cir`` at code 0 of the full band fails at ss_hot_low_high.
-   The line's delay there is 2.37 ns, so the falling output edge comes
-   after the transient stops at 4.35 ns and ngspice reports the fall-delay
-   measure out of interval. At ss_bcs, with smaller capacitors, the edge
-   lands at 4.350 ns, just inside. dly does not use VDDQ, so for dly this
-   crossing is the slow corner itself. The deck's stop time belongs with the
-   delay-line work and was not changed for this page, so the full-band
-   figures of dly at ss_hot_low_high are missing.
+   ``dly_delay.cir`` at code 0 of the full band failed at ss_hot_low_high.
+   The line's delay there is 2.37 ns, so the falling output edge came after
+   the transient stopped at 4.35 ns and ngspice reported the fall-delay
+   measure out of interval. The deck now runs to
+   100 ps + period + 2 (2.5 ns + 16 ps x code) in the full band (6.35 ns at
+   code 0), and the full band is judged at ss_hot_low_high.
 
 DQS gate window deck prints its figures twice
    ``dqs_gate_window.cir`` holds a ``.tran`` line and a ``run`` command in

@@ -741,6 +741,23 @@ Slicer aperture left out
    table, and the lane times its sampling points at the clock plus the
    aperture.
 
+Decision instant still late at slow and fast
+   With the lane-driven table, the clkbuf fix, the strobe steps from both
+   inputs and the apertures, the lane's decision instants lie 11.3 / -4.2 ps
+   (typical), 29.0 / -2.3 ps (slow) and 44.8 / 21.2 ps (fast) from the
+   middle of the eye at the slicer input, rise / fall slicer, against 20 ps
+   (CI run of 728cf26, schematic). Split term by term on the lane waveforms
+   and the training's pass map: at fast the eye scan finds no whole eye in
+   the line's 790 ps (1.26 UI), estimates a UI of 115 codes where the table
+   gives 101, and lands 7 codes (43 ps) late, and the strobe leads the data
+   at slice B's pads by 16 ps more in the lane than in the model. At slow the
+   model's DQ delay, from isolated edges at VREF code 8, is 15 ps longer
+   than the lane's eye-middle shift on PRBS at the trained code, and the
+   strobe's 38.5 ps of rise against fall puts the two slicers 20 ps either
+   side of one code. Not mended yet: the eye scan's UI estimate belongs with
+   the logic, the DQ delay wants a PRBS pattern at the trained VREF in the
+   path deck, and the pad skew needs a deck that probes slice A.
+
 Lane time step too coarse for the strobe
    At the lane's 25 ps step the strobe path deck at code 65 (typical) moved
    by more than 5 ps from one strobe period to the next, and at 15 ps it

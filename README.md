@@ -46,7 +46,7 @@ gate_en falls with the sender's dqs_en.
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit CICOMMIT on 2026-12-21, whose
+`bash .ci/run` on a clean clone of commit 728cf26 on 2026-12-21, whose
 `signoff run signoff/souva.toml` runs each command bench once a corner. The
 hand runs of the lane and blocks benches named below gave the same figures.
 
@@ -132,21 +132,21 @@ codes of both bands.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| pull-up / pull-down at VDDQ/2, codes from the model (ohm) | 50.38 / 50.37 | S_ZQ | 50.54 / 50.80 | 44 to 56 |
-| DQS delay steps that add no delay | 0 | S_NONMONO | 0 | 0 |
-| full band: largest step / range (ps) | 11.7 / 1274 | S_FULL | 7.9 / 790 | at most 20 / at least 700 |
-| half band: largest step / range (ps) | 21.7 / 2400 | S_HALF | 13.5 / 1478 | at most 40 / at least 1400 |
-| strobe rise against fall, worst code, full / half band (ps) | 30.3 / 43.3 | S_RF | 32.8 / 47.4 | 20 (project), not met |
-| table against the 5 ps path deck at the trained code, rise / fall (ps) | -1.63 / -1.03 | S_TABLE | 1.12 / 1.36 | 3 either way (project) |
-| slicer aperture, rise / fall slicer (ps) | 56.9 / 63.5 | S_APER | 47.8 / 52.2 | |
-| slicer resolve, 20 mV either side of VREF (ps) | 284 | S_RESOLVE | 211 | at most 625 (500 project) |
-| gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1027 / 1105 | S_GATEF | 1157 / 1041 | at least 600 (project) |
-| the same at half speed (ps) | 2236 / 2396 | S_GATEH | 2376 / 2322 | at least 600 (project) |
-| rx_rst release after the longest strobe path, full / half speed (ps) | 3711 / 9561 | S_RST | 4876 / 11350 | at least 0 (project) |
-| slowest slicer decision to the deser4 edge (ps) | 338 | S_DESER | 407 | at least 100 (project) |
-| DQ pin (fF) / DQ path, pad to slicer input behind the driver and channel, longer edge (ps) | 447 / 98.6 | S_DQ | 447 / 71.8 | |
-| model parameters against the committed typical set (%) | S_DRIFT | | | at most 5 (project) |
-| training on the model, full / half speed (word clocks) | 25,205 / 25,205 | S_TRAIN | 26,237 / 26,237 | at most 50,000 |
+| pull-up / pull-down at VDDQ/2, codes from the model (ohm) | 50.38 / 50.37 | 49.81 / 49.99 | 50.54 / 50.80 | 44 to 56 |
+| DQS delay steps that add no delay | 0 | 0 | 0 | 0 |
+| full band: largest step / range (ps) | 11.7 / 1274 | 19.3 / 2009 | 7.9 / 790 | at most 20 / at least 700 |
+| half band: largest step / range (ps) | 21.7 / 2400 | 35.9 / 3880 | 13.5 / 1478 | at most 40 / at least 1400 |
+| strobe rise against fall, worst code, full / half band (ps) | 30.3 / 43.3 | 83.6 / 51.9 | 32.8 / 47.4 | 20 (project), not met |
+| table against the 5 ps path deck at the trained code, rise / fall (ps) | -1.63 / -1.03 | 2.44 / 1.59 | 1.12 / 1.36 | 3 either way (project) |
+| slicer aperture, rise / fall slicer (ps) | 56.9 / 63.5 | 71.7 / 81.7 | 47.8 / 52.2 | |
+| slicer resolve, 20 mV either side of VREF (ps) | 284 | 390 | 211 | at most 625 (500 project) |
+| gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1027 / 1105 | 835 / 1206 | 1157 / 1041 | at least 600 (project) |
+| the same at half speed (ps) | 2236 / 2396 | 2029 / 2514 | 2376 / 2322 | at least 600 (project) |
+| rx_rst release after the longest strobe path, full / half speed (ps) | 3711 / 9561 | 1894 / 6779 | 4876 / 11350 | at least 0 (project) |
+| slowest slicer decision to the deser4 edge (ps) | 338 | 234 | 407 | at least 100 (project) |
+| DQ pin (fF) / DQ path, pad to slicer input behind the driver and channel, longer edge (ps) | 447 / 98.6 | 451 / 128.6 | 447 / 71.8 | |
+| model parameters against the committed typical set (%) | 0.00 | | | at most 5 (project) |
+| training on the model, full / half speed (word clocks) | 25,205 / 25,205 | 25,637 / 25,637 | 26,237 / 26,237 | at most 50,000 |
 
 The driver bench (`benches/driver.py`) runs the leg sweep and code search at
 every corner with each supply at both ends and both temperature ends. The
@@ -183,6 +183,71 @@ A reset run in Icarus counts the outputs of the logic top that are unknown
 after reset. The logic synthesises with Yosys (`make synth`, about 5,250
 cells).
 
+### Rows judged in CI
+
+Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
+of commit 728cf26 on a clean clone printed it (its own table, worst figure
+over the corners, schematic). Every row that is not met stands in
+`signoff/pending`, and the faults `fault_circuit_model` and `fault_logic`
+were caught (2 of 2). The run's last line was:
+
+```
+SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors at 1.6 Gb/s, every data-path block in transistors, typical corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| PRBS7 bits compared at 1.6 Gb/s, typical corner | at least 127 | 132 | bits | typical | 132 | 132 | met on the schematic |
+| PRBS7 errors at 1.6 Gb/s, every data-path block in transistors | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| PRBS7 bits compared at 1.6 Gb/s | at least 127 | 131 | bits | fast | 131 | 133 | met on the schematic |
+| PRBS7 errors at 0.8 Gb/s, every data-path block in transistors | at most 0 |  | bits |  |  |  | not measured |
+| PRBS7 bits compared at 0.8 Gb/s | at least 127 |  | bits |  |  |  | not measured |
+| eye height at the receiver pad, neighbours switching | at least 60 | 135.47 | mV | fast | 135.47 | 137.87 | met on the schematic |
+| eye width at the receiver pad, neighbours switching | at least 0.5 | 0.656 | UI | slow | 0.656 | 0.781 | met on the schematic |
+| energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.304 | pJ/bit | typical | 4.304 | 4.304 | met on the schematic |
+| model eye height against the transistor lane | at most 20 | 1.54 | % | fast | 0.93 | 1.54 | met on the schematic |
+| model eye width against the transistor lane | at most 20 | 8 | % | fast | 0 | 8 | met on the schematic |
+| pull-up impedance at VDDQ/2 after calibration | at least 44, at most 56 | 50.54 | ohm | fast | 49.81 | 50.54 | met on the schematic |
+| pull-down impedance at VDDQ/2 after calibration | at least 44, at most 56 | 50.8 | ohm | fast | 49.99 | 50.8 | met on the schematic |
+| DQS delay code steps that do not add delay, both bands | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
+| largest DQS delay step, full-speed band | at most 20 | 19.31 | ps | slow | 7.93 | 19.31 | met on the schematic |
+| DQS delay range, full-speed band | at least 700 | 789.5 | ps | fast | 789.5 | 2008.5 | met on the schematic |
+| largest DQS delay step, half-speed band | at most 40 | 35.94 | ps | slow | 13.48 | 35.94 | met on the schematic |
+| DQS delay range, half-speed band | at least 1400 | 1477.8 | ps | fast | 1477.8 | 3879.8 | met on the schematic |
+| both slicers resolve 20 mV either side of VREF, from the strobe edge | at most 625 | 389.7 | ps | slow | 210.8 | 389.7 | met on the schematic |
+| receiver offset after VREF training, worse slicer | at most 20 |  | mV |  |  |  | not measured |
+| training at 1.6 Gb/s, on the model | at most 50000 | 26237 | word clocks | fast | 25205 | 26237 | met on the schematic |
+| training at 0.8 Gb/s, on the model | at most 50000 | 26237 | word clocks | fast | 25205 | 26237 | met on the schematic |
+| idle exit to the first correct word, worse speed, on the model | at most 32 |  | word clocks |  |  |  | not measured |
+| trained codes changed by idle entry and exit, on the model | at most 0 |  | codes |  |  |  | not measured |
+| estimated eye width at 1e-12 with 5 ps rms random jitter, on the model | at least 0.3 |  | UI |  |  |  | not measured (stretch) |
+| failed checks of the logic bench closed around the model | at most 0 | 0 | checks | typical | 0 | 0 | met |
+| logic bench cases run to the end | at least 6 | 9 | cases | typical | 9 | 9 | met |
+| logic outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
+| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| router violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| largest difference between the model's fresh parameters and the committed typical set | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
+| gate opening after the start of the last two strobe periods before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 835.4 | ps | slow | 835.4 | 1156.5 | met on the schematic |
+| gate opening before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 1040.6 | ps | fast | 1040.6 | 1206.2 | met on the schematic |
+| gate opening after the start of the last two strobe periods before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2028.8 | ps | slow | 2028.8 | 2375.9 | met on the schematic |
+| gate opening before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2322.2 | ps | fast | 2322.2 | 2513.7 | met on the schematic |
+| strobe rise and fall delays from the pad to the slicer clock apart, worst code, full-speed band | at most 20 | 83.6 | ps | slow | 30.3 | 83.6 | missed on the schematic |
+| strobe rise and fall delays from the pad to the slicer clock apart, worst code, half-speed band | at most 20 | 51.9 | ps | slow | 43.3 | 51.9 | missed on the schematic |
+| both slicers resolve 20 mV either side of VREF inside the shortest evaluation phase | at most 500 | 389.7 | ps | slow | 210.8 | 389.7 | met on the schematic |
+| time from the slowest slicer decision to the deser4 edge that captures it | at least 100 | 233.9 | ps | slow | 233.9 | 406.5 | met on the schematic |
+| rx_div's reset after the gate closes, less the longest strobe path at code 127, full speed | at least 0 | 1893.9 | ps | slow | 1893.9 | 4875.5 | met on the schematic |
+| rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6779 | ps | slow | 6779 | 11350 | met on the schematic |
+| trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 44.8 | ps | fast | 11.3 | 44.8 | missed on the schematic |
+| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 5.78 | ps | slow | 0.44 | 5.78 | missed on the schematic |
+| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 2.44 | ps | slow | 1.36 | 2.44 | met on the schematic |
+| largest difference between the driver's fresh leg tables, the model's driver, and the committed typical set | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
+| code range left beyond the codes nearest 50 ohm, worse side, at crossed supplies and both temperature ends | at least 10 | 11.81 | % | slow temp=-40 vdd=1.14 vddq=0.42 | 11.81 | 45.67 | met on the schematic |
+| largest code step next to the code nearest 50 ohm, as a share of 50 ohm, worse side | at most 2 | 1.971 | % | fast temp=-40 vdd=1.26 vddq=0.38 | 1.172 | 1.971 | met on the schematic |
+| DQS receiver duty-cycle error at 800 MHz, each supply end against the other and both temperature ends | at most 20 | 3.7653 | ps | slow temp=-40 vdd=1.14 vddq=0.42 | 0.17831 | 3.7653 | met on the schematic |
+| VREF peak to peak at the preamplifier input over one PRBS7 period of 200 mV at 1.6 Gb/s on the pad, code 8 | at most 2 | 1.6296 | mV | fast | 1.0555 | 1.6296 | met on the schematic |
+
 ## Open items
 
 Besides the rows in `signoff/pending`, these are known and not mended yet.
@@ -192,7 +257,7 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | strobe rise against fall | 83.6 ps at slow, full band, code 127, and 51.9 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
 | first strobe pulse at slow | at slow, full band, code 127, the first strobe pulse after a pause narrows from about 580 ps at the gated strobe to 280 ps at the line's last loaded stage (path deck, schematic), so the line is close to swallowing it |
 | training budget | 25,205 word clocks at typical with the eye scan's two bursts a point, against about 28,200 planned and 50,000 allowed |
-| CI cost | CICPU CPU minutes and CIWALL minutes on 8 cores for the whole of `.ci/run` (CICOMMIT), against the aim of 30 minutes; the machine's speed moves by a third between runs, so the benches are compared side by side below |
+| CI cost | 366 CPU minutes and 59 minutes on 8 cores for the whole of `.ci/run` (728cf26), against the aim of 30 minutes; the machine's speed moves by a third between runs, so the benches are compared side by side below |
 
 ### CPU minutes
 
@@ -216,8 +281,8 @@ the 5 ps path deck at the trained code adds about 250, and the receiver's
 threshold and aperture runs about 130 and 200. The lane bench carries the
 same characterisation of the full band and runs its transistor deck at 10 ps
 instead of 25 ps, 36 % more for that deck. The short `vref_ripple` bench is
-new (about 1.5 CPU minutes a corner). The whole of `.ci/run` (CICOMMIT)
-took CICPU CPU minutes (`/usr/bin/time`) and CIWALL minutes.
+new (about 1.5 CPU minutes a corner). The whole of `.ci/run` (728cf26)
+took 366 CPU minutes (`/usr/bin/time`, 21,800 s user and 169 s system) and 59 minutes, with 386 unit tests beside the sign-off run. In that run the blocks bench took 56.9, 59.4 and 61.7 CPU minutes at typical, slow and fast, the lane bench 50.2, 48.3 and 51.6, and the logic bench 9.0 (and again under `fault_logic`).
 
 ## Running
 
