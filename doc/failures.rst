@@ -766,3 +766,12 @@ Lane time step too coarse for the strobe
    seconds, typical). The table's path deck runs at 10 ps too: it reads
    within 1 ps of a 5 ps step at codes 0 and 127 (typical), and the blocks
    bench checks the table against one 5 ps path deck at the trained code.
+
+Logic bench past its time-out in CI
+   The logic bench takes about 9 CPU minutes, but its Icarus runs wait for
+   simulator slots behind the lane-driven strobe decks, and in a full run on
+   this machine it ended after 19 of its 20 minutes. On the CI machine it
+   ran past them, so the logic rows had no figure and the logic fault could
+   catch nothing. The logic bench now has 60 minutes, and the driver, duty
+   cycle and VREF ripple benches (up to 9 of their 10 minutes in the same
+   run) have 30.
