@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import ngspice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -45,10 +46,12 @@ WARMUP = 3
 PAUSE = {0: 8e-9, 1: 11e-9}
 SWITCH_LEAD = 2e-9
 TAIL = 1.5e-9
-# a DQ edge pair after each burst, long enough apart for the channel to settle
-DQ_LEAD = 0.5e-9
-DQ_HOLD = 2.5e-9
-VREF_CODE = 8
+# DQ carries the lane's PRBS7 from DQ_START to the deck's end, so that its edges reach the
+# slicer input with the lane's intersymbol interference
+DQ_START = 3e-9
+DQ_SEED = 0x7F
+# the VREF code that training finds at typical and slow (6 at fast)
+VREF_CODE = 7
 # a unit switches late in its node's low phase, and only while the node is this close to its rail
 SWITCH_PHASE = 0.8
 QUIET = 0.25
@@ -145,16 +148,20 @@ def drive_sources(band, times, high):
     return text(true), text(comp)
 
 
-def data_source(band, times, high):
-    """Input of slice A's DQ predriver: one rising and one falling edge in the pause after each burst."""
-    points = [(0.0, 0.0)]
-    for start in times:
-        rise = start + PERIODS * PERIOD[band] + DQ_LEAD
-        for t, level in ((rise, high), (rise + DQ_HOLD, 0.0)):
-            points += [(t - DRIVE_EDGE / 2, high - level), (t + DRIVE_EDGE / 2, level)]
-    return " ".join(f"{t:.5e} {level:.4g}" for t, level in points), [
-        (start + PERIODS * PERIOD[band] + DQ_LEAD + offset, old, new)
-        for start in times for offset, old, new in ((0.0, "lo", "hi"), (DQ_HOLD, "hi", "lo"))]
+def data_source(band, stop, high):
+    """Input of slice A's DQ predriver: PRBS7 at the band's UI from DQ_START until a UI before
+    stop. Returns the source and the bit changes as (source time, rising)."""
+    ui = PERIOD[band] / 2
+    count = int((stop - DQ_START) / ui) - 1
+    stream = measure.prbs7(count, DQ_SEED)
+    points, changes, level = [(0.0, 0.0)], [], 0
+    for index, bit in enumerate(stream):
+        if bit != level:
+            t = DQ_START + index * ui
+            points += [(t - DRIVE_EDGE / 2, level * high), (t + DRIVE_EDGE / 2, bit * high)]
+            changes.append((t, bool(bit)))
+            level = bit
+    return " ".join(f"{t:.5e} {value:.4g}" for t, value in points), changes
 
 
 def bits(value, width):
@@ -172,15 +179,15 @@ def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=PATH_STEP):
     into slice B's whole receive half, at each code in turn.
 
     drive is the (pull-up, pull-down) code pair. Each code gets PERIODS strobe periods and a
-    pause; the delay units of the next code switch on during the pause. A rising and a falling
-    DQ edge follow each burst, for the data's delay from the pad to the slicer input."""
+    pause; the delay units of the next code switch on during the pause. DQ carries PRBS7
+    throughout, for the data's delay from the pad to the slicer input."""
     period = PERIOD[band]
     if list(codes) != sorted(codes) or not all(0 <= code < CODES for code in codes):
         raise ValueError(f"path codes {codes} must rise within 0 to {CODES - 1}")
     starts = [FIRST_EDGE[band] + k * (PERIODS * period + PAUSE[band]) for k in range(len(codes))]
     stop = starts[-1] + PERIODS * period + PAUSE[band]
     true, comp = drive_sources(band, starts, vdd)
-    data, changes = data_source(band, starts, vdd)
+    data, changes = data_source(band, stop, vdd)
     pu, pd = bits(drive[0], 7), bits(drive[1], 7)
     ties = " ".join(("tie1" if b else "tie0") for b in pu + pd)
     legs = lambda side: " ".join(f"{side}_{g}" for g in ["gu"] + [f"gu{k}" for k in range(7)]
@@ -324,25 +331,38 @@ def measure_path(waves, band, vdd, starts, nodes, codes=(0, CODES - 1)):
     return result
 
 
-def measure_data(waves, changes):
-    """DQ delay from the pad crossing VREF to the preamplifier's output crossing zero, each edge,
-    averaged over the run's edges. changes holds (source time, old level, new level)."""
+def measure_data(waves, changes, ui):
+    """DQ delay from the pad to the slicer input: the shift of the middle of the spread of
+    every edge's crossing, the pad's of VREF and the preamplifier output's of zero.
+
+    The eye's middle lies half a UI from the middle of the transitions around it, so this is
+    the eye middle's own delay, and it serves both edges. changes holds (source time, rising).
+    The first change follows a quiet line longer than any run of PRBS7, so it gives the
+    latency and is left out of the spread."""
     time = waves["time"]
     pad = waves["v(dq)"] - waves["v(vref)"]
     pre = waves["v(xrx.pre_p)"] - waves["v(xrx.pre_n)"]
-    delays = {"dq_delay_rise": [], "dq_delay_fall": []}
-    for at, old, new in changes:
-        rising = new == "hi"
-        found = [t for t in crossings(time, pad, 0.0, rising) if at < t < at + DQ_HOLD]
-        if len(found) != 1:
-            raise RuntimeError(f"the dq pad crosses VREF {len(found)} times after the edge at {at * 1e9:.2f} ns")
-        follow = [t for t in crossings(time, pre, 0.0, rising) if found[0] - DQ_HOLD / 8 < t < found[0] + DQ_HOLD / 4]
+    if len(changes) < 3:
+        raise RuntimeError(f"the path run has {len(changes)} dq edges, too few for a spread")
+    first_at, first_rising = changes[0]
+    first = [t for t in crossings(time, pad, 0.0, first_rising) if t > first_at]
+    if not first:
+        raise RuntimeError("the dq pad never crosses VREF after its first edge")
+    latency = first[0] - first_at
+    pads, slicers = [], []
+    for at, rising in changes[1:]:
+        expected = at + latency
+        found = [t for t in crossings(time, pad, 0.0, rising) if abs(t - expected) < ui / 2]
+        if not found:
+            raise RuntimeError(f"the dq pad does not cross VREF within half a UI of {expected * 1e9:.3f} ns")
+        # a pad that wavers about VREF is taken at its last crossing
+        follow = [t for t in crossings(time, pre, 0.0, rising) if found[-1] - ui / 4 < t < found[-1] + ui / 2]
         if not follow:
-            raise RuntimeError(f"the preamplifier does not follow the dq edge at {found[0] * 1e9:.2f} ns")
-        delays["dq_delay_rise" if rising else "dq_delay_fall"].append(follow[-1] - found[0])
-    if not all(delays.values()):
-        raise RuntimeError("the path run has no rising and falling dq edge")
-    return {key: float(np.mean(values)) for key, values in delays.items()}
+            raise RuntimeError(f"the preamplifier does not follow the dq edge at {found[-1] * 1e9:.3f} ns")
+        pads.append(found[-1] - expected)
+        slicers.append(follow[0] - expected)
+    delay = float((max(slicers) + min(slicers) - max(pads) - min(pads)) / 2)
+    return {"dq_delay_rise": delay, "dq_delay_fall": delay}
 
 
 def switch_times(band, first, last, path, unit_nodes, order):
@@ -477,7 +497,7 @@ def run_path(rundir, corner, band, vdd, nodes, drive, codes=(0, CODES - 1), step
     text, starts, probes, changes = path_deck(band, vdd, nodes, drive, codes, step)
     ngspice.run(text, rundir, name)
     waves = read_waves(pathlib.Path(rundir) / f"{name}.txt", probes)
-    return measure_path(waves, band, vdd, starts, nodes, codes) | {"data": measure_data(waves, changes)}
+    return measure_path(waves, band, vdd, starts, nodes, codes) | {"data": measure_data(waves, changes, PERIOD[band] / 2)}
 
 
 def run_sweep(rundir, band, vdd, first, last, path, unit_nodes, order, plates):

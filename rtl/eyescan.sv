@@ -57,8 +57,11 @@ module eyescan (
     logic [127:0]               opened;
 
     // with one whole transition and no whole eye in range, the UI lies between the longer
-    // partial eye plus the transition and the whole range, so half their mean is stepped from
+    // partial eye plus the transition and UNIT_MAX codes, so half their mean is stepped from
     // the transition towards the longer side
+    // the line spans at least 1.18 UI at the fast corner (1,478 ps of half band and 790 ps of
+    // full band, schematic), so one UI takes at most 108 codes
+    localparam int UNIT_MAX = 108;
     logic [8:0]   unit_low, unit_estimate, unit;
     logic signed [10:0] edge_sum, from_edge;
     logic [6:0]   chosen, placed;
@@ -83,7 +86,7 @@ module eyescan (
     assign run_length = index - run_start;
 
     assign unit_low = 9'((left_run > right_run) ? left_run : right_run) + 9'(edge_end - edge_start) + 9'd1;
-    assign unit_estimate = (unit_low >= 9'd128) ? 9'd128 : (unit_low + 9'd128) >> 1;
+    assign unit_estimate = (unit_low >= 9'(UNIT_MAX)) ? unit_low : (unit_low + 9'(UNIT_MAX)) >> 1;
     assign edge_sum = $signed({3'b000, edge_start}) + $signed({3'b000, edge_end});
     assign from_edge = (right_run >= left_run) ? (edge_sum + $signed({2'b00, unit})) >>> 1
                                                : (edge_sum - $signed({2'b00, unit})) >>> 1;

@@ -62,36 +62,93 @@ def test_compose_refuses_a_garbled_sweep(damage):
         strobe.compose(path_result(), line)
 
 
-def dq_waves(delay_rise, delay_fall, rise_at=2e-9, fall_at=4.5e-9):
-    """A 0 to 200 mV pad against a 100 mV VREF and a preamplifier output that follows it."""
-    time = np.arange(0, 7e-9, 1e-12)
+UI = strobe.PERIOD[0] / 2
+LATENCY = 1.2e-9
 
-    def ramp(t0, t1, lo, hi):
-        return np.clip((time - t0) / (t1 - t0), 0, 1) * (hi - lo) + lo
-    pad = ramp(rise_at, rise_at + 100e-12, 0, 0.2) - ramp(fall_at, fall_at + 100e-12, 0, 0.2)
-    mid_rise, mid_fall = rise_at + 50e-12, fall_at + 50e-12
-    pre = (ramp(mid_rise + delay_rise - 20e-12, mid_rise + delay_rise + 20e-12, -0.1, 0.1)
-           - ramp(mid_fall + delay_fall - 20e-12, mid_fall + delay_fall + 20e-12, 0, 0.2))
+
+def dq_changes(bits=40):
+    _, changes = strobe.data_source(0, strobe.DQ_START + bits * UI, 0.4)
+    return changes
+
+
+def dq_waves(changes, pad_offsets, delays):
+    """A 0 to 200 mV pad against a 100 mV VREF, crossing it LATENCY plus an offset after each
+    source edge, and a preamplifier output that crosses zero a delay after the pad."""
+    time = np.arange(0, changes[-1][0] + LATENCY + 2e-9, 1e-12)
+
+    def ramp(t0, t1):
+        return np.clip((time - t0) / (t1 - t0), 0, 1) * 0.2
+    pad = np.zeros_like(time)
+    pre = np.full_like(time, -0.1)
+    for (at, rising), offset, delay in zip(changes, pad_offsets, delays):
+        sign = 1 if rising else -1
+        cross = at + LATENCY + offset
+        pad += sign * ramp(cross - 50 * PS, cross + 50 * PS)
+        pre += sign * ramp(cross + delay - 20 * PS, cross + delay + 20 * PS)
     return {"time": time, "v(dq)": pad, "v(vref)": np.full_like(time, 0.1),
             "v(xrx.pre_p)": pre / 2 + 0.3, "v(xrx.pre_n)": 0.3 - pre / 2}
 
 
-def test_data_delay_known_answer_each_edge():
-    changes = [(1.0e-9, "lo", "hi"), (3.5e-9, "hi", "lo")]
+def edge_delays(changes, rise, fall):
+    return [rise if rising else fall for _, rising in changes]
+
+
+def test_data_source_is_prbs7_at_the_ui():
+    changes = dq_changes()
+    assert changes[0] == (pytest.approx(strobe.DQ_START), True)
+    assert all(a[1] != b[1] for a, b in zip(changes, changes[1:]))
+    stream = np.array(strobe.measure.prbs7(40, strobe.DQ_SEED))
+    levels = np.zeros(40, dtype=int)
+    for at, rising in changes:
+        index = round((at - strobe.DQ_START) / UI)
+        assert at == pytest.approx(strobe.DQ_START + index * UI)
+        levels[index:] = int(rising)
+    assert np.array_equal(levels, stream)
+
+
+def test_data_delay_known_answer():
+    changes = dq_changes()
+    rising = [r for _, r in changes]
+    # rising crossings 30 ps late at the pad and falling ones 40 ps early, each followed after
+    # its own delay: the spread's middle moves by the mean of the two delays
+    offsets = [0.0] + [30 * PS if r else -40 * PS for r in rising[1:]]
     for rise, fall in ((100 * PS, 80 * PS), (80 * PS, 100 * PS)):
-        found = strobe.measure_data(dq_waves(rise, fall), changes)
-        assert found["dq_delay_rise"] == pytest.approx(rise, abs=1 * PS)
-        assert found["dq_delay_fall"] == pytest.approx(fall, abs=1 * PS)
+        found = strobe.measure_data(dq_waves(changes, offsets, edge_delays(changes, rise, fall)), changes, UI)
+        assert found["dq_delay_rise"] == pytest.approx(90 * PS, abs=1 * PS)
+        assert found["dq_delay_fall"] == found["dq_delay_rise"]
+    found = strobe.measure_data(dq_waves(changes, offsets, edge_delays(changes, 200 * PS, 200 * PS)), changes, UI)
+    assert found["dq_delay_rise"] == pytest.approx(200 * PS, abs=1 * PS)
+
+
+def test_data_delay_is_the_shift_of_the_spread_middle():
+    changes = dq_changes()
+    rises = [k for k, (_, rising) in enumerate(changes) if rising]
+    # one slow rising edge: the crossings at the slicer run from 80 to 160 ps after the pad's
+    delays = edge_delays(changes, 100 * PS, 80 * PS)
+    delays[rises[-2]] = 160 * PS
+    found = strobe.measure_data(dq_waves(changes, [0.0] * len(changes), delays), changes, UI)
+    assert found["dq_delay_rise"] == pytest.approx(120 * PS, abs=1 * PS)
+    # one rising edge 50 ps late at the pad and followed after the usual delay
+    offsets = [0.0] * len(changes)
+    offsets[rises[-2]] = 50 * PS
+    found = strobe.measure_data(dq_waves(changes, offsets, edge_delays(changes, 100 * PS, 80 * PS)), changes, UI)
+    assert found["dq_delay_rise"] == pytest.approx(90 * PS, abs=1 * PS)
 
 
 def test_data_delay_fails_without_an_edge_or_a_following_output():
-    waves = dq_waves(100 * PS, 80 * PS)
+    changes = dq_changes()
+    waves = dq_waves(changes, [0.0] * len(changes), edge_delays(changes, 100 * PS, 80 * PS))
     with pytest.raises(RuntimeError):
-        strobe.measure_data(waves, [(1.0e-9, "lo", "hi")])
+        strobe.measure_data(waves, [], UI)
+    # the pad misses one edge pair
+    kept = changes[:5] + changes[7:]
+    gone = dq_waves(kept, [0.0] * len(kept), edge_delays(kept, 100 * PS, 80 * PS))
+    with pytest.raises(RuntimeError):
+        strobe.measure_data(gone, changes, UI)
     flat = dict(waves, **{"v(xrx.pre_p)": np.full_like(waves["time"], 0.3),
                           "v(xrx.pre_n)": np.full_like(waves["time"], 0.3)})
     with pytest.raises(RuntimeError):
-        strobe.measure_data(flat, [(1.0e-9, "lo", "hi"), (3.5e-9, "hi", "lo")])
+        strobe.measure_data(flat, changes, UI)
 
 
 def test_path_deck_codes_must_rise():
@@ -103,7 +160,9 @@ def test_path_deck_codes_must_rise():
 
 def test_path_deck_units_follow_the_codes():
     text, starts, names, changes = strobe.path_deck(0, 1.2, ["s1"], (43, 54), codes=(2, 4))
-    assert len(starts) == 2 and len(changes) == 4
+    assert len(starts) == 2 and len(changes) > 20
+    assert all(strobe.DQ_START <= at < starts[-1] + strobe.PERIODS * strobe.PERIOD[0] + strobe.PAUSE[0]
+               for at, _ in changes)
     assert "vu1 u1 0 pwl(0 0 1e-09 {vdd})" in text
     assert f"vu3 u3 0 pwl(0 0 {starts[1] - strobe.SWITCH_LEAD:.5e}" in text
     assert "vu4 u4 0 0" in text

@@ -240,6 +240,19 @@ def test_a_pass_inside_the_transition_is_not_an_eye(eyescan_bench, mirrored):
     assert abs(found["dly_code"] - middle) <= 10
 
 
+# the model's second sweep at fast and VREF 6 (schematic parameters): on transistors the
+# lane's own eye at these codes runs from 56 to 125, so its middle is 90.5
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_a_partial_eye_at_fast_is_placed_within_the_line_span(eyescan_bench, mirrored):
+    second = pass_map(25, 1, 2, 29, 71)
+    middle = 90.5
+    if mirrored:
+        second, middle = second[::-1], 127 - middle
+    found = eye_choice(eyescan_bench, FAST_FIRST, FAST_VREF, second)
+    assert found["failure"] == 0
+    assert abs(found["dly_code"] - middle) <= 3
+
+
 def test_two_passes_inside_both_transitions_of_slice_a(eyescan_bench):
     found = eye_choice(eyescan_bench, pass_map(35, 2, 1, 31, 59), FAST_VREF, pass_map(32, 34, 2, 1, 59))
     assert found["failure"] == 0
