@@ -754,9 +754,35 @@ Decision instant still late at slow and fast
    model's DQ delay, from isolated edges at VREF code 8, is 15 ps longer
    than the lane's eye-middle shift on PRBS at the trained code, and the
    strobe's 38.5 ps of rise against fall puts the two slicers 20 ps either
-   side of one code. Not mended yet: the eye scan's UI estimate belongs with
-   the logic, the DQ delay wants a PRBS pattern at the trained VREF in the
-   path deck, and the pad skew needs a deck that probes slice A.
+   side of one code.
+
+   Second attempt. With one transition and no whole eye in range, the eye
+   scan now bounds the UI by 108 codes, the most that the line's shortest
+   span (1.18 UI in the half band at fast) allows, instead of the whole
+   range, and trains to code 93 at fast instead of 98. The model's DQ delay
+   now comes from PRBS7 edges in the path deck (next entry). Hand runs of the
+   lane at three corners on commit 1169f05 (schematic) give 21.6 / 6.2 ps
+   (typical, code 58), 13.4 / -18.1 ps (slow, code 14) and 16.5 / -8.3 ps
+   (fast, code 93), rise / fall slicer, so slow and fast now meet 20 ps and
+   typical misses it. At typical the model's pass region runs from code 37
+   to 79 and the scan takes 58, one code later than the first attempt's 57,
+   which gave 11.3 / -4.2 ps on the same transistors. The lane's strobe
+   against the table at slow is now -4.68 ps, inside 5 ps.
+
+DQ delay from isolated edges
+   The model's DQ delay from the pad to the slicer input came from one rising
+   and one falling edge after each strobe burst, at VREF code 8, and read
+   98.6 / 83.8 ps (typical), 108.1 / 128.6 ps (slow) and 71.8 / 69.7 ps (fast)
+   where the lane's eye middle moves by 86.3, 102.5 and 68.8 ps on PRBS at the
+   trained VREF. Per edge, the lane's PRBS delays spread widely (93 to 158 ps
+   for falling edges at slow), and the middle of each direction's spread
+   depends on which edges set its ends: with quiet neighbours the path deck
+   puts the falling edges' middle 18 ps later than the lane with switching
+   ones. The middle of all edges together does not: the path deck now sends
+   the lane's PRBS7 on DQ at VREF code 7, and the shift of the middle of
+   every edge's crossings from the pad to the slicer input, 85.6, 100.8 and
+   68.8 ps at typical, slow and fast (hand runs of the band-0 path deck,
+   schematic), serves both edges. It costs 3 % more CPU time in that deck.
 
 Lane time step too coarse for the strobe
    At the lane's 25 ps step the strobe path deck at code 65 (typical) moved
