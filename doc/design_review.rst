@@ -286,13 +286,16 @@ schematic runs named in each row.
        and dqs_skew are timed from both driver inputs and both serialiser
        outputs. Each slicer's aperture and threshold are measured at the
        corner and the model samples at the decision instant. The lane runs
-       at 10 ps.
+       at 10 ps. The DQ delay is the shift of the middle of the PRBS7 edges'
+       crossings from the pad to the slicer input, and the eye scan places a
+       partial eye with a UI of at most 108 codes, the line's shortest span.
      - Rows ``sample_offset`` (20 ps, decision instant against the middle
        of the eye at the slicer input), ``strobe_lane_error`` (5 ps, the
        lane's strobe against the table at the trained code) and
        ``strobe_table_error`` (3 ps, the table against a 5 ps path deck).
        Known answers in ``tests/test_path.py``, ``tests/test_steps.py`` and
-       ``tests/test_blocks.py``. Rows not met are in ``signoff/pending``.
+       ``tests/test_blocks.py``, and the fast corner's pass map in
+       ``tests/test_rtl.py``. Rows not met are in ``signoff/pending``.
    * - 25
      - The strobe's rise and fall reach the slicer clock up to 85 ps apart
        (slow, full band, code 127). The gate's output stage adds 21 to

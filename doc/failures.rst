@@ -769,6 +769,19 @@ Decision instant still late at slow and fast
    which gave 11.3 / -4.2 ps on the same transistors. The lane's strobe
    against the table at slow is now -4.68 ps, inside 5 ps.
 
+   The scan's pass region is not the model's own eye. With the model's
+   strobe crossings printed (a probe copy of the model, not committed), the
+   model's decisions on 1,016 bits of the lane's PRBS7 pass from code 36 to
+   77 with the lane's neighbours and from 35 to 77 with the training's, where
+   the scan passes 37 to 79. Each scan point is judged on one burst of eight
+   words (at least 96 bits compared), and the neighbours' PRBS7 meets each
+   burst at another phase, so the crosstalk at an edge differs from point to
+   point; the neighbours' seeds alone moved the probe's first passing code by
+   one. Why the scan's edges lie one and two codes later was not found. A
+   trial that judged two bursts a point ran past the eye scan's limit of
+   26,624 word clocks at all three corners (error 8), so the trainer's phase
+   limits must follow the burst count before the scan can judge more bits.
+
 DQ delay from isolated edges
    The model's DQ delay from the pad to the slicer input came from one rising
    and one falling edge after each strobe burst, at VREF code 8, and read

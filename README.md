@@ -46,7 +46,7 @@ gate_en falls with the sender's dqs_en.
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit 728cf26 on 2026-12-21, whose
+`bash .ci/run` on a clean clone of commit b94f81f on 2026-12-21, whose
 `signoff run signoff/souva.toml` runs each command bench once a corner. The
 hand runs of the lane and blocks benches named below gave the same figures.
 
@@ -66,12 +66,12 @@ Every byte that slice B deserialises is compared with the bits sent. About
 |---|---|---|---|---|
 | PRBS7 bits compared | 132 | 133 | 131 | at least 127 |
 | PRBS7 errors | 0 | 0 | 0 | 0 |
-| eye height at slice B's pad, middle of the eye width (mV) | 135.8 | 137.9 | 135.5 | at least 60 |
+| eye height at slice B's pad, middle of the eye width (mV) | 135.8 | 137.9 | 135.4 | at least 60 |
 | eye width at slice B's pad (UI) | 0.719 | 0.656 | 0.781 | at least 0.5 |
-| model eye height / width against the lane (%) | 0.93 / 0.00 | 1.13 / 4.76 | 1.54 / 8.00 | at most 20 |
-| energy, both slices' supplies, data words (pJ/bit) | 4.30 | 3.56 | 5.20 | at most 14 (typical) |
-| trained decision instant after the middle of the eye at the slicer input, rise / fall slicer (ps) | 11.3 / -4.2 | 29.0 / -2.3 | 44.8 / 21.2 | 20 either way (project), not met at slow and fast |
-| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, rise / fall (ps) | -0.47 / -0.59 | -5.78 / -3.65 | 0.43 / 0.44 | 5 either way (project), not met at slow |
+| model eye height / width against the lane (%) | 0.95 / 0.00 | 1.13 / 4.76 | 1.49 / 8.00 | at most 20 |
+| energy, both slices' supplies, data words (pJ/bit) | 4.31 | 3.56 | 5.18 | at most 14 (typical) |
+| trained decision instant after the middle of the eye at the slicer input, rise / fall slicer (ps) | 21.6 / 6.2 | 13.4 / -18.1 | 16.5 / -8.3 | 20 either way (project), not met at typical |
+| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, rise / fall (ps) | -0.14 / -0.42 | -4.68 / -3.78 | 1.09 / 0.67 | 5 either way (project) |
 | word-clock skew between slices after reset (ps) | 0.00 | 0.00 | 0.00 | |
 
 The eye is measured at slice B's DQ pad against the trained VREF over every
@@ -84,21 +84,17 @@ time after the edge at which a data edge at its input still sets the
 decision (table below).
 
 What is left of the late sample was split term by term on these runs
-(analysis of the lane waveforms and the training's pass map, not
-committed). At typical it is the two slicers' share of the strobe's 17.7 ps
-of rise against fall, as one delay code serves both. At slow the model's DQ
-delay, taken from isolated edges at VREF code 8, reads 15 ps longer than the
-lane's PRBS edges at the trained code, and the rise against fall is 38.5 ps.
-At fast the eye scan finds no whole eye in the line's 790 ps and takes a UI
-of 115 codes where the table gives 101, so its code lands 7 codes (43 ps)
-late, and the strobe leads the data at slice B's pads by 16 ps more in the
-lane than in the model. The lane's strobe at slow is 5.8 ps shorter than the
-table at code 15: the table reads 2.4 ps longer than a path deck at a 5 ps
-step there, and the lane at its 10 ps step 3.3 ps shorter (hand run of the
-path deck at slow).
+(analysis of the lane waveforms, the model's own strobe crossings and the
+training's pass map, not committed). The model's DQ delay, its strobe table
+and the strobe at the pads now agree with the lane within 6 ps at typical
+and slow. At typical the eye scan's pass region on the model runs from code
+37 to 79, a code or two later than the model's own decisions on PRBS7 pass
+(35 or 36 to 77), so it trains to code 58 where the same transistors gave
+11.3 / -4.2 ps at code 57. At fast the strobe leads the data at slice B's
+pads by 17 to 19 ps more in the lane than in the model.
 
 The plots below come from `benches/lane.py --plot` run by hand at each corner
-on commit cbc1f71's benches (schematic), whose lane figures equal the CI
+on commit 1169f05's benches (schematic), whose lane figures equal the CI
 run's.
 
 ![typical eye](doc/eye_typical.png)
@@ -115,7 +111,7 @@ and the final PRBS check. The word clocks count slice B's training.
 |---|---|---|---|
 | pu_code / pd_code | 43 / 54 | 83 / 94 | 21 / 33 |
 | vref_code | 7 | 7 | 6 |
-| dly_units (thermometer count) | 57 | 15 | 98 |
+| dly_units (thermometer count) | 58 | 14 | 93 |
 | gate word / gate_delay (logic constants) | 2 / 3 | 2 / 3 | 2 / 3 |
 | training (word clocks) | 25,205 | 25,637 | 26,237 |
 
@@ -127,24 +123,26 @@ slice A's own predrivers and drivers at the calibrated codes drive slice B's
 DQS pads through packages and channel, into slice B's whole receive half,
 so that clkbuf drives both slicers, rx_div and both deser4 with their
 wires. The line sweep gives the per-code steps, moved onto the path deck's
-end-to-end delay at codes 0 and 127. The delay-line rows cover all 128
-codes of both bands.
+end-to-end delay at codes 0 and 127. The same deck sends the lane's PRBS7
+on DQ at VREF code 7, and the DQ path is the shift of the middle of its
+edges' crossings from the pad to the slicer input, which places the eye's
+middle. The delay-line rows cover all 128 codes of both bands.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
 | pull-up / pull-down at VDDQ/2, codes from the model (ohm) | 50.38 / 50.37 | 49.81 / 49.99 | 50.54 / 50.80 | 44 to 56 |
 | DQS delay steps that add no delay | 0 | 0 | 0 | 0 |
-| full band: largest step / range (ps) | 11.7 / 1274 | 19.3 / 2009 | 7.9 / 790 | at most 20 / at least 700 |
-| half band: largest step / range (ps) | 21.7 / 2400 | 35.9 / 3880 | 13.5 / 1478 | at most 40 / at least 1400 |
-| strobe rise against fall, worst code, full / half band (ps) | 30.3 / 43.3 | 83.6 / 51.9 | 32.8 / 47.4 | 20 (project), not met |
-| table against the 5 ps path deck at the trained code, rise / fall (ps) | -1.63 / -1.03 | 2.44 / 1.59 | 1.12 / 1.36 | 3 either way (project) |
+| full band: largest step / range (ps) | 11.7 / 1273 | 19.3 / 2010 | 7.9 / 789 | at most 20 / at least 700 |
+| half band: largest step / range (ps) | 21.7 / 2401 | 35.9 / 3880 | 13.5 / 1477 | at most 40 / at least 1400 |
+| strobe rise against fall, worst code, full / half band (ps) | 30.4 / 43.0 | 83.6 / 51.8 | 32.6 / 47.4 | 20 (project), not met |
+| table against the 5 ps path deck at the trained code, rise / fall (ps) | -1.07 / -0.71 | 1.59 / 1.99 | 0.69 / 0.74 | 3 either way (project) |
 | slicer aperture, rise / fall slicer (ps) | 56.9 / 63.5 | 71.7 / 81.7 | 47.8 / 52.2 | |
 | slicer resolve, 20 mV either side of VREF (ps) | 284 | 390 | 211 | at most 625 (500 project) |
 | gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1027 / 1105 | 835 / 1206 | 1157 / 1041 | at least 600 (project) |
 | the same at half speed (ps) | 2236 / 2396 | 2029 / 2514 | 2376 / 2322 | at least 600 (project) |
-| rx_rst release after the longest strobe path, full / half speed (ps) | 3711 / 9561 | 1894 / 6779 | 4876 / 11350 | at least 0 (project) |
+| rx_rst release after the longest strobe path, full / half speed (ps) | 3712 / 9562 | 1893 / 6779 | 4876 / 11350 | at least 0 (project) |
 | slowest slicer decision to the deser4 edge (ps) | 338 | 234 | 407 | at least 100 (project) |
-| DQ pin (fF) / DQ path, pad to slicer input behind the driver and channel, longer edge (ps) | 447 / 98.6 | 451 / 128.6 | 447 / 71.8 | |
+| DQ pin (fF) / DQ path, pad to slicer input behind the driver and channel, middle of the PRBS7 edges (ps) | 447 / 85.9 | 451 / 100.8 | 447 / 68.5 | |
 | model parameters against the committed typical set (%) | 0.00 | | | at most 5 (project) |
 | training on the model, full / half speed (word clocks) | 25,205 / 25,205 | 25,637 / 25,637 | 26,237 / 26,237 | at most 50,000 |
 
@@ -186,7 +184,7 @@ cells).
 ### Rows judged in CI
 
 Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
-of commit 728cf26 on a clean clone printed it (its own table, worst figure
+of commit b94f81f on a clean clone printed it (its own table, worst figure
 over the corners, schematic). Every row that is not met stands in
 `signoff/pending`, and the faults `fault_circuit_model` and `fault_logic`
 were caught (2 of 2). The run's last line was:
@@ -203,18 +201,18 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | PRBS7 bits compared at 1.6 Gb/s | at least 127 | 131 | bits | fast | 131 | 133 | met on the schematic |
 | PRBS7 errors at 0.8 Gb/s, every data-path block in transistors | at most 0 |  | bits |  |  |  | not measured |
 | PRBS7 bits compared at 0.8 Gb/s | at least 127 |  | bits |  |  |  | not measured |
-| eye height at the receiver pad, neighbours switching | at least 60 | 135.47 | mV | fast | 135.47 | 137.87 | met on the schematic |
+| eye height at the receiver pad, neighbours switching | at least 60 | 135.39 | mV | fast | 135.39 | 137.87 | met on the schematic |
 | eye width at the receiver pad, neighbours switching | at least 0.5 | 0.656 | UI | slow | 0.656 | 0.781 | met on the schematic |
-| energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.304 | pJ/bit | typical | 4.304 | 4.304 | met on the schematic |
-| model eye height against the transistor lane | at most 20 | 1.54 | % | fast | 0.93 | 1.54 | met on the schematic |
+| energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.308 | pJ/bit | typical | 4.308 | 4.308 | met on the schematic |
+| model eye height against the transistor lane | at most 20 | 1.49 | % | fast | 0.95 | 1.49 | met on the schematic |
 | model eye width against the transistor lane | at most 20 | 8 | % | fast | 0 | 8 | met on the schematic |
 | pull-up impedance at VDDQ/2 after calibration | at least 44, at most 56 | 50.54 | ohm | fast | 49.81 | 50.54 | met on the schematic |
 | pull-down impedance at VDDQ/2 after calibration | at least 44, at most 56 | 50.8 | ohm | fast | 49.99 | 50.8 | met on the schematic |
 | DQS delay code steps that do not add delay, both bands | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
-| largest DQS delay step, full-speed band | at most 20 | 19.31 | ps | slow | 7.93 | 19.31 | met on the schematic |
-| DQS delay range, full-speed band | at least 700 | 789.5 | ps | fast | 789.5 | 2008.5 | met on the schematic |
-| largest DQS delay step, half-speed band | at most 40 | 35.94 | ps | slow | 13.48 | 35.94 | met on the schematic |
-| DQS delay range, half-speed band | at least 1400 | 1477.8 | ps | fast | 1477.8 | 3879.8 | met on the schematic |
+| largest DQS delay step, full-speed band | at most 20 | 19.32 | ps | slow | 7.92 | 19.32 | met on the schematic |
+| DQS delay range, full-speed band | at least 700 | 789.4 | ps | fast | 789.4 | 2009.7 | met on the schematic |
+| largest DQS delay step, half-speed band | at most 40 | 35.93 | ps | slow | 13.47 | 35.93 | met on the schematic |
+| DQS delay range, half-speed band | at least 1400 | 1477.4 | ps | fast | 1477.4 | 3879.7 | met on the schematic |
 | both slicers resolve 20 mV either side of VREF, from the strobe edge | at most 625 | 389.7 | ps | slow | 210.8 | 389.7 | met on the schematic |
 | receiver offset after VREF training, worse slicer | at most 20 |  | mV |  |  |  | not measured |
 | training at 1.6 Gb/s, on the model | at most 50000 | 26237 | word clocks | fast | 25205 | 26237 | met on the schematic |
@@ -233,15 +231,15 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | gate opening before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 1040.6 | ps | fast | 1040.6 | 1206.2 | met on the schematic |
 | gate opening after the start of the last two strobe periods before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2028.8 | ps | slow | 2028.8 | 2375.9 | met on the schematic |
 | gate opening before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2322.2 | ps | fast | 2322.2 | 2513.7 | met on the schematic |
-| strobe rise and fall delays from the pad to the slicer clock apart, worst code, full-speed band | at most 20 | 83.6 | ps | slow | 30.3 | 83.6 | missed on the schematic |
-| strobe rise and fall delays from the pad to the slicer clock apart, worst code, half-speed band | at most 20 | 51.9 | ps | slow | 43.3 | 51.9 | missed on the schematic |
+| strobe rise and fall delays from the pad to the slicer clock apart, worst code, full-speed band | at most 20 | 83.6 | ps | slow | 30.4 | 83.6 | missed on the schematic |
+| strobe rise and fall delays from the pad to the slicer clock apart, worst code, half-speed band | at most 20 | 51.8 | ps | slow | 43 | 51.8 | missed on the schematic |
 | both slicers resolve 20 mV either side of VREF inside the shortest evaluation phase | at most 500 | 389.7 | ps | slow | 210.8 | 389.7 | met on the schematic |
 | time from the slowest slicer decision to the deser4 edge that captures it | at least 100 | 233.9 | ps | slow | 233.9 | 406.5 | met on the schematic |
-| rx_div's reset after the gate closes, less the longest strobe path at code 127, full speed | at least 0 | 1893.9 | ps | slow | 1893.9 | 4875.5 | met on the schematic |
-| rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6779 | ps | slow | 6779 | 11350 | met on the schematic |
-| trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 44.8 | ps | fast | 11.3 | 44.8 | missed on the schematic |
-| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 5.78 | ps | slow | 0.44 | 5.78 | missed on the schematic |
-| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 2.44 | ps | slow | 1.36 | 2.44 | met on the schematic |
+| rx_div's reset after the gate closes, less the longest strobe path at code 127, full speed | at least 0 | 1892.8 | ps | slow | 1892.8 | 4876.3 | met on the schematic |
+| rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6779.1 | ps | slow | 6779.1 | 11350 | met on the schematic |
+| trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 21.6 | ps | typical | 16.5 | 21.6 | missed on the schematic |
+| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.68 | ps | slow | 0.42 | 4.68 | met on the schematic |
+| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 1.99 | ps | slow | 0.74 | 1.99 | met on the schematic |
 | largest difference between the driver's fresh leg tables, the model's driver, and the committed typical set | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | code range left beyond the codes nearest 50 ohm, worse side, at crossed supplies and both temperature ends | at least 10 | 11.81 | % | slow temp=-40 vdd=1.14 vddq=0.42 | 11.81 | 45.67 | met on the schematic |
 | largest code step next to the code nearest 50 ohm, as a share of 50 ohm, worse side | at most 2 | 1.971 | % | fast temp=-40 vdd=1.26 vddq=0.38 | 1.172 | 1.971 | met on the schematic |
@@ -254,10 +252,10 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 
 | Item | Figure |
 |---|---|
-| strobe rise against fall | 83.6 ps at slow, full band, code 127, and 51.9 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
+| strobe rise against fall | 83.6 ps at slow, full band, code 127, and 51.8 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
 | first strobe pulse at slow | at slow, full band, code 127, the first strobe pulse after a pause narrows from about 580 ps at the gated strobe to 280 ps at the line's last loaded stage (path deck, schematic), so the line is close to swallowing it |
 | training budget | 25,205 word clocks at typical with the eye scan's two bursts a point, against about 28,200 planned and 50,000 allowed |
-| CI cost | 366 CPU minutes and 59 minutes on 8 cores for the whole of `.ci/run` (728cf26), against the aim of 30 minutes; the machine's speed moves by a third between runs, so the benches are compared side by side below |
+| CI cost | 344 CPU minutes and 51 minutes on 8 cores for the whole of `.ci/run` (b94f81f), against the aim of 30 minutes; the machine's speed moves by a third between runs, so the benches are compared side by side below |
 
 ### CPU minutes
 
@@ -281,8 +279,8 @@ the 5 ps path deck at the trained code adds about 250, and the receiver's
 threshold and aperture runs about 130 and 200. The lane bench carries the
 same characterisation of the full band and runs its transistor deck at 10 ps
 instead of 25 ps, 36 % more for that deck. The short `vref_ripple` bench is
-new (about 1.5 CPU minutes a corner). The whole of `.ci/run` (728cf26)
-took 366 CPU minutes (`/usr/bin/time`, 21,800 s user and 169 s system) and 59 minutes, with 386 unit tests beside the sign-off run. In that run the blocks bench took 56.9, 59.4 and 61.7 CPU minutes at typical, slow and fast, the lane bench 50.2, 48.3 and 51.6, and the logic bench 9.0 (and again under `fault_logic`).
+new (about 1.5 CPU minutes a corner). The table's figures are from the tree of 728cf26. Since then the path deck carries PRBS7 on DQ, and its full-band run took 827 CPU seconds over the three corners against 800 for the deck before (hand runs side by side on one machine, 1.03). The whole of `.ci/run` (b94f81f)
+took 344 CPU minutes (`/usr/bin/time`, 20,484 s user and 172 s system) and 51 minutes, with 390 unit tests beside the sign-off run. In that run the blocks bench took 56.6, 55.6 and 56.1 CPU minutes at typical, slow and fast, the lane bench 48.3, 46.0 and 47.4, and the logic bench 7.3 (Icarus alone, and again under `fault_logic`). The logic bench waited for simulator slots behind the ngspice decks and ended after 26 minutes, inside its 60.
 
 ## Running
 
