@@ -36,7 +36,6 @@ RX_ON_WORD = 1
 # slice b asks for the transfer; the first data byte follows four words later
 REQUEST_WORD = 3
 FIRST_WORD = REQUEST_WORD + 4
-SEED_DQ = 0x7F
 SEED_AGGRESSOR = (0x35, 0x4B)
 RXD_SETUP = 50e-12
 # The strobe path reads 2.3 ps long at a 15 ps step against 5 ps (path deck, typical, code 65),
@@ -218,7 +217,7 @@ LANE_PROBES = (["v(wclk)", "v(b_dq)", "v(b_dqs_t)", "v(b_dqs_c)", "v(rclk)", "v(
 def transfer(start, count):
     """Bits of one segment: count PRBS7 bits from position start, then a flush byte."""
     total = count + (-count) % 8 + 8
-    stream = measure.prbs7(start + total + 127, SEED_DQ)[start:start + total]
+    stream = measure.prbs7(start + total + 127, measure.SEED_DQ)[start:start + total]
     data = [int("".join(str(b) for b in stream[8 * j:8 * j + 8][::-1]), 2) for j in range(total // 8)]
     neighbours = [measure.prbs7(total + 16, seed) for seed in SEED_AGGRESSOR]
     return stream, data, neighbours

@@ -1,6 +1,9 @@
 """Lane measurements: PRBS streams, bit compare, eye at the pad, energy."""
 import numpy as np
 
+# the lane's DQ pattern, which the strobe path deck sends too
+SEED_DQ = 0x7F
+
 
 def prbs7(count, seed=0x7F):
     """PRBS7 (x^7 + x^6 + 1) bits, first bit first."""

@@ -49,7 +49,6 @@ TAIL = 1.5e-9
 # DQ carries the lane's PRBS7 from DQ_START to the deck's end, so that its edges reach the
 # slicer input with the lane's intersymbol interference
 DQ_START = 3e-9
-DQ_SEED = 0x7F
 # the VREF code that training finds at typical and slow (6 at fast)
 VREF_CODE = 7
 # a unit switches late in its node's low phase, and only while the node is this close to its rail
@@ -153,7 +152,7 @@ def data_source(band, stop, high):
     stop. Returns the source and the bit changes as (source time, rising)."""
     ui = PERIOD[band] / 2
     count = int((stop - DQ_START) / ui) - 1
-    stream = measure.prbs7(count, DQ_SEED)
+    stream = measure.prbs7(count, measure.SEED_DQ)
     points, changes, level = [(0.0, 0.0)], [], 0
     for index, bit in enumerate(stream):
         if bit != level:

@@ -770,7 +770,8 @@ Decision instant still late at slow and fast
    against the table at slow is now -4.68 ps, inside 5 ps.
 
    The scan's pass region is not the model's own eye. With the model's
-   strobe crossings printed (a probe copy of the model, not committed), the
+   strobe crossings printed (a probe copy of the model, not committed, at the
+   typical parameters of the hand run of 1169f05), the
    model's decisions on 1,016 bits of the lane's PRBS7 pass from code 36 to
    77 with the lane's neighbours and from 35 to 77 with the training's, where
    the scan passes 37 to 79. Each scan point is judged on one burst of eight
@@ -786,16 +787,18 @@ DQ delay from isolated edges
    The model's DQ delay from the pad to the slicer input came from one rising
    and one falling edge after each strobe burst, at VREF code 8, and read
    98.6 / 83.8 ps (typical), 108.1 / 128.6 ps (slow) and 71.8 / 69.7 ps (fast)
-   where the lane's eye middle moves by 86.3, 102.5 and 68.8 ps on PRBS at the
-   trained VREF. Per edge, the lane's PRBS delays spread widely (93 to 158 ps
+   (blocks benches of the CI run of 728cf26) where the lane's eye middle
+   moves by 86.3, 102.5 and 68.8 ps on PRBS at the trained VREF (lane runs
+   of commit 5ceaf74, which has the same circuits). All figures of this entry
+   are schematic. Per edge, the lane's PRBS delays spread widely (93 to 158 ps
    for falling edges at slow), and the middle of each direction's spread
    depends on which edges set its ends: with quiet neighbours the path deck
    puts the falling edges' middle 18 ps later than the lane with switching
    ones. The middle of all edges together does not: the path deck now sends
    the lane's PRBS7 on DQ at VREF code 7, and the shift of the middle of
    every edge's crossings from the pad to the slicer input, 85.6, 100.8 and
-   68.8 ps at typical, slow and fast (hand runs of the band-0 path deck,
-   schematic), serves both edges. It costs 3 % more CPU time in that deck.
+   68.8 ps at typical, slow and fast (hand runs of the band-0 path deck on
+   commit 1169f05), serves both edges. It costs 3 % more CPU time in that deck.
 
 Lane time step too coarse for the strobe
    At the lane's 25 ps step the strobe path deck at code 65 (typical) moved

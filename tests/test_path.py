@@ -97,7 +97,7 @@ def test_data_source_is_prbs7_at_the_ui():
     changes = dq_changes()
     assert changes[0] == (pytest.approx(strobe.DQ_START), True)
     assert all(a[1] != b[1] for a, b in zip(changes, changes[1:]))
-    stream = np.array(strobe.measure.prbs7(40, strobe.DQ_SEED))
+    stream = np.array(strobe.measure.prbs7(40, strobe.measure.SEED_DQ))
     levels = np.zeros(40, dtype=int)
     for at, rising in changes:
         index = round((at - strobe.DQ_START) / UI)
