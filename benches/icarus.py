@@ -21,6 +21,7 @@ DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_typical"
 
 CASES = (
     "training",
+    "burst_lengths",
     "zq_open",
     "calibrate_only",
     "latency_75",

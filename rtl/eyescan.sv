@@ -1,11 +1,12 @@
-module eyescan (
+module eyescan #(
+    parameter logic [3:0] SCAN_WORDS = 4'd10
+) (
     input  logic        wclk,
     input  logic        rst,
     input  logic        start,
     input  logic        abort,
     input  logic [4:0]  vref_now,
     input  logic        vref_ready,
-    input  logic [3:0]  burst_words,
     output logic        burst_request,
     input  logic        burst_accepted,
     input  logic        burst_done,
@@ -70,7 +71,7 @@ module eyescan (
     assign check_at = (sweep == VREF_SWEEP) ? 7'd64 : 7'd2;
     assign point_end = (sweep == VREF_SWEEP) ? 7'd127 : 7'd63;
     assign point_pass = check_locked && check_errors == 16'd0
-                        && check_compared >= {7'd0, burst_words, 4'd0} - 16'd32;
+                        && check_compared >= {7'd0, SCAN_WORDS, 4'd0} - 16'd32;
 
     assign padded = {{(EYE_MIN-1){1'b1}}, pass, {(EYE_MIN-1){1'b1}}};
 

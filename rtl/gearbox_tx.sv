@@ -1,5 +1,7 @@
 module gearbox_tx #(
-    parameter logic [6:0] SEED = 7'h7f
+    parameter logic [6:0] SEED = 7'h7f,
+    parameter logic [3:0] SCAN_WORDS = 4'd10,
+    parameter logic [3:0] LOCK_WORDS = 4'd8
 ) (
     input  logic        wclk,
     input  logic        rst,
@@ -90,7 +92,8 @@ module gearbox_tx #(
                     tx_en <= cal;
                     if (start) begin
                         tx_en <= 1'b1;
-                        words_left <= burst_words;
+                        // PRBS bursts are the partner's training bursts, of their own lengths
+                        words_left <= !prbs_mode ? burst_words : peer_burst_prbs ? LOCK_WORDS : SCAN_WORDS;
                         state <= PREAMBLE;
                     end
                 end

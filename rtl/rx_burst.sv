@@ -1,5 +1,7 @@
 module rx_burst #(
-    parameter logic [6:0] SEED = 7'h7f
+    parameter logic [6:0] SEED = 7'h7f,
+    parameter logic [3:0] SCAN_WORDS = 4'd10,
+    parameter logic [3:0] LOCK_WORDS = 4'd8
 ) (
     input  logic        wclk,
     input  logic        rst,
@@ -38,6 +40,8 @@ module rx_burst #(
     localparam logic [6:0] SEED_WORD1 = after_word(SEED);
 
     logic        prbs_mode;
+    logic        seed_mode;
+    logic [3:0]  words;
     logic        seed_next;
     logic [4:0]  words_checked;
     logic [5:0]  cycle;
@@ -56,25 +60,28 @@ module rx_burst #(
     logic [4:0]  check_count;
 
     assign accepted = !busy && request && allowed;
+    // PRBS bursts are the trainer's, of its own lengths; user bursts have BURST_WORDS
+    assign words = !(accepted ? request_prbs : prbs_mode) ? burst_words
+                   : (accepted ? request_seed : seed_mode) ? LOCK_WORDS : SCAN_WORDS;
     assign gate_at = (gate_word == 4'd0) ? 4'd1 : gate_word;
     assign gate_open = 6'(gate_at) - 6'd1;
     // gate_en falls with the partner's dqs_en, in the first postamble wclk, whatever the gate
     // word: the gate closes about 6.5 ns later (11.8 ns at half speed), after the last strobe
     // edge and before the partner's drivers turn off two wclk later
-    assign gate_close = {1'b0, burst_words, 1'b0} + 6'd4;
-    assign finish = {1'b0, burst_words, 1'b0} + 6'd6 + DRAIN;
+    assign gate_close = {1'b0, words, 1'b0} + 6'd4;
+    assign finish = {1'b0, words, 1'b0} + 6'd6 + DRAIN;
 
     // word accounting
     assign lead = 5'(signed'(latency) >>> 4);
     assign sent_index = 7'(signed'({2'b00, index})) - 7'(lead);
-    assign in_burst = (sent_index >= 0) && (sent_index < 7'(signed'({3'b000, burst_words})));
+    assign in_burst = (sent_index >= 0) && (sent_index < 7'(signed'({3'b000, words})));
 
     // a word that the latency pushes past the last received byte is not counted as an error,
     // but a burst must leave at least one whole word. The FIFO keeps 2W+1 bytes of a burst,
     // so the last word is whole up to a rotation of 8.
     assign first_whole = (lead < 0) ? 6'sd0 : 6'(lead);
-    assign last_whole = $signed({2'b00, burst_words}) - 6'sd1 - ((latency[3:0] > 4'd8) ? 6'sd1 : 6'sd0);
-    assign last_sent = $signed({2'b00, burst_words}) - 6'sd1 + 6'(lead);
+    assign last_whole = $signed({2'b00, words}) - 6'sd1 - ((latency[3:0] > 4'd8) ? 6'sd1 : 6'sd0);
+    assign last_sent = $signed({2'b00, words}) - 6'sd1 + 6'(lead);
     assign words_wanted = ((last_whole < last_sent ? last_whole : last_sent) >= first_whole)
                           ? 5'((last_whole < last_sent ? last_whole : last_sent) - first_whole + 6'sd1) : 5'd0;
 
@@ -94,6 +101,7 @@ module rx_burst #(
     always_ff @(posedge wclk) begin
         if (rst) begin
             prbs_mode <= 1'b0;
+            seed_mode <= 1'b0;
             cycle <= '0;
             burst <= 1'b0;
             burst_prbs <= 1'b0;
@@ -124,6 +132,7 @@ module rx_burst #(
             // request
             if (accepted) begin
                 prbs_mode <= request_prbs;
+                seed_mode <= request_seed;
                 burst <= 1'b1;
                 burst_prbs <= request_prbs;
                 seed_next <= request_prbs && request_seed;

@@ -53,6 +53,12 @@ module souva_top (
 );
 
     localparam logic [6:0] SEED = 7'h7f;
+    // Training bursts have lengths of their own, so that no BURST_WORDS setting moves the
+    // trainer's phase limits. An eye-scan burst of ten words leaves at least 128 checked bits
+    // after the lead and a word that the latency cuts, a whole PRBS7 period. Lock and check
+    // bursts restart at the seed and must end before the marker comes round 127 bits later.
+    localparam logic [3:0] SCAN_WORDS = 4'd10;
+    localparam logic [3:0] LOCK_WORDS = 4'd8;
 
     // rotation lock pattern, second word of a seeded burst
     function automatic logic [15:0] second_word(input logic [6:0] seed);
@@ -136,7 +142,7 @@ module souva_top (
 
     vref_settle settle (.wclk(wclk), .rst(rst), .vref_code(vref_code), .ready(vref_ready));
 
-    trainer training (
+    trainer #(.SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) training (
         .wclk(wclk), .rst(rst), .start(train_start), .calibrate_only(calibrate_only), .vref_ready(vref_ready && awake),
         .zq_start(zq_start), .zq_abort(zq_abort), .zq_done(zq_done),
         .zq_pd_timeout(zq_pd_timeout), .zq_pu_timeout(zq_pu_timeout),
@@ -156,9 +162,9 @@ module souva_top (
         .pd_timeout(zq_pd_timeout), .pu_timeout(zq_pu_timeout), .pd_steps(pd_steps), .pu_steps(pu_steps)
     );
 
-    eyescan scan (
+    eyescan #(.SCAN_WORDS(SCAN_WORDS)) scan (
         .wclk(wclk), .rst(rst), .start(eye_start), .abort(eye_abort), .vref_now(reg_vref),
-        .vref_ready(vref_ready), .burst_words(burst_words),
+        .vref_ready(vref_ready),
         .burst_request(eye_request), .burst_accepted(accepted && train_request), .burst_done(rx_done),
         .check_locked(check_locked), .check_errors(check_bit_errors), .check_compared(check_compared),
         .active(eye_active), .dly_code(eye_dly), .vref_code(eye_vref), .done(eye_done), .failure(eye_failure),
@@ -185,7 +191,7 @@ module souva_top (
             user_pending <= 1'b0;
     end
 
-    rx_burst #(.SEED(SEED)) receive (
+    rx_burst #(.SEED(SEED), .SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) receive (
         .wclk(wclk), .rst(rst), .request(train_request || user_pending), .request_prbs(train_request),
         .request_seed(trainer_request),
         .allowed(awake && !zq_busy && !tx_busy), .accepted(accepted),
@@ -211,7 +217,7 @@ module souva_top (
         .locked(check_locked), .errors(check_bit_errors), .compared(check_compared)
     );
 
-    gearbox_tx #(.SEED(SEED)) transmit (
+    gearbox_tx #(.SEED(SEED), .SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) transmit (
         .wclk(wclk), .rst(rst), .peer_burst(peer_burst), .peer_burst_prbs(peer_burst_prbs),
         .allowed(!rx_busy && !zq_busy), .burst_words(burst_words), .cal(zq_active), .cal_ones(zq_pull_up),
         .tx_word(tx_word), .tx_valid(tx_valid), .tx_ready(tx_ready),

@@ -1,4 +1,7 @@
-module trainer (
+module trainer #(
+    parameter logic [3:0] SCAN_WORDS = 4'd10,
+    parameter logic [3:0] LOCK_WORDS = 4'd8
+) (
     input  logic        wclk,
     input  logic        rst,
     input  logic        start,
@@ -44,11 +47,23 @@ module trainer (
     localparam logic [3:0] LOCK_TRIES = 4'd8;
     localparam logic [3:0] CHECK_BURSTS = 4'd8;
 
+    // Phase limits follow from the training bursts: a burst of W words with its request and
+    // drain takes at most 2W + 24 wclk. The eye scan's 288 points (128 delay codes twice, 32
+    // VREF codes) each take two bursts, and a VREF point waits 64 wclk more for the ladder
+    // (26,102 wclk at ten words, typical model). A quarter is added for the eye scan, and the
+    // lock and the check have twice their bursts' time.
+    localparam int SCAN_CLOCKS = 2 * SCAN_WORDS + 24;
+    localparam int LOCK_CLOCKS = 2 * LOCK_WORDS + 24;
+    localparam int EYE_CLOCKS = 288 * 2 * SCAN_CLOCKS + 32 * 64;
+    localparam logic [15:0] EYE_LIMIT = 16'(EYE_CLOCKS + EYE_CLOCKS / 4);
+    localparam logic [15:0] LOCK_LIMIT = 16'(2 * LOCK_TRIES * LOCK_CLOCKS);
+    localparam logic [15:0] CHECK_LIMIT = 16'(2 * CHECK_BURSTS * LOCK_CLOCKS);
+
     typedef enum logic [2:0] {IDLE, VREF, ZQ, EYE, LOCK, CHECK, FINISH} phase_t;
 
     phase_t      state;
-    logic [14:0] timer;
-    logic [14:0] limit;
+    logic [15:0] timer;
+    logic [15:0] limit;
     logic [3:0]  tries;
     logic        requested;
     logic        only_zq;
@@ -60,12 +75,12 @@ module trainer (
     // phase limits
     always_comb begin
         case (state)
-            VREF: limit = 15'd512;
-            ZQ: limit = 15'd14336;
-            EYE: limit = 15'd26624;
-            LOCK: limit = 15'd1024;
-            CHECK: limit = 15'd1024;
-            default: limit = 15'h7fff;
+            VREF: limit = 16'd512;
+            ZQ: limit = 16'd14336;
+            EYE: limit = EYE_LIMIT;
+            LOCK: limit = LOCK_LIMIT;
+            CHECK: limit = CHECK_LIMIT;
+            default: limit = 16'hffff;
         endcase
     end
 
@@ -106,7 +121,7 @@ module trainer (
             if (busy && cycles != 16'hffff)
                 cycles <= cycles + 16'd1;
             if (state != IDLE && state != FINISH)
-                timer <= timer + 15'd1;
+                timer <= timer + 16'd1;
 
             case (state)
                 IDLE: begin

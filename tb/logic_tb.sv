@@ -34,11 +34,11 @@ module logic_tb;
                    $sformatf("slice %s train_error %0d", slice, lane.train_error[s]));
     endtask
 
-    task automatic expect_words(input int from, input int bursts, input string what);
+    task automatic expect_words(input int from, input int bursts, input string what, input int length = 8);
         lane.transfer(from, bursts, wrong, words);
-        lane.check(wrong == 0 && words == bursts * 8,
+        lane.check(wrong == 0 && words == bursts * length,
                    $sformatf("%s: %0d of %0d words received, %0d wrong or missing in order", what, words,
-                             bursts * 8, wrong));
+                             bursts * length, wrong));
     endtask
 
     task automatic bring_up(input string case_name, input int limit);
@@ -111,6 +111,25 @@ module logic_tb;
             lane.check(centre_error <= CENTRE_TOLERANCE && centre_error >= -CENTRE_TOLERANCE,
                        $sformatf("slice %s samples %0.2f UI from its eye's middle (limit %0.2f), %0d codes pass",
                                  lane.slice_name(s), centre_error, CENTRE_TOLERANCE, count));
+        end
+    endtask
+
+    // training at the shortest and the longest BURST_WORDS, each followed by user bursts of
+    // that length: the trainer's own bursts keep their length, so its phase limits hold
+
+    int burst_lengths [0:1] = '{2, 15};
+
+    task automatic case_burst_lengths();
+        bring_up("burst_lengths", 3 * TRAINING_LIMIT);
+        lane.calibrate(A, TRAINING_LIMIT, clocks_a);
+        expect_calibrated(A, clocks_a);
+        foreach (burst_lengths[k]) begin
+            for (int s = 0; s < 2; s++)
+                lane.reg_write(s, lane.BURST_WORDS, 16'(burst_lengths[k]));
+            lane.train(B, TRAINING_LIMIT, clocks_b);
+            expect_trained(B, clocks_b);
+            expect_words(A, BURSTS, $sformatf("user words from A to B in bursts of %0d", burst_lengths[k]),
+                         burst_lengths[k]);
         end
     endtask
 
@@ -451,6 +470,7 @@ module logic_tb;
         if (!$value$plusargs("case=%s", name))
             $fatal(1, "logic_tb needs +case=NAME");
         if (name == "training") case_training();
+        else if (name == "burst_lengths") case_burst_lengths();
         else if (name == "zq_open") case_zq_open();
         else if (name == "calibrate_only") case_calibrate_only();
         else if (name == "latency_75") case_latency_75();
