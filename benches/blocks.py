@@ -254,24 +254,63 @@ def table_errors(table, code, path):
     return {edge: table[edge][0][code] - path[edge] for edge in ("rise", "fall")}
 
 
-def drift_pct(fresh, committed, path=""):
-    """Largest difference between two parameter sets, in percent of each entry's own scale.
+# parameters in seconds, each entry held within 10 ps of the committed set
+TIMING_KEYS = ("ck800", "tx", "strobe", "gate", "line.dt", "line.t0", "rx.dq_delay_rise", "rx.dq_delay_fall",
+               "rx.resolve", "rx.wake", "rx.vref_tau")
+# driver tables, each entry within 5 % of itself; entries below 20 nA are held to 1 nA,
+# because the leg sweeps resolve no finer
+DRIVER_KEYS = ("driver",)
+CURRENT_FLOOR = 20e-9
 
-    Arrays are held to their largest magnitude, scalars to their own."""
+
+def parameter_leaves(fresh, committed, path=""):
+    """(path, fresh array, committed array) of every numeric parameter of two sets."""
     if isinstance(committed, dict):
         if not isinstance(fresh, dict) or set(fresh) != set(committed):
             raise ValueError(f"parameter sets differ in their keys at {path or 'top'}")
-        return max([drift_pct(fresh[key], committed[key], f"{path}.{key}") for key in committed] + [0.0])
+        for key in committed:
+            yield from parameter_leaves(fresh[key], committed[key], f"{path}.{key}" if path else key)
+        return
     if isinstance(committed, str):
-        return 0.0
+        return
     a = np.asarray(fresh, dtype=float)
     b = np.asarray(committed, dtype=float)
     if a.shape != b.shape:
         raise ValueError(f"parameter {path} has shape {a.shape}, the committed set {b.shape}")
+    yield path, a, b
+
+
+def in_group(path, keys):
+    return any(path == key or path.startswith(key + ".") for key in keys)
+
+
+def scale_pct(a, b):
+    """Largest difference in percent of the committed array's largest magnitude."""
     scale = float(np.max(np.abs(b))) if b.size else 0.0
     if scale == 0.0:
         return 0.0 if np.all(a == 0) else math.inf
     return 100.0 * float(np.max(np.abs(a - b))) / scale
+
+
+def drift(fresh, committed):
+    """Drift of a fresh parameter set from the committed one, each group in its own terms.
+
+    timing_ps is the largest difference of any timing entry, driver_pct the largest
+    difference of a driver entry in percent of that entry (at least CURRENT_FLOOR), and
+    other_pct the largest difference of any other array in percent of its largest entry."""
+    figures = {"timing_ps": 0.0, "driver_pct": 0.0, "other_pct": 0.0}
+    for path, a, b in parameter_leaves(fresh, committed):
+        if a.size == 0:
+            continue
+        if in_group(path, TIMING_KEYS):
+            value, key = 1e12 * float(np.max(np.abs(a - b))), "timing_ps"
+        elif in_group(path, DRIVER_KEYS):
+            value = 100.0 * float(np.max(np.abs(a - b) / np.maximum(np.abs(b), CURRENT_FLOOR)))
+            key = "driver_pct"
+        else:
+            value, key = scale_pct(a, b), "other_pct"
+        figures[key] = max(figures[key], value)
+    return figures
 
 
 def code_spare_pct(code, codes_in_range=128):
@@ -352,7 +391,10 @@ def main():
         print(f"rx_rst_margin_{speed}_ps = {margin * 1e12:.1f}")
     print(f"wclk_skew_ps = {found['timing']['wclk_skew'] * 1e12:.2f}")
     if corner == "typical":
-        print(f"params_drift_pct = {drift_pct(params.read(model_dir), params.read(TYPICAL_PARAMS)):.2f}")
+        drifted = drift(params.read(model_dir), params.read(TYPICAL_PARAMS))
+        print(f"params_timing_drift_ps = {drifted['timing_ps']:.2f}")
+        print(f"params_driver_drift_pct = {drifted['driver_pct']:.2f}")
+        print(f"params_drift_pct = {drifted['other_pct']:.2f}")
     if args.write_typical:
         params.write(pathlib.Path(args.write_typical), params.read(model_dir),
                      command=f"python3 benches/blocks.py --corner {corner} --write-typical {args.write_typical}")

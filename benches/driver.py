@@ -44,7 +44,8 @@ def main():
     # the leg tables are the model's driver, and the committed set is the typical corner's
     if corner == "typical" and nominal(corner):
         committed = params.read(blocks.TYPICAL_PARAMS)["driver"]
-        print(f"legs_drift_pct = {blocks.drift_pct(blocks.driver_parameters(found), committed):.2f}")
+        drifted = blocks.drift({"driver": blocks.driver_parameters(found)}, {"driver": committed})
+        print(f"legs_drift_pct = {drifted['driver_pct']:.2f}")
     print(f"cpu_minutes = {stimulus.cpu_minutes():.2f}")
     return 0
 

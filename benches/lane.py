@@ -319,7 +319,7 @@ def evaluate(vdd, vddq, found, results):
     ui = found["ck800"] / 2
     threshold = found["vref"] * vddq / 32
     figures = {"errors": 0, "bits": 0, "heights": [], "widths": [], "energy": 0.0, "energy_bits": 0,
-               "last_byte_ok": 1, "offsets": [], "strobe": []}
+               "last_byte_ok": 1, "offsets": [], "strobe": [], "slips": []}
     eyes = []
     for stream, table, timeline in results:
         time = table["time"]
@@ -330,9 +330,13 @@ def evaluate(vdd, vddq, found, results):
         rxd = [table[f"v(rxd{i})"] for i in range(8)]
         words = measure.sample_bytes(time, rxd, table["v(rclk)"], vdd / 2, -RXD_SETUP, after=opened)[1:]
         received = [b for word in words for b in word]
-        errors, compared, offset = measure.compare(stream, received)
+        # bits are compared at the latency that the logic locked on the model, so that a slip
+        # between the model and the transistors counts as errors
+        offset = -found["latency"]
+        errors, compared = measure.compare_at(stream, received, offset)
         figures["errors"] += errors
         figures["bits"] += compared
+        figures["slips"].append(offset - measure.compare(stream, received)[2])
         # the flush byte is never read, but the last data byte must be
         if offset + len(received) < len(stream) - 8:
             figures["last_byte_ok"] = 0
@@ -439,7 +443,7 @@ def main():
         return 1
     timing = characterised["timing"]
     found = {"pu": trained["pu_code"], "pd": trained["pd_code"], "vref": trained["vref_code"],
-             "dly": trained["dly_code"], "band": 0, "gate_word": trained["gate_word"],
+             "dly": trained["dly_code"], "band": 0, "gate_word": trained["gate_word"], "latency": trained["latency"],
              "gate_delay": trained["gate_delay"], "ck800": CK800["full"], "wclk": timing["wclk"],
              "launch": timing["launch"], "pad_delay": timing["pad_delay"], "edge_rise": timing["edge_rise"],
              "edge_fall": timing["edge_fall"],
@@ -470,6 +474,8 @@ def main():
     print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
     print(f"model_eye_width_ui = {model_width:.3f}")
     print(f"last_byte_ok = {figures['last_byte_ok']}")
+    # bits by which the transistors' bytes arrive after the latency locked on the model
+    print(f"slip_bits = {max(figures['slips'], key=abs)}")
     for slicer in ("rise", "fall"):
         worst = max((o[slicer] for o in figures["offsets"]), key=abs)
         print(f"sample_offset_{slicer}_ps = {worst * 1e12:.1f}")
@@ -478,7 +484,7 @@ def main():
     for edge in ("rise", "fall"):
         print(f"strobe_lane_error_{edge}_ps = {strobe_error[edge] * 1e12:.2f}")
     print(f"strobe_lane_error_ps = {max(abs(v) for v in strobe_error.values()) * 1e12:.2f}")
-    for key in ("pu", "pd", "vref", "dly", "gate_delay", "gate_word"):
+    for key in ("pu", "pd", "vref", "dly", "gate_delay", "gate_word", "latency"):
         print(f"code_{key} = {found[key]}")
     print(f"training_clocks = {trained['training_clocks']}")
     print(f"wclk_skew_ps = {timing['wclk_skew'] * 1e12:.2f}")

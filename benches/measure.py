@@ -112,6 +112,22 @@ def compare(sent, received, guard=0):
     return best
 
 
+def compare_at(sent, received, offset):
+    """Errors of received against sent with received[i] taken as sent[i + offset].
+
+    The alignment is the one that the logic locked, so a slip counts as errors. The
+    overlap must hold at least half the received stream. Returns (errors, compared)."""
+    sent = np.asarray(sent, dtype=np.int8)
+    received = np.asarray(received, dtype=np.int8)
+    if sent.size == 0 or received.size == 0:
+        raise ValueError("nothing to compare")
+    lo = max(0, offset)
+    hi = min(sent.size, offset + received.size)
+    if hi - lo < max(1, received.size // 2):
+        raise ValueError(f"at offset {offset} only {max(hi - lo, 0)} of {received.size} bits overlap the sent stream")
+    return int(np.count_nonzero(sent[lo:hi] != received[lo - offset:hi - offset])), hi - lo
+
+
 def eye(time, voltage, bits, t_first, ui, threshold, phases=64, margin=1):
     """Eye height and width of a waveform that carries bits.
 

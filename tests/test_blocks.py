@@ -101,24 +101,47 @@ def test_timing_figures_fail_on_a_dead_pad_or_a_lost_byte():
         blocks.timing_figures(timing_table(edges, launch=2 * WORD + 0.2e-9), 1.2, edges)
 
 
-def test_drift_pct_scales_each_entry():
+def test_drift_holds_timing_to_each_entry_in_picoseconds():
     committed = {"corner": "typical", "rx": {"wake": 10e-9, "pin_cap": 400e-15},
                  "strobe": {"rise": [[1e-9, 2e-9], [1e-9, 3e-9]]}}
-    fresh = {"corner": "typical", "rx": {"wake": 10.3e-9, "pin_cap": 400e-15},
-             "strobe": {"rise": [[1e-9, 2e-9], [1e-9, 3.3e-9]]}}
-    # 0.3 ns of a 3 ns table is 10 %, more than 0.3 ns of the 10 ns wake
-    assert blocks.drift_pct(fresh, committed) == pytest.approx(10.0)
-    assert blocks.drift_pct(committed, fresh) == pytest.approx(100 * 0.3 / 3.3)
-    assert blocks.drift_pct(committed, committed) == 0.0
+    fresh = {"corner": "typical", "rx": {"wake": 10e-9, "pin_cap": 400e-15},
+             "strobe": {"rise": [[1e-9, 2e-9], [1.012e-9, 3e-9]]}}
+    # 12 ps on one entry of a 3 ns table, 0.4 % of its largest entry
+    assert blocks.drift(fresh, committed)["timing_ps"] == pytest.approx(12.0)
+    assert blocks.drift(committed, fresh)["timing_ps"] == pytest.approx(12.0)
+    fresh["rx"]["wake"] = 10.3e-9
+    assert blocks.drift(fresh, committed)["timing_ps"] == pytest.approx(300.0)
+    assert blocks.drift(committed, committed) == {"timing_ps": 0.0, "driver_pct": 0.0, "other_pct": 0.0}
 
 
-def test_drift_pct_fails_on_a_changed_shape_or_key():
+def test_drift_holds_the_driver_to_each_entry_with_a_floor():
+    committed = {"driver": {"pu_legs": [[1e-3, 2e-9], [4e-3, 0.0]]}}
+    fresh = {"driver": {"pu_legs": [[1.06e-3, 2e-9], [4e-3, 0.0]]}}
+    assert blocks.drift(fresh, committed)["driver_pct"] == pytest.approx(6.0)
+    assert blocks.drift(committed, fresh)["driver_pct"] == pytest.approx(100 * 0.06 / 1.06)
+    # half a nanoampere on a 2 nA entry is 2.5 % of the 20 nA floor, not 25 %
+    fresh = {"driver": {"pu_legs": [[1e-3, 2.5e-9], [4e-3, 0.0]]}}
+    assert blocks.drift(fresh, committed)["driver_pct"] == pytest.approx(2.5)
+    fresh = {"driver": {"pu_legs": [[1e-3, 2e-9], [4e-3, 0.5e-9]]}}
+    assert blocks.drift(fresh, committed)["driver_pct"] == pytest.approx(2.5)
+
+
+def test_drift_holds_other_arrays_to_their_largest_entry():
+    committed = {"line": {"dq_rise": [0.0, 0.1, 0.2], "dt": 5e-12}}
+    fresh = {"line": {"dq_rise": [0.0, 0.11, 0.2], "dt": 5e-12}}
+    assert blocks.drift(fresh, committed) == {"timing_ps": 0.0, "driver_pct": 0.0,
+                                              "other_pct": pytest.approx(5.0)}
+    assert math.isinf(blocks.drift({"x": 1.0}, {"x": 0.0})["other_pct"])
+
+
+def test_drift_fails_on_a_changed_shape_or_key():
     committed = {"strobe": {"rise": [1.0, 2.0]}}
     with pytest.raises(ValueError):
-        blocks.drift_pct({"strobe": {"rise": [1.0]}}, committed)
+        blocks.drift({"strobe": {"rise": [1.0]}}, committed)
     with pytest.raises(ValueError):
-        blocks.drift_pct({"strobe": {"fall": [1.0, 2.0]}}, committed)
-    assert math.isinf(blocks.drift_pct({"x": 1.0}, {"x": 0.0}))
+        blocks.drift({"strobe": {"fall": [1.0, 2.0]}}, committed)
+    with pytest.raises(ValueError):
+        blocks.drift({"strobe": [1.0, 2.0]}, committed)
 
 
 def test_code_spare_from_either_end():

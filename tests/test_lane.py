@@ -190,10 +190,10 @@ def timeline():
     return lane.Timeline([2e-9 + WORD * k for k in range(24)], WORD)
 
 
-def lane_table(stream, late=(30e-12, -20e-12), flips=(), currents=CURRENTS, vdd=1.2, vddq=0.4):
+def lane_table(stream, late=(30e-12, -20e-12), flips=(), currents=CURRENTS, vdd=1.2, vddq=0.4, latency=0):
     """Probes of a lane run that carries stream, idealised, with the strobe and supplies as given.
 
-    Bits at the indices in flips arrive inverted. The slicer clocks sample
+    Bits at the indices in flips arrive inverted, and latency ones come ahead of the stream. The slicer clocks sample
     late (rise, fall) after the middle of the eye at the slicer input, and
     the currents flow over the data words, three times as much outside them."""
     times = timeline()
@@ -222,7 +222,7 @@ def lane_table(stream, late=(30e-12, -20e-12), flips=(), currents=CURRENTS, vdd=
     # one byte an rclk edge, the first edge's byte unread
     edges = first_rclk + WORD * np.arange(count + 1)
     table["v(rclk)"] = wave(time, edges, edges + WORD / 2, vdd)
-    received = np.array(stream[:8 * count], dtype=int)
+    received = np.concatenate([np.ones(latency, dtype=int), np.array(stream, dtype=int)])[:8 * count]
     received[list(flips)] ^= 1
     word = np.floor((time - first_rclk) / WORD + 0.5).astype(int)
     inside = (word >= 1) & (word <= count)
@@ -238,7 +238,7 @@ def lane_table(stream, late=(30e-12, -20e-12), flips=(), currents=CURRENTS, vdd=
 
 # each slicer decides this long after its clock edge
 APERTURE = {"rise": 55e-12, "fall": 63e-12}
-FOUND = {"ck800": PERIOD, "vref": 16, "gate_word": 2, "aperture": APERTURE}
+FOUND = {"ck800": PERIOD, "vref": 16, "gate_word": 2, "aperture": APERTURE, "latency": 0}
 
 
 @pytest.mark.parametrize("late", [(30e-12, -20e-12), (-20e-12, 30e-12)])
@@ -257,6 +257,16 @@ def test_evaluate_known_lane(late):
     assert figures["energy"] == pytest.approx(232e-12, rel=1e-3)
     assert figures["energy_bits"] == 64
     assert lane.energy_per_bit(figures) == pytest.approx(3.625e-12, rel=1e-3)
+
+
+def test_evaluate_compares_at_the_locked_latency():
+    stream = lane.transfer(0, 64)[0]
+    figures, _ = lane.evaluate(1.2, 0.4, dict(FOUND, latency=3), [lane_table(stream, flips=(20,), latency=3)])
+    assert (figures["errors"], figures["bits"], figures["slips"]) == (1, 61, [0])
+    # a bit slip between the locked latency and the lane counts as errors
+    for locked in (2, 4):
+        figures, _ = lane.evaluate(1.2, 0.4, dict(FOUND, latency=locked), [lane_table(stream, latency=3)])
+        assert figures["errors"] > 20 and figures["slips"] == [3 - locked]
 
 
 def test_evaluate_sums_segments():

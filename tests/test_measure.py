@@ -56,6 +56,34 @@ def test_compare_guard_and_empty():
         measure.compare(sent, [])
 
 
+def test_compare_at_a_locked_offset_counts_a_slip():
+    sent = measure.prbs7(200)
+    received = sent[37:37 + 120].copy()
+    received[[5, 60]] ^= 1
+    assert measure.compare_at(sent, received, 37) == (2, 120)
+    # one bit early or late is about half wrong
+    for slip in (36, 38):
+        errors, compared = measure.compare_at(sent, received, slip)
+        assert compared == 120 and errors > 40
+
+
+def test_compare_at_a_negative_offset_skips_the_leading_bits():
+    sent = measure.prbs7(100)
+    received = np.concatenate([np.ones(4, dtype=np.int8), sent[:80]])
+    assert measure.compare_at(sent, received, -4) == (0, 80)
+    assert measure.compare_at(sent, received, -3)[0] > 20
+
+
+def test_compare_at_fails_without_overlap_or_input():
+    sent = measure.prbs7(100)
+    with pytest.raises(ValueError):
+        measure.compare_at(sent, sent[:60], 75)
+    with pytest.raises(ValueError):
+        measure.compare_at(sent, [], 0)
+    with pytest.raises(ValueError):
+        measure.compare_at([], sent, 0)
+
+
 def test_eye_of_clean_nrz():
     bits = measure.prbs7(64)
     time, volts = nrz(bits, 1e-9, edge=125e-12)
