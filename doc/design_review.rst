@@ -7,7 +7,8 @@ transistor lane and its bench scripts, and a fourth the trained lane. Each
 finding below was worked as a concrete case. The table gives the failing
 case, its severity, the fix in the design and the test or run that covers
 it. The figures of findings 1 to 12 were worked out by hand from the plan,
-and those of findings 13 to 27 come from schematic runs of the lane. Where
+and those of findings 13 to 30 come from runs of the logic on the model and
+schematic runs of the lane. Where
 the part is not built yet, the row names the key of ``signoff/pending``
 that holds it.
 
@@ -346,3 +347,34 @@ schematic runs named in each row.
        every corner: 1.06, 1.34 and 1.63 mV at slow, typical and fast
        (schematic, the deck run alone at each corner); known answers in
        ``tests/test_vref_ripple.py``.
+   * - 28
+     - The trainer used the host's BURST_WORDS for its own bursts, so its
+       phase limits held only near eight words. Training ended in the eye
+       scan's time-out (error 8) at 11, 12 and 15 words.
+     - serious
+     - Training bursts have lengths of their own (``SCAN_WORDS`` 10 and
+       ``LOCK_WORDS`` 8 in ``souva_top``), and the trainer's limits follow
+       from them. User bursts keep BURST_WORDS.
+     - Logic bench case ``burst_lengths``: training and user words at 2 and
+       15 words. On the logic of commit 754a969 the case ends with
+       train_error 8 at 15 words.
+   * - 29
+     - The transistor lane compared slice B's bytes at the best of every bit
+       offset, so a slip between the latency that the logic locked on the
+       model and the transistors passed.
+     - moderate
+     - The lane compares at the locked latency and prints the slip, the
+       best offset's distance from it.
+     - ``test_evaluate_compares_at_the_locked_latency``; rows ``prbs_errors``
+       at every corner. The hand runs of commit c9ad89b lock 4, 3 and 5 bits
+       (typical, slow, fast), and the transistors' best offset is the same.
+   * - 30
+     - The parameter drift row held each array to its largest entry, so 5 %
+       of the strobe table was 150 to 200 ps.
+     - moderate
+     - Timing entries are held within 10 ps each and driver entries within
+       5 % each (1 nA at least); other arrays keep 5 % of their largest
+       entry.
+     - Rows ``params_timing_drift``, ``params_driver_drift`` and
+       ``params_drift`` at typical, ``driver_legs_drift``; known answers in
+       ``tests/test_blocks.py``.

@@ -783,6 +783,33 @@ Decision instant still late at slow and fast
    26,624 word clocks at all three corners (error 8), so the trainer's phase
    limits must follow the burst count before the scan can judge more bits.
 
+   Third attempt. Training bursts now have lengths of their own, and the
+   trainer's phase limits follow from them. An eye-scan burst is ten words,
+   so each point is judged on at least 128 bits, a whole PRBS7 period. Lock
+   and check bursts stay at eight words, because they restart at the seed and
+   a longer one repeats the marker 127 bits on (the 75-bit latency case of
+   the link testbench locked at 33 bits instead of 82 with ten). At typical
+   the scan's pass region becomes 36 to 78 and training takes code 57.
+   Longer bursts change no more: 12 and 15 words give 37 to 78 (probe runs
+   on the model at the lane's typical parameters). Hand runs of the lane on
+   commit c9ad89b (schematic, 132 / 133 / 131 bits, no errors) give
+   11.3 / -4.2 ps (typical, code 57), 13.4 / -18.1 ps (slow, code 14) and
+   4.4 / -20.8 ps (fast, code 91), rise / fall slicer. Typical now meets
+   20 ps and fast misses it by 0.8 ps. At fast codes 126 and 127 now show
+   two errors in 144 bits, so the pass region (58 to 125) is a whole eye and
+   its middle, 91.5, is taken as 91, where the transistors' middle lies near
+   92.3.
+
+   The row is out of reach with one delay code for both slicers. The strobe
+   path's rise and fall delays differ by 18, 37 and 21 ps at the trained
+   codes (typical, slow, fast), so the slicers' instants lie 15, 32 and
+   25 ps apart in the lane, and a shared code can at best put each 8, 16 and
+   13 ps from its eye's middle. That leaves 12, 4 and 7 ps for the code
+   step (10, 15 and 6 ps) and the model's error (within 0.8 codes at every
+   corner). The cure is a trimmed duty-cycle correction in the strobe path
+   or a delay code for each slicer, which the strobe rise and fall rows need
+   as well.
+
 DQ delay from isolated edges
    The model's DQ delay from the pad to the slicer input came from one rising
    and one falling edge after each strobe burst, at VREF code 8, and read
