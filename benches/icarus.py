@@ -279,6 +279,7 @@ def logic(param_dir, rundir):
         "failures": sum(case_failures(results[case]) for case in CASES),
         "cases": sum(1 for case in CASES if results[case]["done"]),
         "reset_unknown_outputs": len(reset["unknown"]) + (0 if reset["done"] else 1),
+        "reset_assertion_errors": reset["errors"] + (0 if reset["done"] else 1),
         "died": [case for case, result in results.items() if not result["done"] and not result["aborted"]],
         "aborted": [case for case, result in results.items() if result["aborted"]],
         "cpu_seconds": cpu,
@@ -331,6 +332,7 @@ def main():
             print(f"failures = {figures['failures']}")
             print(f"cases = {figures['cases']}")
             print(f"reset_unknown_outputs = {figures['reset_unknown_outputs']}")
+            print(f"reset_assertion_errors = {figures['reset_assertion_errors']}")
             for case, result in figures["results"].items():
                 print(f"{case}: {result['passes']} passed, {result['failures']} failed, "
                       f"{result['errors']} assertion errors, {result['cpu_seconds']:.1f} s", file=sys.stderr)

@@ -102,9 +102,10 @@ that holds it.
      - moderate
      - The logic waits 256 word clocks after reset and after any VREF change
        of more than one code, and VREF settles before zq_en rises.
-     - The logic bench resets the slices in the middle of the VREF sweep and
-       then calibrates, with the model's VREF settling at the ladder's
-       measured time constant, and must reach the codes of a clean start.
+     - The logic bench resets the slices in the middle of the VREF sweep,
+       asks for user words at once and holds slice B's request to at least
+       256 word clocks after the reset's release. It then calibrates and must
+       reach the codes of a clean start (finding 28).
    * - 9
      - A slicer that resolves in 615 ps meets the 625 ps row but is
        precharged before it decides.
@@ -346,3 +347,66 @@ schematic runs named in each row.
        every corner: 1.06, 1.34 and 1.63 mV at slow, typical and fast
        (schematic, the deck run alone at each corner); known answers in
        ``tests/test_vref_ripple.py``.
+
+VREF wait and logic bench
+-------------------------
+
+The findings below concern the VREF wait and what the logic bench judges.
+Their figures come from the logic bench at the committed typical parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The logic bench's reset in the VREF sweep passed with the logic's wait
+       after reset removed. Calibration moves VREF to code 16, which restarts
+       the wait by itself, so finding 8 was not covered.
+     - moderate
+     - After the reset the bench writes the trained codes but VREF, which
+       stays at its reset code 8, and asks for user words at once. The
+       model's ladder settles within the eight-clock reset, so the words
+       arrive whole either way, and the case holds the burst's start to the
+       wait instead.
+     - Case ``reset_vref`` (``logic_failures``).
+       ``tests/test_icarus.py`` applies ``tests/faults/vref_reset_wait.patch``,
+       which leaves reset with VREF ready, to a copy of the logic and
+       expects the case's one failure (request 12 word clocks after the
+       release, 257 without the patch).
+   * - 29
+     - Only training bursts waited for VREF. A user burst asked for after
+       reset, or after a VREF_CODE write of more than one code, started at
+       once on a ladder still settling.
+     - moderate
+     - rx_burst accepts no burst, a user's or the trainer's, while the
+       settling monitor holds vref_ready low.
+     - The training case writes VREF_CODE away and back and asks for user
+       words at once. The request must come at least 256 word clocks after
+       the code reaches the slice (258 at typical), and the words must
+       arrive whole. ``reset_vref`` checks the same after a reset.
+   * - 30
+     - The reset run's assertion errors, from the logic or the model, were
+       counted by no row, so a reset log with two ERROR lines gave
+       ``failures`` 0 and ``reset_unknown_outputs`` 0.
+     - moderate
+     - The logic bench prints ``reset_assertion_errors``, the reset run's
+       assertion errors and one more if the run does not reach its end.
+     - Row ``reset_assertions`` (at most 0) and canned reset logs in
+       ``tests/test_icarus.py``.
+   * - 31
+     - Nothing held trained VREF to the middle of the vertical eye on the
+       model. The training case checked only the strobe delay.
+     - moderate
+     - After training the bench steps each slice's VREF_CODE through all 32
+       codes at the trained delay, one code and 64 word clocks a point as in
+       the eye scan, with two user bursts a code. The codes whose words all
+       arrive form a run around the trained code.
+     - The training case holds each slice's trained code to within one code
+       of the run's middle (code 7 in a run of 2 to 12 for both slices at
+       typical). Trained codes of 10 and 4, written by hand on a copy of the
+       bench, failed by 3.0 and -3.0 codes.

@@ -603,6 +603,27 @@ Strobe pads undriven while the gate was open
    falls with the sender's dqs_en, so the gate closes between the last strobe
    edge and the drivers turning off.
 
+Reset wait not covered by its case
+   The logic bench's reset in the VREF sweep reached a clean start's codes
+   with the wait after reset removed, because calibration's move to VREF code
+   16 restarts the wait by itself. The model's ladder settles within the
+   eight-clock reset (9.7 ns time constant at typical), so no slicer decision
+   can show the wait. The case now asks for user words straight after the
+   reset and holds their burst to the wait.
+
+User bursts on a settling ladder
+   Only the trainer and the eye scan waited for vref_ready, so a user burst
+   asked for after a VREF jump started 4 word clocks after the code reached
+   the slice, and one after a reset as soon as the preamplifier was awake.
+   rx_burst now takes no burst while VREF settles. The training's word clocks
+   are unchanged, because every training burst already waited.
+
+Reset run's assertion errors counted nowhere
+   The runner parsed the ERROR lines of the reset run but added them to no
+   figure, so a reset in which the logic or the model raised an assertion
+   still passed. They are printed as ``reset_assertion_errors`` and judged by
+   the row ``reset_assertions``.
+
 Model
 -----
 

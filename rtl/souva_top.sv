@@ -191,10 +191,11 @@ module souva_top (
             user_pending <= 1'b0;
     end
 
+    // every burst, a user's too, waits for VREF to settle after reset or a jump of its code
     rx_burst #(.SEED(SEED), .SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) receive (
         .wclk(wclk), .rst(rst), .request(train_request || user_pending), .request_prbs(train_request),
         .request_seed(trainer_request),
-        .allowed(awake && !zq_busy && !tx_busy), .accepted(accepted),
+        .allowed(awake && vref_ready && !zq_busy && !tx_busy), .accepted(accepted),
         .burst_words(burst_words), .gate_word(gate_word), .latency(latency),
         .word_in(rebuilt), .word_in_valid(rebuilt_valid),
         .burst(burst), .burst_prbs(burst_prbs), .gate_en(gate_en), .odt_on(odt_on), .restart(restart),

@@ -22,6 +22,11 @@ module lane;
 
     localparam logic [2:0] PHASE_CHECK = 3'd5;
 
+    // the logic's wait after reset and after a VREF jump of more than one code
+    localparam int VREF_SETTLE = 256;
+    // the eye scan's wait at each VREF point
+    localparam int VREF_POINT = 64;
+
     // bench clock and resets
     logic        ck800 = 1'b0;
     real         ck800_half = 625.0;
@@ -369,15 +374,16 @@ module lane;
             rx_request[receiver] <= 1'b1;
             tick(receiver);
             rx_request[receiver] <= 1'b0;
+            // a request may wait for VREF to settle before its burst starts
             limit = 0;
             do begin
                 tick(receiver);
                 limit++;
-            end while (rx_busy[receiver] !== 1'b1 && limit < 64);
+            end while (rx_busy[receiver] !== 1'b1 && limit < VREF_SETTLE + 64);
             do begin
                 tick(receiver);
                 limit++;
-            end while (rx_busy[receiver] !== 1'b0 && limit < 256);
+            end while (rx_busy[receiver] !== 1'b0 && limit < VREF_SETTLE + 256);
         end
         wait_wclk(receiver, 4);
         tx_valid[from] <= 1'b0;
@@ -504,6 +510,35 @@ module lane;
             centre = (low_time + high_time) / 2.0;
             error = (strobe_delay(s, trained) - centre) / ui;
         end
+    endtask
+
+    // distance of a slice's trained VREF code from the middle of the codes at which user bursts at
+    // the trained delay arrive whole, in codes; the ladder steps one code at a time as in the eye
+    // scan, and a trained code that fails gives an error of 32
+    task automatic vref_centre_error(input int s, output real error, output int low, output int high);
+        logic [15:0] trained;
+        bit pass [0:31];
+        int wrong, words;
+
+        reg_read(s, VREF_CODE, trained);
+        for (int code = 0; code < 32; code++) begin
+            reg_write(s, VREF_CODE, 16'(code));
+            wait_wclk(s, VREF_POINT);
+            transfer(1 - s, 2, wrong, words);
+            pass[code] = wrong == 0 && words == 16;
+        end
+        reg_write(s, VREF_CODE, trained);
+
+        low = int'(trained[4:0]);
+        high = low;
+        while (low > 0 && pass[low - 1])
+            low--;
+        while (high < 31 && pass[high + 1])
+            high++;
+        if (!pass[trained[4:0]])
+            error = 32.0;
+        else
+            error = int'(trained[4:0]) - (low + high) / 2.0;
     endtask
 
 endmodule

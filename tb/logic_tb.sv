@@ -14,6 +14,7 @@ module logic_tb;
     localparam int IDLE_EXIT_LIMIT = 32;
     // leaves about 100 ps to either edge of the 0.64 UI eye budgeted at the slow corner
     localparam real CENTRE_TOLERANCE = 0.15;
+    localparam real VREF_TOLERANCE = 1.0;
     // the logic's own wait after a VREF change, and some
     localparam int VREF_WAIT = 300;
     // the VREF wait and both driver searches, far short of the eye scan's 20,000
@@ -68,15 +69,43 @@ module logic_tb;
     logic [4:0] code_register [0:CODES-1] = '{lane.PU_CODE, lane.PD_CODE, lane.VREF_CODE, lane.DLY_CODE,
                                                lane.RX_LATENCY};
 
-    task automatic load_trained();
+    task automatic write_trained(input bit with_vref = 1'b1);
         int found;
         for (int k = 0; k < CODES; k++) begin
+            if (!with_vref && code_register[k] == lane.VREF_CODE)
+                continue;
             if (!$value$plusargs({code_key[k], "=%d"}, found))
                 $fatal(1, "logic_tb: case %s needs +%s from the training case", lane.case_name, code_key[k]);
             lane.reg_write(code_slice[k], code_register[k], 16'(found));
         end
+    endtask
+
+    task automatic load_trained();
+        write_trained();
         // the VREF ladder settles as after a change in training
         lane.wait_wclk(B, VREF_WAIT);
+    endtask
+
+    // one burst of user words from A to B, asked for at once; slice B's request to A must come
+    // no sooner than the logic's VREF wait after the wclk count `since`
+    task automatic expect_settled_words(input int since, input string what);
+        int requested, waited;
+        bit asked;
+        waited = 0;
+        fork
+            expect_words(A, 1, what);
+            begin
+                while (lane.burst[B] !== 1'b1 && waited < 2 * lane.VREF_SETTLE) begin
+                    @(negedge lane.wclk_b);
+                    waited++;
+                end
+                asked = lane.burst[B] === 1'b1;
+                requested = lane.wclk_count;
+            end
+        join
+        lane.check(asked && requested - since >= lane.VREF_SETTLE,
+                   $sformatf("%s: burst asked for %0d wclk after the settle began (at least %0d)", what,
+                             requested - since, lane.VREF_SETTLE));
     endtask
 
     task automatic print_trained();
@@ -99,6 +128,7 @@ module logic_tb;
     // training at full speed, then user words both ways
 
     task automatic case_training();
+        int low, high;
         bring_up("training", 4 * TRAINING_LIMIT);
         train_lane();
         print_trained();
@@ -106,11 +136,27 @@ module logic_tb;
         lane.check(value == 16'd0, $sformatf("slice B counted %0d errors in its final PRBS words", value));
         expect_words(A, BURSTS, "user words from A to B");
         expect_words(B, BURSTS, "user words from B to A");
+
+        // VREF away and back in two register writes, then user words at once
+        lane.reg_read(B, lane.VREF_CODE, value);
+        lane.reg_write(B, lane.VREF_CODE, 16'd0);
+        lane.reg_write(B, lane.VREF_CODE, value);
+        do
+            @(negedge lane.wclk_b);
+        while (lane.vref_code[B] !== value[4:0]);
+        expect_settled_words(lane.wclk_count, "user words after a VREF jump");
+
         for (int s = 0; s < 2; s++) begin
             lane.eye_centre_error(s, centre_error, count);
             lane.check(centre_error <= CENTRE_TOLERANCE && centre_error >= -CENTRE_TOLERANCE,
                        $sformatf("slice %s samples %0.2f UI from its eye's middle (limit %0.2f), %0d codes pass",
                                  lane.slice_name(s), centre_error, CENTRE_TOLERANCE, count));
+        end
+        for (int s = 0; s < 2; s++) begin
+            lane.vref_centre_error(s, centre_error, low, high);
+            lane.check(centre_error <= VREF_TOLERANCE && centre_error >= -VREF_TOLERANCE,
+                       $sformatf("slice %s VREF code lies %0.1f codes from the middle of codes %0d to %0d",
+                                 lane.slice_name(s), centre_error, low, high));
         end
     endtask
 
@@ -237,11 +283,13 @@ module logic_tb;
                              $signed(latency[7:0]), $signed(extra[7:0]), shift, delay, retrained));
     endtask
 
-    // a logic reset low in the VREF sweep, then calibration from the unsettled ladder
+    // a logic reset low in the VREF sweep, user words at the trained delay asked for straight
+    // after it, then calibration. The model's ladder settles within the reset itself, so the
+    // words would arrive whole without the wait; their burst is checked against the wait instead.
 
     task automatic case_reset_vref();
         logic [6:0] pu_clean, pd_clean;
-        int steps;
+        int steps, released;
         bring_up("reset_vref", 2 * TRAINING_LIMIT);
 
         @(posedge lane.wclk_b);
@@ -270,6 +318,12 @@ module logic_tb;
         lane.rst <= 2'b11;
         lane.wait_wclk(B, 8);
         lane.rst <= 2'b00;
+        @(negedge lane.wclk_b);
+        released = lane.wclk_count;
+
+        // VREF stays at its reset code 8, inside the eye, so that no write restarts the wait
+        write_trained(1'b0);
+        expect_settled_words(released, "user words after the reset");
 
         @(posedge lane.wclk_b);
         lane.train_start[B] <= 1'b1;

@@ -1,5 +1,7 @@
 import pathlib
+import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -225,3 +227,72 @@ def test_logic_figures_from_canned_runs(tmp_path, monkeypatch):
     # the later cases get the training case's codes, and the training case none
     assert seen["latency_75"]["pu_code"] == 43 and seen["latency_75"]["latency"] == 4
     assert "pu_code" not in seen["training"]
+
+
+def canned_logic(tmp_path, monkeypatch, reset_text):
+    """Figures of a logic run whose cases all pass, with the reset run's log given."""
+    def fake_simulate(image, plusargs, log):
+        case = plusargs["case"]
+        if case == "reset":
+            return 0, reset_text, 0.1
+        text = f"PASS {case}: fine\nDONE {case} checks = 1 failures = 0\n"
+        if case == "training":
+            text = CODES_TEXT + text
+            pathlib.Path(log).write_text(text)
+        return 0, text, 0.1
+
+    monkeypatch.setattr(icarus, "compile_bench", lambda bench, rundir: tmp_path / "logic_tb.vvp")
+    monkeypatch.setattr(icarus, "simulate", fake_simulate)
+    params = tmp_path / "params"
+    params.mkdir()
+    (params / "main.txt").write_text("# canned\n")
+    return icarus.logic(params, tmp_path)
+
+
+RESET_TEXT = "PASS reset: 0 unknown output samples after reset\nDONE reset checks = 1 failures = 0\n"
+
+
+def test_reset_run_assertion_errors_are_counted(tmp_path, monkeypatch):
+    text = ("ERROR: rtl/souva_top.sv:255: souva_top: driving while the gate is open\n"
+            "       Time: 1250000 Scope: logic_tb.lane.side[1].top\n"
+            "ERROR: model/souva_slice.sv:955: model: a control input is unknown\n") + RESET_TEXT
+    figures = canned_logic(tmp_path, monkeypatch, text)
+    assert figures["reset_assertion_errors"] == 2
+    assert figures["reset_unknown_outputs"] == 0 and figures["failures"] == 0
+
+
+def test_clean_reset_run_has_no_assertion_errors(tmp_path, monkeypatch):
+    figures = canned_logic(tmp_path, monkeypatch, RESET_TEXT)
+    assert figures["reset_assertion_errors"] == 0
+
+
+def test_reset_run_without_its_end_counts_as_an_error(tmp_path, monkeypatch):
+    figures = canned_logic(tmp_path, monkeypatch, "PASS reset: 0 unknown output samples after reset\n")
+    assert figures["reset_assertion_errors"] == 1
+
+
+# the codes that the training case finds at the committed typical set
+TYPICAL_CODES = {"pu_code": 43, "pd_code": 54, "vref_code": 7, "dly_code": 57, "latency": 4}
+
+
+def test_reset_vref_case_catches_a_missing_wait_after_reset(tmp_path, monkeypatch):
+    """The reset_vref case on a copy of the logic whose VREF monitor leaves reset ready."""
+    for name in ("iverilog", "patch"):
+        if not shutil.which(name):
+            pytest.fail(f"{name} is not installed")
+    tree = tmp_path / "tree"
+    for folder in ("rtl", "model", "tb"):
+        shutil.copytree(icarus.ROOT / folder, tree / folder)
+    patch = icarus.ROOT / "tests" / "faults" / "vref_reset_wait.patch"
+    subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=tree, check=True, capture_output=True)
+    monkeypatch.setattr(icarus, "ROOT", tree)
+
+    image = icarus.compile_bench("logic_tb", tmp_path / "run")
+    result = icarus.run_case(image, icarus.DEFAULT_PARAMS, "reset_vref", tmp_path / "run", TYPICAL_CODES)
+    text = (tmp_path / "run" / "reset_vref.log").read_text()
+    assert result["done"] and result["errors"] == 0
+    assert result["failures"] == 1
+    late = r"^FAIL reset_vref: user words after the reset: burst asked for \d+ wclk after the settle began"
+    assert re.search(late, text, re.M)
+    # the model's ladder settles within the reset, so the words alone cannot show the fault
+    assert re.search(r"^PASS reset_vref: user words after the reset: 8 of 8 words", text, re.M)

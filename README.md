@@ -167,19 +167,19 @@ then train slice B once more for what they check.
 
 | Case | What it checks |
 |---|---|
-| training | slice A calibrates alone, then both slices train at full speed to error-free whole words, words both ways, sampling point near the middle of the eye |
+| training | slice A calibrates alone, then both slices train at full speed to error-free whole words, words both ways, user words after a VREF jump held back for the VREF wait, sampling point near the middle of the eye, trained VREF within one code of the middle of the codes that pass |
 | zq_open | an open bench resistor ends calibration in its time-out and error code, the previous codes kept |
 | calibrate_only | a training start with MODE bit 2 set calibrates the driver alone, within one code of the training case's, and keeps the receiver's codes |
 | latency_75 | 75 bits of extra receive latency give whole words |
-| reset_vref | a reset in the middle of the VREF sweep, then calibration, reaches a clean start's codes |
+| reset_vref | user words asked for straight after a reset in the middle of the VREF sweep are held back for the VREF wait, and calibration then reaches a clean start's codes |
 | prbs_errors | seven flipped bits are counted exactly |
 | registers | register write, read and override reach the slice ports |
 | gate_parity | gate openings on odd and even word-clock counts give whole words |
 | divider_states | two slices whose dividers start apart divide in phase after one reset |
 
 A reset run in Icarus counts the outputs of the logic top that are unknown
-after reset. The logic synthesises with Yosys (`make synth`, about 5,250
-cells).
+after reset, and the assertion errors of the logic and the model in that run.
+The logic synthesises with Yosys (`make synth`, about 5,250 cells).
 
 ### Rows judged in CI
 
