@@ -136,16 +136,18 @@ def main():
         committed = params.read(blocks.TYPICAL_PARAMS)["driver"]
         print(f"legs_drift_pct = {blocks.drift_pct(blocks.driver_parameters(found), committed):.2f}")
 
-    # calibration on the model at the fresh leg tables
-    vdd, vddq = ngspice.corner_supplies(corner)
-    model_dir = params.write(rundir / "model", calibration_set(found, corner, vdd, vddq))
-    calibrated = calibrate(model_dir, rundir / "zq")
-    figures = model_figures(params.read(model_dir)["driver"], calibrated)
-    print(f"model_pu_code = {calibrated['pu_code']}")
-    print(f"model_pd_code = {calibrated['pd_code']}")
-    print(f"model_zq_pullup_ohm = {figures['pu_ohm']:.2f}")
-    print(f"model_zq_pulldown_ohm = {figures['pd_ohm']:.2f}")
-    print(f"model_nonmonotonic_steps = {figures['nonmonotonic_steps']}")
+    # the model's rows hold at the corners' own supplies; a failed calibration at crossed
+    # supplies would void that run's spare and step figures, so only nominal runs calibrate
+    if nominal(corner):
+        vdd, vddq = ngspice.corner_supplies(corner)
+        model_dir = params.write(rundir / "model", calibration_set(found, corner, vdd, vddq))
+        calibrated = calibrate(model_dir, rundir / "zq")
+        figures = model_figures(params.read(model_dir)["driver"], calibrated)
+        print(f"model_pu_code = {calibrated['pu_code']}")
+        print(f"model_pd_code = {calibrated['pd_code']}")
+        print(f"model_zq_pullup_ohm = {figures['pu_ohm']:.2f}")
+        print(f"model_zq_pulldown_ohm = {figures['pd_ohm']:.2f}")
+        print(f"model_nonmonotonic_steps = {figures['nonmonotonic_steps']}")
     print(f"cpu_minutes = {stimulus.cpu_minutes():.2f}")
     return 0
 
