@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Souva driver at one corner: the code search, its spare and step, and the model's leg tables.
+"""Souva driver at one corner: the code search, its spare and step, the model's leg tables and
+the logic's calibration on them.
 
 Run by signoff as the command bench `driver`, at the corners and at the
 crossed supplies and temperatures that its rows ask for, or by hand:
@@ -136,8 +137,8 @@ def main():
         committed = params.read(blocks.TYPICAL_PARAMS)["driver"]
         print(f"legs_drift_pct = {blocks.drift_pct(blocks.driver_parameters(found), committed):.2f}")
 
-    # the model's rows hold at the corners' own supplies; a failed calibration at crossed
-    # supplies would void that run's spare and step figures, so only nominal runs calibrate
+    # calibrate only at the corner's own supplies, where the model's rows are judged. A failed
+    # calibration at crossed supplies would void the spare and step figures of its run.
     if nominal(corner):
         vdd, vddq = ngspice.corner_supplies(corner)
         model_dir = params.write(rundir / "model", calibration_set(found, corner, vdd, vddq))

@@ -346,3 +346,19 @@ schematic runs named in each row.
        every corner: 1.06, 1.34 and 1.63 mV at slow, typical and fast
        (schematic, the deck run alone at each corner); known answers in
        ``tests/test_vref_ripple.py``.
+   * - 28
+     - The planted slip ``fault_circuit_model`` (the widest pull-up leg at
+       half its width) makes the pull-up non-monotonic, 40.2 ohm at code 63
+       and 55.6 ohm at code 64 at typical. Of the driver bench's rows it
+       failed ``driver_legs_drift`` at typical and ``driver_spare`` at slow
+       with VDD 1.14 V (the pull-up at code 118 or 127). Calibration on the
+       faulted model still reached 49.4 to 50.8 ohm at every corner, so no
+       row of the model saw it.
+     - moderate
+     - The driver bench builds the model's driver from its fresh leg tables
+       at every corner, runs the logic's calibration alone on it and counts
+       the code steps of the summed legs that do not lower the impedance at
+       VDDQ/2.
+     - Rows ``model_zq_pullup`` and ``model_zq_pulldown`` (44 to 56 ohm)
+       and ``model_nonmonotonic`` (0), which the slip fails at every corner
+       with one step. Known answers in ``tests/test_driver.py``.

@@ -150,9 +150,34 @@ The driver bench (`benches/driver.py`) runs the leg sweep and code search at
 every corner with each supply at both ends and both temperature ends. The
 least code range left beyond the 50 ohm codes is 11.8 % (ss, -40 C, VDD
 1.14 V, VDDQ 0.42 V) against the project's 10 %, and the largest code step at
-the fast corner is under 2 % of 50 ohm. The channel is described in
-`doc/channel.rst` (3.27 dB at 800 MHz over 15 cm of coupled microstrip,
--19.9 % far-end crosstalk), and the crossed corners in `doc/corners.rst`.
+the fast corner is under 2 % of 50 ohm.
+
+At each corner's own supplies the driver bench also builds the model's driver
+from the fresh leg tables and runs the logic's calibration alone (MODE bit 2)
+on the model in Icarus (`tb/zq_tb.sv`). The model's other parameters are the
+committed typical set, with VREF's step scaled to the corner's VDDQ because
+the ladder divides VDDQ. The impedances are read from the leg tables at
+VDDQ/2 at the codes that the logic found, so these figures come from the
+model on schematic leg tables. They were printed by `signoff sim
+signoff/souva.toml driver --corner X` at each corner on commit d19c551 (run
+folders `/work/runs/h_fault/clean_sim_typical`, `clean_sim_slow` and
+`clean_sim_fast`).
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| codes calibrated on the model, pull-up / pull-down | 43 / 54 | 83 / 94 | 21 / 33 | |
+| model's pull-up / pull-down at VDDQ/2 at those codes (ohm) | 50.38 / 50.37 | 49.81 / 49.99 | 50.54 / 50.80 | 44 to 56 (project) |
+| code steps of the model's summed legs that do not lower the impedance, worse side | 0 | 0 | 0 | 0 (project) |
+
+With `fault_circuit_model` applied to a copy of the same commit, the runs
+give one such step at every corner, the pull-up's from code 63 to code 64
+(40.2 to 55.6 ohm at typical), while calibration on the faulted model still
+reaches 49.4 to 50.8 ohm (run folders `/work/runs/h_fault/fault_sim_typical`,
+`fault_sim_slow` and `fault_sim_fast`).
+
+The channel is described in `doc/channel.rst` (3.27 dB at 800 MHz over 15 cm
+of coupled microstrip, -19.9 % far-end crosstalk), and the crossed corners in
+`doc/corners.rst`.
 
 ![channel loss](doc/channel_loss.png)
 
@@ -318,7 +343,7 @@ any row or part stands in `signoff/pending`, the run ends `SIGNOFF OPEN`.
 | `circuits/` | one subcircuit a block, and `slice.spice` above them |
 | `rtl/` | the training logic, one module a file |
 | `model/` | the real-number model and its parameter files |
-| `tb/` | the logic bench and the training bench, on the model |
+| `tb/` | the logic bench, the training bench and the calibration bench, on the model |
 | `benches/` | the blocks, lane, driver and logic benches, the characterisation scripts, block decks, the channel and packages |
 | `budget/` | the line's geometry, RLGC and S21 |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
