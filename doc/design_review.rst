@@ -7,7 +7,7 @@ transistor lane and its bench scripts, and a fourth the trained lane. Each
 finding below was worked as a concrete case. The table gives the failing
 case, its severity, the fix in the design and the test or run that covers
 it. The figures of findings 1 to 12 were worked out by hand from the plan,
-and those of findings 13 to 34 come from runs of the logic on the model and
+and those of findings 13 to 35 come from runs of the logic on the model and
 schematic runs of the lane. Where
 the part is not built yet, the row names the key of ``signoff/pending``
 that holds it.
@@ -426,3 +426,19 @@ schematic runs named in each row.
        of the run's middle (code 7 in a run of 2 to 12 for both slices at
        typical). Trained codes of 10 and 4, written by hand on a copy of the
        bench, failed by 3.0 and -3.0 codes.
+   * - 35
+     - The planted slip ``fault_circuit_model`` (the widest pull-up leg at
+       half its width) makes the pull-up non-monotonic, 40.2 ohm at code 63
+       and 55.6 ohm at code 64 at typical. Of the driver bench's rows it
+       failed ``driver_legs_drift`` at typical and ``driver_spare`` at slow
+       with VDD 1.14 V (the pull-up at code 118 or 127). Calibration on the
+       faulted model still reached 49.4 to 50.8 ohm at every corner, so no
+       row of the model saw it.
+     - moderate
+     - The driver bench builds the model's driver from its fresh leg tables
+       at every corner, runs the logic's calibration alone on it and counts
+       the code steps of the summed legs that do not lower the impedance at
+       VDDQ/2.
+     - Rows ``model_zq_pullup`` and ``model_zq_pulldown`` (44 to 56 ohm)
+       and ``model_nonmonotonic`` (0), which the slip fails at every corner
+       with one step. Known answers in ``tests/test_driver.py``.
