@@ -30,6 +30,7 @@ CASES = (
     "registers",
     "gate_parity",
     "divider_states",
+    "byte_lines",
 )
 RESET_CASE = "reset"
 # the training case trains first and prints the codes it found; the later cases that only

@@ -8,7 +8,7 @@ module eye_tb;
     logic [63:0] lines_txd = 64'd0;
     logic tx_en = 1'b0;
     logic [6:0] pu_code, pd_code;
-    logic [19:0] link_ab, link_ba;
+    logic [24:0] link_ab, link_ba;
     logic wclk_a, wclk_b;
     logic [7:0] rxd_a, rxd_b;
     logic rclk_a, rclk_b, cmp_a, cmp_b;
@@ -24,14 +24,15 @@ module eye_tb;
         .ck800(ck800), .rst(rst), .wclk(wclk_a), .txd(txd), .lines_txd(lines_txd), .tx_en(tx_en),
         .dqs_en(1'b0), .pu_code(pu_code), .pd_code(pd_code), .odt_en(1'b0), .vref_code(5'd16), .rx_en(1'b0),
         .gate_en(1'b0), .gate_delay(3'd0), .dly_units(128'd0), .band(1'b0), .cal(1'b0), .zq_en(1'b0),
-        .zq_hi(1'b0), .rx_latency(8'd0), .rxd(rxd_a), .rclk(rclk_a), .cmp(cmp_a), .link_out(link_ab),
+        .zq_hi(1'b0), .rx_latency(8'd0), .rxd(rxd_a), .lines_rxd(), .rclk(rclk_a), .cmp(cmp_a), .link_out(link_ab),
         .link_in(link_ba));
 
     souva_slice #(.DIVIDER_START(2'b01)) b (
         .ck800(ck800), .rst(rst), .wclk(wclk_b), .txd(8'd0), .lines_txd(64'd0), .tx_en(1'b0), .dqs_en(1'b0),
         .pu_code(pu_code), .pd_code(pd_code), .odt_en(1'b1), .vref_code(5'd16), .rx_en(1'b0), .gate_en(1'b0),
         .gate_delay(3'd0), .dly_units(128'd0), .band(1'b0), .cal(1'b0), .zq_en(1'b0), .zq_hi(1'b0),
-        .rx_latency(8'd0), .rxd(rxd_b), .rclk(rclk_b), .cmp(cmp_b), .link_out(link_ba), .link_in(link_ab));
+        .rx_latency(8'd0), .rxd(rxd_b), .lines_rxd(), .rclk(rclk_b), .cmp(cmp_b), .link_out(link_ba),
+        .link_in(link_ab));
 
     initial begin
         if (!$value$plusargs("pattern=%s", pattern_path) || !$value$plusargs("out=%s", out_path)

@@ -5,7 +5,7 @@ module slice_tb;
     logic ck800 = 1'b0;
     logic rst = 1'b0;
     bit released = 1'b0;
-    logic [19:0] link_ab, link_ba;
+    logic [24:0] link_ab, link_ba;
     logic wclk_a, wclk_b, rclk_a, rclk_b, cmp_a, cmp_b;
     logic [7:0] rxd_a, rxd_b;
 
@@ -22,7 +22,7 @@ module slice_tb;
     logic band = 1'b0;
 
     string test;
-    real ui;
+    real ui, after;
     integer words, first_word, gate_word, code, count, neighbours;
     logic [7:0] data [0:255];
     logic [127:0] word_value;
@@ -31,14 +31,14 @@ module slice_tb;
         .ck800(ck800), .rst(rst), .wclk(wclk_a), .txd(txd), .lines_txd(lines_txd), .tx_en(tx_en), .dqs_en(dqs_en),
         .pu_code(pu_code), .pd_code(pd_code), .odt_en(1'b0), .vref_code(vref_a), .rx_en(rx_en_a),
         .gate_en(1'b0), .gate_delay(3'd0), .dly_units(128'd0), .band(1'b0), .cal(cal), .zq_en(zq_en),
-        .zq_hi(zq_hi), .rx_latency(8'd0), .rxd(rxd_a), .rclk(rclk_a), .cmp(cmp_a), .link_out(link_ab),
-        .link_in(link_ba));
+        .zq_hi(zq_hi), .rx_latency(8'd0), .rxd(rxd_a), .lines_rxd(), .rclk(rclk_a), .cmp(cmp_a),
+        .link_out(link_ab), .link_in(link_ba));
 
     souva_slice #(.DIVIDER_START(2'b01)) b (
         .ck800(ck800), .rst(rst), .wclk(wclk_b), .txd(8'd0), .lines_txd(64'd0), .tx_en(1'b0), .dqs_en(1'b0),
         .pu_code(pu_code), .pd_code(pd_code), .odt_en(odt_b), .vref_code(vref_b), .rx_en(rx_en_b),
         .gate_en(gate_en), .gate_delay(gate_delay), .dly_units(dly_units), .band(band), .cal(1'b0),
-        .zq_en(1'b0), .zq_hi(1'b0), .rx_latency(latency), .rxd(rxd_b), .rclk(rclk_b), .cmp(cmp_b),
+        .zq_en(1'b0), .zq_hi(1'b0), .rx_latency(latency), .rxd(rxd_b), .lines_rxd(), .rclk(rclk_b), .cmp(cmp_b),
         .link_out(link_ba), .link_in(link_ab));
 
     initial begin
@@ -116,6 +116,20 @@ module slice_tb;
             dly_units <= word_value;
             repeat (4) @(posedge wclk_a);
             $display("DLY %0d", b.dly_code);
+        end
+
+        if (test == "lines") begin
+            // line 6 high, then line 1 rises and line 6 falls at bit 0 of the fifth word
+            tx_en <= 1'b1;
+            lines_txd[8 * 6 +: 8] <= 8'hff;
+            repeat (4) @(posedge wclk_a);
+            lines_txd[8 * 1 +: 8] <= 8'hff;
+            lines_txd[8 * 6 +: 8] <= 8'h00;
+            repeat (8) @(posedge wclk_a);
+            if (!$value$plusargs("after=%f", after)) after = 0.6e-9;
+            b.lines_at(b.instant_time[b.instant_head] + after);
+            for (int line = 0; line < 8; line++)
+                $display("LINE %0d %.9e", line, b.line_pad(line));
         end
 
         if (test == "burst") begin

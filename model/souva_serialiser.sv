@@ -10,8 +10,7 @@ module souva_serialiser (
     input  real         launch,       // s, at full speed
     input  real         ck800_full,   // s
     input  real         dqs_skew,     // s
-    // only line 3's slicer is read, so only it and its two neighbours are carried
-    output logic [2:0]  lines,        // lines 2, 3 and 4 of the byte at the serialiser output
+    output logic [7:0]  lines,        // lines 0 to 7 of the byte at the serialiser output
     output logic        dqs,
     output logic        drive
 );
@@ -21,20 +20,31 @@ module souva_serialiser (
 
     real ck_period;
     real ck_last;
-    logic [2:0] next_lines;
+    logic [7:0] next_lines;
     logic next_dqs;
-    logic [7:0] byte_value [0:2];
-    logic [2:0] level;
+    logic [63:0] bits;
+    logic [7:0] level;
     real bit_time;
     real edge_time;
+
+    // bit j of every line in bits 8j+7..8j, in the order the bits leave
+    wire [63:0] launch_order;
+
+    for (genvar line = 0; line < 8; line++)
+        for (genvar j = 0; j < 8; j++) begin : bit_order
+            if (line == VICTIM)
+                assign launch_order[8 * j + line] = txd[j];
+            else
+                assign launch_order[8 * j + line] = lines_txd[8 * line + j];
+        end
 
     initial begin
         ck_period = 1.25e-9;
         ck_last = -1.0;
-        lines = 3'b000;
+        lines = 8'd0;
         dqs = 1'b0;
         drive = 1'b0;
-        next_lines = 3'b000;
+        next_lines = 8'd0;
         next_dqs = 1'b0;
     end
 
@@ -57,13 +67,10 @@ module souva_serialiser (
         edge_time = $realtime;
         #(TAKE * 1e12);
         if (tx_en === 1'b1) begin
-            byte_value[0] = lines_txd[8 * (VICTIM - 1) +: 8];
-            byte_value[1] = txd;
-            byte_value[2] = lines_txd[8 * (VICTIM + 1) +: 8];
+            bits = launch_order;
             for (int j = 0; j < 8; j++) begin
                 bit_time = edge_time + (launch + ck_period - ck800_full + j * ck_period / 2.0) * 1e12 - $realtime;
-                for (int line = 0; line < 3; line++)
-                    level[line] = byte_value[line][j];
+                level = bits[8 * j +: 8];
                 if (level !== next_lines) begin
                     next_lines = level;
                     lines <= #(bit_time) level;

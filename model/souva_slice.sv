@@ -27,13 +27,14 @@ module souva_slice #(
     input  logic         zq_hi,         // 1: resistor to vddq, 0: to ground
     input  logic [7:0]   rx_latency,    // extra receive latency, bits
 
-    output logic [7:0]   rxd,
+    output logic [7:0]   rxd,           // line 3
+    output logic [63:0]  lines_rxd,     // every line's byte, line i in bits 8i+7..8i
     output logic         rclk,
     output logic         cmp,
 
-    // partner slice: {pd_code, pu_code, odt_en, drive, dqs, lines 4..2}
-    output logic [19:0]  link_out,
-    input  logic [19:0]  link_in
+    // partner slice: {pd_code, pu_code, odt_en, drive, dqs, lines 7..0}
+    output logic [24:0]  link_out,
+    input  logic [24:0]  link_in
 );
 
     localparam int MAX_SAMPLES = 20000;
@@ -56,11 +57,9 @@ module souva_slice #(
     localparam int DQS_RISE = 4;
     localparam int DQS_FALL = 5;
 
-    // edge histories
-    localparam int LINE_LOW = 0;
-    localparam int VICTIM = 1;
-    localparam int LINE_HIGH = 2;
-    localparam int STROBE = 3;
+    // lines of the byte, line 3 the slice's own
+    localparam int LINES = 8;
+    localparam int VICTIM = 3;
 
     // parameters
     string corner;
@@ -407,7 +406,7 @@ module souva_slice #(
 
     // transmit side
 
-    logic [2:0] ser_lines;
+    logic [LINES-1:0] ser_lines;
     logic ser_dqs, drive;
 
     souva_divider #(.START(DIVIDER_START)) divider (.ck800(ck800), .rst(rst), .wclk(wclk));
@@ -419,66 +418,146 @@ module souva_slice #(
 
     assign link_out = {pd_code, pu_code, odt_en, drive, ser_dqs, ser_lines};
 
-    // edges of the partner's lines as they leave its serialiser
+    // the partner's strobe as it leaves its serialiser
 
-    real edge_time [0:4*HISTORY-1];
-    bit edge_rise [0:4*HISTORY-1];
-    int edge_head [0:3];
-    int edge_count [0:3];
-    bit edge_level [0:3];
+    real edge_time [0:HISTORY-1];
+    bit edge_rise [0:HISTORY-1];
+    int edge_head, edge_count;
+    bit edge_level;
 
-    task push_edge(input int line, input real time_s, input bit rising);
-        edge_head[line] = (edge_head[line] + 1) % HISTORY;
-        edge_time[line * HISTORY + edge_head[line]] = time_s;
-        edge_rise[line * HISTORY + edge_head[line]] = rising;
-        if (edge_count[line] < HISTORY)
-            edge_count[line]++;
-        edge_level[line] = rising;
+    task push_edge(input real time_s, input bit rising);
+        edge_head = (edge_head + 1) % HISTORY;
+        edge_time[edge_head] = time_s;
+        edge_rise[edge_head] = rising;
+        if (edge_count < HISTORY)
+            edge_count++;
+        edge_level = rising;
     endtask
 
-    // level of a line at time t in units of its swing, 0 low and 1 high; the hot loop of
-    // the model, so the table lookup is written out
-    function real unit_level(input int line, input real t, input int rise_table, input int fall_table,
-                             input real window);
-        int index, base, k;
+    // strobe level at time t in units of its swing, 0 low and 1 high
+    function real strobe_level(input real t);
+        int index, k;
         real tau, tails, position, value;
         bit level;
-        level = edge_level[line];
+        level = edge_level;
         tails = 0.0;
-        index = edge_head[line];
-        for (int n = 0; n < edge_count[line]; n++) begin
-            base = line * HISTORY + index;
-            tau = t - edge_time[base];
+        index = edge_head;
+        for (int n = 0; n < edge_count; n++) begin
+            tau = t - edge_time[index];
             if (tau < 0.0) begin
-                level = !edge_rise[base];
-            end else if (tau >= window) begin
+                level = !edge_rise[index];
+            end else if (tau >= dqs_window) begin
                 break;
             end else begin
                 position = (tau + line_t0) * inverse_dt;
                 k = $rtoi(position);
-                k = (edge_rise[base] ? rise_table : fall_table) * MAX_SAMPLES + k;
+                k = (edge_rise[index] ? DQS_RISE : DQS_FALL) * MAX_SAMPLES + k;
                 value = steps[k] + (position - $rtoi(position)) * (steps[k + 1] - steps[k]);
-                tails += edge_rise[base] ? value - 1.0 : 1.0 - value;
+                tails += edge_rise[index] ? value - 1.0 : 1.0 - value;
             end
             index = index == 0 ? HISTORY - 1 : index - 1;
         end
-        unit_level = level + tails;
+        strobe_level = level + tails;
     endfunction
 
-    function real crosstalk(input int line, input real t);
-        int index, base, k;
-        real tau, position;
-        crosstalk = 0.0;
-        index = edge_head[line];
-        for (int n = 0; n < edge_count[line]; n++) begin
-            base = line * HISTORY + index;
-            tau = t - edge_time[base];
-            if (tau >= xt_window)
+    // The partner's serialiser moves all eight lines at once, so their edges are kept as
+    // instants, each with the lines that rose and the lines that fell.
+
+    real instant_time [0:HISTORY-1];
+    logic [LINES-1:0] instant_rises [0:HISTORY-1];
+    logic [LINES-1:0] instant_falls [0:HISTORY-1];
+    int instant_head, instants;
+    logic [LINES-1:0] line_levels;
+
+    // lines set in each 8-bit mask, for the walk below
+    int set_lines [0:256*LINES-1];
+    int set_count [0:255];
+
+    task list_set_lines();
+        for (int mask = 0; mask < 256; mask++) begin
+            set_count[mask] = 0;
+            for (int line = 0; line < LINES; line++)
+                if (mask[line]) begin
+                    set_lines[mask * LINES + set_count[mask]] = line;
+                    set_count[mask]++;
+                end
+        end
+    endtask
+
+    task push_instant(input real time_s, input logic [LINES-1:0] levels);
+        // a line whose new level is unknown keeps its last edge
+        if ((^levels) === 1'bx)
+            for (int line = 0; line < LINES; line++)
+                if (levels[line] === 1'bx)
+                    levels[line] = line_levels[line];
+        if (levels != line_levels) begin
+            instant_head = (instant_head + 1) % HISTORY;
+            instant_time[instant_head] = time_s;
+            instant_rises[instant_head] = levels & ~line_levels;
+            instant_falls[instant_head] = line_levels & ~levels;
+            line_levels = levels;
+            if (instants < HISTORY)
+                instants++;
+        end
+    endtask
+
+    // Every line's level in units of its swing, and the crosstalk it couples into the lines
+    // beside it, at time t. This is the hot loop of the model, so an instant's steps are looked
+    // up once for every line that moved. Each line's sums take only its own edges, newest
+    // first, so that its result does not depend on what the other lines carry.
+    real line_tails [0:LINES-1];
+    // one zero either side, so that lines 0 and 7 add no crosstalk from beyond the byte
+    real coupled [0:LINES+1];
+    logic [LINES-1:0] levels_at;
+
+    function void lines_at(input real t);
+        int index, k, line, rises, falls, n, m;
+        real reach, tau, position, fraction, rise_tail, fall_tail, rise_coupled, fall_coupled;
+        reach = dq_window > xt_window ? dq_window : xt_window;
+        levels_at = line_levels;
+        for (line = 0; line < LINES; line++) begin
+            line_tails[line] = 0.0;
+            coupled[line + 1] = 0.0;
+        end
+        index = instant_head;
+        for (n = 0; n < instants; n++) begin
+            tau = t - instant_time[index];
+            if (tau >= reach)
                 break;
-            if (tau >= 0.0) begin
+            if (tau < 0.0) begin
+                levels_at = levels_at ^ instant_rises[index] ^ instant_falls[index];
+            end else begin
                 position = (tau + line_t0) * inverse_dt;
-                k = (edge_rise[base] ? XT_RISE : XT_FALL) * MAX_SAMPLES + $rtoi(position);
-                crosstalk += steps[k] + (position - $rtoi(position)) * (steps[k + 1] - steps[k]);
+                k = $rtoi(position);
+                fraction = position - k;
+                if (tau < dq_window) begin
+                    rise_tail = steps[RISE * MAX_SAMPLES + k]
+                                + fraction * (steps[RISE * MAX_SAMPLES + k + 1] - steps[RISE * MAX_SAMPLES + k]) - 1.0;
+                    fall_tail = 1.0 - (steps[FALL * MAX_SAMPLES + k]
+                                + fraction * (steps[FALL * MAX_SAMPLES + k + 1] - steps[FALL * MAX_SAMPLES + k]));
+                end else begin
+                    rise_tail = 0.0;
+                    fall_tail = 0.0;
+                end
+                if (tau < xt_window) begin
+                    rise_coupled = steps[XT_RISE * MAX_SAMPLES + k] + fraction
+                                   * (steps[XT_RISE * MAX_SAMPLES + k + 1] - steps[XT_RISE * MAX_SAMPLES + k]);
+                    fall_coupled = steps[XT_FALL * MAX_SAMPLES + k] + fraction
+                                   * (steps[XT_FALL * MAX_SAMPLES + k + 1] - steps[XT_FALL * MAX_SAMPLES + k]);
+                end else begin
+                    rise_coupled = 0.0;
+                    fall_coupled = 0.0;
+                end
+                rises = instant_rises[index];
+                for (m = rises * LINES; m < rises * LINES + set_count[rises]; m++) begin
+                    line_tails[set_lines[m]] += rise_tail;
+                    coupled[set_lines[m] + 1] += rise_coupled;
+                end
+                falls = instant_falls[index];
+                for (m = falls * LINES; m < falls * LINES + set_count[falls]; m++) begin
+                    line_tails[set_lines[m]] += fall_tail;
+                    coupled[set_lines[m] + 1] += fall_coupled;
+                end
             end
             index = index == 0 ? HISTORY - 1 : index - 1;
         end
@@ -501,16 +580,38 @@ module souva_slice #(
         end
     endtask
 
-    // this slice's dq pad as the partner drives it, volts
+    // A line's pad as the partner drives it, volts, after lines_at. Every line's driver runs at
+    // the partner's codes into the same terminations, so the lines share their levels. Lines 0
+    // and 7 take the middle line's own steps of the three-line channel and the crosstalk of
+    // their one neighbour.
+    function real line_pad(input int line);
+        line_pad = level_zero + (level_one - level_zero) * (levels_at[line] + line_tails[line])
+                   + (level_one - level_zero) / swing_ref * (coupled[line] + coupled[line + 2]);
+    endfunction
+
+    // this slice's dq pad, line 3
     function real dq_pad(input real t);
-        real swing;
-        swing = level_one - level_zero;
-        dq_pad = level_zero + swing * unit_level(VICTIM, t, RISE, FALL, dq_window)
-                 + swing / swing_ref * (crosstalk(LINE_LOW, t) + crosstalk(LINE_HIGH, t));
+        lines_at(t);
+        dq_pad = line_pad(VICTIM);
         if (!finite(dq_pad)) begin
             $error("model: dq pad voltage is not a number at %g s", t);
             failures++;
             dq_pad = 0.0;
+        end
+    endfunction
+
+    // every line's pad against one threshold at time t
+    function logic [LINES-1:0] pads_above(input real t, input real threshold);
+        real pad;
+        lines_at(t);
+        for (int line = 0; line < LINES; line++) begin
+            pad = line_pad(line);
+            if (!(pad > -1e300 && pad < 1e300)) begin
+                $error("model: line %0d's pad voltage is not a number at %g s", line, t);
+                failures++;
+                pad = 0.0;
+            end
+            pads_above[line] = pad > threshold;
         end
     endfunction
 
@@ -562,38 +663,43 @@ module souva_slice #(
         if (loaded)
             awake_from = rx_en === 1'b1 ? now() + wake : NEVER;
 
-    // slicer decision on the pad at a clock edge; a sleeping preamplifier gives x
-    function logic slicer(input real t, input bit rise_slicer);
+    // line 3's rise slicer in calibration, on the dc pad; a sleeping preamplifier gives x
+    function logic calibration_decision(input real t);
+        if (t < awake_from || rx_en !== 1'b1)
+            calibration_decision = 1'bx;
+        else
+            calibration_decision = calibration_pad() > vref_at(t) + offset_r;
+    endfunction
+
+    // every line's slicer decision at a strobe clock edge, each line evaluated only here
+    function logic [LINES-1:0] slicers(input real t, input bit rise_slicer);
         real threshold;
-        logic rise_sample, fall_sample;
+        logic [LINES-1:0] rise_samples, fall_samples;
         if (t < awake_from || rx_en !== 1'b1) begin
-            slicer = 1'bx;
+            slicers = 'x;
         end else begin
             threshold = vref_at(t) + (rise_slicer ? offset_r : offset_f);
-            // calibration keeps the pad at dc, with or without the bench resistor
-            if (cal === 1'b1) begin
-                slicer = calibration_pad() > threshold;
+            rise_samples = pads_above(t - dq_delay_rise, threshold);
+            if (dq_delay_fall == dq_delay_rise) begin
+                slicers = rise_samples;
             end else begin
-                rise_sample = dq_pad(t - dq_delay_rise) > threshold;
-                if (dq_delay_fall == dq_delay_rise) begin
-                    slicer = rise_sample;
-                end else begin
-                    // unequal delays: a rising input reaches the slicer dq_delay_rise after the pad,
-                    // a falling one dq_delay_fall after it
-                    fall_sample = dq_pad(t - dq_delay_fall) > threshold;
-                    slicer = dq_delay_rise > dq_delay_fall ? (rise_sample & fall_sample)
-                                                           : (rise_sample | fall_sample);
-                end
+                // unequal delays: a rising input reaches the slicer dq_delay_rise after the pad,
+                // a falling one dq_delay_fall after it
+                fall_samples = pads_above(t - dq_delay_fall, threshold);
+                slicers = dq_delay_rise > dq_delay_fall ? (rise_samples & fall_samples)
+                                                        : (rise_samples | fall_samples);
             end
+            // calibration keeps line 3's pad at dc, with or without the bench resistor
+            if (cal === 1'b1)
+                slicers[VICTIM] = calibration_pad() > threshold;
         end
     endfunction
 
     // partner's lines, strobe and drive as they change
 
-    logic [2:0] seen_lines;
     logic seen_dqs;
     logic [16:0] seen_control;
-    logic [2:0] lines_now;
+    logic [LINES-1:0] lines_now;
     logic dqs_now;
     real strobe_edge [0:QUEUE-1];
     bit strobe_edge_rise [0:QUEUE-1];
@@ -603,7 +709,7 @@ module souva_slice #(
     int drive_head;
 
     task push_strobe(input real time_s, input bit rising);
-        push_edge(STROBE, time_s, rising);
+        push_edge(time_s, rising);
         strobe_edge[strobe_tail] = time_s;
         strobe_edge_rise[strobe_tail] = rising;
         strobe_tail = (strobe_tail + 1) % QUEUE;
@@ -613,34 +719,33 @@ module souva_slice #(
 
     always @(link_in or odt_en) begin
         if (loaded) begin
-            if ({link_in[19:4], odt_en} !== seen_control) begin
-                seen_control = {link_in[19:4], odt_en};
+            if ({link_in[24:9], odt_en} !== seen_control) begin
+                seen_control = {link_in[24:9], odt_en};
                 // levels move with the partner's codes and with either termination
-                if ((^link_in[19:5]) !== 1'bx) begin
-                    far_pd = link_in[19:13];
-                    far_pu = link_in[12:6];
-                    far_odt = link_in[5];
+                if ((^link_in[24:10]) !== 1'bx) begin
+                    far_pd = link_in[24:18];
+                    far_pu = link_in[17:11];
+                    far_odt = link_in[10];
                     update_levels();
+                end else if (link_in[9] === 1'b1) begin
+                    $error("model: the partner drives lines 0 to 7 at unknown codes or termination");
+                    failures++;
                 end
-                if (link_in[4] !== far_drive) begin
-                    far_drive = link_in[4] === 1'b1;
+                if (link_in[9] !== far_drive) begin
+                    far_drive = link_in[9] === 1'b1;
                     drive_head = (drive_head + 1) % 4;
                     drive_change[drive_head] = now() + undriven_delay;
                     drive_state[drive_head] = far_drive;
                     if (far_drive && drive) begin
-                        $error("model: both slices drive the line");
+                        $error("model: both slices drive the byte's lines");
                         failures++;
                     end
                 end
             end
-            lines_now = far_drive ? link_in[2:0] : 3'b000;
-            if (lines_now !== seen_lines)
-                for (int line = 0; line < 3; line++)
-                    if (lines_now[line] !== seen_lines[line] && lines_now[line] !== 1'bx) begin
-                        seen_lines[line] = lines_now[line];
-                        push_edge(line, now(), lines_now[line]);
-                    end
-            dqs_now = far_drive & link_in[3];
+            lines_now = far_drive ? link_in[LINES-1:0] : '0;
+            if (lines_now !== line_levels)
+                push_instant(now(), lines_now);
+            dqs_now = far_drive & link_in[8];
             if (dqs_now !== seen_dqs && dqs_now !== 1'bx) begin
                 seen_dqs = dqs_now;
                 push_strobe(now(), dqs_now);
@@ -650,7 +755,7 @@ module souva_slice #(
 
     always @(posedge drive)
         if (loaded && far_drive) begin
-            $error("model: both slices drive the line");
+            $error("model: both slices drive the byte's lines");
             failures++;
         end
 
@@ -790,7 +895,7 @@ module souva_slice #(
         real t0, error, limit;
         limit = ck800_period / 8.0;
         t0 = t_edge + (rising ? cross_rise : cross_fall);
-        error = unit_level(STROBE, t0, DQS_RISE, DQS_FALL, dqs_window) - dqs_threshold;
+        error = strobe_level(t0) - dqs_threshold;
         if (error > 0.4 || error < -0.4) begin
             $error("model: a strobe edge found no crossing (%g of its swing off)", error);
             failures++;
@@ -842,21 +947,32 @@ module souva_slice #(
         end
     end
 
-    // slicers, deserialisers and rx_div on the slicer clocks
+    // slicers and deserialisers of every line, and rx_div, on the slicer clocks
 
-    logic q_rise, q_fall;
-    logic pending_bit;
+    logic [LINES-1:0] q_rise, q_fall;
+    logic [LINES-1:0] pending_bits;
     bit pending_rise, pending;
     real pending_time;
-    logic stream [0:STREAM-1];
+    logic [LINES-1:0] stream [0:STREAM-1];
     int stream_count;
-    logic [3:0] deser_rise, deser_fall;
     int divide_count;
     int counted_opening;
     bit boundary_unknown;
 
+    // deserialiser stage k of every line in bits 8k+7..8k, the newest bit in stage 3
+    logic [4*LINES-1:0] deser_rise, deser_fall;
+    logic [4*LINES-1:0] even_bits, odd_bits;
+
+    for (genvar line = 0; line < LINES; line++)
+        for (genvar k = 0; k < 4; k++) begin : byte_order
+            assign lines_rxd[8 * line + 2 * k] = even_bits[LINES * k + line];
+            assign lines_rxd[8 * line + 2 * k + 1] = odd_bits[LINES * k + line];
+        end
+
+    assign rxd = lines_rxd[8 * VICTIM +: 8];
+
     task clock_edge(input real t, input bit rising);
-        logic shifted;
+        logic [LINES-1:0] shifted;
         bit in_reset;
         int index;
 
@@ -879,28 +995,28 @@ module souva_slice #(
         if (pending) begin
             if (t - pending_time >= resolve) begin
                 if (pending_rise)
-                    q_rise = pending_bit;
+                    q_rise = pending_bits;
                 else
-                    q_fall = pending_bit;
+                    q_fall = pending_bits;
             end
             stream[stream_count % STREAM] = pending_rise ? q_rise : q_fall;
-            shifted = stream_count >= rx_latency ? stream[(stream_count - rx_latency) % STREAM] : 1'b0;
+            shifted = stream_count >= rx_latency ? stream[(stream_count - rx_latency) % STREAM] : '0;
             stream_count++;
             if (pending_rise) begin
-                deser_rise = {shifted, deser_rise[3:1]};
-                cmp = q_rise;
+                deser_rise = {shifted, deser_rise[4*LINES-1:LINES]};
+                cmp = q_rise[VICTIM];
             end else begin
-                deser_fall = {shifted, deser_fall[3:1]};
+                deser_fall = {shifted, deser_fall[4*LINES-1:LINES]};
             end
         end
 
         if (!in_reset) begin
             if (rising) begin
                 if (divide_count >= 4 && divide_count % 4 == 0)
-                    {rxd[6], rxd[4], rxd[2], rxd[0]} = boundary_unknown ? 4'bxxxx : deser_rise;
+                    even_bits = boundary_unknown ? 'x : deser_rise;
             end else begin
                 if (divide_count >= 4 && divide_count % 4 == 0)
-                    {rxd[7], rxd[5], rxd[3], rxd[1]} = boundary_unknown ? 4'bxxxx : deser_fall;
+                    odd_bits = boundary_unknown ? 'x : deser_fall;
                 divide_count++;
                 if (divide_count % 4 == 0)
                     rclk <= #(first_rclk * 1e12) 1'b1;
@@ -911,7 +1027,7 @@ module souva_slice #(
             divide_count = 0;
         end
 
-        pending_bit = slicer(t, rising);
+        pending_bits = slicers(t, rising);
         pending_rise = rising;
         pending_time = t;
         pending = 1'b1;
@@ -934,9 +1050,9 @@ module souva_slice #(
 
     always @(posedge wclk) begin
         if (loaded && cal === 1'b1) begin
-            decision = slicer(now(), 1'b1);
+            decision = calibration_decision(now());
             if (resolve < 2.0 * ck800_now()) begin
-                q_rise = decision;
+                q_rise[VICTIM] = decision;
                 cmp <= #(resolve * 1e12) decision;
             end
         end
@@ -955,10 +1071,12 @@ module souva_slice #(
                     $error("model: a control input is unknown");
                     failures++;
                 end
-                if (tx_en === 1'b1 && unknown({txd, lines_txd[8 * 2 +: 8], lines_txd[8 * 4 +: 8]})) begin
-                    $error("model: txd unknown while tx_en is high");
-                    failures++;
-                end
+                if (tx_en === 1'b1)
+                    for (int line = 0; line < LINES; line++)
+                        if (unknown(line == VICTIM ? txd : lines_txd[8 * line +: 8])) begin
+                            $error("model: line %0d's byte unknown while tx_en is high", line);
+                            failures++;
+                        end
                 if ((tx_en === 1'b1 || zq_en === 1'b1) && unknown({pu_code, pd_code})) begin
                     $error("model: driver codes unknown while the driver is on");
                     failures++;
@@ -993,23 +1111,26 @@ module souva_slice #(
     end
 
     always @(posedge rclk)
-        if (loaded && unknown(rxd)) begin
-            $error("model: rxd unknown at the rclk edge");
-            failures++;
-        end
+        if (loaded)
+            for (int line = 0; line < LINES; line++)
+                if (unknown(lines_rxd[8 * line +: 8])) begin
+                    $error("model: line %0d's byte unknown at the rclk edge", line);
+                    failures++;
+                end
 
     initial begin
         loaded = 1'b0;
         failures = 0;
-        rxd = 8'd0;
         rclk = 1'b0;
         cmp = 1'b0;
-        q_rise = 1'b0;
-        q_fall = 1'b0;
+        q_rise = '0;
+        q_fall = '0;
         pending = 1'b0;
         stream_count = 0;
-        deser_rise = 4'd0;
-        deser_fall = 4'd0;
+        deser_rise = '0;
+        deser_fall = '0;
+        even_bits = '0;
+        odd_bits = '0;
         divide_count = 0;
         counted_opening = -1;
         boundary_unknown = 1'b0;
@@ -1029,17 +1150,20 @@ module souva_slice #(
             boundary_lost[k] = 1'b0;
             opening_serial[k] = 0;
         end
-        for (int line = 0; line < 4; line++) begin
-            edge_head[line] = 0;
-            edge_count[line] = 0;
-            edge_level[line] = 1'b0;
-        end
+        edge_head = 0;
+        edge_count = 0;
+        edge_level = 1'b0;
+        instant_head = 0;
+        instants = 0;
+        line_levels = '0;
+        list_set_lines();
+        coupled[0] = 0.0;
+        coupled[LINES + 1] = 0.0;
         for (int k = 0; k < 4; k++) begin
             drive_change[k] = -1.0;
             drive_state[k] = 1'b0;
         end
         drive_head = 0;
-        seen_lines = 3'b000;
         seen_dqs = 1'b0;
         far_drive = 1'b0;
         far_pu = 0;

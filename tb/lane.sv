@@ -21,6 +21,7 @@ module lane;
     localparam logic [4:0] ZQ_STEPS = 5'h10;
 
     localparam logic [2:0] PHASE_CHECK = 3'd5;
+    localparam int PRBS_PERIOD = 127;
 
     // bench clock and resets
     logic        ck800 = 1'b0;
@@ -46,8 +47,9 @@ module lane;
     logic [7:0]  rxd_model [0:1];
     logic [7:0]  inject [0:1];
     logic [7:0]  extra_latency [0:1];
-    logic [19:0] link [0:1];
+    logic [24:0] link [0:1];
     logic [63:0] lines_txd [0:1];
+    logic [63:0] lines_rxd [0:1];
 
     // slice outputs of the logic
     logic [7:0]   txd [0:1];
@@ -114,27 +116,32 @@ module lane;
             .rx_en(rx_en[s]), .gate_en(gate_en[s]), .gate_delay(gate_delay[s]), .dly_units(dly_units[s]),
             .band(band[s]), .cal(cal[s]), .zq_en(zq_en[s]), .zq_hi(zq_hi[s]),
             .rx_latency(extra_latency[s]),
-            .rxd(rxd_model[s]), .rclk(receive_clock), .cmp(cmp[s]),
+            .rxd(rxd_model[s]), .lines_rxd(lines_rxd[s]), .rclk(receive_clock), .cmp(cmp[s]),
             .link_out(link[s]), .link_in(link[1 - s])
         );
 
         assign rxd[s] = rxd_model[s] ^ inject[s];
 
-        // neighbour lines: PRBS7 of their own seeds; line 3 is the logic's own txd
-        logic [6:0] neighbour [0:7];
+        // The other lines carry PRBS7 of their own seeds; line 3 is the logic's own txd. One
+        // period of each line's sequence is kept twice over, so that a byte is one part-select.
+        logic [2*PRBS_PERIOD-1:0] pattern [0:7];
+        int phase = 0;
 
         initial
-            for (int line = 0; line < 8; line++)
-                neighbour[line] = 7'(8'h35 + 8'(line) * 8'h1d + 8'(s) * 8'h4b) | 7'h01;
+            for (int line = 0; line < 8; line++) begin
+                logic [6:0] state;
+                state = 7'(8'h35 + 8'(line) * 8'h1d + 8'(s) * 8'h4b) | 7'h01;
+                for (int n = 0; n < 2 * PRBS_PERIOD; n++) begin
+                    pattern[line][n] = line == 3 ? 1'b0 : state[6];
+                    state = {state[5:0], state[6] ^ state[5]};
+                end
+            end
 
         always @(posedge word_clock) begin
             logic [63:0] bytes;
-            bytes = '0;
             for (int line = 0; line < 8; line++)
-                for (int b = 0; b < 8 && line != 3; b++) begin
-                    bytes[8 * line + b] = neighbour[line][6];
-                    neighbour[line] = {neighbour[line][5:0], neighbour[line][6] ^ neighbour[line][5]};
-                end
+                bytes[8 * line +: 8] = pattern[line][phase +: 8];
+            phase = (phase + 8) % PRBS_PERIOD;
             lines_txd[s] <= bytes;
         end
     end

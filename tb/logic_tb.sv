@@ -345,6 +345,75 @@ module logic_tb;
                    $sformatf("train_error %0d, the failed final check", lane.train_error[B]));
     endtask
 
+    // The other seven lines at slice B on a trained lane. Each burst's bits on a line must be
+    // the PRBS7 that the bench sent on that line from slice A, at one offset for every line.
+    // The first byte at rclk still holds the previous burst's last one and is left out.
+
+    localparam int LINE_BYTES = 64;
+    // 16 bytes after the first reach past one PRBS7 period
+    localparam int BURST_LINE_BYTES = 17;
+    logic [8*LINE_BYTES-1:0] line_stream [0:7];
+    int line_bytes = 0;
+    bit collecting = 0;
+
+    always @(posedge lane.rclk_b)
+        if (collecting && line_bytes < LINE_BYTES) begin
+            for (int line = 0; line < 8; line++)
+                line_stream[line][8 * line_bytes +: 8] = lane.lines_rxd[B][8 * line +: 8];
+            line_bytes++;
+        end
+
+    // offset into slice A's sequence of the line at which the burst's bits follow it, -1 for none
+    function automatic int prbs_offset(input int line);
+        int wrong;
+        for (int offset = 0; offset < lane.PRBS_PERIOD; offset++) begin
+            wrong = 0;
+            for (int j = 0; j < 8 * (line_bytes - 1) && wrong == 0; j++)
+                wrong += line_stream[line][8 + j] !== lane.side[A].pattern[line][(offset + j) % lane.PRBS_PERIOD];
+            if (wrong == 0)
+                return offset;
+        end
+        return -1;
+    endfunction
+
+    task automatic case_byte_lines();
+        int offset [0:7];
+        int bits [0:7];
+        int failed [0:7];
+        int short_bursts, apart;
+        bring_up("byte_lines", TRAINING_LIMIT);
+        load_trained();
+        short_bursts = 0;
+        apart = 0;
+        for (int line = 0; line < 8; line++) begin
+            bits[line] = 0;
+            failed[line] = 0;
+        end
+        for (int burst = 0; burst < BURSTS; burst++) begin
+            line_bytes = 0;
+            collecting = 1;
+            expect_words(A, 1, $sformatf("user words on line 3, burst %0d", burst));
+            collecting = 0;
+            short_bursts += line_bytes < BURST_LINE_BYTES;
+            for (int line = 0; line < 8; line++)
+                if (line != 3) begin
+                    offset[line] = prbs_offset(line);
+                    if (offset[line] < 0)
+                        failed[line]++;
+                    else
+                        bits[line] += 8 * (line_bytes - 1);
+                    apart += offset[line] != offset[0];
+                end
+        end
+        lane.check(short_bursts == 0, $sformatf("%0d of %0d bursts gave fewer than %0d bytes at rclk", short_bursts,
+                                                BURSTS, BURST_LINE_BYTES));
+        for (int line = 0; line < 8; line++)
+            if (line != 3)
+                lane.check(failed[line] == 0, $sformatf("line %0d: %0d bits received as sent, %0d of %0d bursts wrong",
+                                                        line, bits[line], failed[line], BURSTS));
+        lane.check(apart == 0, $sformatf("the seven lines follow their PRBS7 at one offset (%0d apart)", apart));
+    endtask
+
     // register write, read back, and overrides that reach the slice ports
 
     task automatic case_registers();
@@ -479,6 +548,7 @@ module logic_tb;
         else if (name == "registers") case_registers();
         else if (name == "gate_parity") case_gate_parity();
         else if (name == "divider_states") case_divider_states();
+        else if (name == "byte_lines") case_byte_lines();
         else if (name == "reset") case_reset();
         else $fatal(1, "logic_tb has no case %s", name);
         lane.finish_case();

@@ -218,7 +218,7 @@ def test_logic_figures_from_canned_runs(tmp_path, monkeypatch):
     figures = icarus.logic(params, tmp_path)
     # zq_open died (1 for the error line, 1 for no end), registers failed once, gate_parity twice
     assert figures["failures"] == 5
-    assert figures["cases"] == 8
+    assert figures["cases"] == 9
     assert figures["reset_unknown_outputs"] == 1
     assert figures["died"] == ["zq_open"]
     assert figures["aborted"] == ["gate_parity"]

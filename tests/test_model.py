@@ -190,6 +190,28 @@ def test_neighbours_add_their_own_steps(bench, tmp_path):
     assert np.interp(5 * UI + 0.6e-9, time, pad) == pytest.approx(0.006, abs=0.3e-3)
 
 
+def line_pads(bench, after):
+    code, log = run(bench, test="lines", after=after)
+    assert code == 0 and not errors(log), log
+    rows = [line.split() for line in log.splitlines() if line.startswith("LINE ")]
+    assert [int(row[1]) for row in rows] == list(range(8))
+    return [float(row[2]) for row in rows]
+
+
+def test_every_line_with_its_own_neighbours(bench):
+    # line 1 rises and line 6 falls together: each couples only into the lines beside it, and
+    # lines 0 and 7 have one neighbour each
+    high = hand_params()["line"]["level_high"]
+    pads = line_pads(bench, 0.6e-9)
+    assert pads[1] == pytest.approx(high / 2, abs=1e-6)
+    assert pads[6] == pytest.approx(high * math.exp(-1), abs=1e-6)
+    for line, expected in ((0, -0.010), (2, -0.010), (3, 0.0), (4, 0.0), (5, 0.006), (7, 0.006)):
+        assert pads[line] == pytest.approx(expected, abs=1e-6), line
+    # settled: line 1 high, the rest low, no crosstalk left
+    pads = line_pads(bench, 2e-9)
+    assert pads == pytest.approx([0.0, high, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], abs=1e-9)
+
+
 def test_high_level_follows_the_code(bench, tmp_path):
     # code 100 against the 50 ohm far end: 0.2247 V instead of 0.2 V at the reference code 64
     ones = [1] * 16

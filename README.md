@@ -43,6 +43,35 @@ The receiver raises gate_en two word clocks after its request, the gate opens
 (7 + gate_delay) ck800 half cycles later, in the middle of the preamble, and
 gate_en falls with the sender's dqs_en.
 
+## Real-number model
+
+The model (`model/souva_slice.sv`) carries the whole byte, DQ lines 0 to 7
+and the DQS pair. Every line has a driver built from the measured legs at the
+partner's codes, its own rising and falling step responses with the crosstalk
+of the lines beside it, and a receiver with the measured DQ delay, offsets,
+resolve and wake time and both slicers, clocked by the one strobe path. The
+channel is measured as three coupled lines, so lines 1 to 6 take the middle
+line's steps with the crosstalk of both neighbours, and lines 0 and 7 take
+the same steps with the crosstalk of their one neighbour. The logic trains on
+line 3, which is also the line compared with the transistor lane. The other
+seven lines carry bench data, PRBS7 of their own seeds in the lane
+testbench, and each line is evaluated only at its own slicers' decisions.
+
+| Port | Width | Contents |
+|---|---|---|
+| txd | 8 | line 3's byte from the logic |
+| lines_txd | 64 | the bench's bytes for the other lines, line i in bits 8i+7..8i |
+| rxd | 8 | line 3's deserialised byte, at rclk |
+| lines_rxd | 64 | every line's deserialised byte, line i in bits 8i+7..8i |
+| link_out, link_in | 25 | to and from the partner slice: pd_code, pu_code, odt_en, drive, DQS and lines 7 to 0 |
+
+The model's assertions report, for every line, a byte that is unknown while
+tx_en is high or at an rclk edge, and a pad voltage that is not a number. They
+also report partner codes that are unknown while the partner drives, codes
+and control inputs that are unknown after reset, and a calibration phase that
+runs past 6,208 word clocks. Only line 3's pad has the bench resistor, so
+this time-out concerns line 3 alone.
+
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
@@ -161,9 +190,9 @@ the fast corner is under 2 % of 50 ohm. The channel is described in
 The logic bench (`tb/logic_tb.sv`, `python3 benches/icarus.py logic`) runs
 two slices of logic on two model slices at the committed typical parameters.
 The training case runs first and prints the codes it found; latency_75,
-prbs_errors, gate_parity and divider_states load those codes through the
-registers instead of training the lane again, and latency_75 and prbs_errors
-then train slice B once more for what they check.
+prbs_errors, gate_parity, divider_states and byte_lines load those codes
+through the registers instead of training the lane again, and latency_75 and
+prbs_errors then train slice B once more for what they check.
 
 | Case | What it checks |
 |---|---|
@@ -176,6 +205,7 @@ then train slice B once more for what they check.
 | registers | register write, read and override reach the slice ports |
 | gate_parity | gate openings on odd and even word-clock counts give whole words |
 | divider_states | two slices whose dividers start apart divide in phase after one reset |
+| byte_lines | in four user bursts from A to B, every bit that slice B receives on lines 0 to 2 and 4 to 7 after a burst's first byte is the PRBS7 that slice A sent on that line, at one offset for all seven lines |
 
 A reset run in Icarus counts the outputs of the logic top that are unknown
 after reset. The logic synthesises with Yosys (`make synth`, about 5,250
