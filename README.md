@@ -69,8 +69,8 @@ The model's assertions report, for every line, a byte that is unknown while
 tx_en is high or at an rclk edge, and a pad voltage that is not a number. They
 also report partner codes that are unknown while the partner drives, codes
 and control inputs that are unknown after reset, and a calibration phase that
-runs past 6,208 word clocks. Only line 3's pad has the bench resistor, so
-this time-out concerns line 3 alone.
+runs past 6,208 word clocks. Calibration runs on line 3's pad, the one with
+the bench resistor, and its codes drive every line.
 
 ## Results
 
@@ -207,6 +207,19 @@ prbs_errors then train slice B once more for what they check.
 | divider_states | two slices whose dividers start apart divide in phase after one reset |
 | byte_lines | in four user bursts from A to B, every bit that slice B receives on lines 0 to 2 and 4 to 7 after a burst's first byte is the PRBS7 that slice A sent on that line, at one offset for all seven lines |
 
+The logic bench's Icarus CPU time was measured with the trees of c9ad89b and
+of the byte-wide model run side by side on one machine, together with a third
+tree that has the byte-wide model but the lane testbench's earlier generator
+of the neighbour lines. They took 270.3, 264.8 and 337.0 CPU seconds (run
+folders `/work/runs/h_model/cpu_base`, `cpu_byte` and `cpu_mixed`), so the
+byte-wide tree takes 0.98 times the time of c9ad89b. The model alone costs
+1.25 times as much, and the testbench now takes each neighbour's byte from one
+stored period of its PRBS7 instead of stepping the register bit by bit, which
+saves about the same. Training on the model gives the same codes and word
+clocks as at c9ad89b (pu 43, pd 54, VREF 7, delay 57, latency 4, 27,509 word
+clocks at full and at half speed), and every case but byte_lines prints the
+same lines.
+
 A reset run in Icarus counts the outputs of the logic top that are unknown
 after reset. The logic synthesises with Yosys (`make synth`, about 5,250
 cells).
@@ -299,7 +312,7 @@ for the verification.
 |---|---|---|---|---|
 | blocks | 40.6 | 60.3 | 1.48 | 1.09 (78 to 85 over three corners) |
 | lane | 34.8 | 47.6 | 1.37 | 1.27 (71 to 90, finer time step) |
-| logic (no corner, Icarus) | 9.0 | 9.1 | 1.01 | 2.0 (5 to 10, with the byte-wide model still to come) |
+| logic (no corner, Icarus) | 9.0 | 9.1 | 1.01 | 2.0 (5 to 10, planned with the byte-wide model) |
 
 The blocks bench is 1.36 times its planned ratio. The lane-driven path
 decks (slice A's predrivers and drivers, the channel and slice B's whole
