@@ -122,6 +122,8 @@ module slice_tb;
             // line 6 high, then line 1 rises and line 6 falls at bit 0 of the fifth word
             tx_en <= 1'b1;
             lines_txd[8 * 6 +: 8] <= 8'hff;
+            if ($value$plusargs("unknown_line=%d", count))
+                lines_txd[8 * count +: 8] <= 8'hxx;
             repeat (4) @(posedge wclk_a);
             lines_txd[8 * 1 +: 8] <= 8'hff;
             lines_txd[8 * 6 +: 8] <= 8'h00;

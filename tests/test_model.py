@@ -212,6 +212,12 @@ def test_every_line_with_its_own_neighbours(bench):
     assert pads == pytest.approx([0.0, high, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], abs=1e-9)
 
 
+def test_unknown_byte_on_a_line_is_reported(bench):
+    code, log = run(bench, test="lines", unknown_line=5)
+    assert any("line 5's byte unknown while tx_en is high" in line for line in errors(log)), log
+    assert not any("line 4's" in line or "line 6's" in line for line in errors(log))
+
+
 def test_high_level_follows_the_code(bench, tmp_path):
     # code 100 against the 50 ohm far end: 0.2247 V instead of 0.2 V at the reference code 64
     ones = [1] * 16
