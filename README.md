@@ -43,6 +43,35 @@ The receiver raises gate_en two word clocks after its request, the gate opens
 (7 + gate_delay) ck800 half cycles later, in the middle of the preamble, and
 gate_en falls with the sender's dqs_en.
 
+## Real-number model
+
+The model (`model/souva_slice.sv`) carries the whole byte, DQ lines 0 to 7
+and the DQS pair. Every line has a driver built from the measured legs at the
+partner's codes, its own rising and falling step responses with the crosstalk
+of the lines beside it, and a receiver with the measured DQ delay, offsets,
+resolve and wake time and both slicers, clocked by the one strobe path. The
+channel is measured as three coupled lines, so lines 1 to 6 take the middle
+line's steps with the crosstalk of both neighbours, and lines 0 and 7 take
+the same steps with the crosstalk of their one neighbour. The logic trains on
+line 3, which is also the line compared with the transistor lane. The other
+seven lines carry bench data, PRBS7 of their own seeds in the lane
+testbench, and each line is evaluated only at its own slicers' decisions.
+
+| Port | Width | Contents |
+|---|---|---|
+| txd | 8 | line 3's byte from the logic |
+| lines_txd | 64 | the bench's bytes for the other lines, line i in bits 8i+7..8i |
+| rxd | 8 | line 3's deserialised byte, at rclk |
+| lines_rxd | 64 | every line's deserialised byte, line i in bits 8i+7..8i |
+| link_out, link_in | 25 | to and from the partner slice: pd_code, pu_code, odt_en, drive, DQS and lines 7 to 0 |
+
+The model's assertions report, for every line, a byte that is unknown while
+tx_en is high or at an rclk edge, and a pad voltage that is not a number. They
+also report partner codes that are unknown while the partner drives, codes
+and control inputs that are unknown after reset, and a calibration phase that
+runs past 6,208 word clocks. Calibration runs on line 3's pad, the one with
+the bench resistor, and its codes drive every line.
+
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
@@ -186,9 +215,9 @@ of coupled microstrip, -19.9 % far-end crosstalk), and the crossed corners in
 The logic bench (`tb/logic_tb.sv`, `python3 benches/icarus.py logic`) runs
 two slices of logic on two model slices at the committed typical parameters.
 The training case runs first and prints the codes it found; latency_75,
-prbs_errors, gate_parity and divider_states load those codes through the
-registers instead of training the lane again, and latency_75 and prbs_errors
-then train slice B once more for what they check.
+prbs_errors, gate_parity, divider_states and byte_lines load those codes
+through the registers instead of training the lane again, and latency_75 and
+prbs_errors then train slice B once more for what they check.
 
 | Case | What it checks |
 |---|---|
@@ -201,6 +230,20 @@ then train slice B once more for what they check.
 | registers | register write, read and override reach the slice ports |
 | gate_parity | gate openings on odd and even word-clock counts give whole words |
 | divider_states | two slices whose dividers start apart divide in phase after one reset |
+| byte_lines | in four user bursts from A to B, every bit that slice B receives on lines 0 to 2 and 4 to 7 after a burst's first byte is the PRBS7 that slice A sent on that line, at one offset for all seven lines |
+
+The logic bench's Icarus CPU time was measured with the trees of c9ad89b and
+of the byte-wide model run side by side on one machine, together with a third
+tree that has the byte-wide model but the lane testbench's earlier generator
+of the neighbour lines. They took 270.3, 264.8 and 337.0 CPU seconds (run
+folders `/work/runs/h_model/cpu_base`, `cpu_byte` and `cpu_mixed`), so the
+byte-wide tree takes 0.98 times the time of c9ad89b. The model alone costs
+1.25 times as much, and the testbench now takes each neighbour's byte from one
+stored period of its PRBS7 instead of stepping the register bit by bit, which
+saves about the same. Training on the model gives the same codes and word
+clocks as at c9ad89b (pu 43, pd 54, VREF 7, delay 57, latency 4, 27,509 word
+clocks at full and at half speed), and every case but byte_lines prints the
+same lines.
 
 A reset run in Icarus counts the outputs of the logic top that are unknown
 after reset, and the assertion errors of the logic and the model in that run.
@@ -294,7 +337,7 @@ for the verification.
 |---|---|---|---|---|
 | blocks | 40.6 | 60.3 | 1.48 | 1.09 (78 to 85 over three corners) |
 | lane | 34.8 | 47.6 | 1.37 | 1.27 (71 to 90, finer time step) |
-| logic (no corner, Icarus) | 9.0 | 9.1 | 1.01 | 2.0 (5 to 10, with the byte-wide model still to come) |
+| logic (no corner, Icarus) | 9.0 | 9.1 | 1.01 | 2.0 (5 to 10, planned with the byte-wide model) |
 
 The blocks bench is 1.36 times its planned ratio. The lane-driven path
 decks (slice A's predrivers and drivers, the channel and slice B's whole
