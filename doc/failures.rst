@@ -624,6 +624,20 @@ Reset run's assertion errors counted nowhere
    still passed. They are printed as ``reset_assertion_errors`` and judged by
    the row ``reset_assertions``.
 
+Trainer's limits tied to the host's burst length
+   Training used BURST_WORDS for its own bursts, and at 11, 12 and 15 words
+   the eye scan ran past its fixed limit of 26,624 word clocks (error 8).
+   Training bursts now have lengths of their own and the phase limits are
+   computed from them, so the host's setting shapes user bursts alone.
+
+Marker repeated in a long seeded burst
+   The first version gave every training burst ten words. A seeded burst of
+   160 bits sends the lock marker again 127 bits after the first, and with
+   75 bits of extra latency the lock took the previous burst's repeat in two
+   bursts running (latency 33 instead of 82, check errors, link testbench).
+   Lock and check bursts stay at eight words, and only the eye scan's
+   unseeded bursts have ten.
+
 Model
 -----
 
