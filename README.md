@@ -75,7 +75,7 @@ the bench resistor, and its codes drive every line.
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit b94f81f on 2026-12-21, whose
+`bash .ci/run` on a clean clone of commit 04c7d0d on 2026-12-21, whose
 `signoff run signoff/souva.toml` runs each command bench once a corner. The
 hand runs of the lane and blocks benches named below gave the same figures.
 
@@ -88,8 +88,10 @@ and the channel, to slice B's receive half at the codes that the logic found.
 The neighbours are bench sources behind 50 ohm, the driver's calibrated
 impedance, with the 20 to 80 % edges of slice A's own pad, switching at the
 victim's pad edges. The lane runs at a 10 ps time step.
-Every byte that slice B deserialises is compared with the bits sent. About
-130 bits at a corner prove no error rate: they show a working lane.
+Every byte that slice B deserialises is compared with the bits sent at the
+latency that the logic locked on the model, so that a bit slip between the
+model and the transistors counts as errors. About 130 bits at a corner prove
+no error rate: they show a working lane.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
@@ -97,10 +99,11 @@ Every byte that slice B deserialises is compared with the bits sent. About
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | eye height at slice B's pad, middle of the eye width (mV) | 135.8 | 137.9 | 135.4 | at least 60 |
 | eye width at slice B's pad (UI) | 0.719 | 0.656 | 0.781 | at least 0.5 |
-| model eye height / width against the lane (%) | 0.95 / 0.00 | 1.13 / 4.76 | 1.49 / 8.00 | at most 20 |
-| energy, both slices' supplies, data words (pJ/bit) | 4.31 | 3.56 | 5.18 | at most 14 (typical) |
-| trained decision instant after the middle of the eye at the slicer input, rise / fall slicer (ps) | 21.6 / 6.2 | 13.4 / -18.1 | 16.5 / -8.3 | 20 either way (project), not met at typical |
-| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, rise / fall (ps) | -0.14 / -0.42 | -4.68 / -3.78 | 1.09 / 0.67 | 5 either way (project) |
+| latency locked on the model / the transistors' best offset from it (bits) | 4 / 0 | 3 / 0 | 5 / 0 | |
+| model eye height / width against the lane (%) | 0.93 / 0.00 | 1.13 / 4.76 | 1.49 / 8.00 | at most 20 |
+| energy, both slices' supplies, data words (pJ/bit) | 4.30 | 3.56 | 5.17 | at most 14 (typical) |
+| trained decision instant after the middle of the eye at the slicer input, rise / fall slicer (ps) | 11.3 / -4.2 | 13.4 / -18.1 | 4.4 / -20.8 | 20 either way (project), not met at fast |
+| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, rise / fall (ps) | -0.17 / -0.18 | -4.68 / -3.78 | 1.18 / 0.36 | 5 either way (project) |
 | word-clock skew between slices after reset (ps) | 0.00 | 0.00 | 0.00 | |
 
 The eye is measured at slice B's DQ pad against the trained VREF over every
@@ -112,19 +115,17 @@ out. A slicer's decision instant is its clock edge plus its aperture, the
 time after the edge at which a data edge at its input still sets the
 decision (table below).
 
-What is left of the late sample was split term by term on these runs
-(analysis of the lane waveforms, the model's own strobe crossings and the
-training's pass map, not committed). The model's DQ delay, its strobe table
-and the strobe at the pads now agree with the lane within 6 ps at typical
-and slow. At typical the eye scan's pass region on the model runs from code
-37 to 79, a code or two later than the model's own decisions on PRBS7 pass
-(35 or 36 to 77), so it trains to code 58 where the same transistors gave
-11.3 / -4.2 ps at code 57. At fast the strobe leads the data at slice B's
-pads by 17 to 19 ps more in the lane than in the model.
+The eye scan judges each delay code on an unseeded burst of ten words, at
+least 128 bits and so a whole PRBS7 period, and places the middle of the
+codes that pass. The two slicers share one delay code, and the strobe path's
+rise and fall delays differ by 18, 37 and 21 ps at the trained codes
+(typical, slow, fast), so even a perfectly placed code leaves each slicer 8,
+16 and 13 ps from the middle of its own eye. The code step (10, 15 and 6 ps)
+and the model's error (within 0.8 codes) take the rest, and at fast the
+fall slicer decides 20.8 ps early (`doc/failures.rst`, third attempt).
 
 The plots below come from `benches/lane.py --plot` run by hand at each corner
-on commit 1169f05's benches (schematic), whose lane figures equal the CI
-run's.
+on commit c9ad89b (schematic), whose lane figures equal the CI run's.
 
 ![typical eye](doc/eye_typical.png)
 ![slow eye](doc/eye_slow.png)
@@ -140,9 +141,10 @@ and the final PRBS check. The word clocks count slice B's training.
 |---|---|---|---|
 | pu_code / pd_code | 43 / 54 | 83 / 94 | 21 / 33 |
 | vref_code | 7 | 7 | 6 |
-| dly_units (thermometer count) | 58 | 14 | 93 |
+| dly_units (thermometer count) | 57 | 14 | 91 |
+| receive latency locked (bits) | 4 | 3 | 5 |
 | gate word / gate_delay (logic constants) | 2 / 3 | 2 / 3 | 2 / 3 |
-| training (word clocks) | 25,205 | 25,637 | 26,237 |
+| training (word clocks) | 27,509 | 27,941 | 28,798 |
 
 ### Blocks
 
@@ -164,7 +166,7 @@ middle. The delay-line rows cover all 128 codes of both bands.
 | full band: largest step / range (ps) | 11.7 / 1273 | 19.3 / 2010 | 7.9 / 789 | at most 20 / at least 700 |
 | half band: largest step / range (ps) | 21.7 / 2401 | 35.9 / 3880 | 13.5 / 1477 | at most 40 / at least 1400 |
 | strobe rise against fall, worst code, full / half band (ps) | 30.4 / 43.0 | 83.6 / 51.8 | 32.6 / 47.4 | 20 (project), not met |
-| table against the 5 ps path deck at the trained code, rise / fall (ps) | -1.07 / -0.71 | 1.59 / 1.99 | 0.69 / 0.74 | 3 either way (project) |
+| table against the 5 ps path deck at the trained code, rise / fall (ps) | -1.14 / -0.93 | 1.59 / 1.99 | 0.64 / 0.77 | 3 either way (project) |
 | slicer aperture, rise / fall slicer (ps) | 56.9 / 63.5 | 71.7 / 81.7 | 47.8 / 52.2 | |
 | slicer resolve, 20 mV either side of VREF (ps) | 284 | 390 | 211 | at most 625 (500 project) |
 | gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1027 / 1105 | 835 / 1206 | 1157 / 1041 | at least 600 (project) |
@@ -172,8 +174,8 @@ middle. The delay-line rows cover all 128 codes of both bands.
 | rx_rst release after the longest strobe path, full / half speed (ps) | 3712 / 9562 | 1893 / 6779 | 4876 / 11350 | at least 0 (project) |
 | slowest slicer decision to the deser4 edge (ps) | 338 | 234 | 407 | at least 100 (project) |
 | DQ pin (fF) / DQ path, pad to slicer input behind the driver and channel, middle of the PRBS7 edges (ps) | 447 / 85.9 | 451 / 100.8 | 447 / 68.5 | |
-| model parameters against the committed typical set (%) | 0.00 | | | at most 5 (project) |
-| training on the model, full / half speed (word clocks) | 25,205 / 25,205 | 25,637 / 25,637 | 26,237 / 26,237 | at most 50,000 |
+| model parameters against the committed typical set: timing entries (ps) / driver entries (%) / other arrays (%) | 0.00 / 0.00 / 0.00 | | | at most 10 / 5 / 5 (project) |
+| training on the model, full / half speed (word clocks) | 27,509 / 27,509 | 27,941 / 27,941 | 28,798 / 28,541 | at most 50,000 |
 
 The driver bench (`benches/driver.py`) runs the leg sweep and code search at
 every corner with each supply at both ends and both temperature ends. The
@@ -188,9 +190,8 @@ committed typical set, with VREF's step scaled to the corner's VDDQ because
 the ladder divides VDDQ. The impedances are read from the leg tables at
 VDDQ/2 at the codes that the logic found, so these figures come from the
 model on schematic leg tables. They were printed by `signoff sim
-signoff/souva.toml driver --corner X` at each corner on commit d19c551 (run
-folders `/work/runs/h_fault/clean_sim_typical`, `clean_sim_slow` and
-`clean_sim_fast`).
+signoff/souva.toml driver --corner X`, run by hand at each corner on commit
+d19c551.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
@@ -201,8 +202,8 @@ folders `/work/runs/h_fault/clean_sim_typical`, `clean_sim_slow` and
 With `fault_circuit_model` applied to a copy of the same commit, the runs
 give one such step at every corner, the pull-up's from code 63 to code 64
 (40.2 to 55.6 ohm at typical), while calibration on the faulted model still
-reaches 49.4 to 50.8 ohm (run folders `/work/runs/h_fault/fault_sim_typical`,
-`fault_sim_slow` and `fault_sim_fast`).
+reaches 49.4 to 50.8 ohm (the same command on the faulted copy at each
+corner).
 
 The channel is described in `doc/channel.rst` (3.27 dB at 800 MHz over 15 cm
 of coupled microstrip, -19.9 % far-end crosstalk), and the crossed corners in
@@ -217,26 +218,29 @@ two slices of logic on two model slices at the committed typical parameters.
 The training case runs first and prints the codes it found; latency_75,
 prbs_errors, gate_parity, divider_states and byte_lines load those codes
 through the registers instead of training the lane again, and latency_75 and
-prbs_errors then train slice B once more for what they check.
+prbs_errors then train slice B once more for what they check. The checks
+passed are those of the CI run named under Results, with 0 failures in 11
+cases.
 
-| Case | What it checks |
-|---|---|
-| training | slice A calibrates alone, then both slices train at full speed to error-free whole words, words both ways, user words after a VREF jump held back for the VREF wait, sampling point near the middle of the eye, trained VREF within one code of the middle of the codes that pass |
-| zq_open | an open bench resistor ends calibration in its time-out and error code, the previous codes kept |
-| calibrate_only | a training start with MODE bit 2 set calibrates the driver alone, within one code of the training case's, and keeps the receiver's codes |
-| latency_75 | 75 bits of extra receive latency give whole words |
-| reset_vref | user words asked for straight after a reset in the middle of the VREF sweep are held back for the VREF wait, and calibration then reaches a clean start's codes |
-| prbs_errors | seven flipped bits are counted exactly |
-| registers | register write, read and override reach the slice ports |
-| gate_parity | gate openings on odd and even word-clock counts give whole words |
-| divider_states | two slices whose dividers start apart divide in phase after one reset |
-| byte_lines | in four user bursts from A to B, every bit that slice B receives on lines 0 to 2 and 4 to 7 after a burst's first byte is the PRBS7 that slice A sent on that line, at one offset for all seven lines |
+| Case | What it checks | Checks passed |
+|---|---|---|
+| training | slice A calibrates alone, then both slices train at full speed to error-free whole words, words both ways, user words after a VREF jump held back for the VREF wait, sampling point near the middle of the eye, trained VREF within one code of the middle of the codes that pass | 15 of 15 |
+| burst_lengths | slice B trains at BURST_WORDS 2 and then 15, each followed by error-free user words in bursts of that length, while training bursts keep their own lengths | 8 of 8 |
+| zq_open | an open bench resistor ends calibration in its time-out and error code, the previous codes kept | 6 of 6 |
+| calibrate_only | a training start with MODE bit 2 set calibrates the driver alone, within one code of the training case's, and keeps the receiver's codes | 7 of 7 |
+| latency_75 | 75 bits of extra receive latency give whole words | 4 of 4 |
+| reset_vref | user words asked for straight after a reset in the middle of the VREF sweep are held back for the VREF wait, and calibration then reaches a clean start's codes | 5 of 5 |
+| prbs_errors | seven flipped bits are counted exactly | 3 of 3 |
+| registers | register write, read and override reach the slice ports | 27 of 27 |
+| gate_parity | gate openings on odd and even word-clock counts give whole words | 8 of 8 |
+| divider_states | two slices whose dividers start apart divide in phase after one reset | 3 of 3 |
+| byte_lines | in four user bursts from A to B, every bit that slice B receives on lines 0 to 2 and 4 to 7 after a burst's first byte is the PRBS7 that slice A sent on that line, at one offset for all seven lines | 13 of 13 |
+| reset | no output of either logic top is unknown from one word clock into reset through a user transfer after it; the run's assertion errors are counted apart (row reset_assertions, 0) | 1 of 1 |
 
 The logic bench's Icarus CPU time was measured with the trees of c9ad89b and
 of the byte-wide model run side by side on one machine, together with a third
 tree that has the byte-wide model but the lane testbench's earlier generator
-of the neighbour lines. They took 270.3, 264.8 and 337.0 CPU seconds (run
-folders `/work/runs/h_model/cpu_base`, `cpu_byte` and `cpu_mixed`), so the
+of the neighbour lines. They took 270.3, 264.8 and 337.0 CPU seconds, so the
 byte-wide tree takes 0.98 times the time of c9ad89b. The model alone costs
 1.25 times as much, and the testbench now takes each neighbour's byte from one
 stored period of its PRBS7 instead of stepping the register bit by bit, which
@@ -245,6 +249,13 @@ clocks as at c9ad89b (pu 43, pd 54, VREF 7, delay 57, latency 4, 27,509 word
 clocks at full and at half speed), and every case but byte_lines prints the
 same lines.
 
+Training bursts have lengths of their own. The eye scan's are ten words, so
+that each delay code is judged on a whole PRBS7 period, and the lock's and
+the check's are eight, because they restart at the seed and a longer burst
+repeats the lock marker. BURST_WORDS (2 to 15, 8 after reset) sets the length
+of user bursts only, and the trainer's phase limits follow from the training
+bursts.
+
 A reset run in Icarus counts the outputs of the logic top that are unknown
 after reset, and the assertion errors of the logic and the model in that run.
 The logic synthesises with Yosys (`make synth`, about 5,250 cells).
@@ -252,10 +263,11 @@ The logic synthesises with Yosys (`make synth`, about 5,250 cells).
 ### Rows judged in CI
 
 Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
-of commit b94f81f on a clean clone printed it (its own table, worst figure
-over the corners, schematic). Every row that is not met stands in
-`signoff/pending`, and the faults `fault_circuit_model` and `fault_logic`
-were caught (2 of 2). The run's last line was:
+of commit 04c7d0d on a clean clone printed it (its own table, worst figure
+over the corners, schematic). The spec check passed 44 of 55 rows, every row
+that is not met stands in `signoff/pending`, and the faults
+`fault_circuit_model` and `fault_logic` were caught (2 of 2). The run's last
+line was:
 
 ```
 SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -271,8 +283,8 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | PRBS7 bits compared at 0.8 Gb/s | at least 127 |  | bits |  |  |  | not measured |
 | eye height at the receiver pad, neighbours switching | at least 60 | 135.39 | mV | fast | 135.39 | 137.87 | met on the schematic |
 | eye width at the receiver pad, neighbours switching | at least 0.5 | 0.656 | UI | slow | 0.656 | 0.781 | met on the schematic |
-| energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.308 | pJ/bit | typical | 4.308 | 4.308 | met on the schematic |
-| model eye height against the transistor lane | at most 20 | 1.49 | % | fast | 0.95 | 1.49 | met on the schematic |
+| energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.304 | pJ/bit | typical | 4.304 | 4.304 | met on the schematic |
+| model eye height against the transistor lane | at most 20 | 1.49 | % | fast | 0.93 | 1.49 | met on the schematic |
 | model eye width against the transistor lane | at most 20 | 8 | % | fast | 0 | 8 | met on the schematic |
 | pull-up impedance at VDDQ/2 after calibration | at least 44, at most 56 | 50.54 | ohm | fast | 49.81 | 50.54 | met on the schematic |
 | pull-down impedance at VDDQ/2 after calibration | at least 44, at most 56 | 50.8 | ohm | fast | 49.99 | 50.8 | met on the schematic |
@@ -283,18 +295,21 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | DQS delay range, half-speed band | at least 1400 | 1477.4 | ps | fast | 1477.4 | 3879.7 | met on the schematic |
 | both slicers resolve 20 mV either side of VREF, from the strobe edge | at most 625 | 389.7 | ps | slow | 210.8 | 389.7 | met on the schematic |
 | receiver offset after VREF training, worse slicer | at most 20 |  | mV |  |  |  | not measured |
-| training at 1.6 Gb/s, on the model | at most 50000 | 26237 | word clocks | fast | 25205 | 26237 | met on the schematic |
-| training at 0.8 Gb/s, on the model | at most 50000 | 26237 | word clocks | fast | 25205 | 26237 | met on the schematic |
+| training at 1.6 Gb/s, on the model | at most 50000 | 28798 | word clocks | fast | 27509 | 28798 | met on the schematic |
+| training at 0.8 Gb/s, on the model | at most 50000 | 28541 | word clocks | fast | 27509 | 28541 | met on the schematic |
 | idle exit to the first correct word, worse speed, on the model | at most 32 |  | word clocks |  |  |  | not measured |
 | trained codes changed by idle entry and exit, on the model | at most 0 |  | codes |  |  |  | not measured |
 | estimated eye width at 1e-12 with 5 ps rms random jitter, on the model | at least 0.3 |  | UI |  |  |  | not measured (stretch) |
 | failed checks of the logic bench closed around the model | at most 0 | 0 | checks | typical | 0 | 0 | met |
-| logic bench cases run to the end | at least 6 | 9 | cases | typical | 9 | 9 | met |
+| logic bench cases run to the end | at least 6 | 11 | cases | typical | 11 | 11 | met |
 | logic outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
 | worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | router violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| largest difference between the model's fresh parameters and the committed typical set | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
+| largest difference of any timing entry (strobe and gate tables, DQ delay, launch, resolve) between the model's fresh parameters and the committed typical set | at most 10 | 0 | ps | typical | 0 | 0 | met on the schematic |
+| largest difference of a driver table entry from the committed typical set, in percent of that entry (1 nA at least) | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
+| assertion errors of the logic and the model in the reset run in Icarus | at most 0 | 0 | errors | typical | 0 | 0 | met |
+| largest difference of the model's other fresh parameters (step responses, receiver levels) from the committed typical set, in percent of each array's largest entry | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | gate opening after the start of the last two strobe periods before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 835.4 | ps | slow | 835.4 | 1156.5 | met on the schematic |
 | gate opening before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 1040.6 | ps | fast | 1040.6 | 1206.2 | met on the schematic |
 | gate opening after the start of the last two strobe periods before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2028.8 | ps | slow | 2028.8 | 2375.9 | met on the schematic |
@@ -305,12 +320,15 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | time from the slowest slicer decision to the deser4 edge that captures it | at least 100 | 233.9 | ps | slow | 233.9 | 406.5 | met on the schematic |
 | rx_div's reset after the gate closes, less the longest strobe path at code 127, full speed | at least 0 | 1892.8 | ps | slow | 1892.8 | 4876.3 | met on the schematic |
 | rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6779.1 | ps | slow | 6779.1 | 11350 | met on the schematic |
-| trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 21.6 | ps | typical | 16.5 | 21.6 | missed on the schematic |
-| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.68 | ps | slow | 0.42 | 4.68 | met on the schematic |
-| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 1.99 | ps | slow | 0.74 | 1.99 | met on the schematic |
-| largest difference between the driver's fresh leg tables, the model's driver, and the committed typical set | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
+| trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 20.8 | ps | fast | 11.3 | 20.8 | missed on the schematic |
+| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.68 | ps | slow | 0.18 | 4.68 | met on the schematic |
+| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 1.99 | ps | slow | 0.77 | 1.99 | met on the schematic |
+| largest difference between the driver's fresh leg tables, the model's driver, and the committed typical set, in percent of each entry (1 nA at least) | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | code range left beyond the codes nearest 50 ohm, worse side, at crossed supplies and both temperature ends | at least 10 | 11.81 | % | slow temp=-40 vdd=1.14 vddq=0.42 | 11.81 | 45.67 | met on the schematic |
 | largest code step next to the code nearest 50 ohm, as a share of 50 ohm, worse side | at most 2 | 1.971 | % | fast temp=-40 vdd=1.26 vddq=0.38 | 1.172 | 1.971 | met on the schematic |
+| model's pull-up at VDDQ/2 from the fresh leg tables, at the code that the logic calibrates on the model | at least 44, at most 56 | 50.54 | ohm | fast | 49.81 | 50.54 | met on the schematic |
+| model's pull-down at VDDQ/2 from the fresh leg tables, at the code that the logic calibrates on the model | at least 44, at most 56 | 50.8 | ohm | fast | 49.99 | 50.8 | met on the schematic |
+| code steps of the model's summed legs that do not lower the impedance at VDDQ/2, worse side | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | DQS receiver duty-cycle error at 800 MHz, each supply end against the other and both temperature ends | at most 20 | 3.7653 | ps | slow temp=-40 vdd=1.14 vddq=0.42 | 0.17831 | 3.7653 | met on the schematic |
 | VREF peak to peak at the preamplifier input over one PRBS7 period of 200 mV at 1.6 Gb/s on the pad, code 8 | at most 2 | 1.6296 | mV | fast | 1.0555 | 1.6296 | met on the schematic |
 
@@ -322,33 +340,42 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 |---|---|
 | strobe rise against fall | 83.6 ps at slow, full band, code 127, and 51.8 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
 | first strobe pulse at slow | at slow, full band, code 127, the first strobe pulse after a pause narrows from about 580 ps at the gated strobe to 280 ps at the line's last loaded stage (path deck, schematic), so the line is close to swallowing it |
-| training budget | 25,205 word clocks at typical with the eye scan's two bursts a point, against about 28,200 planned and 50,000 allowed |
-| CI cost | 344 CPU minutes and 51 minutes on 8 cores for the whole of `.ci/run` (b94f81f), against the aim of 30 minutes; the machine's speed moves by a third between runs, so the benches are compared side by side below |
+| sampling point | one delay code serves both slicers, so the strobe path's rise against fall (18 to 37 ps at the trained codes) puts the fall slicer 20.8 ps early at fast, after three attempts (`doc/failures.rst`) |
+| training budget | 27,509 word clocks at typical and 28,798 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
+| CI cost | 147 CPU minutes and 22 minutes on 8 cores for the whole of `.ci/run` (04c7d0d), inside the aim of 30 minutes in that run; the machine's speed moves by a third between runs, so the benches are compared side by side below |
 
 ### CPU minutes
 
-Each bench's own count of its CPU time and its simulators' (`cpu_minutes`),
-from runs of the bench at typical on this commit's tree and on commit
-2650491's, started together on one machine and run side by side (with the
-slow and fast benches of this tree beside them), against the ratios planned
-for the verification.
+Each bench's own count of its CPU time and its simulators' (`cpu_minutes`,
+and the Icarus CPU time for the logic bench), from runs of the bench at
+typical on this tree and on commit 2650491's, started together on one machine
+and run side by side, against the ratios planned for the verification. The
+blocks and lane benches ran on the tree of a656683, whose blocks and
+transistor decks are this commit's, and the logic bench on this commit's
+tree.
 
 | Bench (typical) | 2650491 | this tree | ratio | planned ratio |
 |---|---|---|---|---|
-| blocks | 40.6 | 60.3 | 1.48 | 1.09 (78 to 85 over three corners) |
-| lane | 34.8 | 47.6 | 1.37 | 1.27 (71 to 90, finer time step) |
-| logic (no corner, Icarus) | 9.0 | 9.1 | 1.01 | 2.0 (5 to 10, planned with the byte-wide model) |
+| blocks (CPU minutes) | 18.87 | 28.83 | 1.53 | 1.09 (78 to 85 over three corners) |
+| lane (CPU minutes) | 16.98 | 24.61 | 1.45 | 1.27 (71 to 90, finer time step) |
+| logic (no corner, Icarus CPU seconds) | 172.7 | 261.1 | 1.51 | 2.0 (5 to 10, with the byte-wide model) |
 
-The blocks bench is 1.36 times its planned ratio. The lane-driven path
+The blocks bench is 1.40 times its planned ratio. The lane-driven path
 decks (slice A's predrivers and drivers, the channel and slice B's whole
 receive half, about 1,000 transistors against 570) take 2.5 times the old
-ideal-ramp decks (292 and 425 CPU seconds at typical against 107 and 186),
-the 5 ps path deck at the trained code adds about 250, and the receiver's
-threshold and aperture runs about 130 and 200. The lane bench carries the
-same characterisation of the full band and runs its transistor deck at 10 ps
-instead of 25 ps, 36 % more for that deck. The short `vref_ripple` bench is
-new (about 1.5 CPU minutes a corner). The table's figures are from the tree of 728cf26. Since then the path deck carries PRBS7 on DQ, and its full-band run took 827 CPU seconds over the three corners against 800 for the deck before (hand runs side by side on one machine, 1.03). The whole of `.ci/run` (b94f81f)
-took 344 CPU minutes (`/usr/bin/time`, 20,484 s user and 172 s system) and 51 minutes, with 390 unit tests beside the sign-off run. In that run the blocks bench took 56.6, 55.6 and 56.1 CPU minutes at typical, slow and fast, the lane bench 48.3, 46.0 and 47.4, and the logic bench 7.3 (Icarus alone, and again under `fault_logic`). The logic bench waited for simulator slots behind the ngspice decks and ended after 26 minutes, inside its 60.
+ideal-ramp decks, the 5 ps path deck at the trained code adds about 250 CPU
+seconds, and the receiver's threshold and aperture runs about 130 and 200
+(hand runs of 728cf26). The lane bench carries the same characterisation of
+the full band, runs its transistor deck at 10 ps instead of 25 ps, and
+trains on eye-scan bursts of ten words instead of eight. The logic bench has
+two cases more (burst_lengths trains slice B twice), and the byte-wide model
+costs no more than the model of three lines (Logic, above).
+
+The whole of `.ci/run` on a clean clone of 04c7d0d took 147 CPU minutes
+(`/usr/bin/time`, 8,786 s user and 32 s system) and 22 minutes, with 427
+unit tests beside the sign-off run. In that run the blocks bench took 23.2,
+23.0 and 23.7 CPU minutes at typical, slow and fast, the lane bench 20.5,
+19.5 and 20.0, and the logic bench 217 Icarus CPU seconds.
 
 ## Running
 
