@@ -7,7 +7,7 @@ transistor lane and its bench scripts, and a fourth the trained lane. Each
 finding below was worked as a concrete case. The table gives the failing
 case, its severity, the fix in the design and the test or run that covers
 it. The figures of findings 1 to 12 were worked out by hand from the plan,
-and those of findings 13 to 35 come from runs of the logic on the model and
+and those of findings 13 to 36 come from runs of the logic on the model and
 schematic runs of the lane. Where
 the part is not built yet, the row names the key of ``signoff/pending``
 that holds it.
@@ -367,8 +367,9 @@ schematic runs named in each row.
      - The lane compares at the locked latency and prints the slip, the
        best offset's distance from it.
      - ``test_evaluate_compares_at_the_locked_latency``; rows ``prbs_errors``
-       at every corner. The hand runs of commit c9ad89b lock 4, 3 and 5 bits
-       (typical, slow, fast), and the transistors' best offset is the same.
+       at every corner. The hand runs of commit c9ad89b (schematic) lock 4,
+       3 and 5 bits (typical, slow, fast), and the transistors' best offset
+       is the same.
    * - 30
      - The parameter drift row held each array to its largest entry, so 5 %
        of the strobe table was 150 to 200 ps.
@@ -442,3 +443,15 @@ schematic runs named in each row.
      - Rows ``model_zq_pullup`` and ``model_zq_pulldown`` (44 to 56 ohm)
        and ``model_nonmonotonic`` (0), which the slip fails at every corner
        with one step. Known answers in ``tests/test_driver.py``.
+   * - 36
+     - When the eye scan ended, the slice's VREF and delay codes went back to
+       the registers' old ones for one word clock (VREF 8 and delay 0 after
+       reset), because the scan's active output fell before the registers
+       took its codes.
+     - moderate
+     - The eye scan's active output falls a word clock after done.
+     - An assertion in ``souva_top`` that the slice's codes equal the
+       registers' after the hand-over, counted by the logic bench and the
+       training runs (``assertion_errors``). On the old eye scan it fires
+       twice in a training run at the lane's fast parameters, and training
+       takes 257 word clocks more.

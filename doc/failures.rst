@@ -615,8 +615,21 @@ User bursts on a settling ladder
    Only the trainer and the eye scan waited for vref_ready, so a user burst
    asked for after a VREF jump started 4 word clocks after the code reached
    the slice, and one after a reset as soon as the preamplifier was awake.
-   rx_burst now takes no burst while VREF settles. The training's word clocks
-   are unchanged, because every training burst already waited.
+   rx_burst now takes no burst while VREF settles. Training at typical and
+   slow took the same word clocks, because every training burst already
+   waited; at fast it took 257 more (next entry).
+
+VREF and delay codes thrown back after the eye scan
+   The eye scan lowered its active output in the same word clock as done, one
+   before the registers took the codes it found, so for one word clock the
+   slice's VREF and delay codes went back to the registers' old ones (VREF 8
+   after reset, delay 0). At fast, where VREF trains to 6, that was a VREF
+   jump of two codes, and once user and training bursts waited for VREF the
+   lock waited 257 word clocks more (28,798 against 28,541, training on the
+   model at the lane's fast parameters). active now falls a word clock after
+   done, and souva_top asserts that the slice's codes equal the registers'
+   the word clock after the scan hands them over (two assertion errors at
+   fast on the old eye scan, none on the new).
 
 Reset run's assertion errors counted nowhere
    The runner parsed the ERROR lines of the reset run but added them to no

@@ -149,7 +149,10 @@ module eyescan #(
                 failure <= 2'd0;
                 state <= IDLE;
             end else case (state)
+                // active falls a wclk after done, once the registers hold the codes found, so
+                // that the slice's VREF and delay codes never go back to the old ones between
                 IDLE: begin
+                    active <= 1'b0;
                     if (start) begin
                         active <= 1'b1;
                         failure <= '0;
@@ -304,7 +307,6 @@ module eyescan #(
                 end
 
                 FINISH: begin
-                    active <= 1'b0;
                     done <= 1'b1;
                     state <= IDLE;
                 end

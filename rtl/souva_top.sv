@@ -253,6 +253,19 @@ module souva_top (
         end
     end
 
+    // the slice's codes go straight from the eye scan's to the registers' when the scan ends
+    logic handed;
+
+    always @(posedge wclk) begin
+        handed <= !rst && eye_done && eye_failure == 2'd0;
+        if (!rst && handed) begin
+            assert (vref_code == reg_vref) else $error("souva_top: VREF code %0d after the eye scan, %0d found",
+                                                       vref_code, reg_vref);
+            assert (dly_units == (128'd1 << reg_dly) - 128'd1)
+                else $error("souva_top: delay units %h after the eye scan, code %0d found", dly_units, reg_dly);
+        end
+    end
+
     always @(posedge wclk) begin
         if (!rst) begin
             assert (!(tx_en && gate_en)) else $error("souva_top: driving while the gate is open");
