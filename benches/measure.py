@@ -84,6 +84,26 @@ def sample_bytes(time, rxd, rclk, level, skew, after=None):
     return words
 
 
+def streams(sent, received):
+    sent = np.asarray(sent, dtype=np.int8)
+    received = np.asarray(received, dtype=np.int8)
+    if sent.size == 0 or received.size == 0:
+        raise ValueError("nothing to compare")
+    return sent, received
+
+
+def errors_at(sent, received, offset, guard=0):
+    """(errors, compared) with received[i] taken as sent[i + offset], guard bits left out at
+    each end of the overlap; None where the overlap holds less than half the received stream."""
+    lo = max(0, offset)
+    hi = min(sent.size, offset + received.size)
+    if hi - lo - 2 * guard < max(1, received.size // 2):
+        return None
+    a = sent[lo + guard:hi - guard]
+    b = received[lo - offset + guard:hi - offset - guard]
+    return int(np.count_nonzero(a != b)), int(a.size)
+
+
 def compare(sent, received, guard=0):
     """Errors of received against sent at the best alignment.
 
@@ -92,21 +112,14 @@ def compare(sent, received, guard=0):
     half the received stream is tried and the one with the fewest errors is
     kept. guard bits at each end of the overlap are not compared. Returns
     (errors, compared, offset)."""
-    sent = np.asarray(sent, dtype=np.int8)
-    received = np.asarray(received, dtype=np.int8)
-    if sent.size == 0 or received.size == 0:
-        raise ValueError("nothing to compare")
+    sent, received = streams(sent, received)
     best = None
     for offset in range(-received.size + 1, sent.size):
-        lo = max(0, offset)
-        hi = min(sent.size, offset + received.size)
-        if hi - lo - 2 * guard < max(1, received.size // 2):
+        found = errors_at(sent, received, offset, guard)
+        if found is None:
             continue
-        a = sent[lo + guard:hi - guard]
-        b = received[lo - offset + guard:hi - offset - guard]
-        errors = int(np.count_nonzero(a != b))
-        if best is None or errors < best[0] or (errors == best[0] and a.size > best[1]):
-            best = (errors, int(a.size), offset)
+        if best is None or found[0] < best[0] or (found[0] == best[0] and found[1] > best[1]):
+            best = (*found, offset)
     if best is None:
         raise ValueError("streams too short to align")
     return best
@@ -117,15 +130,11 @@ def compare_at(sent, received, offset):
 
     The alignment is the one that the logic locked, so a slip counts as errors. The
     overlap must hold at least half the received stream. Returns (errors, compared)."""
-    sent = np.asarray(sent, dtype=np.int8)
-    received = np.asarray(received, dtype=np.int8)
-    if sent.size == 0 or received.size == 0:
-        raise ValueError("nothing to compare")
-    lo = max(0, offset)
-    hi = min(sent.size, offset + received.size)
-    if hi - lo < max(1, received.size // 2):
-        raise ValueError(f"at offset {offset} only {max(hi - lo, 0)} of {received.size} bits overlap the sent stream")
-    return int(np.count_nonzero(sent[lo:hi] != received[lo - offset:hi - offset])), hi - lo
+    sent, received = streams(sent, received)
+    found = errors_at(sent, received, offset)
+    if found is None:
+        raise ValueError(f"at offset {offset} less than half of {received.size} bits overlap the sent stream")
+    return found
 
 
 def eye(time, voltage, bits, t_first, ui, threshold, phases=64, margin=1):
