@@ -75,7 +75,7 @@ the bench resistor, and its codes drive every line.
 ## Results
 
 The figures below come from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit 04c7d0d on 2026-12-21, whose
+`bash .ci/run` on a clean clone of commit 926c838 on 2026-12-21, whose
 `signoff run signoff/souva.toml` runs each command bench once a corner. The
 hand runs of the lane and blocks benches named below gave the same figures.
 
@@ -144,7 +144,7 @@ and the final PRBS check. The word clocks count slice B's training.
 | dly_units (thermometer count) | 57 | 14 | 91 |
 | receive latency locked (bits) | 4 | 3 | 5 |
 | gate word / gate_delay (logic constants) | 2 / 3 | 2 / 3 | 2 / 3 |
-| training (word clocks) | 27,509 | 27,941 | 28,798 |
+| training (word clocks) | 27,509 | 27,941 | 28,541 |
 
 ### Blocks
 
@@ -175,7 +175,7 @@ middle. The delay-line rows cover all 128 codes of both bands.
 | slowest slicer decision to the deser4 edge (ps) | 338 | 234 | 407 | at least 100 (project) |
 | DQ pin (fF) / DQ path, pad to slicer input behind the driver and channel, middle of the PRBS7 edges (ps) | 447 / 85.9 | 451 / 100.8 | 447 / 68.5 | |
 | model parameters against the committed typical set: timing entries (ps) / driver entries (%) / other arrays (%) | 0.00 / 0.00 / 0.00 | | | at most 10 / 5 / 5 (project) |
-| training on the model, full / half speed (word clocks) | 27,509 / 27,509 | 27,941 / 27,941 | 28,798 / 28,541 | at most 50,000 |
+| training on the model, full / half speed (word clocks) | 27,509 / 27,509 | 27,941 / 27,941 | 28,541 / 28,541 | at most 50,000 |
 
 The driver bench (`benches/driver.py`) runs the leg sweep and code search at
 every corner with each supply at both ends and both temperature ends. The
@@ -263,7 +263,7 @@ The logic synthesises with Yosys (`make synth`, about 5,250 cells).
 ### Rows judged in CI
 
 Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
-of commit 04c7d0d on a clean clone printed it (its own table, worst figure
+of commit 926c838 on a clean clone printed it (its own table, worst figure
 over the corners, schematic). The spec check passed 44 of 55 rows, every row
 that is not met stands in `signoff/pending`, and the faults
 `fault_circuit_model` and `fault_logic` were caught (2 of 2). The run's last
@@ -295,7 +295,7 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | DQS delay range, half-speed band | at least 1400 | 1477.4 | ps | fast | 1477.4 | 3879.7 | met on the schematic |
 | both slicers resolve 20 mV either side of VREF, from the strobe edge | at most 625 | 389.7 | ps | slow | 210.8 | 389.7 | met on the schematic |
 | receiver offset after VREF training, worse slicer | at most 20 |  | mV |  |  |  | not measured |
-| training at 1.6 Gb/s, on the model | at most 50000 | 28798 | word clocks | fast | 27509 | 28798 | met on the schematic |
+| training at 1.6 Gb/s, on the model | at most 50000 | 28541 | word clocks | fast | 27509 | 28541 | met on the schematic |
 | training at 0.8 Gb/s, on the model | at most 50000 | 28541 | word clocks | fast | 27509 | 28541 | met on the schematic |
 | idle exit to the first correct word, worse speed, on the model | at most 32 |  | word clocks |  |  |  | not measured |
 | trained codes changed by idle entry and exit, on the model | at most 0 |  | codes |  |  |  | not measured |
@@ -341,8 +341,8 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | strobe rise against fall | 83.6 ps at slow, full band, code 127, and 51.8 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
 | first strobe pulse at slow | at slow, full band, code 127, the first strobe pulse after a pause narrows from about 580 ps at the gated strobe to 280 ps at the line's last loaded stage (path deck, schematic), so the line is close to swallowing it |
 | sampling point | one delay code serves both slicers, so the strobe path's rise against fall (18 to 37 ps at the trained codes) puts the fall slicer 20.8 ps early at fast, after three attempts (`doc/failures.rst`) |
-| training budget | 27,509 word clocks at typical and 28,798 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
-| CI cost | 147 CPU minutes and 22 minutes on 8 cores for the whole of `.ci/run` (04c7d0d), inside the aim of 30 minutes in that run; the machine's speed moves by a third between runs, so the benches are compared side by side below |
+| training budget | 27,509 word clocks at typical and 28,541 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
+| CI cost | 179 CPU minutes and 26 minutes on 8 cores for the whole of `.ci/run` (926c838), inside the aim of 30 minutes in that run; the machine's speed moves by a third between runs, so the benches are compared side by side below |
 
 ### CPU minutes
 
@@ -351,8 +351,9 @@ and the Icarus CPU time for the logic bench), from runs of the bench at
 typical on this tree and on commit 2650491's, started together on one machine
 and run side by side, against the ratios planned for the verification. The
 blocks and lane benches ran on the tree of a656683, whose blocks and
-transistor decks are this commit's, and the logic bench on this commit's
-tree.
+transistor decks are this commit's, and the logic bench on the tree of
+c67c978, whose logic differs from this commit's only in the eye scan's
+hand-over of its codes.
 
 | Bench (typical) | 2650491 | this tree | ratio | planned ratio |
 |---|---|---|---|---|
@@ -371,11 +372,13 @@ trains on eye-scan bursts of ten words instead of eight. The logic bench has
 two cases more (burst_lengths trains slice B twice), and the byte-wide model
 costs no more than the model of three lines (Logic, above).
 
-The whole of `.ci/run` on a clean clone of 04c7d0d took 147 CPU minutes
-(`/usr/bin/time`, 8,786 s user and 32 s system) and 22 minutes, with 427
-unit tests beside the sign-off run. In that run the blocks bench took 23.2,
-23.0 and 23.7 CPU minutes at typical, slow and fast, the lane bench 20.5,
-19.5 and 20.0, and the logic bench 217 Icarus CPU seconds.
+The whole of `.ci/run` on a clean clone of 926c838 took 179 CPU minutes
+(`/usr/bin/time`, 10,678 s user and 44 s system) and 26 minutes, with 427
+unit tests beside the sign-off run. In that run the blocks bench took 28.6,
+29.1 and 29.6 CPU minutes at typical, slow and fast, the lane bench 23.6,
+23.0 and 23.9, and the logic bench 266 Icarus CPU seconds. The run of
+04c7d0d an hour earlier, with the same benches but for the eye scan's
+hand-over, took 147 CPU minutes and 22 minutes.
 
 ## Running
 
