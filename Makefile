@@ -1,10 +1,12 @@
 PYTHON ?= python3
 CORNER ?= typical
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all lane blocks logic synth unit pending signoff test crossed typical-params channel steps clean
+.PHONY: all lane blocks logic synth unit pending layout layout-png signoff test crossed typical-params channel steps clean
 
 all: test
 
@@ -30,7 +32,16 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff:
+# the drawn receiver front end, rebuilt every time since the sign-off runs read it
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/rxfe.py -rd out=build/layout/rxfe.gds
+
+layout-png:
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/rxfe.py -rd out=build/layout/rxfe.gds -rd png=doc/rxfe_layout.png
+
+signoff: layout
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
 # the unit tests run beside the sign-off run, which needs nothing from them

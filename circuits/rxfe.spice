@@ -63,13 +63,4 @@ xfall pre_p pre_n clk_r fall_p fall_n vdd vss rxfe_slicer
 xlatch_r rise_p rise_n q_r vdd vss rxfe_latch
 xlatch_f fall_p fall_n q_f vdd vss rxfe_latch
 
-* wire loads
-cw_inp inp vss 5f
-cw_vref vref vss 3f
-cw_pre_p pre_p vss 5f
-cw_pre_n pre_n vss 5f
-cw_clk_r clk_r vss 3f
-cw_clk_f clk_f vss 3f
-cw_q_r q_r vss 2f
-cw_q_f q_f vss 2f
 .ends rxfe
