@@ -1,3 +1,4 @@
+import os
 import sys
 
 import klayout.db as db
@@ -7,7 +8,7 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (
           "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "nwell": (31, 0)}
 METAL = {1: "m1", 2: "m2", 3: "m3", 4: "m4"}
 VIA = {1: "v1", 2: "v2", 3: "v3"}
-TRACK = 0.3
+TRACK = 0.2
 PITCH = 0.55
 GAP = 0.9
 
@@ -70,14 +71,13 @@ def label(cell, net, level, x, y):
     cell.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
 
 
-def tap(cell, kind, x0, x1, y, rail_vias=True):
-    """A 1 um tie strip with its Metal2 rail along the middle."""
+def tap(cell, kind, x0, x1, y):
+    """A tie strip 1 um high (NBL.a for the ntap's buried layer), with its Metal2 rail along the middle."""
     pcell(cell, kind, x0, y - 0.5, w=f"{x1 - x0:g}u", l="1u")
     hwire(cell, 2, y, x0 + 0.25, x1 - 0.25)
-    if rail_vias:
-        steps = int((x1 - x0 - 1.0) / 1.5)
-        for n in range(steps + 1):
-            via(cell, x0 + 0.5 + n * (x1 - x0 - 1.0) / max(steps, 1), y, 1, 2)
+    steps = int((x1 - x0 - 1.0) / 1.5)
+    for n in range(steps + 1):
+        via(cell, x0 + 0.5 + n * (x1 - x0 - 1.0) / max(steps, 1), y, 1, 2)
 
 
 class Device:
@@ -99,8 +99,8 @@ class Device:
 
 
 class Row:
-    """Transistors on one baseline. Sources and drains are strapped down to Metal2 tracks below the row,
-    gates up to tracks above it; each track holds one net."""
+    """Transistors on one baseline. Sources and drains are strapped down to Metal2 tracks below the row
+    and gates up to tracks above it. Nets named together share a track, so their spans must not overlap."""
 
     def __init__(self, cell, y, height, below, above, x=1.0):
         self.cell, self.y, self.height = cell, y, height
@@ -155,6 +155,8 @@ class Row:
         spans = {}
         for (net, side), places in self.points.items():
             y, x0, x1 = self.track(net, side), min(places) - 0.2, max(places) + 0.2
+            if x1 - x0 < 0.8:
+                x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
             for other, left, right in spans.get(y, []):
                 if x0 < right + 0.25 and left < x1 + 0.25:
                     sys.stderr.write(f"rxfe.py: {net} and {other} overlap on their shared track at y={y:.3f} um\n")
@@ -261,6 +263,7 @@ def main():
     nmos.device("nmos", 0.5, 0.13, 1, ["vss", "en_b"], "en")
 
     # enable pmos, bias diode and the preamplifier tail
+    # the diode keeps its one 2 um finger beside the tail at the tail's length, since 55 um does not split into 2 um fingers
     tail = Row(top, Y_LOW, 5.5, ["vdd", "tail", "en_b", "bias"], ["bias", "en"], x=-6.45)
     tail.device("pmos", 1.0, 0.13, 1, ["vdd", "en_b"], "en")
     tail.device("pmos", 2.0, 0.5, 1, ["vdd", "bias"], "bias")
@@ -290,10 +293,8 @@ def main():
     y_low, y_high = Y_RES - 0.28, Y_RES + 10.8 + 0.28
     hwire(top, 2, y_low, -6.5, 6.5 - 0.25)
     for x in loads.values():
-        via(top, x - 0.5, y_low, 1, 2)
-        via(top, x + 0.5, y_low, 1, 2)
-    for name, x in loads.items():
         for offset in (-0.5, 0.5):
+            via(top, x + offset, y_low, 1, 2)
             via(top, x + offset, y_high, 1, 2)
     hwire(top, 2, y_high, -6.5 + 0.25, -4.0 - 0.25)
     hwire(top, 2, y_high, 4.0 + 0.25, 6.5 - 0.25)
@@ -342,8 +343,6 @@ def main():
 
 
 def picture(gds, path):
-    import os
-
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -359,6 +358,9 @@ def picture(gds, path):
     view.save_image(path, 640, 760)
 
 
+if "out" not in globals():
+    sys.stderr.write("rxfe.py: name the GDS file with -rd out=PATH\n")
+    sys.exit(1)
 top = main()
 layout.write(out)
 print(f"rxfe.py: wrote {out}")
