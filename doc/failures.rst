@@ -892,3 +892,29 @@ Logic bench past its time-out in CI
    catch nothing. The logic bench now has 60 minutes, and the driver, duty
    cycle and VREF ripple benches (up to 9 of their 10 minutes in the same
    run) have 30.
+
+Receiver front end layout
+-------------------------
+
+Load resistors tied to ground through the substrate
+   The upper tie strip and the low ends of the preamplifier loads met the
+   rest of vss only through the substrate. Magic joins every substrate tie,
+   so the netlists matched, but the sign-off's LVS check reported that the
+   load at (1.75, 53.9) reached the rest of its net only through the
+   substrate. A Metal3 wire now runs from the lower tie strip's rail up to
+   the loads' ground track.
+
+Slicer resolve time doubled by wiring
+   The first extraction resolved in 759 ps at slow against 376 ps on the
+   schematic (``signoff sim signoff/rxfe.toml resolve``). Complementary nets
+   ran side by side on vertical wires 0.3 um apart and on neighbouring
+   tracks, which coupled dp to dn by 6.0 fF, x_p to x_n by 6.0 fF, q to q_b
+   by 4.4 fF and pre_p to pre_n by 15.9 fF, and the slicer's PMOS row had a
+   track of its own for each of its ten nets. Nets whose spans do not overlap
+   now share a track (four in that row), complementary wires are at least
+   1 um apart, and the rows moved 4.8 um closer, which gave 475 ps.
+   Narrowing the Metal2 and Metal3 wires from 0.3 to 0.2 um gave 454 ps.
+
+Short tracks below the Metal2 minimum area
+   With 0.2 um tracks, a track between two points 0.2 um apart is 0.12 um2,
+   under the 0.144 um2 of M2.d. Every track is now at least 0.8 um long.

@@ -44,6 +44,7 @@ def pcell(cell, name, x, y, **params):
 
 def via(cell, x, y, low, high):
     """Cuts from metal low up to metal high; the metals are the wires' own, but for a pad on Metal1."""
+    x, y = snap(x), snap(y)
     for level in range(low, high):
         rect(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         if level == 1:
