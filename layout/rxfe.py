@@ -226,7 +226,7 @@ def edge():
     rows = [nmos, pmos, *quads]
 
     # vertical wires
-    # complementary nets kept apart; clk and pre_n share an x at heights of their own
+    # complementary nets kept apart, and clk and pre_n on one x at heights of their own
     lanes = {"clk": 0.4, "pre_n": 0.4, "vdd": 1.2, "pre_p": 2.0, "tail": 2.8, "x_p": 3.8, "dp": 5.0, "vss": 6.0,
              "dn": 7.0, "x_n": 8.0, "q_b": 12.0, "q": 14.0}
     ends = {"pre_n": [Y_PRE_N], "pre_p": [Y_PRE_P], "clk": [Y_PORT], "q": [Y_PORT]}
