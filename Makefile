@@ -6,15 +6,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all lane blocks logic synth unit pending layout layout-png signoff test crossed typical-params channel steps clean
+.PHONY: all lane blocks logic synth unit pending layout layout-png extract signoff test crossed typical-params channel steps clean
 
 all: test
 
 # main job: the lane at one corner, trained on the model, figures and the eye plot
-lane:
+lane: extract
 	$(PYTHON) benches/lane.py --corner $(CORNER) --dir build/lane/$(CORNER) --plot doc/eye_$(CORNER).png
 
-blocks:
+blocks: extract
 	$(PYTHON) benches/blocks.py --corner $(CORNER) --dir build/blocks/$(CORNER)
 
 logic:
@@ -25,7 +25,7 @@ synth:
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL); synth -top souva_top; stat" >/dev/null
 	@grep -A3 "Number of cells" build/synth/yosys.log | head -4
 
-unit:
+unit: extract
 	$(PYTHON) -m pytest -q tests
 
 pending:
@@ -41,6 +41,10 @@ layout-png:
 	@mkdir -p build/layout
 	$(KLAYOUT) -r layout/rxfe.py -rd out=build/layout/rxfe.gds -rd png=doc/rxfe_layout.png
 
+# the drawn blocks' netlists for benches run by hand and for the unit tests
+extract: layout
+	signoff extract signoff/souva.toml rxfe
+
 signoff: layout
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
@@ -53,15 +57,15 @@ channel:
 	$(PYTHON) benches/channel.py --check
 	$(PYTHON) benches/channel.py --measure build/channel --plot doc/channel_loss.png
 
-steps:
+steps: extract
 	$(PYTHON) benches/steps.py --corner $(CORNER) --dir build/steps/$(CORNER)
 
 # every block's shortest deck at the crossed corners, outside CI
-crossed:
+crossed: extract
 	$(PYTHON) benches/crossed.py --dir build/crossed --rst build/crossed/table.rst
 
 # the model's committed typical parameter set, from the blocks bench
-typical-params:
+typical-params: extract
 	$(PYTHON) benches/blocks.py --corner typical --dir build/blocks/typical --write-typical tests/cases/model_typical
 
 clean:

@@ -3,7 +3,8 @@
 
 A bench deck includes header.spice (models, temperature, supplies) and
 cells.spice (the circuits). Under signoff both come from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST; by hand they are written here from the kit and circuits/.
+$SIGNOFF_NETLIST; by hand they are written here from the kit and circuits/, with
+the drawn blocks from build/extracted/ (`make extract`).
 """
 import argparse
 import os
@@ -16,6 +17,9 @@ import slots
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = "ihp-sg13g2/libs.tech/ngspice"
+
+# blocks simulated from their extracted layout, as signoff/souva.toml gives them a layout key
+DRAWN = ("rxfe",)
 
 CORNERS = {
     "typical": dict(mos="tt", res="typ", cap="typ", hbt="typ", dio="tt", temp=25, vdd=1.2, vddq=0.4),
@@ -62,11 +66,24 @@ def header_text(corner):
     ])
 
 
+def extracted(cell):
+    """The drawn cell's netlist from `make extract`, refused when older than its layout or schematic."""
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not path.exists():
+        raise RuntimeError(f"{cell} is drawn and build/extracted/{cell}.spice is missing: run make extract")
+    sources = [ROOT / "layout" / f"{cell}.py", ROOT / "circuits" / f"{cell}.spice"]
+    if any(source.stat().st_mtime > path.stat().st_mtime for source in sources):
+        raise RuntimeError(f"build/extracted/{cell}.spice is older than its layout or schematic: run make extract")
+    return path
+
+
 def cells_text():
     parts = []
     for path in sorted((ROOT / "circuits").glob("*.spice")):
         if path.name == "slice.spice":
             continue
+        if path.stem in DRAWN:
+            path = extracted(path.stem)
         parts.append(f"* {path.name}\n" + path.read_text())
     return "\n".join(parts)
 
