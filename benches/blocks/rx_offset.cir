@@ -76,7 +76,7 @@ op
 let ratio = v(src) / v(inp)
 alterparam scale = $&ratio
 reset
-* 20 ps steps give the thresholds within 0.2 mV of 5 ps steps at 40 % of the cost
+* 20 ps steps give the thresholds within 0.3 mV of 5 ps steps at less than half the cost
 tran $&half_period $&stop 0 20p
 echo "period = $&period"
 echo "rise_start = $&rise_start"
