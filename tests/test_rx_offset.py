@@ -228,14 +228,15 @@ def test_no_passing_code_fails():
         rx_offset.trained_code(passing())
 
 
-@pytest.mark.parametrize("slicer_thresholds, codes", [
-    ([4e-3, -1e-3], [6, 7, 8, 9, 10]),
-    ([8e-3, 7e-3], [6, 7, 8, 9]),
-    ([-8e-3, -7e-3], [7, 8, 9, 10]),
+@pytest.mark.parametrize("slicer_thresholds, codes, trained", [
+    ([4e-3, -1e-3], [6, 7, 8, 9, 10], 8),
+    ([8e-3, 7e-3], [6, 7, 8, 9], 7),
+    ([-8e-3, -7e-3], [7, 8, 9, 10], 8),
 ])
-def test_a_code_passes_only_inside_both_slicers_eyes(slicer_thresholds, codes):
+def test_a_code_passes_only_inside_both_slicers_eyes(slicer_thresholds, codes, trained):
     good = rx_offset.passing_codes(IDEAL_LADDER, slicer_thresholds, VREF)
     assert [code for code in range(rx_offset.CODES) if good[code]] == codes
+    assert rx_offset.trained_offset(IDEAL_LADDER, slicer_thresholds, VREF)[1] == trained
 
 
 @pytest.mark.parametrize("slicer_thresholds", [[4e-3, -1e-3], [-1e-3, 4e-3], [1e-3, -4e-3], [-4e-3, 1e-3]])
