@@ -60,10 +60,12 @@ rsrc src inp 50
 xpad inp vdd vddq 0 pad
 xodt inp tie1 0 odt
 
-* vref from an ideal source. The ladder's levels are read in a deck of their own, because
-* its devices would more than double the cost of this run, and its 18 pF holds vref within
-* 2 mV under 200 mV of data, where the pin here moves by millivolts.
-vvref vref 0 {vddq/4}
+* vref behind the ladder's impedance at code 8 (228 ohm of taps and about 300 ohm of switch
+* tree) and its 18 pF of decoupling. The ladder's own levels are read in a deck of their own,
+* because its devices would more than double the cost of this run.
+vvref vref_tap 0 {vddq/4}
+rvref vref_tap vref 530
+cvref vref 0 18p
 ven en 0 {vdd}
 
 xrx inp vref en clk_r clk_f q_r q_f vdd 0 rxfe
@@ -82,7 +84,7 @@ echo "period = $&period"
 echo "rise_start = $&rise_start"
 echo "fall_start = $&fall_start"
 * every clock edge, so that each slicer's decision is read at its next edge
-linearize v(src) v(inp) v(vref) v(q_r) v(q_f)
-wrdata rx_offset_edges.txt v(src) v(inp) v(vref) v(q_r) v(q_f)
+linearize v(src) v(inp) v(vref_tap) v(q_r) v(q_f)
+wrdata rx_offset_edges.txt v(src) v(inp) v(vref_tap) v(q_r) v(q_f)
 .endc
 .end

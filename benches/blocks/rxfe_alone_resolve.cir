@@ -1,7 +1,5 @@
 * rxfe alone: resolve time at vref +-20 mV, both slicers, both polarities
 
-.param vdd=1.2
-.param vddq=0.4
 .param vcentre={vddq/4}
 .param overdrive=20m
 .param ts1=6.8n
