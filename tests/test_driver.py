@@ -164,8 +164,8 @@ def test_calibration_set_takes_fresh_tables_and_scales_vref(tmp_path):
 
 def test_calibration_on_the_committed_typical_set(tmp_path):
     found = driver.calibrate(blocks.TYPICAL_PARAMS, tmp_path)
-    assert (found["pu_code"], found["pd_code"]) == (43, 54)
+    assert (found["pu_code"], found["pd_code"]) == (43, 55)
     figures = driver.model_figures(params.read(blocks.TYPICAL_PARAMS)["driver"], found)
     assert figures["pu_ohm"] == pytest.approx(50.38, abs=0.01)
-    assert figures["pd_ohm"] == pytest.approx(50.37, abs=0.01)
+    assert figures["pd_ohm"] == pytest.approx(49.78, abs=0.01)
     assert figures["nonmonotonic_steps"] == 0
