@@ -8,7 +8,8 @@ finding below was worked as a concrete case. The table gives the failing
 case, its severity, the fix in the design and the test or run that covers
 it. The figures of findings 1 to 12 were worked out by hand from the plan,
 and those of findings 13 to 36 come from runs of the logic on the model and
-schematic runs of the lane. Where
+schematic runs of the lane. Findings 37 to 39 come from the drawn receiver,
+extracted. Where
 the part is not built yet, the row names the key of ``signoff/pending``
 that holds it.
 
@@ -455,3 +456,42 @@ schematic runs named in each row.
        training runs (``assertion_errors``). On the old eye scan it fires
        twice in a training run at the lane's fast parameters, and training
        takes 257 word clocks more.
+   * - 37
+     - The receiver's estimated wire loads (5 fF on each preamplifier output,
+       none inside the slicers and latches) were far from the drawn block. The
+       first extraction coupled complementary nets by 4 to 16 fF and resolved
+       in 759 ps at slow against 376 ps on the schematic, and the final one
+       still carries 27 to 30 fF on each preamplifier output and 5 to 9 fF on
+       each slicer and latch node.
+     - serious
+     - Nets whose spans do not overlap share a track, complementary wires are
+       at least 1 um apart, and the rows sit closer (``doc/failures.rst``,
+       receiver front end layout). The lane, the blocks bench and the offset
+       bench simulate the extracted receiver.
+     - ``rx_resolve`` of ``signoff/rxfe.toml`` (454 ps at slow, extracted,
+       against 376 ps on the schematic), ``rx_resolve`` and
+       ``rx_resolve_goal`` of the blocks bench, and the lane's eye and
+       sampling-point rows, all on the extracted receiver.
+   * - 38
+     - The drawn receiver has a systematic offset of its own, -0.93 mV on the
+       rise slicer and -0.45 mV on the fall slicer at typical, where the
+       schematic had none. The model's calibration, which compares through the
+       rise slicer, then ends one pull-down code away (55 against 54).
+     - minor
+     - The committed typical parameter set is taken from the extracted
+       receiver (``make typical-params``), so the logic bench trains on the
+       drawn block's offsets.
+     - ``params_drift`` and ``params_timing_drift`` at typical (0 against the
+       new set), and the known calibration codes of
+       ``tests/test_driver.py``.
+   * - 39
+     - A row with ``samples`` and no ``corners`` is judged at the typical
+       corner alone, so the specification's offset row ``rx_offset`` would
+       never see the slow or fast corner's mismatch.
+     - moderate
+     - A row of the project's own, ``rx_offset_extremes``, holds the same
+       figure to 20 mV over the same 20 samples at slow and fast, which the
+       sigma rows run anyway.
+     - ``rx_offset_extremes``, ``rx_threshold_rise_sigma`` and
+       ``rx_threshold_fall_sigma`` (2 mV, the project's budget) at every
+       corner.

@@ -918,3 +918,14 @@ Slicer resolve time doubled by wiring
 Short tracks below the Metal2 minimum area
    With 0.2 um tracks, a track between two points 0.2 um apart is 0.12 um2,
    under the 0.144 um2 of M2.d. Every track is now at least 0.8 um long.
+
+Receiver offset bench
+---------------------
+
+Both slicers' threshold loops run at once
+   The first decision loops moved the pin towards each slicer's threshold on
+   levels that alternated between the rise and the fall slicer's decisions.
+   The preamplifier keeps about 15 % of the level of half a period earlier,
+   so each measured threshold was pulled about 0.5 mV towards the other
+   slicer's. The loops now share the coarse approach alone, and the pin
+   then follows one slicer's loop at a time in 0.4 mV steps.
