@@ -17,9 +17,10 @@ a 50 ohm bench resistor through the slice's own receiver, scans the strobe
 delay and VREF for the middle of the eye and locks the receive rotation. The
 real-number model in `model/` stands for the analog slice at byte width. Its
 parameters come from block simulations at the same corner, and the codes that
-the logic finds on it are the ones the transistor lane runs at. Half speed,
-idle with retained codes, the drawn receiver and the OpenROAD flow are not
-built yet (see `signoff/pending`).
+the logic finds on it are the ones the transistor lane runs at. The receiver
+front end is drawn by a KLayout script on the kit's PCells and simulated from
+its extracted layout. Half speed, idle with retained codes and the OpenROAD
+flow are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -390,11 +391,14 @@ On a fresh machine, from the project's root:
 | `make blocks` | every block at `CORNER`, the model's parameters, training at both speeds and the transistor driver at the codes found |
 | `make logic` | the logic bench closed around the model at the committed typical parameters |
 | `make typical-params` | the committed typical parameter set `tests/cases/model_typical`, from the blocks bench |
+| `make layout`, `make extract` | the receiver front end's GDS in `build/layout/` from `layout/rxfe.py`, and its extracted netlist in `build/extracted/`, which the benches take when run by hand |
+| `make layout-png` | `doc/rxfe_layout.png` from the same script |
+| `make zq-mismatch` | calibration on the transistor receiver at 20 mismatch samples of the fast corner, written to `doc/zq_mismatch.rst`, outside CI |
 | `make crossed` | every block's shortest deck at the crossed corners (`doc/corners.rst`), outside CI |
 | `make channel`, `make steps` | the channel ladder from the line's geometry, its loss plot, and the step responses at `CORNER` |
 | `bash .ci/run` | installs what the tests use, then `make test`: synthesis of the logic, the pending list, then the unit tests beside `signoff run` on every configuration in `signoff/` |
 
-They need ngspice, Icarus Verilog, Yosys, the IHP SG13G2 kit under
+They need ngspice, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under
 `PDK_ROOT` and `signoff`, which the machine provides. Every bench takes a
 simulator slot (a lock file in `$TMPDIR/souva-slots`, `benches/slots.py`)
 for each ngspice or Icarus run, one slot a core, and while a lane bench
@@ -406,8 +410,12 @@ The project needs `signoff`, the sign-off command installed on the machine.
 `signoff run signoff/souva.toml` runs the benches at the typical, slow and
 fast corners and holds each figure to the specification's limits in
 `signoff/souva.limits.toml`, and to the project's own rows in
-`signoff/souva.toml`. Only its last line `SIGNOFF PASS` is signed off. While
-any row or part stands in `signoff/pending`, the run ends `SIGNOFF OPEN`.
+`signoff/souva.toml`. `signoff run signoff/rxfe.toml` judges the drawn
+receiver front end alone: DRC, LVS against `circuits/rxfe.spice`, the
+capacitance extraction and the resolve row of `signoff/rxfe.limits.toml` at
+the three corners, and the planted layout slip. Only the last line
+`SIGNOFF PASS` is signed off. While any row or part stands in
+`signoff/pending`, the run ends `SIGNOFF OPEN`.
 
 ## Files
 
@@ -417,8 +425,9 @@ any row or part stands in `signoff/pending`, the run ends `SIGNOFF OPEN`.
 | `rtl/` | the training logic, one module a file |
 | `model/` | the real-number model and its parameter files |
 | `tb/` | the logic bench, the training bench and the calibration bench, on the model |
-| `benches/` | the blocks, lane, driver and logic benches, the characterisation scripts, block decks, the channel and packages |
+| `benches/` | the blocks, lane, driver, offset and logic benches, the characterisation scripts, block decks, the channel and packages |
+| `layout/` | the receiver front end's layout script |
 | `budget/` | the line's geometry, RLGC and S21 |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the slice and of the drawn receiver, their locked limits and the pending list |
 | `doc/` | channel, crossed corners, design review, design failures and plots |
 | `tests/` | unit tests, their cases, the committed typical model parameters and the planted faults |
