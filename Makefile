@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all lane blocks logic synth unit pending signoff test crossed typical-params channel steps clean
+.PHONY: all lane blocks logic synth unit pending signoff test crossed typical-params channel steps zq-mismatch clean
 
 all: test
 
@@ -52,6 +52,17 @@ crossed:
 # the model's committed typical parameter set, from the blocks bench
 typical-params:
 	$(PYTHON) benches/blocks.py --corner typical --dir build/blocks/typical --write-typical tests/cases/model_typical
+
+# the logic's calibration on the transistor receiver at mismatch samples, fast corner, outside CI
+ZQ_DIR ?= build/zq_mismatch
+ZQ_SAMPLES ?= 20
+ZQ_JOBS ?= 4
+zq-mismatch:
+	@status=0; \
+	signoff sim signoff/souva.toml zq_mismatch --corner fast --samples $(ZQ_SAMPLES) -j $(ZQ_JOBS) --out $(ZQ_DIR) || status=$$?; \
+	$(PYTHON) benches/zq_mismatch.py record --runs $(ZQ_DIR)/spec/zq_mismatch --samples $(ZQ_SAMPLES) --corner fast \
+		--rst doc/zq_mismatch.rst || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
