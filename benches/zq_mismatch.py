@@ -32,13 +32,14 @@ LIMITS_OHM = (44.0, 56.0)
 RESET_CODE = 64
 VREF_CODE = 16
 
-# wclk clocks the slicers through clkbuf in calibration
+# wclk clocks the slicers through clkbuf in calibration, and zqcal votes on 8 decisions a code.
+# One wclk settles the pad after a code step, against zqcal's 16.
 WCLK = 5e-9
 SETTLE_CLOCKS = 1
-VOTES = 3
+VOTES = 8
 # Decisions at an overdrive beyond this are taken from the DC sweep, not the transient. It is
 # several times any offset of the receiver, and the transient's end codes prove it.
-MARGIN = 8e-3
+MARGIN = 6e-3
 # a q_r sample this close to either rail is a decision
 LOGIC_BAND = 0.2
 
@@ -107,7 +108,9 @@ def circuit(vdd, vddq, intervals=None):
     bits = " ".join(f"b{k}" for k in range(codes.LEGS))
     gates = " ".join(["gu"] + [f"gu{k}" for k in range(codes.LEGS)] + ["gd"] + [f"gd{k}" for k in range(codes.LEGS)])
     lines = ["zq calibration of the driver against the bench resistor through rxfe",
-             ".include header.spice", ".include cells.spice", "",
+             ".include header.spice", ".include cells.spice",
+             "* without rshunt one sample stopped on a too small time step at the first decision",
+             ".option rshunt=1e9", "",
              "vdd vdd 0 {vdd}", "vq vddq 0 {vddq}",
              "rtie1 vdd tie1 100", "rtie0 tie0 0 100", "",
              "* code, data and far end: the transient's schedule in series with the sweeps' dc",
@@ -229,7 +232,7 @@ def window(levels, start=RESET_CODE, margin=MARGIN):
 
 
 def vote_levels(measured, intervals, vdd):
-    """Decisions at each simulated code from the q_r reads; every read must be a logic level."""
+    """The votes at each simulated code from the q_r reads; every read must be a logic level."""
     found = {}
     for item in intervals:
         votes = []
@@ -244,30 +247,31 @@ def vote_levels(measured, intervals, vdd):
                 votes.append(0)
             else:
                 raise SampleError(f"q_r is {value:.3g} V at {name}, no logic level")
-        if len(set(votes)) != 1:
-            raise SampleError(f"the slicer's votes at {item['side']} code {item['code']} disagree: {votes}")
-        found[(item["side"], item["code"])] = votes[0]
+        found[(item["side"], item["code"])] = votes
     return found
 
 
 def decision_table(side, levels, decided, span, margin=MARGIN):
-    """cmp at every code of one side: the transient's inside span, the DC sign outside.
+    """The votes at every code of one side: the transient's inside span, the DC sign outside.
 
     The span must hold every code within margin of VREF, and its end codes, which lie beyond
-    the margin, must have decided as their sign says."""
+    the margin, must have decided as their sign says at every vote."""
     low, high = span
     table = []
     for code, value in enumerate(levels):
         if low <= code <= high:
             if (side, code) not in decided:
                 raise SampleError(f"no transient decision at {side} code {code}")
-            table.append(decided[(side, code)])
+            votes = list(decided[(side, code)])
+            if len(votes) != VOTES or any(vote not in (0, 1) for vote in votes):
+                raise SampleError(f"the votes at {side} code {code} are not {VOTES} decisions")
+            table.append(votes)
         else:
             if abs(value) < margin:
                 raise SampleError(f"{side} code {code} is {value * 1e3:.2f} mV from VREF, outside the transient's codes")
-            table.append(1 if value > 0 else 0)
+            table.append([1 if value > 0 else 0] * VOTES)
     for code in (low, high):
-        if abs(levels[code]) >= margin and table[code] != (1 if levels[code] > 0 else 0):
+        if abs(levels[code]) >= margin and set(table[code]) != {1 if levels[code] > 0 else 0}:
             raise SampleError(f"the slicer decided {table[code]} at {side} code {code}, "
                               f"{levels[code] * 1e3:.2f} mV from VREF")
     return table
@@ -276,14 +280,14 @@ def decision_table(side, levels, decided, span, margin=MARGIN):
 # the logic's search
 
 def table_text(tables):
-    """$readmemb lines: the pull-down's decisions at codes 0 to 127, then the pull-up's."""
-    bits = []
+    """$readmemb lines, the pull-down's codes 0 to 127 and then the pull-up's, vote 0 rightmost."""
+    lines = []
     for side in SIDES:
         table = tables[side]
-        if len(table) != CODES or any(value not in (0, 1) for value in table):
-            raise SampleError(f"the {side} decision table is not {CODES} bits")
-        bits += [str(value) for value in table]
-    return "\n".join(bits) + "\n"
+        if len(table) != CODES or any(len(votes) != VOTES or set(votes) - {0, 1} for votes in table):
+            raise SampleError(f"the {side} decision table is not {VOTES} votes at each of {CODES} codes")
+        lines += ["".join(str(vote) for vote in reversed(votes)) for votes in table]
+    return "\n".join(lines) + "\n"
 
 
 def parse_search(text):
@@ -384,7 +388,7 @@ def run_sample(rundir, corner):
               "pd_steps": found["pd_steps"], "pu_steps": found["pu_steps"],
               "windows": {side: list(spans[side]) for side in SIDES},
               "overdrive_mv": {side: [round(value * 1e3, 4) for value in levels[side]] for side in SIDES},
-              "decisions": {side: "".join(map(str, tables[side])) for side in SIDES},
+              "votes": {side: [sum(votes) for votes in tables[side]] for side in SIDES},
               "netlist": netlist}
     return result
 
@@ -543,13 +547,13 @@ def record_text(records, corner, command):
         paragraph(f"""Each sample draws the kit's mismatch models for every device of the calibration
             deck: the predriver and driver, the pad, the ODT (off), the VREF ladder at code
             {VREF_CODE}, clkbuf in calibration mode and rxfe. Sample N is ngspice's seed N. The deck
-            steps the code in one transient and reads q_r {VOTES} times a code after one settling
-            wclk, at every code within {MARGIN * 1e3:g} mV of VREF and one beyond it on either side.
-            The decisions at the two outer codes must agree with the sign of their overdrive. Codes
-            farther from VREF take that sign from a DC sweep of the same run. zqcal then searches
-            this table in Icarus from code {RESET_CODE}, the pull-down first, and each side's
-            impedance is read at VDDQ/2 at the code found, from the same run's DC sweep with the pad
-            held."""),
+            steps the code in one transient, in the order that the logic walks, and reads q_r at
+            {VOTES} wclk edges after one settling wclk at every code within {MARGIN * 1e3:g} mV of
+            VREF and one beyond it on either side. Every decision at the two outer codes must agree
+            with the sign of their overdrive. Codes farther from VREF take that sign from a DC sweep
+            of the same run. zqcal then runs in Icarus from code {RESET_CODE}, the pull-down first,
+            with these decisions as its {VOTES} votes at each code, and each side's impedance is
+            read at VDDQ/2 at the code found, from the same run's DC sweep with the pad held."""),
         paragraph(f"""This page is generated by benches/zq_mismatch.py from a run of {command} on
             {run_line(records, corner)}."""),
         ".. table:: Codes found by the logic and impedance at VDDQ/2\n",

@@ -16,8 +16,8 @@ module zq_table_tb;
     logic [6:0] pu_code, pd_code;
     logic [7:0] pd_steps, pu_steps;
 
-    // pull-down decisions at 0 to 127, then the pull-up's
-    logic decisions [0:2*CODES-1];
+    // the 8 votes at each pull-down code, then the pull-up's, vote 0 in bit 0
+    logic [7:0] decisions [0:2*CODES-1];
     string path;
     int start_pu, start_pd, clocks;
 
@@ -31,10 +31,10 @@ module zq_table_tb;
 
     always #2.5 wclk = !wclk;
 
-    // the slicer decides on the pad at the codes now applied, as the slice's cmp does
+    // the slicer decides on the pad at the codes now applied, vote by vote
     always @(negedge wclk) begin
         if (active) begin
-            cmp = decisions[pull_up ? CODES + pu_code : pd_code];
+            cmp = decisions[pull_up ? CODES + pu_code : pd_code][calibration.votes[2:0]];
             if (cmp !== 1'b0 && cmp !== 1'b1)
                 $fatal(1, "no decision in the table for %s code %0d", pull_up ? "pu" : "pd",
                        pull_up ? pu_code : pd_code);
@@ -49,7 +49,7 @@ module zq_table_tb;
         if (!$value$plusargs("pu_now=%d", start_pu) || !$value$plusargs("pd_now=%d", start_pd))
             $fatal(1, "no +pu_now or +pd_now given");
         for (int i = 0; i < 2 * CODES; i++)
-            decisions[i] = 1'bx;
+            decisions[i] = 'x;
         $readmemb(path, decisions);
         pu_now = start_pu[6:0];
         pd_now = start_pd[6:0];

@@ -10,11 +10,13 @@ import zq_mismatch as zq
 ROOT = zq.ROOT
 VDD = 1.26
 VDDQ = 0.42
+# the tables below fall 2 mV a code through VREF
+MARGIN = 8e-3
 
 
 def step_table(last_one, ones_below=True):
-    """cmp 1 at codes up to last_one and 0 above it, or the reverse."""
-    return [int((code <= last_one) == ones_below) for code in range(zq.CODES)]
+    """Every vote 1 at codes up to last_one and 0 above it, or the reverse."""
+    return [[int((code <= last_one) == ones_below)] * zq.VOTES for code in range(zq.CODES)]
 
 
 def needs_icarus():
@@ -49,23 +51,37 @@ def test_search_keeps_the_sides_apart(tmp_path):
     assert (swapped["pd_code"], swapped["pu_code"]) != (40, 25)
 
 
+@pytest.mark.parametrize("votes, stop", [([1, 1, 1, 1, 0, 0, 0, 0], 39), ([0, 0, 0, 1, 1, 1, 1, 1], 40),
+                                         ([1, 0, 1, 0, 1, 0, 1, 0], 39), ([0, 1, 1, 1, 0, 1, 0, 1], 40)])
+def test_search_takes_the_majority_of_eight_votes(tmp_path, votes, stop):
+    needs_icarus()
+    # four ones of eight are no majority, five are
+    pd = step_table(39)
+    pd[40] = votes
+    found = zq.search({"pd": pd, "pu": step_table(25, ones_below=False)}, tmp_path)
+    assert found["pd_code"] == stop
+
+
 def test_search_reports_a_time_out(tmp_path):
     needs_icarus()
     # cmp never turns on the pull-down, which runs into code 0
-    found = zq.search({"pd": [0] * zq.CODES, "pu": step_table(25, ones_below=False)}, tmp_path)
+    found = zq.search({"pd": [[0] * zq.VOTES] * zq.CODES, "pu": step_table(25, ones_below=False)}, tmp_path)
     assert found["pd_timeout"] == 1
 
 
 def test_table_file_holds_the_pull_down_first():
-    text = zq.table_text({"pd": step_table(40), "pu": step_table(25, ones_below=False)})
-    bits = text.split()
-    assert len(bits) == 2 * zq.CODES
-    assert bits[40] == "1" and bits[41] == "0"
-    assert bits[zq.CODES + 25] == "0" and bits[zq.CODES + 26] == "1"
+    pd = step_table(40)
+    pd[41] = [1, 1, 0, 0, 0, 0, 0, 0]
+    lines = zq.table_text({"pd": pd, "pu": step_table(25, ones_below=False)}).split()
+    assert len(lines) == 2 * zq.CODES
+    assert lines[40] == "11111111" and lines[41] == "00000011" and lines[42] == "00000000"
+    assert lines[zq.CODES + 25] == "00000000" and lines[zq.CODES + 26] == "11111111"
     with pytest.raises(zq.SampleError):
         zq.table_text({"pd": step_table(40)[:-1], "pu": step_table(25)})
     with pytest.raises(zq.SampleError):
-        zq.table_text({"pd": [2] * zq.CODES, "pu": step_table(25)})
+        zq.table_text({"pd": [[2] * zq.VOTES] * zq.CODES, "pu": step_table(25)})
+    with pytest.raises(zq.SampleError):
+        zq.table_text({"pd": [[1] * 3] * zq.CODES, "pu": step_table(25)})
 
 
 @pytest.mark.parametrize("text", [
@@ -84,6 +100,7 @@ def test_logic_constants_match_the_rtl():
     assert f"pu_code <= 7'd{zq.RESET_CODE};" in regs and f"pd_code <= 7'd{zq.RESET_CODE};" in regs
     top = (ROOT / "rtl" / "souva_top.sv").read_text()
     assert f"vref_code <= zq_busy ? 5'd{zq.VREF_CODE}" in top
+    assert f"VOTES = 4'd{zq.VOTES};" in (ROOT / "rtl" / "zqcal.sv").read_text()
 
 
 # the deck
@@ -118,38 +135,47 @@ def levels_around(crossing, slope=-2e-3):
 
 def test_window_holds_the_codes_within_the_margin():
     levels = levels_around(40)
-    assert zq.window(levels) == (36, 45)
+    assert zq.window(levels, margin=MARGIN) == (36, 45)
     with pytest.raises(zq.SampleError):
         zq.window([0.1] * zq.CODES)
 
 
 def decided_in(span, levels, side="pd", offset=0.0):
-    return {(side, code): int(levels[code] > offset) for code in range(span[0], span[1] + 1)}
+    return {(side, code): [int(levels[code] > offset)] * zq.VOTES for code in range(span[0], span[1] + 1)}
 
 
 def test_decision_table_joins_the_transient_and_the_dc_sign():
     levels = levels_around(40)
-    span = zq.window(levels)
+    span = zq.window(levels, margin=MARGIN)
     decided = decided_in(span, levels, offset=2.5e-3)
-    table = zq.decision_table("pd", levels, decided, span)
+    table = zq.decision_table("pd", levels, decided, span, margin=MARGIN)
     assert table == step_table(39)
+
+
+def test_decision_table_refuses_a_split_outer_code():
+    levels = levels_around(40)
+    span = zq.window(levels, margin=MARGIN)
+    decided = decided_in(span, levels)
+    decided[("pd", span[1])] = [0] * (zq.VOTES - 1) + [1]
+    with pytest.raises(zq.SampleError):
+        zq.decision_table("pd", levels, decided, span, margin=MARGIN)
 
 
 def test_decision_table_refuses_an_outer_code_against_its_sign():
     levels = levels_around(40)
-    span = zq.window(levels)
+    span = zq.window(levels, margin=MARGIN)
     decided = decided_in(span, levels, offset=10e-3)
     with pytest.raises(zq.SampleError):
-        zq.decision_table("pd", levels, decided, span)
+        zq.decision_table("pd", levels, decided, span, margin=MARGIN)
 
 
 def test_decision_table_refuses_a_close_code_outside_the_transient():
     levels = levels_around(40)
     decided = decided_in((38, 45), levels)
     with pytest.raises(zq.SampleError):
-        zq.decision_table("pd", levels, decided, (38, 45))
+        zq.decision_table("pd", levels, decided, (38, 45), margin=MARGIN)
     with pytest.raises(zq.SampleError):
-        zq.decision_table("pu", levels, decided, (36, 45))
+        zq.decision_table("pu", levels, decided, (36, 45), margin=MARGIN)
 
 
 def measured_votes(intervals, levels):
@@ -158,17 +184,17 @@ def measured_votes(intervals, levels):
 
 def test_votes_read_as_decisions():
     _, intervals = zq.deck_text(VDD, VDDQ, {"pd": (30, 31), "pu": (20, 20)})
-    found = zq.vote_levels(measured_votes(intervals, [VDD] * zq.VOTES), intervals, VDD)
-    assert set(found.values()) == {1}
-    found = zq.vote_levels(measured_votes(intervals, [1e-3] * zq.VOTES), intervals, VDD)
-    assert set(found.values()) == {0}
+    levels = [VDD, 1e-3, VDD, VDD, 0.0, VDD, VDD, 2e-3]
+    found = zq.vote_levels(measured_votes(intervals, levels), intervals, VDD)
+    assert found[("pu", 20)] == [1, 0, 1, 1, 0, 1, 1, 0]
+    assert len(found) == 3
 
 
-@pytest.mark.parametrize("levels", [[VDD, 0.0, VDD], [VDD, VDD / 2, VDD], [VDD, math.nan, VDD]])
-def test_split_or_undecided_votes_raise(levels):
+@pytest.mark.parametrize("level", [VDD / 2, math.nan])
+def test_undecided_vote_raises(level):
     _, intervals = zq.deck_text(VDD, VDDQ, {"pd": (30, 31), "pu": (20, 20)})
     with pytest.raises(zq.SampleError):
-        zq.vote_levels(measured_votes(intervals, levels[:zq.VOTES]), intervals, VDD)
+        zq.vote_levels(measured_votes(intervals, [VDD] * (zq.VOTES - 1) + [level]), intervals, VDD)
 
 
 def test_missing_vote_raises():
