@@ -7,6 +7,7 @@ and its sample folders then written up:
     python3 benches/zq_mismatch.py record --runs DIR --samples 20 --rst doc/zq_mismatch.rst
 """
 import argparse
+import bisect
 import json
 import math
 import os
@@ -33,13 +34,14 @@ RESET_CODE = 64
 VREF_CODE = 16
 
 # wclk clocks the slicers through clkbuf in calibration, and zqcal votes on 8 decisions a code.
-# One wclk settles the pad after a code step, against zqcal's 16.
+# The slicer's decisions at a code close to VREF depend on the ones before it, so 15 decisions
+# precede the votes as in the slice, where zqcal's 16 settling wclk include the code register's.
 WCLK = 5e-9
-SETTLE_CLOCKS = 1
+SETTLE_CLOCKS = 15
 VOTES = 8
 # Decisions at an overdrive beyond this are taken from the DC sweep, not the transient. It is
 # several times any offset of the receiver, and the transient's end codes prove it.
-MARGIN = 6e-3
+MARGIN = 5e-3
 # a q_r sample this close to either rail is a decision
 LOGIC_BAND = 0.2
 
@@ -162,10 +164,7 @@ def deck_text(vdd, vddq, windows=None):
     lines = circuit(vdd, vddq, intervals)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     if intervals:
-        lines += [f"tran 100p {stop:.6g}"]
-        for item in intervals:
-            lines += [f"meas tran {read_name(item, vote)} find v(q_r) at={at:.6g}"
-                      for vote, at in enumerate(item["reads"])]
+        lines += [f"tran 100p {stop:.6g}", "wrdata slicer.txt v(q_r)"]
     lines += sweeps(vdd, vddq) + [".endc", ".end", ""]
     return "\n".join(lines), intervals
 
@@ -229,6 +228,34 @@ def window(levels, start=RESET_CODE, margin=MARGIN):
     if not close:
         raise SampleError(f"no code comes within {margin * 1e3:g} mV of VREF")
     return max(min(close) - 1, 0), min(max(close) + 1, CODES - 1)
+
+
+def read_reads(path, intervals):
+    """q_r at every read instant of the plan, from the transient's waveform."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SampleError(f"no waveform {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 3 or rows[0][-1] != "v(q_r)":
+        raise SampleError(f"waveform {path} holds no v(q_r)")
+    try:
+        times, levels = zip(*((float(row[0]), float(row[-1])) for row in rows[1:]))
+    except ValueError as error:
+        raise SampleError(f"waveform {path} holds a value that is no number: {error}") from None
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SampleError(f"waveform {path} does not run forward in time")
+    reads = {}
+    for item in intervals:
+        for vote, at in enumerate(item["reads"]):
+            if not times[0] <= at <= times[-1]:
+                raise SampleError(f"waveform {path} ends before {at:g} s")
+            after = bisect.bisect_left(times, at)
+            if times[after] == at:
+                reads[read_name(item, vote)] = levels[after]
+            else:
+                share = (at - times[after - 1]) / (times[after] - times[after - 1])
+                reads[read_name(item, vote)] = levels[after - 1] + share * (levels[after] - levels[after - 1])
+    return reads
 
 
 def vote_levels(measured, intervals, vdd):
@@ -372,8 +399,8 @@ def run_sample(rundir, corner):
     ngspice.prepare(rundir / "decide", corner)
     netlist = receiver_netlist((rundir / "decide" / "cells.spice").read_text())
     text, intervals = deck_text(vdd, vddq, spans)
-    log = ngspice.run(text, rundir / "decide", "decide")
-    decided = vote_levels(ngspice.measures(log), intervals, vdd)
+    ngspice.run(text, rundir / "decide", "decide")
+    decided = vote_levels(read_reads(rundir / "decide" / "slicer.txt", intervals), intervals, vdd)
     tables, ohms, levels = {}, {}, {}
     for side in SIDES:
         levels[side] = overdrive(read_sweep(rundir / "decide" / f"{side}_bench.txt"), vddq)
@@ -548,8 +575,8 @@ def record_text(records, corner, command):
             deck: the predriver and driver, the pad, the ODT (off), the VREF ladder at code
             {VREF_CODE}, clkbuf in calibration mode and rxfe. Sample N is ngspice's seed N. The deck
             steps the code in one transient, in the order that the logic walks, and reads q_r at
-            {VOTES} wclk edges after one settling wclk at every code within {MARGIN * 1e3:g} mV of
-            VREF and one beyond it on either side. Every decision at the two outer codes must agree
+            {VOTES} wclk edges after {SETTLE_CLOCKS} settling ones at every code within
+            {MARGIN * 1e3:g} mV of VREF and one beyond it on either side. Every decision at the two outer codes must agree
             with the sign of their overdrive. Codes farther from VREF take that sign from a DC sweep
             of the same run. zqcal then runs in Icarus from code {RESET_CODE}, the pull-down first,
             with these decisions as its {VOTES} votes at each code, and each side's impedance is

@@ -119,7 +119,8 @@ def test_deck_sets_vref_code_and_reads_every_vote():
     text, intervals = zq.deck_text(VDD, VDDQ, {"pd": (30, 36), "pu": (18, 24)})
     assert re.search(r"^xvref vref tie0 tie0 tie0 tie0 tie1 vddq vdd 0 vref$", text, re.M)
     assert [item["code"] for item in intervals] == list(range(36, 29, -1)) + list(range(24, 17, -1))
-    assert len(re.findall(r"^meas tran q_\w+ find v\(q_r\) at=", text, re.M)) == 14 * zq.VOTES
+    assert re.search(r"^wrdata slicer.txt v\(q_r\)$", text, re.M)
+    assert sum(len(item["reads"]) for item in intervals) == 14 * zq.VOTES
     starts = [item["start"] for item in intervals]
     assert all(later > earlier for earlier, later in zip(starts, starts[1:]))
     for item in intervals:
@@ -195,6 +196,44 @@ def test_undecided_vote_raises(level):
     _, intervals = zq.deck_text(VDD, VDDQ, {"pd": (30, 31), "pu": (20, 20)})
     with pytest.raises(zq.SampleError):
         zq.vote_levels(measured_votes(intervals, [VDD] * (zq.VOTES - 1) + [level]), intervals, VDD)
+
+
+def write_wave(path, intervals, high_codes, step=50e-12):
+    """q_r high through the intervals of high_codes and low elsewhere, at a fixed step."""
+    stop = intervals[-1]["reads"][-1] + 1e-9
+    lines = [" time v(q_r)"]
+    for index in range(int(stop / step) + 1):
+        at = index * step
+        level = VDD * any(item["start"] <= at < item["start"] + (zq.SETTLE_CLOCKS + zq.VOTES) * zq.WCLK
+                          and item["code"] in high_codes for item in intervals)
+        lines.append(f" {at:.10e} {level:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_votes_read_from_the_waveform(tmp_path):
+    _, intervals = zq.deck_text(VDD, VDDQ, {"pd": (30, 31), "pu": (20, 21)})
+    reads = zq.read_reads(write_wave(tmp_path / "slicer.txt", intervals, {31, 20}), intervals)
+    found = zq.vote_levels(reads, intervals, VDD)
+    assert found == {("pd", 31): [1] * zq.VOTES, ("pd", 30): [0] * zq.VOTES,
+                     ("pu", 21): [0] * zq.VOTES, ("pu", 20): [1] * zq.VOTES}
+
+
+def test_short_missing_or_garbled_waveform_raises(tmp_path):
+    _, intervals = zq.deck_text(VDD, VDDQ, {"pd": (30, 31), "pu": (20, 21)})
+    with pytest.raises(zq.SampleError):
+        zq.read_reads(tmp_path / "absent.txt", intervals)
+    path = write_wave(tmp_path / "slicer.txt", intervals, {31})
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(zq.SampleError):
+        zq.read_reads(path, intervals)
+    path.write_text("\n".join(lines[:5] + [" 1e-9 high"] + lines[6:]) + "\n")
+    with pytest.raises(zq.SampleError):
+        zq.read_reads(path, intervals)
+    path.write_text("\n".join([" time v(q_f)"] + lines[1:]) + "\n")
+    with pytest.raises(zq.SampleError):
+        zq.read_reads(path, intervals)
 
 
 def test_missing_vote_raises():
