@@ -106,15 +106,15 @@ def circuit(vdd, vddq, intervals=None):
         code, data, far = schedules(intervals, vdd, vddq)
     else:
         code = data = far = "0"
-    vref_bits = " ".join("tie1" if VREF_CODE >> k & 1 else "tie0" for k in range(5))
+    vref_bits = " ".join("vdd" if VREF_CODE >> k & 1 else "0" for k in range(5))
     bits = " ".join(f"b{k}" for k in range(codes.LEGS))
     gates = " ".join(["gu"] + [f"gu{k}" for k in range(codes.LEGS)] + ["gd"] + [f"gd{k}" for k in range(codes.LEGS)])
     lines = ["zq calibration of the driver against the bench resistor through rxfe",
              ".include header.spice", ".include cells.spice",
-             "* without rshunt one sample stopped on a too small time step at the first decision",
+             "* with 100 ohm ties on the static inputs, or without rshunt, some samples stopped on a",
+             "* too small time step at a slicer decision",
              ".option rshunt=1e9", "",
-             "vdd vdd 0 {vdd}", "vq vddq 0 {vddq}",
-             "rtie1 vdd tie1 100", "rtie0 tie0 0 100", "",
+             "vdd vdd 0 {vdd}", "vq vddq 0 {vddq}", "",
              "* code, data and far end: the transient's schedule in series with the sweeps' dc",
              f"vcode_step code_step 0 {code}", "vcode code code_step 0",
              f"vdata_step data_step 0 {data}", "vdata din data_step 0",
@@ -123,16 +123,16 @@ def circuit(vdd, vddq, intervals=None):
     for k in range(codes.LEGS):
         lines += [f"bbit{k} b{k}_src 0 v={bit_source(k)}", f"rbit{k} b{k}_src b{k} 100"]
     lines += ["",
-              f"xpre din tie1 {bits} {bits} {gates} vdd 0 predrv",
+              f"xpre din vdd {bits} {bits} {gates} vdd 0 predrv",
               f"xdrv drv_pad {gates} vddq 0 drv",
               "vsense drv_pad pad 0",
               "xpad pad vdd vddq 0 pad",
-              "xodt pad tie0 0 odt",
+              "xodt pad 0 0 odt",
               f"xvref vref {vref_bits} vddq vdd 0 vref",
               "cw_vref vref 0 10f",
               f"vwclk wclk 0 pulse(0 {{vdd}} {WCLK:.6g} 30p 30p {WCLK / 2 - 30e-12:.6g} {WCLK:.6g})",
-              "xclk tie0 wclk tie1 clk_r clk_f vdd 0 clkbuf",
-              "xrx pad vref tie1 clk_r clk_f q_r q_f vdd 0 rxfe",
+              "xclk 0 wclk vdd clk_r clk_f vdd 0 clkbuf",
+              "xrx pad vref vdd clk_r clk_f q_r q_f vdd 0 rxfe",
               "cqr q_r 0 5f", "cqf q_f 0 5f", ""]
     return lines
 
@@ -218,8 +218,8 @@ def side_ohms(sweep, side, vddq):
     return ohms
 
 
-def window(levels, start=RESET_CODE, margin=MARGIN):
-    """Codes from the first to the last within margin of VREF, one more either side, and the start.
+def window(levels, margin=MARGIN):
+    """Codes from the first to the last within margin of VREF, and one more either side.
 
     The two end codes lie beyond the margin, so their decisions check the DC sign."""
     if len(levels) != CODES:

@@ -117,7 +117,7 @@ def test_bit_sources_give_the_code():
 
 def test_deck_sets_vref_code_and_reads_every_vote():
     text, intervals = zq.deck_text(VDD, VDDQ, {"pd": (30, 36), "pu": (18, 24)})
-    assert re.search(r"^xvref vref tie0 tie0 tie0 tie0 tie1 vddq vdd 0 vref$", text, re.M)
+    assert re.search(r"^xvref vref 0 0 0 0 vdd vddq vdd 0 vref$", text, re.M)
     assert [item["code"] for item in intervals] == list(range(36, 29, -1)) + list(range(24, 17, -1))
     assert re.search(r"^wrdata slicer.txt v\(q_r\)$", text, re.M)
     assert sum(len(item["reads"]) for item in intervals) == 14 * zq.VOTES
