@@ -111,9 +111,9 @@ def circuit(vdd, vddq, intervals=None):
     gates = " ".join(["gu"] + [f"gu{k}" for k in range(codes.LEGS)] + ["gd"] + [f"gd{k}" for k in range(codes.LEGS)])
     lines = ["zq calibration of the driver against the bench resistor through rxfe",
              ".include header.spice", ".include cells.spice",
-             "* with 100 ohm ties on the static inputs, or without rshunt, some samples stopped on a",
-             "* too small time step at a slicer decision",
-             ".option rshunt=1e9", "",
+             "* with the trapezoidal rule, some samples stopped on a too small time step while",
+             "* the slicer resolved",
+             ".option rshunt=1e9 method=gear", "",
              "vdd vdd 0 {vdd}", "vq vddq 0 {vddq}", "",
              "* code, data and far end: the transient's schedule in series with the sweeps' dc",
              f"vcode_step code_step 0 {code}", "vcode code code_step 0",
