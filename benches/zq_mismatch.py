@@ -42,6 +42,9 @@ VOTES = 8
 # Decisions at an overdrive beyond this are taken from the DC sweep, not the transient. It is
 # several times any offset of the receiver, and the transient's end codes prove it.
 MARGIN = 5e-3
+# Either method stopped on a too small time step while the slicer resolved, at about one
+# sample in twenty and never at the same one, so the second is kept for a retry.
+METHODS = ("gear", "trap")
 # a q_r sample this close to either rail is a decision
 LOGIC_BAND = 0.2
 
@@ -100,7 +103,7 @@ def schedules(intervals, vdd, vddq):
     return pwl(code), pwl(data), pwl(far)
 
 
-def circuit(vdd, vddq, intervals=None):
+def circuit(vdd, vddq, intervals=None, method=METHODS[0]):
     """Driver, pad, ODT off, bench resistor, VREF at the logic's code and rxfe clocked by clkbuf."""
     if intervals:
         code, data, far = schedules(intervals, vdd, vddq)
@@ -111,9 +114,7 @@ def circuit(vdd, vddq, intervals=None):
     gates = " ".join(["gu"] + [f"gu{k}" for k in range(codes.LEGS)] + ["gd"] + [f"gd{k}" for k in range(codes.LEGS)])
     lines = ["zq calibration of the driver against the bench resistor through rxfe",
              ".include header.spice", ".include cells.spice",
-             "* with the trapezoidal rule, some samples stopped on a too small time step while",
-             "* the slicer resolved",
-             ".option rshunt=1e9 method=gear", "",
+             f".option rshunt=1e9 method={method}", "",
              "vdd vdd 0 {vdd}", "vq vddq 0 {vddq}", "",
              "* code, data and far end: the transient's schedule in series with the sweeps' dc",
              f"vcode_step code_step 0 {code}", "vcode code code_step 0",
@@ -158,10 +159,10 @@ def read_name(item, vote):
     return f"q_{item['side']}_{item['code']}_{vote}"
 
 
-def deck_text(vdd, vddq, windows=None):
+def deck_text(vdd, vddq, windows=None, method=METHODS[0]):
     """The scan deck (sweeps alone) or, with windows, the decision deck (transient, then sweeps)."""
     intervals, stop = plan(windows) if windows else ([], 0)
-    lines = circuit(vdd, vddq, intervals)
+    lines = circuit(vdd, vddq, intervals, method)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     if intervals:
         lines += [f"tran 100p {stop:.6g}", "wrdata slicer.txt v(q_r)"]
@@ -388,6 +389,21 @@ def commit():
     return git("rev-parse", "--short", "HEAD"), bool(changed)
 
 
+def decide(vdd, vddq, spans, rundir, corner):
+    """The decision deck with Gear's method, and once more with the trapezoidal rule, in a
+    folder of its own, when that stops on a too small time step."""
+    for method in METHODS:
+        folder = pathlib.Path(rundir) / ("decide" if method == METHODS[0] else f"decide_{method}")
+        ngspice.prepare(folder, corner)
+        text, intervals = deck_text(vdd, vddq, spans, method)
+        try:
+            ngspice.run(text, folder, "decide")
+            return folder, intervals, method
+        except RuntimeError as error:
+            if method == METHODS[-1] or "timestep too small" not in str(error).lower():
+                raise
+
+
 def run_sample(rundir, corner):
     rundir = pathlib.Path(rundir)
     vdd, vddq = ngspice.corner_supplies(corner)
@@ -396,16 +412,14 @@ def run_sample(rundir, corner):
     ngspice.run(text, rundir / "scan", "scan")
     spans = {side: window(overdrive(read_sweep(rundir / "scan" / f"{side}_bench.txt"), vddq)) for side in SIDES}
 
-    ngspice.prepare(rundir / "decide", corner)
-    netlist = receiver_netlist((rundir / "decide" / "cells.spice").read_text())
-    text, intervals = deck_text(vdd, vddq, spans)
-    ngspice.run(text, rundir / "decide", "decide")
-    decided = vote_levels(read_reads(rundir / "decide" / "slicer.txt", intervals), intervals, vdd)
+    folder, intervals, method = decide(vdd, vddq, spans, rundir, corner)
+    netlist = receiver_netlist((folder / "cells.spice").read_text())
+    decided = vote_levels(read_reads(folder / "slicer.txt", intervals), intervals, vdd)
     tables, ohms, levels = {}, {}, {}
     for side in SIDES:
-        levels[side] = overdrive(read_sweep(rundir / "decide" / f"{side}_bench.txt"), vddq)
+        levels[side] = overdrive(read_sweep(folder / f"{side}_bench.txt"), vddq)
         tables[side] = decision_table(side, levels[side], decided, spans[side])
-        ohms[side] = side_ohms(read_sweep(rundir / "decide" / f"{side}_half.txt"), side, vddq)
+        ohms[side] = side_ohms(read_sweep(folder / f"{side}_half.txt"), side, vddq)
 
     found = search(tables, rundir / "search")
     if found["pd_timeout"] or found["pu_timeout"]:
@@ -416,7 +430,7 @@ def run_sample(rundir, corner):
               "windows": {side: list(spans[side]) for side in SIDES},
               "overdrive_mv": {side: [round(value * 1e3, 4) for value in levels[side]] for side in SIDES},
               "votes": {side: [sum(votes) for votes in tables[side]] for side in SIDES},
-              "netlist": netlist}
+              "netlist": netlist, "method": method}
     return result
 
 
@@ -593,6 +607,11 @@ def record_text(records, corner, command):
             code {pu['pu_code']}), each the farthest from 50 ohm of its side. The pull-down spans
             {min(r['pd_ohm'] for r in good):.2f} to {max(r['pd_ohm'] for r in good):.2f} ohm and the
             pull-up {min(r['pu_ohm'] for r in good):.2f} to {max(r['pu_ohm'] for r in good):.2f} ohm."""))
+    retried = [record["sample"] for record in good if record.get("method", METHODS[0]) != METHODS[0]]
+    if retried:
+        parts.append(paragraph(f"""Sample{'s' * (len(retried) > 1)} {', '.join(map(str, retried))}
+            stopped on a too small time step with Gear's method and {'were' if len(retried) > 1 else 'was'}
+            run again with the trapezoidal rule."""))
     failed = [record for record in records if "failure" in record]
     if failed:
         parts.append(".. table:: Failed samples\n")

@@ -393,3 +393,37 @@ def test_failed_sample_exits_non_zero_and_prints_no_figure(tmp_path, monkeypatch
     record = json.loads((tmp_path / zq.RESULT_FILE).read_text())
     assert record["failure"] == "ngspice failed on decide.cir"
     assert "pd_ohm" not in record
+
+
+def test_decision_deck_retried_once_on_a_too_small_time_step(tmp_path, monkeypatch):
+    runs = []
+
+    def run(text, folder, name):
+        runs.append((re.search(r"method=(\w+)", text).group(1), folder.name))
+        if len(runs) == 1:
+            raise RuntimeError("ngspice failed on decide.cir (exit 0): doAnalyses: TRAN:  Timestep too small")
+        return ""
+
+    monkeypatch.setattr(zq.ngspice, "prepare", lambda folder, corner: folder)
+    monkeypatch.setattr(zq.ngspice, "run", run)
+    folder, _, method = zq.decide(VDD, VDDQ, {"pd": (30, 31), "pu": (20, 21)}, tmp_path, "fast")
+    assert runs == [("gear", "decide"), ("trap", "decide_trap")]
+    assert (folder.name, method) == ("decide_trap", "trap")
+
+
+@pytest.mark.parametrize("messages", [["singular matrix"], ["Timestep too small", "Timestep too small"]])
+def test_decision_deck_failure_raises(tmp_path, monkeypatch, messages):
+    def run(text, folder, name):
+        raise RuntimeError(messages.pop(0))
+
+    monkeypatch.setattr(zq.ngspice, "prepare", lambda folder, corner: folder)
+    monkeypatch.setattr(zq.ngspice, "run", run)
+    with pytest.raises(RuntimeError):
+        zq.decide(VDD, VDDQ, {"pd": (30, 31), "pu": (20, 21)}, tmp_path, "fast")
+
+
+def test_record_names_the_retried_samples(tmp_path):
+    runs = write_runs(tmp_path / "runs", [sample_record(method="gear"), sample_record(method="trap")])
+    rst = tmp_path / "zq.rst"
+    assert zq.main(["record", "--runs", str(runs), "--samples", "2", "--rst", str(rst)]) == 0
+    assert "Sample 2 stopped on a too small time step with Gear's method and was run again" in prose(rst)
