@@ -40,7 +40,7 @@ WCLK = 5e-9
 SETTLE_CLOCKS = 15
 VOTES = 8
 # Decisions at an overdrive beyond this are taken from the DC sweep, not the transient. The
-# receiver's threshold came within 3 to 5 mV of VREF at the worst of 20 samples at fast, and
+# receiver's threshold lay 3 to 5 mV from VREF at the worst of 20 samples at fast, and
 # the transient's end codes prove the margin at every sample.
 MARGIN = 5e-3
 # Either method stopped on a too small time step while the slicer resolved, at about one
