@@ -20,10 +20,10 @@ BANDS = (0, 1)
 NAMES = {0: "full", 1: "half"}
 PERIOD = {0: 1.25e-9, 1: 2.5e-9}
 STEP = "10p"
-# The lane-driven path deck sets the table's end-to-end delay. At a 10 ps step it reads
-# within 1 ps of a 5 ps step at codes 0 and 127 (typical), so the table is built at 10 ps
-# and checked against one 5 ps run at the trained code.
-PATH_STEP = "10p"
+# The lane-driven path deck sets the table's end-to-end delay. With the drawn receiver on the
+# clock lines, a 10 ps step reads 1.7 to 2.0 ps late at slow against a 5 ps step, so the
+# full band, where the lane trains, is anchored at 5 ps. The half band keeps 10 ps.
+PATH_STEP = {0: "5p", 1: "10p"}
 CHECK_STEP = "5p"
 PAD_EDGE = 80e-12
 CODE_EDGE = 100e-12
@@ -173,13 +173,14 @@ PATH_PROBES = {"v(dqs_t)": "v(dqs_t)", "v(dqs_c)": "v(dqs_c)", "v(xb.dqs_rx)": "
                "v(xb.vref)": "v(vref)", "v(xb.xrxfe.pre_p)": "v(xrx.pre_p)", "v(xb.xrxfe.pre_n)": "v(xrx.pre_n)"}
 
 
-def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=PATH_STEP):
+def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=None):
     """Slice A's strobe and data drivers at the calibrated codes, through packages and channel,
     into slice B's whole receive half, at each code in turn.
 
     drive is the (pull-up, pull-down) code pair. Each code gets PERIODS strobe periods and a
     pause; the delay units of the next code switch on during the pause. DQ carries PRBS7
     throughout, for the data's delay from the pad to the slicer input."""
+    step = step or PATH_STEP[band]
     period = PERIOD[band]
     if list(codes) != sorted(codes) or not all(0 <= code < CODES for code in codes):
         raise ValueError(f"path codes {codes} must rise within 0 to {CODES - 1}")
@@ -491,7 +492,7 @@ def figures(rise, fall):
     return result
 
 
-def run_path(rundir, corner, band, vdd, nodes, drive, codes=(0, CODES - 1), step=PATH_STEP):
+def run_path(rundir, corner, band, vdd, nodes, drive, codes=(0, CODES - 1), step=None):
     name = f"path_b{band}"
     text, starts, probes, changes = path_deck(band, vdd, nodes, drive, codes, step)
     ngspice.run(text, rundir, name)

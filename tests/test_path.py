@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -168,6 +170,15 @@ def test_path_deck_units_follow_the_codes():
     assert "vu4 u4 0 0" in text
     # pull-up code 43 is 0101011 from bit 0
     assert "predrv" in text and " tie1 tie1 tie0 tie1 tie0 tie1 tie0 " in text
+
+
+def test_path_deck_steps_by_band():
+    # the full band anchors the table that the lane trains on, at the finer step
+    for band, step in ((0, "5p"), (1, "10p")):
+        text = strobe.path_deck(band, 1.2, ["s1"], (43, 54), codes=(0,))[0]
+        assert re.search(rf"^\.tran {step} ", text, re.M)
+    text = strobe.path_deck(1, 1.2, ["s1"], (43, 54), codes=(0,), step="5p")[0]
+    assert re.search(r"^\.tran 5p ", text, re.M)
 
 
 def strobe_wave(delay_rise, delay_fall, period=1.25e-9, periods=12, start=10e-9):
