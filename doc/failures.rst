@@ -929,3 +929,18 @@ Both slicers' threshold loops run at once
    so each measured threshold was pulled about 0.5 mV towards the other
    slicer's. The loops now share the coarse approach alone, and the pin
    then follows one slicer's loop at a time in 0.4 mV steps.
+
+Strobe table and lane strobe moved by the drawn receiver
+   With the extracted receiver, the strobe table at slow read 3.34 ps after
+   the lane-driven path deck at a 5 ps step at the trained code 13, and the
+   lane's strobe 6.70 ps before the table, against 1.99 and 4.68 ps with
+   the schematic receiver (clean-clone CI run of e990d49). The clock lines
+   to both slicers now carry their drawn wiring. Hand runs of the path deck
+   on that run's slow netlists gave the cause: at its 10 ps step the deck
+   read 1.7 to 2.0 ps later than at 5 ps at codes 0 and 13 (0.6 ps at 7 ps,
+   for 1.32 times the CPU, and 0.7 ps with trtol=1, for 1.56 times), and the
+   line sweep's steps between the ends added 1.2 ps at code 13. The full
+   band's table is now anchored on the path deck at 5 ps, and the half band
+   keeps 10 ps. At slow the table then reads 1.47 ps from the 5 ps deck and
+   the lane 4.83 ps from the table (``signoff sim`` of the blocks and lane
+   benches at slow, by hand).
