@@ -568,6 +568,11 @@ def simple_table(header, rows):
     return lines + [rule]
 
 
+def shown(failure):
+    """A failure as the record gives it, with paths from the sample's own folder on."""
+    return re.sub(r"\S*/(\w+_sample_\d+/)", r"\1", failure)
+
+
 def record_text(records, corner, command):
     figures = summary(records)
     good = [record for record in records if "failure" not in record]
@@ -616,7 +621,7 @@ def record_text(records, corner, command):
     failed = [record for record in records if "failure" in record]
     if failed:
         parts.append(".. table:: Failed samples\n")
-        rows = [[str(record["sample"]), record["failure"]] for record in failed]
+        rows = [[str(record["sample"]), shown(record["failure"])] for record in failed]
         parts.append("\n".join("   " + line for line in simple_table(["Sample", "Failure"], rows)) + "\n")
     outside = [record["sample"] for record in good if not within(record["pd_ohm"]) or not within(record["pu_ohm"])]
     verdict = f"The project's goal is 50 ohm within 12 % ({LIMITS_OHM[0]:g} to {LIMITS_OHM[1]:g} ohm) at every sample."

@@ -427,3 +427,12 @@ def test_record_names_the_retried_samples(tmp_path):
     rst = tmp_path / "zq.rst"
     assert zq.main(["record", "--runs", str(runs), "--samples", "2", "--rst", str(rst)]) == 0
     assert "Sample 2 stopped on a too small time step with Gear's method and was run again" in prose(rst)
+
+
+def test_record_gives_failure_paths_from_the_sample_folder(tmp_path):
+    failure = {"failure": "ngspice failed on /somewhere/build/spec/zq_mismatch/fast_sample_2/decide/decide.cir (exit 0)"}
+    runs = write_runs(tmp_path / "runs", [sample_record(), json.dumps(failure)])
+    rst = tmp_path / "zq.rst"
+    assert zq.main(["record", "--runs", str(runs), "--samples", "2", "--rst", str(rst)]) == 1
+    assert "ngspice failed on fast_sample_2/decide/decide.cir (exit 0)" in prose(rst)
+    assert "/somewhere" not in rst.read_text()

@@ -75,10 +75,12 @@ the bench resistor, and its codes drive every line.
 
 ## Results
 
-The figures below come from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit 926c838 on 2026-12-21, whose
-`signoff run signoff/souva.toml` runs each command bench once a corner. The
-hand runs of the lane and blocks benches named below gave the same figures.
+The figures below come from `bash .ci/run` on a clean clone of commit
+1bbd031 on 2026-12-21, whose `signoff run signoff/souva.toml` runs each
+command bench once a corner. Every block is simulated from its schematic
+but the receiver front end (rxfe), which is simulated from its extracted
+layout, capacitance only. The eye, resolve and offset figures are therefore
+those of the extracted receiver.
 
 ### Lane
 
@@ -98,13 +100,13 @@ no error rate: they show a working lane.
 |---|---|---|---|---|
 | PRBS7 bits compared | 132 | 133 | 131 | at least 127 |
 | PRBS7 errors | 0 | 0 | 0 | 0 |
-| eye height at slice B's pad, middle of the eye width (mV) | 135.8 | 137.9 | 135.4 | at least 60 |
-| eye width at slice B's pad (UI) | 0.719 | 0.656 | 0.781 | at least 0.5 |
+| eye height at slice B's pad, middle of the eye width, extracted receiver (mV) | 136.1 | 138.9 | 135.5 | at least 60 |
+| eye width at slice B's pad, extracted receiver (UI) | 0.719 | 0.672 | 0.781 | at least 0.5 |
 | latency locked on the model / the transistors' best offset from it (bits) | 4 / 0 | 3 / 0 | 5 / 0 | |
-| model eye height / width against the lane (%) | 0.93 / 0.00 | 1.13 / 4.76 | 1.49 / 8.00 | at most 20 |
-| energy, both slices' supplies, data words (pJ/bit) | 4.30 | 3.56 | 5.17 | at most 14 (typical) |
-| trained decision instant after the middle of the eye at the slicer input, rise / fall slicer (ps) | 11.3 / -4.2 | 13.4 / -18.1 | 4.4 / -20.8 | 20 either way (project), not met at fast |
-| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, rise / fall (ps) | -0.17 / -0.18 | -4.68 / -3.78 | 1.18 / 0.36 | 5 either way (project) |
+| model eye height / width against the lane (%) | 0.90 / 0.00 | 0.86 / 2.33 | 1.40 / 8.00 | at most 20 |
+| energy, both slices' supplies, data words (pJ/bit) | 4.34 | 3.55 | 5.18 | at most 14 (typical) |
+| trained decision instant after the middle of the eye at the slicer input, rise / fall slicer (ps) | 14.5 / 0.1 | 15.8 / -15.6 | 3.4 / -21.7 | 20 either way (project), not met at fast |
+| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, worse edge (ps) | 1.11 | 4.83 | 4.21 | 5 either way (project) |
 | word-clock skew between slices after reset (ps) | 0.00 | 0.00 | 0.00 | |
 
 The eye is measured at slice B's DQ pad against the trained VREF over every
@@ -119,14 +121,16 @@ decision (table below).
 The eye scan judges each delay code on an unseeded burst of ten words, at
 least 128 bits and so a whole PRBS7 period, and places the middle of the
 codes that pass. The two slicers share one delay code, and the strobe path's
-rise and fall delays differ by 18, 37 and 21 ps at the trained codes
-(typical, slow, fast), so even a perfectly placed code leaves each slicer 8,
-16 and 13 ps from the middle of its own eye. The code step (10, 15 and 6 ps)
-and the model's error (within 0.8 codes) take the rest, and at fast the
-fall slicer decides 20.8 ps early (`doc/failures.rst`, third attempt).
+rise and fall delays differ by 17, 38 and 21 ps at the trained codes
+(typical, slow, fast), so even a perfectly placed code leaves each slicer 9,
+19 and 10 ps from the middle of its own eye. The code step (10, 15 and 6 ps)
+and the model's error take the rest, and at fast the fall slicer decides
+21.7 ps early (20.8 ps with the schematic receiver, `doc/failures.rst`,
+third attempt).
 
 The plots below come from `benches/lane.py --plot` run by hand at each corner
-on commit c9ad89b (schematic), whose lane figures equal the CI run's.
+on commit c9ad89b, with the schematic receiver. They were not made again with
+the extracted one, whose eye is within 1.0 mV and 0.016 UI of them.
 
 ![typical eye](doc/eye_typical.png)
 ![slow eye](doc/eye_slow.png)
@@ -140,43 +144,51 @@ and the final PRBS check. The word clocks count slice B's training.
 
 | Code | typical | slow | fast |
 |---|---|---|---|
-| pu_code / pd_code | 43 / 54 | 83 / 94 | 21 / 33 |
+| pu_code / pd_code | 43 / 55 | 84 / 94 | 21 / 34 |
 | vref_code | 7 | 7 | 6 |
-| dly_units (thermometer count) | 57 | 14 | 91 |
+| dly_units (thermometer count) | 56 | 13 | 89 |
 | receive latency locked (bits) | 4 | 3 | 5 |
 | gate word / gate_delay (logic constants) | 2 / 3 | 2 / 3 | 2 / 3 |
-| training (word clocks) | 27,509 | 27,941 | 28,541 |
+| training (word clocks) | 27,485 | 27,965 | 28,517 |
 
 ### Blocks
 
-From the blocks bench (`benches/blocks.py`) at each corner, schematic. The
+From the blocks bench (`benches/blocks.py`) at each corner, with the
+extracted receiver and every other block a schematic. The
 strobe table comes from the lane-driven path deck of `benches/strobe.py`:
 slice A's own predrivers and drivers at the calibrated codes drive slice B's
 DQS pads through packages and channel, into slice B's whole receive half,
 so that clkbuf drives both slicers, rx_div and both deser4 with their
 wires. The line sweep gives the per-code steps, moved onto the path deck's
-end-to-end delay at codes 0 and 127. The same deck sends the lane's PRBS7
+end-to-end delay at codes 0 and 127, at a 5 ps step in the full band and
+10 ps in the half band. The same deck sends the lane's PRBS7
 on DQ at VREF code 7, and the DQ path is the shift of the middle of its
 edges' crossings from the pad to the slicer input, which places the eye's
 middle. The delay-line rows cover all 128 codes of both bands.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| pull-up / pull-down at VDDQ/2, codes from the model (ohm) | 50.38 / 50.37 | 49.81 / 49.99 | 50.54 / 50.80 | 44 to 56 |
+| pull-up / pull-down at VDDQ/2, codes from the model (ohm) | 50.38 / 49.78 | 49.39 / 49.99 | 50.54 / 50.01 | 44 to 56 |
 | DQS delay steps that add no delay | 0 | 0 | 0 | 0 |
-| full band: largest step / range (ps) | 11.7 / 1273 | 19.3 / 2010 | 7.9 / 789 | at most 20 / at least 700 |
-| half band: largest step / range (ps) | 21.7 / 2401 | 35.9 / 3880 | 13.5 / 1477 | at most 40 / at least 1400 |
-| strobe rise against fall, worst code, full / half band (ps) | 30.4 / 43.0 | 83.6 / 51.8 | 32.6 / 47.4 | 20 (project), not met |
-| table against the 5 ps path deck at the trained code, rise / fall (ps) | -1.14 / -0.93 | 1.59 / 1.99 | 0.64 / 0.77 | 3 either way (project) |
-| slicer aperture, rise / fall slicer (ps) | 56.9 / 63.5 | 71.7 / 81.7 | 47.8 / 52.2 | |
-| slicer resolve, 20 mV either side of VREF (ps) | 284 | 390 | 211 | at most 625 (500 project) |
-| gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1027 / 1105 | 835 / 1206 | 1157 / 1041 | at least 600 (project) |
-| the same at half speed (ps) | 2236 / 2396 | 2029 / 2514 | 2376 / 2322 | at least 600 (project) |
-| rx_rst release after the longest strobe path, full / half speed (ps) | 3712 / 9562 | 1893 / 6779 | 4876 / 11350 | at least 0 (project) |
-| slowest slicer decision to the deser4 edge (ps) | 338 | 234 | 407 | at least 100 (project) |
-| DQ pin (fF) / DQ path, pad to slicer input behind the driver and channel, middle of the PRBS7 edges (ps) | 447 / 85.9 | 451 / 100.8 | 447 / 68.5 | |
-| model parameters against the committed typical set: timing entries (ps) / driver entries (%) / other arrays (%) | 0.00 / 0.00 / 0.00 | | | at most 10 / 5 / 5 (project) |
-| training on the model, full / half speed (word clocks) | 27,509 / 27,509 | 27,941 / 27,941 | 28,541 / 28,541 | at most 50,000 |
+| full band: largest step / range (ps) | 11.7 / 1274 | 19.4 / 2010 | 8.0 / 791 | at most 20 / at least 700 |
+| half band: largest step / range (ps) | 21.7 / 2400 | 35.9 / 3879 | 13.5 / 1477 | at most 40 / at least 1400 |
+| strobe rise against fall, worst code, full / half band (ps) | 28.9 / 41.6 | 81.4 / 49.9 | 32.4 / 46.4 | 20 (project), not met |
+| table against the 5 ps path deck at the trained code, worse edge (ps) | 0.93 | 1.47 | 2.49 | 3 either way (project) |
+| slicer aperture, rise / fall slicer (ps) | 79.3 / 85.2 | 100.3 / 108.7 | 67.0 / 70.4 | |
+| slicer resolve, 20 mV either side of VREF, extracted receiver (ps) | 330 | 469 | 242 | at most 625 (500 project) |
+| gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1026 / 1107 | 837 / 1205 | 1157 / 1041 | at least 600 (project) |
+| the same at half speed (ps) | 2235 / 2398 | 2031 / 2513 | 2376 / 2322 | at least 600 (project) |
+| rx_rst release after the longest strobe path, full / half speed (ps) | 3713 / 9562 | 1896 / 6782 | 4880 / 11352 | at least 0 (project) |
+| slowest slicer decision to the deser4 edge (ps) | 292 | 154 | 375 | at least 100 (project) |
+| DQ pin (fF) / DQ path, pad to slicer input behind the driver and channel, middle of the PRBS7 edges (ps) | 434 / 98.0 | 441 / 115.7 | 429 / 74.6 | |
+| model parameters against the committed typical set: timing entries (ps) / driver entries (%) / other arrays (%) | 1.13 / 0.00 / 0.00 | | | at most 10 / 5 / 5 (project) |
+| training on the model, full / half speed (word clocks) | 27,485 / 27,485 | 27,965 / 27,965 | 28,517 / 28,517 | at most 50,000 |
+
+The committed typical parameter set was taken from the extracted receiver
+before the full band's table moved to its 5 ps anchor, which moves the
+strobe table by up to 1.13 ps at typical. The slicer's aperture and the DQ
+path grew by 10 to 30 ps against the schematic receiver, whose preamplifier
+outputs carried 5 fF of estimated wiring instead of the drawn 27 to 30 fF.
 
 The driver bench (`benches/driver.py`) runs the leg sweep and code search at
 every corner with each supply at both ends and both temperature ends. The
@@ -190,17 +202,17 @@ on the model in Icarus (`tb/zq_tb.sv`). The model's other parameters are the
 committed typical set, with VREF's step scaled to the corner's VDDQ because
 the ladder divides VDDQ. The impedances are read from the leg tables at
 VDDQ/2 at the codes that the logic found, so these figures come from the
-model on schematic leg tables. They were printed by `signoff sim
-signoff/souva.toml driver --corner X`, run by hand at each corner on commit
-d19c551.
+model on schematic leg tables, with the receiver offsets of the extracted
+receiver in the committed set. They come from the CI run named under
+Results.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| codes calibrated on the model, pull-up / pull-down | 43 / 54 | 83 / 94 | 21 / 33 | |
-| model's pull-up / pull-down at VDDQ/2 at those codes (ohm) | 50.38 / 50.37 | 49.81 / 49.99 | 50.54 / 50.80 | 44 to 56 (project) |
+| codes calibrated on the model, pull-up / pull-down | 43 / 55 | 82 / 95 | 21 / 34 | |
+| model's pull-up / pull-down at VDDQ/2 at those codes (ohm) | 50.38 / 49.78 | 50.23 / 49.59 | 50.54 / 50.01 | 44 to 56 (project) |
 | code steps of the model's summed legs that do not lower the impedance, worse side | 0 | 0 | 0 | 0 (project) |
 
-With `fault_circuit_model` applied to a copy of the same commit, the runs
+With `fault_circuit_model` applied to a copy of commit d19c551, the runs
 give one such step at every corner, the pull-up's from code 63 to code 64
 (40.2 to 55.6 ohm at typical), while calibration on the faulted model still
 reaches 49.4 to 50.8 ohm (the same command on the faulted copy at each
@@ -211,6 +223,86 @@ of coupled microstrip, -19.9 % far-end crosstalk), and the crossed corners in
 `doc/corners.rst`.
 
 ![channel loss](doc/channel_loss.png)
+
+### Receiver front end, drawn
+
+The receiver front end (`circuits/rxfe.spice`: the preamplifier, both
+StrongARM slicers and their SR latches) is drawn by `layout/rxfe.py`, a
+klayout.db script that places the kit's PCells and wires them itself. The
+preamplifier's input pair is laid out ABBA over BAAB in four 20 um units a
+side, and each slicer's input pair is a crossed quad of 4 um units, both
+with dummies at the row ends tied to the rail. The two rppd loads lie side
+by side in one orientation between two grounded dummies, and the bias diode
+sits beside the tail at the tail's length. One slicer and its latch are
+drawn once and placed twice, the second mirrored, so that clk_f to the rise
+slicer and clk_r to the fall slicer are mirror images (5.53 and 5.49 fF of
+wiring). Every port is labelled on metal, and pre_p and pre_n too. The GDS
+is built in `build/layout/` by `make layout` and never committed.
+
+`signoff run signoff/rxfe.toml` checks the block alone against the locked
+resolve row of `signoff/rxfe.limits.toml`. The lane, blocks and offset
+benches of `signoff/souva.toml` simulate the same extracted netlist
+(capacitance only), and every other block stays a schematic with its
+estimated wire loads.
+
+DRC finds no error in the kit's KLayout deck, and LVS matches the layout to
+the schematic (47 devices and 9 ports, after parallel units are merged and
+shorted dummies dropped). The block is 3,636 um2 with 233 fF of wiring. The
+resolve time is that of both slicers, 20 mV either side of VREF, with the
+data and strobes from 50 ohm sources and VREF behind the ladder's impedance
+(`signoff/rxfe.toml`, bench `resolve`), and of the same figure behind the pad,
+ODT, idle driver and ladder in the blocks bench.
+
+| Resolve, both slicers (ps) | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| rxfe alone, extracted | 325.4 | 454.0 | 240.0 | at most 625 |
+| rxfe alone, schematic (`signoff sim ... --schematic`, by hand) | 273.6 | 375.9 | 204.1 | |
+| behind the pin in the blocks bench, extracted | 330.3 | 469.0 | 242.3 | at most 625 (500 project) |
+| behind the pin in the blocks bench, schematic (CI run of 926c838) | 284.3 | 389.7 | 210.8 | |
+
+The extracted receiver resolves about 20 % slower than its schematic,
+because the slicer and latch nodes carry 5 to 9 fF of wiring each, which
+the schematic left out, and each preamplifier output carries 27 to 30 fF
+against the 5 fF estimated.
+
+The `rx_offset` bench (`benches/rx_offset.py`) draws 20 mismatch samples at
+each corner (the kit's mismatch models, seeds 1 to 20) of the extracted
+receiver behind the pad and ODT, with VREF behind the ladder's impedance.
+Two decision loops move the pin to each slicer's threshold, first together
+in 2 mV steps and then one at a time in 0.4 mV steps, and a second deck
+reads the sample's ladder at all 32 codes. The bench then applies the
+logic's VREF rule (the middle of the longest run of passing codes, rounded
+down) to an eye of 60 mV, the specification's least, centred at 16 places
+across one ladder step about VDDQ/4, and prints the worse slicer's distance
+from the eye's centre at the chosen code, the worst over those places.
+
+| Offset, 20 samples at each corner | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| worst offset after VREF training, worse slicer (mV) | 10.57 | 9.74 | 11.54 | at most 20 (project at slow and fast) |
+| rise slicer's threshold sigma (mV) | 1.17 | 1.16 | 1.08 | at most 2 (project) |
+| fall slicer's threshold sigma (mV) | 1.64 | 1.84 | 1.50 | at most 2 (project) |
+
+Most of the offset left after training is the ladder's step, about 12.5 mV
+at the nominal VDDQ, because the rule can only place VREF on a code. The
+specification's offset row is judged by signoff at typical alone, as a row
+with samples and no corners is, so a row of the project's own holds the same
+figure at slow and fast. Twenty samples give each sigma within about 16 %.
+
+`make zq-mismatch` calibrates the driver with the logic's own search
+(`rtl/zqcal.sv` in Icarus) on the decisions of the transistor receiver at
+20 mismatch samples of the fast corner. `doc/zq_mismatch.rst` holds the
+record, which that target writes.
+
+The run on commit e8a4952 (extracted receiver, 89 CPU minutes, 25 minutes
+on four jobs) calibrated 19 of the 20 samples, all inside the project's goal
+of 44 to 56 ohm. The worst pull-down is 51.71 ohm (sample 3, code 32) and the
+worst pull-up 51.83 ohm (sample 16, code 20). Sample 19's decision deck
+stopped on a too small time step with Gear's method and with the
+trapezoidal rule, so that sample gives no figure, and the goal is not shown
+at every sample. An earlier run on the schematic receiver (commit 33ed0fb)
+calibrated all 20, at worst 51.83 and 52.78 ohm.
+
+![rxfe layout](doc/rxfe_layout.png)
 
 ### Logic
 
@@ -248,7 +340,9 @@ stored period of its PRBS7 instead of stepping the register bit by bit, which
 saves about the same. Training on the model gives the same codes and word
 clocks as at c9ad89b (pu 43, pd 54, VREF 7, delay 57, latency 4, 27,509 word
 clocks at full and at half speed), and every case but byte_lines prints the
-same lines.
+same lines. On the committed set taken from the extracted receiver, training
+gives pd 55 and 27,485 word clocks, and the CI run's logic bench took 287.9
+Icarus CPU seconds.
 
 Training bursts have lengths of their own. The eye scan's are ten words, so
 that each delay code is judged on a whole PRBS7 period, and the lock's and
@@ -264,11 +358,12 @@ The logic synthesises with Yosys (`make synth`, about 5,250 cells).
 ### Rows judged in CI
 
 Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
-of commit 926c838 on a clean clone printed it (its own table, worst figure
-over the corners, schematic). The spec check passed 44 of 55 rows, every row
-that is not met stands in `signoff/pending`, and the faults
-`fault_circuit_model` and `fault_logic` were caught (2 of 2). The run's last
-line was:
+of commit 1bbd031 on a clean clone printed it (its own table, worst figure
+over the corners). signoff calls a row "on the schematic" when any block of
+its bench is a schematic, and rxfe is the extracted one in every bench. The
+spec check passed 48 of 58 rows, every row that is not met stands in
+`signoff/pending`, and the faults `fault_circuit_model`, `fault_circuit` and
+`fault_logic` were caught (3 of 3). The run's last line was:
 
 ```
 SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -282,22 +377,22 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | PRBS7 bits compared at 1.6 Gb/s | at least 127 | 131 | bits | fast | 131 | 133 | met on the schematic |
 | PRBS7 errors at 0.8 Gb/s, every data-path block in transistors | at most 0 |  | bits |  |  |  | not measured |
 | PRBS7 bits compared at 0.8 Gb/s | at least 127 |  | bits |  |  |  | not measured |
-| eye height at the receiver pad, neighbours switching | at least 60 | 135.39 | mV | fast | 135.39 | 137.87 | met on the schematic |
-| eye width at the receiver pad, neighbours switching | at least 0.5 | 0.656 | UI | slow | 0.656 | 0.781 | met on the schematic |
-| energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.304 | pJ/bit | typical | 4.304 | 4.304 | met on the schematic |
-| model eye height against the transistor lane | at most 20 | 1.49 | % | fast | 0.93 | 1.49 | met on the schematic |
+| eye height at the receiver pad, neighbours switching | at least 60 | 135.47 | mV | fast | 135.47 | 138.89 | met on the schematic |
+| eye width at the receiver pad, neighbours switching | at least 0.5 | 0.672 | UI | slow | 0.672 | 0.781 | met on the schematic |
+| energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.336 | pJ/bit | typical | 4.336 | 4.336 | met on the schematic |
+| model eye height against the transistor lane | at most 20 | 1.4 | % | fast | 0.86 | 1.4 | met on the schematic |
 | model eye width against the transistor lane | at most 20 | 8 | % | fast | 0 | 8 | met on the schematic |
-| pull-up impedance at VDDQ/2 after calibration | at least 44, at most 56 | 50.54 | ohm | fast | 49.81 | 50.54 | met on the schematic |
-| pull-down impedance at VDDQ/2 after calibration | at least 44, at most 56 | 50.8 | ohm | fast | 49.99 | 50.8 | met on the schematic |
+| pull-up impedance at VDDQ/2 after calibration | at least 44, at most 56 | 49.39 | ohm | slow | 49.39 | 50.54 | met on the schematic |
+| pull-down impedance at VDDQ/2 after calibration | at least 44, at most 56 | 49.78 | ohm | typical | 49.78 | 50.01 | met on the schematic |
 | DQS delay code steps that do not add delay, both bands | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
-| largest DQS delay step, full-speed band | at most 20 | 19.32 | ps | slow | 7.92 | 19.32 | met on the schematic |
-| DQS delay range, full-speed band | at least 700 | 789.4 | ps | fast | 789.4 | 2009.7 | met on the schematic |
+| largest DQS delay step, full-speed band | at most 20 | 19.36 | ps | slow | 7.95 | 19.36 | met on the schematic |
+| DQS delay range, full-speed band | at least 700 | 790.5 | ps | fast | 790.5 | 2010.4 | met on the schematic |
 | largest DQS delay step, half-speed band | at most 40 | 35.93 | ps | slow | 13.47 | 35.93 | met on the schematic |
-| DQS delay range, half-speed band | at least 1400 | 1477.4 | ps | fast | 1477.4 | 3879.7 | met on the schematic |
-| both slicers resolve 20 mV either side of VREF, from the strobe edge | at most 625 | 389.7 | ps | slow | 210.8 | 389.7 | met on the schematic |
-| receiver offset after VREF training, worse slicer | at most 20 |  | mV |  |  |  | not measured |
-| training at 1.6 Gb/s, on the model | at most 50000 | 28541 | word clocks | fast | 27509 | 28541 | met on the schematic |
-| training at 0.8 Gb/s, on the model | at most 50000 | 28541 | word clocks | fast | 27509 | 28541 | met on the schematic |
+| DQS delay range, half-speed band | at least 1400 | 1477.2 | ps | fast | 1477.2 | 3879.2 | met on the schematic |
+| both slicers resolve 20 mV either side of VREF, from the strobe edge | at most 625 | 469 | ps | slow | 242.3 | 469 | met on the schematic |
+| receiver offset after VREF training, worse slicer | at most 20 | 10.572 | mV | typical sample 13 | 7.0206 | 10.572 | met on the schematic |
+| training at 1.6 Gb/s, on the model | at most 50000 | 28517 | word clocks | fast | 27485 | 28517 | met on the schematic |
+| training at 0.8 Gb/s, on the model | at most 50000 | 28517 | word clocks | fast | 27485 | 28517 | met on the schematic |
 | idle exit to the first correct word, worse speed, on the model | at most 32 |  | word clocks |  |  |  | not measured |
 | trained codes changed by idle entry and exit, on the model | at most 0 |  | codes |  |  |  | not measured |
 | estimated eye width at 1e-12 with 5 ps rms random jitter, on the model | at least 0.3 |  | UI |  |  |  | not measured (stretch) |
@@ -307,31 +402,43 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | router violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| largest difference of any timing entry (strobe and gate tables, DQ delay, launch, resolve) between the model's fresh parameters and the committed typical set | at most 10 | 0 | ps | typical | 0 | 0 | met on the schematic |
+| largest difference of any timing entry (strobe and gate tables, DQ delay, launch, resolve) between the model's fresh parameters and the committed typical set | at most 10 | 1.13 | ps | typical | 1.13 | 1.13 | met on the schematic |
 | largest difference of a driver table entry from the committed typical set, in percent of that entry (1 nA at least) | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | assertion errors of the logic and the model in the reset run in Icarus | at most 0 | 0 | errors | typical | 0 | 0 | met |
 | largest difference of the model's other fresh parameters (step responses, receiver levels) from the committed typical set, in percent of each array's largest entry | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
-| gate opening after the start of the last two strobe periods before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 835.4 | ps | slow | 835.4 | 1156.5 | met on the schematic |
-| gate opening before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 1040.6 | ps | fast | 1040.6 | 1206.2 | met on the schematic |
-| gate opening after the start of the last two strobe periods before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2028.8 | ps | slow | 2028.8 | 2375.9 | met on the schematic |
-| gate opening before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2322.2 | ps | fast | 2322.2 | 2513.7 | met on the schematic |
-| strobe rise and fall delays from the pad to the slicer clock apart, worst code, full-speed band | at most 20 | 83.6 | ps | slow | 30.4 | 83.6 | missed on the schematic |
-| strobe rise and fall delays from the pad to the slicer clock apart, worst code, half-speed band | at most 20 | 51.8 | ps | slow | 43 | 51.8 | missed on the schematic |
-| both slicers resolve 20 mV either side of VREF inside the shortest evaluation phase | at most 500 | 389.7 | ps | slow | 210.8 | 389.7 | met on the schematic |
-| time from the slowest slicer decision to the deser4 edge that captures it | at least 100 | 233.9 | ps | slow | 233.9 | 406.5 | met on the schematic |
-| rx_div's reset after the gate closes, less the longest strobe path at code 127, full speed | at least 0 | 1892.8 | ps | slow | 1892.8 | 4876.3 | met on the schematic |
-| rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6779.1 | ps | slow | 6779.1 | 11350 | met on the schematic |
-| trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 20.8 | ps | fast | 11.3 | 20.8 | missed on the schematic |
-| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.68 | ps | slow | 0.18 | 4.68 | met on the schematic |
-| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 1.99 | ps | slow | 0.77 | 1.99 | met on the schematic |
+| gate opening after the start of the last two strobe periods before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 837.3 | ps | slow | 837.3 | 1156.6 | met on the schematic |
+| gate opening before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 1040.5 | ps | fast | 1040.5 | 1205.2 | met on the schematic |
+| gate opening after the start of the last two strobe periods before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2030.9 | ps | slow | 2030.9 | 2376 | met on the schematic |
+| gate opening before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2322.2 | ps | fast | 2322.2 | 2512.6 | met on the schematic |
+| strobe rise and fall delays from the pad to the slicer clock apart, worst code, full-speed band | at most 20 | 81.4 | ps | slow | 28.9 | 81.4 | missed on the schematic |
+| strobe rise and fall delays from the pad to the slicer clock apart, worst code, half-speed band | at most 20 | 49.9 | ps | slow | 41.6 | 49.9 | missed on the schematic |
+| both slicers resolve 20 mV either side of VREF inside the shortest evaluation phase | at most 500 | 469 | ps | slow | 242.3 | 469 | met on the schematic |
+| time from the slowest slicer decision to the deser4 edge that captures it | at least 100 | 154.1 | ps | slow | 154.1 | 374.9 | met on the schematic |
+| rx_div's reset after the gate closes, less the longest strobe path at code 127, full speed | at least 0 | 1896.3 | ps | slow | 1896.3 | 4880.4 | met on the schematic |
+| rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6781.7 | ps | slow | 6781.7 | 11352 | met on the schematic |
+| trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 21.7 | ps | fast | 14.5 | 21.7 | missed on the schematic |
+| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.83 | ps | slow | 1.11 | 4.83 | met on the schematic |
+| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 2.49 | ps | fast | 0.93 | 2.49 | met on the schematic |
 | largest difference between the driver's fresh leg tables, the model's driver, and the committed typical set, in percent of each entry (1 nA at least) | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | code range left beyond the codes nearest 50 ohm, worse side, at crossed supplies and both temperature ends | at least 10 | 11.81 | % | slow temp=-40 vdd=1.14 vddq=0.42 | 11.81 | 45.67 | met on the schematic |
 | largest code step next to the code nearest 50 ohm, as a share of 50 ohm, worse side | at most 2 | 1.971 | % | fast temp=-40 vdd=1.26 vddq=0.38 | 1.172 | 1.971 | met on the schematic |
-| model's pull-up at VDDQ/2 from the fresh leg tables, at the code that the logic calibrates on the model | at least 44, at most 56 | 50.54 | ohm | fast | 49.81 | 50.54 | met on the schematic |
-| model's pull-down at VDDQ/2 from the fresh leg tables, at the code that the logic calibrates on the model | at least 44, at most 56 | 50.8 | ohm | fast | 49.99 | 50.8 | met on the schematic |
+| model's pull-up at VDDQ/2 from the fresh leg tables, at the code that the logic calibrates on the model | at least 44, at most 56 | 50.54 | ohm | fast | 50.23 | 50.54 | met on the schematic |
+| model's pull-down at VDDQ/2 from the fresh leg tables, at the code that the logic calibrates on the model | at least 44, at most 56 | 49.59 | ohm | slow | 49.59 | 50.01 | met on the schematic |
 | code steps of the model's summed legs that do not lower the impedance at VDDQ/2, worse side | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | DQS receiver duty-cycle error at 800 MHz, each supply end against the other and both temperature ends | at most 20 | 3.7653 | ps | slow temp=-40 vdd=1.14 vddq=0.42 | 0.17831 | 3.7653 | met on the schematic |
-| VREF peak to peak at the preamplifier input over one PRBS7 period of 200 mV at 1.6 Gb/s on the pad, code 8 | at most 2 | 1.6296 | mV | fast | 1.0555 | 1.6296 | met on the schematic |
+| VREF peak to peak at the preamplifier input over one PRBS7 period of 200 mV at 1.6 Gb/s on the pad, code 8 | at most 2 | 1.3997 | mV | fast | 0.96324 | 1.3997 | met on the schematic |
+| receiver offset after VREF training, worse slicer, every mismatch sample, at the extreme corners (a row with samples runs at typical alone unless it names its corners) | at most 20 | 11.537 | mV | fast sample 3 | 5.6551 | 11.537 | met on the schematic |
+| rise slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 | 1.1715 | mV | typical, sigma of 20 samples | 1.0791 | 1.1715 | met on the schematic |
+| fall slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 | 1.835 | mV | slow, sigma of 20 samples | 1.4967 | 1.835 | met on the schematic |
+
+`signoff run signoff/rxfe.toml` in the same run passed DRC, LVS, the
+extraction, its row and the fault `fault_layout` (a missing via between the
+preamplifier and the rise slicer, caught by LVS), and ended
+`SIGNOFF PASS rxfe: 6 passed; not applicable: lef, rebuilt, goals`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| both slicers resolve 20 mV either side of VREF within this time of the strobe edge, extracted receiver | at most 625 | 454.03 | ps | slow | 240.01 | 454.03 | met |
 
 ## Open items
 
@@ -339,47 +446,60 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 
 | Item | Figure |
 |---|---|
-| strobe rise against fall | 83.6 ps at slow, full band, code 127, and 51.8 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
-| first strobe pulse at slow | at slow, full band, code 127, the first strobe pulse after a pause narrows from about 580 ps at the gated strobe to 280 ps at the line's last loaded stage (path deck, schematic), so the line is close to swallowing it |
-| sampling point | one delay code serves both slicers, so the strobe path's rise against fall (18 to 37 ps at the trained codes) puts the fall slicer 20.8 ps early at fast, after three attempts (`doc/failures.rst`) |
-| training budget | 27,509 word clocks at typical and 28,541 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
-| CI cost | 179 CPU minutes and 26 minutes on 8 cores for the whole of `.ci/run` (926c838), inside the aim of 30 minutes in that run; the machine's speed moves by a third between runs, so the benches are compared side by side below |
+| strobe rise against fall | 81.4 ps at slow, full band, code 127, and 49.9 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
+| first strobe pulse at slow | at slow, full band, code 127, the first strobe pulse after a pause narrows from about 580 ps at the gated strobe to 280 ps at the line's last loaded stage (path deck, schematic receiver), so the line is close to swallowing it |
+| sampling point | one delay code serves both slicers, so the strobe path's rise against fall (17 to 38 ps at the trained codes) puts the fall slicer 21.7 ps early at fast, after three attempts (`doc/failures.rst`) |
+| training budget | 27,485 word clocks at typical and 28,517 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
+| calibration at mismatch | sample 19 of `make zq-mismatch` stops on a too small time step with both integration methods and gives no figure (`doc/zq_mismatch.rst`) |
+| strobe table at fast | the strobe table and the lane's strobe at fast are 2.49 and 4.21 ps from their references (3 and 5 allowed), up from 0.99 and 1.42 ps before the 5 ps anchor |
+| CI cost | 212 CPU minutes and 29 minutes on 8 cores for the whole of `.ci/run` (1bbd031), inside the aim of 30 minutes in that run; the machine's speed moves by a third between runs, so the benches are compared side by side below |
 
 ### CPU minutes
 
-Each bench's own count of its CPU time and its simulators' (`cpu_minutes`,
-and the Icarus CPU time for the logic bench), from runs of the bench at
-typical on this tree and on commit 2650491's, started together on one machine
-and run side by side, against the ratios planned for the verification. The
-blocks and lane benches ran on the tree of a656683, whose blocks and
-transistor decks are this commit's, and the logic bench on the tree of
-c67c978, whose logic differs from this commit's only in the eye scan's
-hand-over of its codes.
+Each bench's own count of its CPU time and its simulators' (`cpu_minutes`),
+from runs of the bench at typical on the tree of e990d49 (extracted receiver,
+before the full band's 5 ps anchor) and on commit 2650491's, four runs
+started together by hand on one machine, against the ratios planned for the
+verification. The logic bench was not run again. Its figures come from the
+same kind of side-by-side run of c67c978, whose logic is this commit's.
 
 | Bench (typical) | 2650491 | this tree | ratio | planned ratio |
 |---|---|---|---|---|
-| blocks (CPU minutes) | 18.87 | 28.83 | 1.53 | 1.09 (78 to 85 over three corners) |
-| lane (CPU minutes) | 16.98 | 24.61 | 1.45 | 1.27 (71 to 90, finer time step) |
-| logic (no corner, Icarus CPU seconds) | 172.7 | 261.1 | 1.51 | 2.0 (5 to 10, with the byte-wide model) |
+| blocks (CPU minutes) | 19.90 | 31.16 | 1.57 | 1.09 (78 to 85 over three corners) |
+| lane (CPU minutes) | 18.03 | 26.82 | 1.49 | 1.27 (71 to 90, finer time step) |
+| logic (no corner, Icarus CPU seconds, c67c978) | 172.7 | 261.1 | 1.51 | 2.0 (5 to 10, with the byte-wide model) |
 
-The blocks bench is 1.40 times its planned ratio. The lane-driven path
+The blocks bench is 1.44 times its planned ratio. The lane-driven path
 decks (slice A's predrivers and drivers, the channel and slice B's whole
 receive half, about 1,000 transistors against 570) take 2.5 times the old
 ideal-ramp decks, the 5 ps path deck at the trained code adds about 250 CPU
 seconds, and the receiver's threshold and aperture runs about 130 and 200
-(hand runs of 728cf26). The lane bench carries the same characterisation of
-the full band, runs its transistor deck at 10 ps instead of 25 ps, and
-trains on eye-scan bursts of ten words instead of eight. The logic bench has
-two cases more (burst_lengths trains slice B twice), and the byte-wide model
-costs no more than the model of three lines (Logic, above).
+(hand runs of 728cf26). The extracted receiver has 116 devices against the
+schematic's 47, because each finger is a device of its own, and its runs
+cost about 3 % more (1.57 against 1.53 for the blocks bench and 1.49
+against 1.45 for the lane, in the side-by-side run of a656683 with the
+schematic receiver). Since e990d49 the full band's path deck runs at 5 ps, 275 to 284
+CPU seconds a corner in each of the blocks and lane benches against 126 to
+153 at 10 ps in the CI run of e990d49, so both benches carry about 2.3 CPU
+minutes a corner more.
 
-The whole of `.ci/run` on a clean clone of 926c838 took 179 CPU minutes
-(`/usr/bin/time`, 10,678 s user and 44 s system) and 26 minutes, with 427
-unit tests beside the sign-off run. In that run the blocks bench took 28.6,
-29.1 and 29.6 CPU minutes at typical, slow and fast, the lane bench 23.6,
-23.0 and 23.9, and the logic bench 266 Icarus CPU seconds. The run of
-04c7d0d an hour earlier, with the same benches but for the eye scan's
-hand-over, took 147 CPU minutes and 22 minutes.
+The new benches against their plan of 15 CPU minutes (rxfe's resolve, DRC
+and LVS, rx_offset and their faults): the offset bench's 60 runs took 8.9
+and 10.2 ngspice CPU minutes in the CI runs of e990d49 and 1bbd031, the
+whole of `signoff run signoff/rxfe.toml` less than half a minute, and the
+fault `fault_circuit` three VREF ripple runs of about 33 CPU seconds each.
+`make zq-mismatch`, outside CI, took 89 CPU minutes.
+
+The whole of `.ci/run` on a clean clone of 1bbd031 took 212 CPU minutes
+(`/usr/bin/time`, 12,661 s user and 57 s system) and 29 minutes, with 516
+unit tests beside the sign-off run. The calibration target's last samples
+ran beside it for its first three minutes. In that run the blocks bench took
+31.2, 31.2 and 31.8 CPU minutes at typical, slow and fast, the lane bench
+27.9, 27.1 and 28.3, and the logic bench 288 Icarus CPU seconds. The run of
+e990d49 an hour earlier, without the 5 ps anchor, took 167 CPU minutes and
+24 minutes, with the blocks bench at 24.5 to 25.1 and the lane at 20.7 to
+21.9 CPU minutes, and its offset bench 13 % cheaper than the same bench in
+the later run, which is the machine's own spread.
 
 ## Running
 
