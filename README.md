@@ -256,7 +256,7 @@ ODT, idle driver and ladder in the blocks bench.
 | Resolve, both slicers (ps) | typical | slow | fast | Limit |
 |---|---|---|---|---|
 | rxfe alone, extracted | 325.4 | 454.0 | 240.0 | at most 625 |
-| rxfe alone, schematic (`signoff sim ... --schematic`, by hand) | 273.6 | 375.9 | 204.1 | |
+| rxfe alone, schematic (`signoff sim ... --schematic`, by hand on bdc94b1) | 273.6 | 375.9 | 204.1 | |
 | behind the pin in the blocks bench, extracted | 330.3 | 469.0 | 242.3 | at most 625 (500 project) |
 | behind the pin in the blocks bench, schematic (CI run of 926c838) | 284.3 | 389.7 | 210.8 | |
 
