@@ -6,14 +6,22 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all lane blocks logic synth unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch clean
+.PHONY: all lane lane-half blocks logic synth unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch clean
 
 all: test
 
-# main job: the lane at one corner, trained on the model, figures and the eye plot
+# main job: the lane at one corner, trained on the model, figures and the eye plot; the lane
+# deck runs as SEGMENTS runs side by side, each with its own reset, wake and preamble
+SEGMENTS ?= 4
 lane: extract
-	$(PYTHON) benches/lane.py --corner $(CORNER) --dir build/lane/$(CORNER) --plot doc/eye_$(CORNER).png
+	$(PYTHON) benches/lane.py --corner $(CORNER) --dir build/lane/$(CORNER) --segments $(SEGMENTS) \
+		--plot doc/eye_$(CORNER).png
 
+lane-half: extract
+	$(PYTHON) benches/lane.py --speed half --corner $(CORNER) --dir build/lane_half/$(CORNER) \
+		--segments $(SEGMENTS) --plot doc/eye_half_$(CORNER).png
+
+# the characterisation, training and block figures alone
 blocks: extract
 	$(PYTHON) benches/blocks.py --corner $(CORNER) --dir build/blocks/$(CORNER)
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Souva blocks at one corner: characterisation, the model's parameters and training on the model.
-
-Run by signoff as the command bench `blocks` (one corner a run), or by hand:
+"""Souva blocks at one corner: characterisation, the model's parameters, training on the model
+and the block figures. The lane bench (benches/lane.py) runs all of it before its transistor
+lane; by hand, for the characterisation alone:
     python3 benches/blocks.py --corner typical --dir build/blocks
 """
 import argparse
@@ -10,7 +10,9 @@ import json
 import math
 import os
 import pathlib
+import re
 import sys
+import time
 
 import numpy as np
 
@@ -38,7 +40,8 @@ DIVIDER_STATES = ({"ck400": 1, "div4": 0}, {"ck400": 0, "div4": 1})
 LOGIC_PREAMBLE_WORD = 2
 # bytes of the timing run, bit 0 first: bit 0 of the first strobed byte alone is high
 TIMING_BYTES = (0x01, 0x00, 0x00)
-WORKERS = 3
+SPEEDS = ("full", "half")
+BAND = {"full": 0, "half": 1}
 
 
 def clock_deck(corner, vdd, period, stop):
@@ -155,11 +158,37 @@ def transmit_timing(rundir, corner, mode="full"):
     return figures | {"wclk": [float(t) for t in edges], "wclk_skew": skew, "word": word}
 
 
+# (name, start, end) of every job that pool_map ran, wall-clock seconds
+STAGES = []
+
+
 def pool_map(jobs):
-    """Run named zero-argument jobs side by side and return their results by name."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
+    """Run named zero-argument jobs side by side and return their results by name.
+
+    Each job's start and end go to STAGES. The ngspice runs inside them wait for
+    simulator slots (benches/slots.py), so the pool itself needs no limit."""
+    def timed(name, job):
+        start = time.time()
+        try:
+            return job()
+        finally:
+            STAGES.append((name, start, time.time()))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        futures = {name: pool.submit(timed, name, job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+def deck_seconds(rundir):
+    """CPU seconds of every ngspice run under rundir, from the line that ngspice.run adds to
+    each log, by the log's path relative to rundir."""
+    rundir = pathlib.Path(rundir)
+    seconds = {}
+    for log in sorted(rundir.rglob("*.log")):
+        match = re.search(r"^\* cpu ([0-9.]+) s$", log.read_text(errors="replace"), re.M)
+        if match:
+            seconds[str(log.relative_to(rundir))] = float(match.group(1))
+    return seconds
 
 
 def driver_parameters(driver):
@@ -179,8 +208,8 @@ def strobe_parameters(table, aperture):
     table plus the slicer's aperture (rise slicer on rising strobe edges, fall slicer on
     falling ones).
 
-    A run at full speed alone sweeps only the full band; the half band's
-    columns then repeat it, and the model reads them only with band set."""
+    A run of one speed alone sweeps only its own band; the other band's columns then
+    repeat it, and the model reads them only at the other speed."""
     rise, fall = table["rise"], table["fall"]
     if len(rise) == 1:
         rise, fall = rise * 2, fall * 2
@@ -212,31 +241,50 @@ def model_parameters(corner, found):
     }
 
 
-def characterise(corner, rundir, speeds=("full", "half")):
-    """Every block at the corner, then the model's parameters in rundir/model."""
+def characterise(corner, rundir, speeds=SPEEDS):
+    """Every block at the corner for the bands of the speeds asked for, then the model's
+    parameters in rundir/model.
+
+    The model's transmit timing is taken at full speed, as the model scales it; a run
+    with half speed also times slice A's transmit half at half speed, for its lane."""
     rundir = pathlib.Path(rundir)
-    bands = (0, 1) if "half" in speeds else (0,)
+    if not speeds or any(speed not in SPEEDS for speed in speeds):
+        raise ValueError(f"speeds must be taken from {SPEEDS}, not {speeds!r}")
+    bands = tuple(sorted(BAND[speed] for speed in speeds))
 
     # the strobe and step decks drive the pads from slice A's driver at its calibrated codes
-    driver = codes.driver_codes(rundir / "driver", corner)
+    driver = pool_map({"driver": lambda: codes.driver_codes(rundir / "driver", corner)})["driver"]
     drive = (driver["pu_code"], driver["pd_code"])
     jobs = {
         "strobe": lambda: strobe.strobe_table(rundir / "strobe", corner, drive, bands=bands),
         "steps": lambda: steps.step_responses(rundir / "steps", corner, *drive, 16),
-        "receiver": lambda: receiver.characterise(rundir / "receiver", corner),
+        "receiver": lambda: receiver.characterise(rundir / "receiver", corner, jobs=3),
         "timing": lambda: transmit_timing(rundir / "timing", corner),
-        "gate_full": lambda: gate.gate_table(rundir / "gate_full", corner, "full"),
     }
+    for speed in speeds:
+        jobs[f"gate_{speed}"] = lambda speed=speed: gate.gate_table(rundir / f"gate_{speed}", corner, speed)
     if "half" in speeds:
-        jobs["gate_half"] = lambda: gate.gate_table(rundir / "gate_half", corner, "half")
+        jobs["timing_half"] = lambda: transmit_timing(rundir / "timing_half", corner, "half")
     found = pool_map(jobs)
-    # a full-speed run alone leaves the half-speed gate table to the full one, as with the
-    # strobe's half band; the model reads it only at half speed
-    found.setdefault("gate_half", found["gate_full"])
+    # a run of one speed leaves the other speed's gate table to its own, as with the strobe's
+    # bands; the model reads it only at that other speed
+    for speed in SPEEDS:
+        found.setdefault(f"gate_{speed}", found[f"gate_{speeds[0]}"])
     found["driver"] = driver
+    found["bands"] = bands
     model_dir = rundir / "model"
     params.write(model_dir, model_parameters(corner, found))
     return found, model_dir
+
+
+def band_table(strobe_table, band):
+    """The rise and fall strobe tables of one band, from a result that holds the bands
+    found["bands"] lists, in that order."""
+    bands = strobe_table.get("bands", (0, 1))
+    if band not in bands:
+        raise ValueError(f"band {band} was not characterised")
+    index = list(bands).index(band)
+    return {edge: strobe_table[edge][index] for edge in ("rise", "fall")}
 
 
 def trained_path(rundir, corner, code, drive):
@@ -251,7 +299,8 @@ def trained_path(rundir, corner, code, drive):
 
 def table_errors(table, code, path):
     """The strobe table's full band at code less the path deck's delay there, each edge (seconds)."""
-    return {edge: table[edge][0][code] - path[edge] for edge in ("rise", "fall")}
+    full = band_table(table, 0)
+    return {edge: full[edge][code] - path[edge] for edge in ("rise", "fall")}
 
 
 # parameters in seconds, each entry held within 10 ps of the committed set
@@ -324,6 +373,129 @@ def rx_rst_margin(hold, rise, fall):
     return hold - max(max(rise), max(fall))
 
 
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick the worst of")
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("a value to pick the worst of is not a number")
+    return max(values, key=abs)
+
+
+def after_training(corner, rundir, trained, submit=None):
+    """Transistor runs at the codes trained on the model: the gate's margins at both speeds,
+    the driver's impedance and the full band's strobe path at the trained code.
+
+    trained maps a speed to its training result, or to a zero-argument call that waits for
+    it. Returns zero-argument jobs by name, for pool_map."""
+    def result(speed):
+        value = trained[speed]
+        return value() if callable(value) else value
+
+    shift = gate.PREAMBLE_WORD - LOGIC_PREAMBLE_WORD
+
+    def margin(speed):
+        codes_found = result(speed)
+        full = result("full")
+        return gate.gate_margin(rundir / f"margin_{speed}", corner, speed, codes_found["gate_word"] + shift,
+                                codes_found["gate_delay"], (full["pu_code"], full["pd_code"]))
+
+    def zq():
+        full = result("full")
+        return codes.impedance(rundir / "zq", corner, full["pu_code"], full["pd_code"])
+
+    def path():
+        full = result("full")
+        return trained_path(rundir / "path", corner, full["dly_code"], (full["pu_code"], full["pd_code"]))
+
+    jobs = {f"margin_{speed}": (lambda speed=speed: margin(speed)) for speed in SPEEDS}
+    jobs.update(zq=zq, path=path)
+    return jobs
+
+
+def training_figures(trained):
+    """Word clocks of each speed's training, or its error code, or its model assertions."""
+    figures = {}
+    for speed in (speed for speed in SPEEDS if speed in trained):
+        # a model assertion voids the training as an error code does
+        if trained[speed]["assertion_errors"]:
+            figures[f"training_assertions_{speed}"] = trained[speed]["assertion_errors"]
+        elif trained[speed]["train_error"] == 0:
+            figures[f"training_clocks_{speed}"] = trained[speed]["training_clocks"]
+        else:
+            figures[f"training_error_{speed}"] = trained[speed]["train_error"]
+    return figures
+
+
+def block_figures(corner, found, trained, measured, fresh=None, committed=None):
+    """Every block figure, by its printed name, in its printed unit.
+
+    found is characterise's result at both speeds, trained the training results by speed,
+    measured the results of after_training's jobs, and fresh and committed the model's
+    parameter sets compared at typical."""
+    table = found["strobe"]
+    rx = found["receiver"]
+    full = trained["full"]
+    figures = training_figures(trained)
+    figures["zq_pullup_ohm"] = round(measured["zq"]["pu_ohm"], 2)
+    figures["zq_pulldown_ohm"] = round(measured["zq"]["pd_ohm"], 2)
+    figures["dqs_nonmonotonic_steps"] = table["nonmonotonic_steps"]
+    figures["dqs_step_full_ps"] = round(table["step_full"] * 1e12, 2)
+    figures["dqs_range_full_ps"] = round(table["range_full"] * 1e12, 1)
+    figures["dqs_step_half_ps"] = round(table["step_half"] * 1e12, 2)
+    figures["dqs_range_half_ps"] = round(table["range_half"] * 1e12, 1)
+    figures["rx_resolve_ps"] = round(rx["rx_resolve"] * 1e12, 1)
+    errors = table_errors(table, full["dly_code"], measured["path"])
+    for edge in ("rise", "fall"):
+        figures[f"strobe_table_error_{edge}_ps"] = round(errors[edge] * 1e12, 2)
+    figures["strobe_table_error_ps"] = round(abs(worst(errors.values())) * 1e12, 2)
+
+    # the project's own figures
+    for speed in SPEEDS:
+        margin = measured[f"margin_{speed}"]
+        figures[f"gate_early_{speed}_ps"] = round(margin["early_margin"] * 1e12, 1)
+        figures[f"gate_late_{speed}_ps"] = round(margin["late_margin"] * 1e12, 1)
+    figures["pu_code_spare_pct"] = round(code_spare_pct(full["pu_code"]), 1)
+    figures["pd_code_spare_pct"] = round(code_spare_pct(full["pd_code"]), 1)
+    figures["dqs_rise_fall_full_ps"] = round(table["rise_fall_max"][0] * 1e12, 1)
+    figures["dqs_rise_fall_half_ps"] = round(table["rise_fall_max"][1] * 1e12, 1)
+    figures["dq_pin_ff"] = round(rx["pin_cap"] * 1e15, 1)
+    figures["dq_delay_ps"] = round(max(table["data"].values()) * 1e12, 1)
+    figures["deser_slack_ps"] = round(rx["deser_slack"] * 1e12, 1)
+    figures["rx_aperture_rise_ps"] = round(rx["aperture_rise"] * 1e12, 1)
+    figures["rx_aperture_fall_ps"] = round(rx["aperture_fall"] * 1e12, 1)
+    for speed in SPEEDS:
+        band = band_table(table, BAND[speed])
+        margin = rx_rst_margin(found[f"gate_{speed}"]["rx_rst_hold"], band["rise"], band["fall"])
+        figures[f"rx_rst_margin_{speed}_ps"] = round(margin * 1e12, 1)
+    figures["wclk_skew_ps"] = round(found["timing"]["wclk_skew"] * 1e12, 2)
+    if corner == "typical":
+        drifted = drift(fresh, committed)
+        figures["params_timing_drift_ps"] = round(drifted["timing_ps"], 2)
+        figures["params_driver_drift_pct"] = round(drifted["driver_pct"], 2)
+        figures["params_drift_pct"] = round(drifted["other_pct"], 2)
+    return figures
+
+
+def print_figures(figures, stream=sys.stdout):
+    for name, value in figures.items():
+        print(f"{name} = {value}", file=stream)
+
+
+def characterise_and_train(corner, rundir):
+    """Both bands at the corner, training at both speeds, then the transistor runs at the
+    codes found. Returns the characterisation, the model's folder, the trainings and the
+    block figures."""
+    found, model_dir = characterise(corner, rundir)
+    trained = pool_map({speed: (lambda speed=speed: icarus.train(model_dir, rundir / f"train_{speed}", speed))
+                        for speed in SPEEDS})
+    measured = pool_map(after_training(corner, rundir, trained))
+    committed = params.read(TYPICAL_PARAMS) if corner == "typical" else None
+    figures = block_figures(corner, found, trained, measured, params.read(model_dir), committed)
+    return found, model_dir, trained, figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Souva blocks and the model at one corner")
     parser.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
@@ -334,67 +506,9 @@ def main():
 
     rundir = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/blocks").resolve()
     corner = args.corner or ngspice.corner_name()
-    found, model_dir = characterise(corner, rundir)
+    found, model_dir, _, figures = characterise_and_train(corner, rundir)
     (rundir / "found.json").write_text(json.dumps(found, indent=1, default=float))
-
-    # training on the model, then the transistor driver at the codes found
-    trained = pool_map({speed: (lambda speed=speed: icarus.train(model_dir, rundir / f"train_{speed}", speed))
-                        for speed in ("full", "half")})
-    full = trained["full"]
-    shift = gate.PREAMBLE_WORD - LOGIC_PREAMBLE_WORD
-    driver = (full["pu_code"], full["pd_code"])
-    jobs = {f"margin_{speed}": (lambda speed=speed: gate.gate_margin(
-        rundir / f"margin_{speed}", corner, speed, trained[speed]["gate_word"] + shift,
-        trained[speed]["gate_delay"], driver)) for speed in ("full", "half")}
-    jobs["zq"] = lambda: codes.impedance(rundir / "zq", corner, full["pu_code"], full["pd_code"])
-    jobs["path"] = lambda: trained_path(rundir / "path", corner, full["dly_code"], driver)
-    measured = pool_map(jobs)
-
-    table = found["strobe"]
-    rx = found["receiver"]
-    for speed in ("full", "half"):
-        # a model assertion voids the training as an error code does
-        if trained[speed]["assertion_errors"]:
-            print(f"training_assertions_{speed} = {trained[speed]['assertion_errors']}")
-        elif trained[speed]["train_error"] == 0:
-            print(f"training_clocks_{speed} = {trained[speed]['training_clocks']}")
-        else:
-            print(f"training_error_{speed} = {trained[speed]['train_error']}")
-    print(f"zq_pullup_ohm = {measured['zq']['pu_ohm']:.2f}")
-    print(f"zq_pulldown_ohm = {measured['zq']['pd_ohm']:.2f}")
-    print(f"dqs_nonmonotonic_steps = {table['nonmonotonic_steps']}")
-    print(f"dqs_step_full_ps = {table['step_full'] * 1e12:.2f}")
-    print(f"dqs_range_full_ps = {table['range_full'] * 1e12:.1f}")
-    print(f"dqs_step_half_ps = {table['step_half'] * 1e12:.2f}")
-    print(f"dqs_range_half_ps = {table['range_half'] * 1e12:.1f}")
-    print(f"rx_resolve_ps = {rx['rx_resolve'] * 1e12:.1f}")
-    errors = table_errors(table, full["dly_code"], measured["path"])
-    for edge in ("rise", "fall"):
-        print(f"strobe_table_error_{edge}_ps = {errors[edge] * 1e12:.2f}")
-    print(f"strobe_table_error_ps = {max(abs(v) for v in errors.values()) * 1e12:.2f}")
-
-    # the project's own figures
-    for speed in ("full", "half"):
-        margin = measured[f"margin_{speed}"]
-        print(f"gate_early_{speed}_ps = {margin['early_margin'] * 1e12:.1f}")
-        print(f"gate_late_{speed}_ps = {margin['late_margin'] * 1e12:.1f}")
-    print(f"pu_code_spare_pct = {code_spare_pct(full['pu_code']):.1f}")
-    print(f"pd_code_spare_pct = {code_spare_pct(full['pd_code']):.1f}")
-    print(f"dqs_rise_fall_full_ps = {table['rise_fall_max'][0] * 1e12:.1f}")
-    print(f"dqs_rise_fall_half_ps = {table['rise_fall_max'][1] * 1e12:.1f}")
-    print(f"dq_pin_ff = {rx['pin_cap'] * 1e15:.1f}")
-    print(f"dq_delay_ps = {max(table['data'].values()) * 1e12:.1f}")
-    print(f"deser_slack_ps = {rx['deser_slack'] * 1e12:.1f}")
-    print(f"rx_aperture_ps = {rx['aperture_rise'] * 1e12:.1f} {rx['aperture_fall'] * 1e12:.1f}")
-    for band, speed in enumerate(("full", "half")):
-        margin = rx_rst_margin(found[f"gate_{speed}"]["rx_rst_hold"], table["rise"][band], table["fall"][band])
-        print(f"rx_rst_margin_{speed}_ps = {margin * 1e12:.1f}")
-    print(f"wclk_skew_ps = {found['timing']['wclk_skew'] * 1e12:.2f}")
-    if corner == "typical":
-        drifted = drift(params.read(model_dir), params.read(TYPICAL_PARAMS))
-        print(f"params_timing_drift_ps = {drifted['timing_ps']:.2f}")
-        print(f"params_driver_drift_pct = {drifted['driver_pct']:.2f}")
-        print(f"params_drift_pct = {drifted['other_pct']:.2f}")
+    print_figures(figures)
     if args.write_typical:
         params.write(pathlib.Path(args.write_typical), params.read(model_dir),
                      command=f"python3 benches/blocks.py --corner {corner} --write-typical {args.write_typical}")

@@ -118,6 +118,12 @@ def calibrate(param_dir, rundir):
     return calibration_codes(text)
 
 
+def side_figures(found):
+    """The worse side's code spare (the smaller) and code step (the larger), in percent."""
+    return {"spare_pct": min(found["pu_spare_pct"], found["pd_spare_pct"]),
+            "step_pct": max(found["pu_step_pct"], found["pd_step_pct"])}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Souva driver codes and leg tables at one corner")
     parser.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
@@ -129,8 +135,9 @@ def main():
     found = codes.driver_codes(rundir / "driver", corner)
     print(f"pu_code = {found['pu_code']}")
     print(f"pd_code = {found['pd_code']}")
-    print(f"spare_pct = {min(found['pu_spare_pct'], found['pd_spare_pct']):.2f}")
-    print(f"step_pct = {max(found['pu_step_pct'], found['pd_step_pct']):.3f}")
+    sides = side_figures(found)
+    print(f"spare_pct = {sides['spare_pct']:.2f}")
+    print(f"step_pct = {sides['step_pct']:.3f}")
 
     # the leg tables are the model's driver, and the committed set is the typical corner's
     if corner == "typical" and nominal(corner):

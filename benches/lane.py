@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Souva lane: slice A transmits PRBS7 through pads, packages and channel to slice B.
 
-The codes are the ones that the training logic finds on the model, whose
-parameters come from block runs at the same corner. Run by signoff as the
-command bench `lane` (one corner a run), or by hand:
-    python3 benches/lane.py --corner typical --dir build/lane
+At each corner the bench characterises the blocks, trains the logic on the model and
+prints the block figures, then sends PRBS7 on transistors at the codes that the logic
+found. Run by signoff as the command benches `lane` (every corner, full speed) and
+`lane_half` (typical, half speed), or by hand:
+    python3 benches/lane.py --corner typical --dir build/lane [--speed half] [--segments 4]
 """
 import argparse
 import concurrent.futures
@@ -12,15 +13,19 @@ import json
 import os
 import pathlib
 import sys
+import time
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "budget"))
+import bathtub  # noqa: E402
 import blocks  # noqa: E402
 import icarus  # noqa: E402
 import measure  # noqa: E402
 import model_eye  # noqa: E402
 import ngspice  # noqa: E402
+import params  # noqa: E402
 import slots  # noqa: E402
 import stimulus  # noqa: E402
 from stimulus import Pwl  # noqa: E402
@@ -29,6 +34,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SLICE = ROOT / "circuits" / "slice.spice"
 CHANNEL = ROOT / "benches" / "channel.spice"
 PACKAGE = ROOT / "benches" / "package.spice"
+TYPICAL_PARAMS = blocks.TYPICAL_PARAMS
 
 CK800 = {"full": 1.25e-9, "half": 2.5e-9}
 # the receiver wakes within 26 ns of rx_en, more than five words, before the data
@@ -42,6 +48,9 @@ RXD_SETUP = 50e-12
 # and at 25 ps its delay moves by more than 5 ps from one strobe period to the next.
 STEP = "10p"
 EYE_PHASES = 250
+# the bathtub's random jitter and error rate, as the specification's stretch row states them
+JITTER_RMS = 5e-12
+TARGET_BER = 1e-12
 # strobe edges of each kind that find the channel and the delay line at rest
 STROBE_SKIP = 2
 OPTIONS = [
@@ -418,14 +427,71 @@ def plot_eye(eyes, ui, threshold, path, title):
     plt.close(fig)
 
 
+def lane_codes(trained, characterised, speed):
+    """The codes and timing of one lane run, from a training result at the speed."""
+    timing = characterised["timing_half" if speed == "half" else "timing"]
+    return {"pu": trained["pu_code"], "pd": trained["pd_code"], "vref": trained["vref_code"],
+            "dly": trained["dly_code"], "band": blocks.BAND[speed], "gate_word": trained["gate_word"],
+            "latency": trained["latency"], "gate_delay": trained["gate_delay"], "ck800": CK800[speed],
+            "wclk": timing["wclk"], "launch": timing["launch"], "pad_delay": timing["pad_delay"],
+            "edge_rise": timing["edge_rise"], "edge_fall": timing["edge_fall"],
+            "aperture": {"rise": characterised["receiver"]["aperture_rise"],
+                         "fall": characterised["receiver"]["aperture_fall"]}}
+
+
+def run_segments(corner, vdd, vddq, found, segments, rundir):
+    """Lane runs of the segments side by side, each in its own folder."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(segments)) as pool:
+        jobs = [pool.submit(segment, corner, vdd, vddq, found, start, count,
+                            ngspice.prepare(rundir / f"segment{s}", corner))
+                for s, (start, count) in enumerate(segments)]
+        return [job.result() for job in jobs]
+
+
+def lane_figures(figures, strobe_error, model_eye):
+    """The lane's figures by their printed names, in their printed units.
+
+    figures is evaluate's result, strobe_error lane_strobe_error's, and model_eye the
+    model's (height, width) on the same patterns."""
+    height, width = min(figures["heights"]), min(figures["widths"])
+    model_height, model_width = model_eye
+    result = {"prbs_errors": figures["errors"], "prbs_bits": figures["bits"],
+              "eye_height_mv": round(height * 1e3, 2), "eye_width_ui": round(width, 3),
+              "energy_pj_per_bit": round(energy_per_bit(figures) * 1e12, 3),
+              "model_height_error_pct": round(error_pct(model_height, height), 2),
+              "model_width_error_pct": round(error_pct(model_width, width), 2),
+              "model_eye_height_mv": round(model_height * 1e3, 2), "model_eye_width_ui": round(model_width, 3),
+              "last_byte_ok": figures["last_byte_ok"],
+              # bits by which the transistors' bytes arrive after the latency locked on the model
+              "slip_bits": blocks.worst(figures["slips"])}
+    offsets = {slicer: blocks.worst(o[slicer] for o in figures["offsets"]) for slicer in ("rise", "fall")}
+    for slicer in ("rise", "fall"):
+        result[f"sample_offset_{slicer}_ps"] = round(offsets[slicer] * 1e12, 1)
+    result["sample_offset_worst_ps"] = round(abs(blocks.worst(offsets.values())) * 1e12, 1)
+    for edge in ("rise", "fall"):
+        result[f"strobe_lane_error_{edge}_ps"] = round(strobe_error[edge] * 1e12, 2)
+    result["strobe_lane_error_ps"] = round(abs(blocks.worst(strobe_error.values())) * 1e12, 2)
+    return result
+
+
+def stage_lines(stages, origin):
+    """One line a timed stage: its name, start and end in minutes from origin."""
+    return [f"{name} {(start - origin) / 60:.2f} {(end - origin) / 60:.2f}"
+            for name, start, end in sorted(stages, key=lambda stage: stage[1])]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Souva lane on transistors, at the codes trained on the model")
     parser.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
     parser.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--speed", default="full", choices=blocks.SPEEDS)
     parser.add_argument("--bits", type=int, default=128, help="PRBS7 bits sent in all")
-    parser.add_argument("--segments", type=int, default=1)
+    parser.add_argument("--segments", type=int, default=1,
+                        help="lane runs side by side, each with its own reset, wake and preamble")
     parser.add_argument("--plot", default=None, help="write the eye plot here")
+    parser.add_argument("--bathtub-plot", default=None, help="write the bathtub plot here")
     args = parser.parse_args()
+    origin = time.time()
     # the lane is the sign-off run's longest chain, and takes the slots kept for it
     slots.use_reserved()
 
@@ -433,65 +499,83 @@ def main():
     corner = args.corner or ngspice.corner_name()
     vdd, vddq = ngspice.corner_supplies(corner)
     ngspice.prepare(rundir, corner)
-
-    # codes from the logic, trained on the model of this corner
-    characterised, model_dir = blocks.characterise(corner, rundir / "blocks", speeds=("full",))
-    trained = icarus.train(model_dir, rundir / "train", "full")
-    if trained["train_error"] != 0 or trained["assertion_errors"]:
-        print(f"training_error = {trained['train_error']}")
-        print(f"training_assertions = {trained['assertion_errors']}")
-        return 1
-    timing = characterised["timing"]
-    found = {"pu": trained["pu_code"], "pd": trained["pd_code"], "vref": trained["vref_code"],
-             "dly": trained["dly_code"], "band": 0, "gate_word": trained["gate_word"], "latency": trained["latency"],
-             "gate_delay": trained["gate_delay"], "ck800": CK800["full"], "wclk": timing["wclk"],
-             "launch": timing["launch"], "pad_delay": timing["pad_delay"], "edge_rise": timing["edge_rise"],
-             "edge_fall": timing["edge_fall"],
-             "aperture": {"rise": characterised["receiver"]["aperture_rise"],
-                          "fall": characterised["receiver"]["aperture_fall"]}}
-    (rundir / "codes.json").write_text(json.dumps(found, indent=1))
-
+    speed = args.speed
+    # the full-speed bench characterises both bands and trains at both speeds; half speed
+    # characterises and trains its own band alone
+    speeds = blocks.SPEEDS if speed == "full" else (speed,)
+    characterised, model_dir = blocks.characterise(corner, rundir / "blocks", speeds)
     per = -(-args.bits // args.segments)
     segments = [(s * per, per) for s in range(args.segments)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.segments) as pool:
-        jobs = [pool.submit(segment, corner, vdd, vddq, found, start, count,
-                            ngspice.prepare(rundir / f"segment{s}", corner))
-                for s, (start, count) in enumerate(segments)]
-        results = [job.result() for job in jobs]
-    figures, eyes = evaluate(vdd, vddq, found, results)
-    table = {edge: characterised["strobe"][edge][0][found["dly"]] for edge in ("rise", "fall")}
-    strobe_error = lane_strobe_error(table, figures["strobe"])
-    height, width = min(figures["heights"]), min(figures["widths"])
-    model_height, model_width = model_figures(model_dir, rundir, found, segments, vddq)
 
-    print(f"prbs_errors = {figures['errors']}")
-    print(f"prbs_bits = {figures['bits']}")
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"eye_width_ui = {width:.3f}")
-    print(f"energy_pj_per_bit = {energy_per_bit(figures) * 1e12:.3f}")
-    print(f"model_height_error_pct = {error_pct(model_height, height):.2f}")
-    print(f"model_width_error_pct = {error_pct(model_width, width):.2f}")
-    print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
-    print(f"model_eye_width_ui = {model_width:.3f}")
-    print(f"last_byte_ok = {figures['last_byte_ok']}")
-    # bits by which the transistors' bytes arrive after the latency locked on the model
-    print(f"slip_bits = {max(figures['slips'], key=abs)}")
-    for slicer in ("rise", "fall"):
-        worst = max((o[slicer] for o in figures["offsets"]), key=abs)
-        print(f"sample_offset_{slicer}_ps = {worst * 1e12:.1f}")
-    offsets = {slicer: max((o[slicer] for o in figures["offsets"]), key=abs) for slicer in ("rise", "fall")}
-    print(f"sample_offset_worst_ps = {max(abs(v) for v in offsets.values()) * 1e12:.1f}")
-    for edge in ("rise", "fall"):
-        print(f"strobe_lane_error_{edge}_ps = {strobe_error[edge] * 1e12:.2f}")
-    print(f"strobe_lane_error_ps = {max(abs(v) for v in strobe_error.values()) * 1e12:.2f}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=16) as pool:
+        def timed(name, job, *job_args):
+            def run():
+                start = time.time()
+                try:
+                    return job(*job_args)
+                finally:
+                    blocks.STAGES.append((name, start, time.time()))
+            return pool.submit(run)
+
+        training = {s: timed(f"train_{s}", icarus.train, model_dir, rundir / f"train_{s}", s) for s in speeds}
+        trained = training[speed].result()
+        if trained["train_error"] != 0 or trained["assertion_errors"]:
+            print(f"training_error = {trained['train_error']}")
+            print(f"training_assertions = {trained['assertion_errors']}")
+            return 1
+        found = lane_codes(trained, characterised, speed)
+        (rundir / "codes.json").write_text(json.dumps(found, indent=1))
+
+        # the lane deck, the model's eye and the block runs at the trained codes, side by side
+        lane_runs = timed("lane", run_segments, corner, vdd, vddq, found, segments, rundir)
+        model_run = timed("model_eye", model_figures, model_dir, rundir, found, segments, vddq)
+        after = {}
+        if speed == "full":
+            waits = {s: future.result for s, future in training.items()}
+            after = {name: timed(name, job) for name, job in
+                     blocks.after_training(corner, rundir / "blocks", waits).items()}
+        results = lane_runs.result()
+        model_eye = model_run.result()
+        measured = {name: future.result() for name, future in after.items()}
+        trainings = {s: future.result() for s, future in training.items()}
+
+    figures, eyes = evaluate(vdd, vddq, found, results)
+    band = blocks.band_table(characterised["strobe"], found["band"])
+    table = {edge: band[edge][found["dly"]] for edge in ("rise", "fall")}
+    strobe_error = lane_strobe_error(table, figures["strobe"])
+    printed = lane_figures(figures, strobe_error, model_eye)
+    if speed == "full":
+        committed = params.read(TYPICAL_PARAMS) if corner == "typical" else None
+        printed.update(blocks.block_figures(corner, characterised, trainings, measured,
+                                            params.read(model_dir), committed))
+    else:
+        printed.update(blocks.training_figures(trainings))
+
+    # the estimated eye at 1e-12 from the model's pulse responses, at the worse slicer's
+    # trained decision instant
+    offset = blocks.worst([printed["sample_offset_rise_ps"], printed["sample_offset_fall_ps"]]) * 1e-12
+    width, ber_at_instant, details = bathtub.estimate(model_dir, found["vref"] * vddq / 32, offset,
+                                                      rj_rms=JITTER_RMS, ber=TARGET_BER)
+    printed["eye_width_1e12_ui"] = round(width, 3)
+    printed["eye_width_deterministic_ui"] = round(details["deterministic_width_ui"], 3)
     for key in ("pu", "pd", "vref", "dly", "gate_delay", "gate_word", "latency"):
-        print(f"code_{key} = {found[key]}")
-    print(f"training_clocks = {trained['training_clocks']}")
-    print(f"wclk_skew_ps = {timing['wclk_skew'] * 1e12:.2f}")
+        printed[f"code_{key}"] = found[key]
+    blocks.print_figures(printed)
+    print(f"# eye_width_1e12_ui is an estimate from the model: {bathtub.assumptions(JITTER_RMS, TARGET_BER)}")
+
     if args.plot:
         threshold = found["vref"] * vddq / 32
+        speed_name = "1.6 Gb/s" if speed == "full" else "0.8 Gb/s"
         plot_eye(eyes, found["ck800"] / 2, threshold, args.plot,
-                 f"slice B dq pad, {corner}, {figures['bits']} bits compared (schematic)")
+                 f"slice B dq pad, {corner}, {speed_name}, {figures['bits']} bits compared (extracted receiver)")
+    if args.bathtub_plot:
+        bathtub.plot(details, args.bathtub_plot, f"estimated bathtub, {corner}, model")
+
+    # cost: each stage's wall time and each ngspice run's CPU seconds
+    costs = blocks.deck_seconds(rundir)
+    (rundir / "cost.txt").write_text("\n".join(stage_lines(blocks.STAGES, origin)
+                                               + [f"{path} {seconds:.1f}" for path, seconds in costs.items()]) + "\n")
+    print(f"wall_minutes = {(time.time() - origin) / 60:.2f}")
     print(f"cpu_minutes = {stimulus.cpu_minutes():.2f}")
     return 0
 

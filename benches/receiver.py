@@ -431,19 +431,18 @@ def aperture_figures(table, plan, vdd):
 def characterise(rundir, corner=None, jobs=1):
     """Receiver figures at a corner (schematic), all times in seconds.
 
-    jobs is the number of ngspice runs at once; the blocks bench runs its
-    characterisations side by side and keeps the default of one."""
+    jobs is the number of ngspice runs at once: the threshold run and the static run go
+    beside the chain of the pin, timing and aperture runs."""
     vdd, vddq = ngspice.corner_supplies(corner)
     rundir = ngspice.prepare(rundir, corner)
-    pin = read_pin(ngspice.run(pin_deck(vddq), rundir, "pin"))
-
-    timing_text, changes = timing_deck(vddq, pin["vref"], pin["divider"])
-    static_text = static_deck(vddq, pin["vref"], pin["divider"])
     for name in ("timing.txt", "static.txt", "aperture.txt"):
         if (rundir / name).exists():
             (rundir / name).unlink()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        static_run = pool.submit(ngspice.run, static_text, rundir, "static")
+        threshold_run = pool.submit(ngspice.run, THRESHOLD_DECK.read_text(), rundir, "threshold")
+        pin = read_pin(ngspice.run(pin_deck(vddq), rundir, "pin"))
+        timing_text, changes = timing_deck(vddq, pin["vref"], pin["divider"])
+        static_run = pool.submit(ngspice.run, static_deck(vddq, pin["vref"], pin["divider"]), rundir, "static")
         ngspice.run(timing_text, rundir, "timing")
         timing = measure.read_table(rundir / "timing.txt")
         delays = path_delays(timing, changes)
@@ -451,10 +450,11 @@ def characterise(rundir, corner=None, jobs=1):
         aperture_text, plan = aperture_deck(vddq, clock_delay(timing, vdd), np.mean(list(delays.values())))
         ngspice.run(aperture_text, rundir, "aperture")
         static_run.result()
+        threshold_log = threshold_run.result()
     static = measure.read_table(rundir / "static.txt")
 
     result = {"pin_cap": pin["pin_cap"], "pin_ohm": pin["pin_ohm"]}
-    result.update(read_offsets(ngspice.run(THRESHOLD_DECK.read_text(), rundir, "threshold")))
+    result.update(read_offsets(threshold_log))
     result.update(delays)
     result.update(timing_figures(decisions(timing, vdd, pin["vref"])))
     result.update(static_figures(static, vdd))

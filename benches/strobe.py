@@ -60,6 +60,9 @@ QUIET = 0.25
 # band, and is held to this.
 SPREAD_LIMIT = 50e-12
 SETTLED = 5e-12
+# The line sweep of a band runs as this many code ranges side by side. Each range repeats
+# WARMUP periods and the tail, about a quarter of a 32-code range's time in the full band.
+SWEEP_RANGES = 4
 UNIT = re.compile(r"^XCU(\d+)\s+(s\d+)\s", re.M | re.I)
 PLATE = re.compile(r"^XC\w*\s+(s\d+)\s+(\w+)\s+cap_cmim", re.M | re.I)
 SUBCKT = re.compile(r"^\.subckt\s+dly\s.*?^\.ends", re.M | re.S | re.I)
@@ -510,10 +513,11 @@ def run_sweep(rundir, band, vdd, first, last, path, unit_nodes, order, plates):
 
 
 def chunks(band, jobs):
-    """Code ranges of the sweep runs, the half band split in two to balance the runs."""
-    if jobs < 2 or band == 0:
-        return [(0, CODES)]
-    return [(0, CODES // 2), (CODES // 2, CODES)]
+    """Code ranges of the sweep runs of a band: SWEEP_RANGES runs side by side where jobs
+    allow, each repeating the warm-up and the tail."""
+    ranges = min(max(jobs, 1), SWEEP_RANGES)
+    edges = [round(k * CODES / ranges) for k in range(ranges + 1)]
+    return list(zip(edges[:-1], edges[1:]))
 
 
 def compose(path, line):
@@ -536,7 +540,7 @@ def compose(path, line):
     return table, corrections
 
 
-def strobe_table(rundir, corner, drive, jobs=2, bands=BANDS):
+def strobe_table(rundir, corner, drive, jobs=SWEEP_RANGES, bands=BANDS):
     """Pad-to-clk_r delay of every code in the bands asked for, and, with both bands, the
     delay line's figures. drive is slice A's calibrated (pull-up, pull-down) code pair."""
     rundir = ngspice.prepare(rundir, corner)
@@ -544,7 +548,7 @@ def strobe_table(rundir, corner, drive, jobs=2, bands=BANDS):
     cells = (pathlib.Path(rundir) / "cells.spice").read_text()
     unit_nodes, order = dly_units(cells)
     plates = plate_levels(cells, vdd)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(bands) * max(jobs, 1)) as pool:
         paths = {band: pool.submit(run_path, rundir, corner, band, vdd, order, drive) for band in bands}
         paths = {band: future.result() for band, future in paths.items()}
         runs = [(band, first, last, pool.submit(run_sweep, rundir, band, vdd, first, last, paths[band],
@@ -562,7 +566,7 @@ def strobe_table(rundir, corner, drive, jobs=2, bands=BANDS):
         rise.append(table["rise"])
         fall.append(table["fall"])
         corrections.append(ends)
-    result = {"rise": rise, "fall": fall}
+    result = {"rise": rise, "fall": fall, "bands": list(bands)}
     if tuple(bands) == tuple(BANDS):
         result.update(figures(rise, fall))
     result["pad_to_gate"] = [[paths[band][0][edge]["to_gate"] for edge in ("rise", "fall")] for band in bands]
@@ -577,7 +581,7 @@ def main():
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--drive", type=int, nargs=2, required=True, metavar=("PU", "PD"),
                         help="slice a's calibrated pull-up and pull-down codes")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=SWEEP_RANGES)
     args = parser.parse_args()
     corner = args.corner or ngspice.corner_name()
     result = strobe_table(args.dir, corner, tuple(args.drive), args.jobs)

@@ -169,3 +169,9 @@ def test_calibration_on_the_committed_typical_set(tmp_path):
     assert figures["pu_ohm"] == pytest.approx(50.38, abs=0.01)
     assert figures["pd_ohm"] == pytest.approx(49.78, abs=0.01)
     assert figures["nonmonotonic_steps"] == 0
+
+
+@pytest.mark.parametrize("pu, pd", [((11.81, 1.2), (45.67, 1.971)), ((45.67, 1.971), (11.81, 1.2))])
+def test_side_figures_take_the_worse_side_each(pu, pd):
+    found = {"pu_spare_pct": pu[0], "pu_step_pct": pu[1], "pd_spare_pct": pd[0], "pd_step_pct": pd[1]}
+    assert driver.side_figures(found) == {"spare_pct": 11.81, "step_pct": 1.971}

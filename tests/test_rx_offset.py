@@ -306,3 +306,13 @@ def test_main_fails_without_figures_on_a_missing_ladder(tmp_path, fake_runs, cap
     fake_runs["ladder"] = "no levels\n"
     assert rx_offset.main(["--corner", "typical", "--dir", str(tmp_path)]) != 0
     assert "offset_mv" not in capsys.readouterr().out
+
+
+def test_residual_adds_the_threshold_to_the_trained_level():
+    # trained code 8 (100 mV), eye centre 3 mV above it: the +4 mV slicer decides at 104 mV,
+    # 1 mV above the centre, and the -1 mV slicer 4 mV below it
+    offset, code = rx_offset.trained_offset(IDEAL_LADDER, [4e-3, -1e-3], VREF + 3e-3)
+    assert code == 8
+    assert offset == pytest.approx(4e-3)
+    offset, code = rx_offset.trained_offset(IDEAL_LADDER, [-1e-3, 4e-3], VREF + 3e-3)
+    assert (code, offset) == (8, pytest.approx(4e-3))
