@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all lane blocks logic synth unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch clean
+.PHONY: all lane blocks logic synth unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch bathtub clean
 
 all: test
 
@@ -67,6 +67,10 @@ crossed: extract
 # the model's committed typical parameter set, from the blocks bench
 typical-params: extract
 	$(PYTHON) benches/blocks.py --corner typical --dir build/blocks/typical --write-typical tests/cases/model_typical
+
+# the model's bathtub at the committed typical parameters and their trained VREF code
+bathtub:
+	$(PYTHON) budget/bathtub.py --params tests/cases/model_typical --vref-code 7 --plot doc/bathtub_typical.png
 
 # the logic's calibration on the transistor receiver at mismatch samples, fast corner, outside CI
 ZQ_DIR ?= build/zq_mismatch
