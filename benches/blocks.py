@@ -241,12 +241,12 @@ def model_parameters(corner, found):
     }
 
 
-def characterise(corner, rundir, speeds=SPEEDS):
+def characterise(corner, rundir, speeds=SPEEDS, timing_half=False):
     """Every block at the corner for the bands of the speeds asked for, then the model's
     parameters in rundir/model.
 
-    The model's transmit timing is taken at full speed, as the model scales it; a run
-    with half speed also times slice A's transmit half at half speed, for its lane."""
+    The model's transmit timing is taken at full speed, as the model scales it; with
+    timing_half slice A's transmit half is also timed at half speed, for a half-speed lane."""
     rundir = pathlib.Path(rundir)
     if not speeds or any(speed not in SPEEDS for speed in speeds):
         raise ValueError(f"speeds must be taken from {SPEEDS}, not {speeds!r}")
@@ -263,7 +263,7 @@ def characterise(corner, rundir, speeds=SPEEDS):
     }
     for speed in speeds:
         jobs[f"gate_{speed}"] = lambda speed=speed: gate.gate_table(rundir / f"gate_{speed}", corner, speed)
-    if "half" in speeds:
+    if timing_half:
         jobs["timing_half"] = lambda: transmit_timing(rundir / "timing_half", corner, "half")
     found = pool_map(jobs)
     # a run of one speed leaves the other speed's gate table to its own, as with the strobe's

@@ -503,7 +503,7 @@ def main():
     # the full-speed bench characterises both bands and trains at both speeds; half speed
     # characterises and trains its own band alone
     speeds = blocks.SPEEDS if speed == "full" else (speed,)
-    characterised, model_dir = blocks.characterise(corner, rundir / "blocks", speeds)
+    characterised, model_dir = blocks.characterise(corner, rundir / "blocks", speeds, timing_half=speed == "half")
     per = -(-args.bits // args.segments)
     segments = [(s * per, per) for s in range(args.segments)]
 
@@ -552,23 +552,26 @@ def main():
         printed.update(blocks.training_figures(trainings))
 
     # the estimated eye at 1e-12 from the model's pulse responses, at the worse slicer's
-    # trained decision instant
-    offset = blocks.worst([printed["sample_offset_rise_ps"], printed["sample_offset_fall_ps"]]) * 1e-12
-    width, ber_at_instant, details = bathtub.estimate(model_dir, found["vref"] * vddq / 32, offset,
-                                                      rj_rms=JITTER_RMS, ber=TARGET_BER)
-    printed["eye_width_1e12_ui"] = round(width, 3)
-    printed["eye_width_deterministic_ui"] = round(details["deterministic_width_ui"], 3)
+    # trained decision instant; the model's steps are timed at full speed
+    details = None
+    if speed == "full":
+        offset = blocks.worst([printed["sample_offset_rise_ps"], printed["sample_offset_fall_ps"]]) * 1e-12
+        width, _, details = bathtub.estimate(model_dir, found["vref"] * vddq / 32, offset,
+                                             rj_rms=JITTER_RMS, ber=TARGET_BER)
+        printed["eye_width_1e12_ui"] = round(width, 3)
+        printed["eye_width_deterministic_ui"] = round(details["deterministic_width_ui"], 3)
     for key in ("pu", "pd", "vref", "dly", "gate_delay", "gate_word", "latency"):
         printed[f"code_{key}"] = found[key]
     blocks.print_figures(printed)
-    print(f"# eye_width_1e12_ui is an estimate from the model: {bathtub.assumptions(JITTER_RMS, TARGET_BER)}")
+    if details:
+        print(f"# eye_width_1e12_ui is an estimate from the model: {bathtub.assumptions(JITTER_RMS, TARGET_BER)}")
 
     if args.plot:
         threshold = found["vref"] * vddq / 32
         speed_name = "1.6 Gb/s" if speed == "full" else "0.8 Gb/s"
         plot_eye(eyes, found["ck800"] / 2, threshold, args.plot,
                  f"slice B dq pad, {corner}, {speed_name}, {figures['bits']} bits compared (extracted receiver)")
-    if args.bathtub_plot:
+    if args.bathtub_plot and details:
         bathtub.plot(details, args.bathtub_plot, f"estimated bathtub, {corner}, model")
 
     # cost: each stage's wall time and each ngspice run's CPU seconds
