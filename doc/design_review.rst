@@ -9,7 +9,9 @@ case, its severity, the fix in the design and the test or run that covers
 it. The figures of findings 1 to 12 were worked out by hand from the plan,
 and those of findings 13 to 36 come from runs of the logic on the model and
 schematic runs of the lane. Findings 37 to 39 come from the drawn receiver,
-extracted. Where
+extracted, and findings 40 to 45 from a review of the byte-wide lane with the
+drawn receiver, which planted slips in the measurement code and ran the
+benches again. Where
 the part is not built yet, the row names the key of ``signoff/pending``
 that holds it.
 
@@ -495,3 +497,63 @@ schematic runs named in each row.
      - ``rx_offset_extremes``, ``rx_threshold_rise_sigma`` and
        ``rx_threshold_fall_sigma`` (2 mV, the project's budget) at every
        corner.
+   * - 40
+     - The worst figures that the lane and blocks benches printed were picked
+       inline with ``max(abs(...))`` and had no test. With abs() dropped,
+       fast's -21.7 ps sampling offset read 3.4 ps and the row
+       ``sample_offset`` turned from missed to met, and any negative strobe
+       error met ``strobe_lane_error``.
+     - serious
+     - Every printed figure of the lane bench comes from
+       ``lane.lane_figures`` and ``blocks.block_figures``, which pick the
+       worst with ``blocks.worst`` (largest magnitude, sign kept). The
+       driver bench's worse side comes from ``driver.side_figures``.
+     - ``tests/test_figures.py`` and ``tests/test_driver.py``: unequal values
+       of both signs in both orders ({3.4, -21.7} ps gives 21.7), and each
+       scale. Dropping any abs() or the magnitude key fails named tests.
+   * - 41
+     - In the offset bench, ``ladder - threshold`` in place of
+       ``ladder + threshold`` moved the worst offset from 10.57 to 11.89 mV,
+       and every test passed, since the tests put the thresholds at zero or
+       the eye's centre on the trained code.
+     - serious
+     - None needed in the bench. A known answer with thresholds off zero
+       and the eye off the trained code was added.
+     - ``test_residual_adds_the_threshold_to_the_trained_level`` in
+       ``tests/test_rx_offset.py`` (+4 and -1 mV, the centre 3 mV above
+       code 8, gives 4 mV; the slip gives 7 mV).
+   * - 42
+     - The blocks and lane benches characterised the same blocks at every
+       corner, about 50 of CI's 229 CPU minutes, and ``make lane`` kept 1.27
+       of 8 cores busy because the line sweep, the aperture run and the lane
+       deck each ran as one deck.
+     - serious
+     - One bench, ``lane``, characterises both bands, trains at both speeds,
+       prints every block figure and runs the lane. The line sweep of each
+       band runs as four code ranges, the receiver's threshold and static
+       runs go beside its timing chain, and the lane deck starts as soon as
+       full-speed training ends, beside the half-speed training, the gate
+       margins, the impedance and the trained-code path deck.
+     - The lane bench prints ``wall_minutes`` and ``cpu_minutes`` and writes
+       each stage's span and each deck's CPU seconds to ``cost.txt`` in its
+       run folder. The README's cost table compares it side by side with
+       the two benches that it replaces.
+   * - 43
+     - The half-speed mode was trained on the model only, and its band of the
+       delay line and its gate constant never carried data on transistors.
+     - serious
+     - The ``lane_half`` bench characterises the half band alone at typical,
+       trains at half speed on that model and sends PRBS7 at 0.8 Gb/s through
+       the transistor lane at the codes found, with band set.
+     - Rows ``prbs_errors_half`` and ``prbs_bits_half`` (typical, locked).
+   * - 44
+     - The eye width at 1e-12 had no estimate, so the margin left by a lane
+       that carries 132 error-free bits was unknown.
+     - moderate
+     - ``budget/bathtub.py`` builds the model's own pulse responses, finds the
+       worst-case pattern of the victim and both neighbours, and adds 5 ps rms
+       random jitter at a transition density of 0.5. The lane bench prints
+       the width at the trained VREF and decision instant as an estimate.
+     - Stretch row ``eye_width_1e12`` at every corner;
+       ``tests/test_bathtub.py`` holds hand-worked pulses, zero jitter and
+       damaged inputs.

@@ -19,8 +19,9 @@ real-number model in `model/` stands for the analog slice at byte width. Its
 parameters come from block simulations at the same corner, and the codes that
 the logic finds on it are the ones the transistor lane runs at. The receiver
 front end is drawn by a KLayout script on the kit's PCells and simulated from
-its extracted layout. Half speed, idle with retained codes and the OpenROAD
-flow are not built yet (see `signoff/pending`).
+its extracted layout. The lane runs at 1.6 Gb/s and in a half-speed mode at
+0.8 Gb/s, with the delay line's half band. Idle with retained codes is not
+built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -507,10 +508,13 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt && make lane` | the lane at the typical corner: characterises the blocks, trains the logic on the model, sends PRBS7 through pads and channel at the trained codes, prints the figures and writes `doc/eye_typical.png` |
-| `make blocks` | every block at `CORNER`, the model's parameters, training at both speeds and the transistor driver at the codes found |
+| `python3 -m pip install -r requirements.txt && make lane` | the lane at the typical corner: characterises the blocks in both bands, trains the logic on the model at both speeds, sends PRBS7 through pads and channel at the trained codes in `SEGMENTS` runs side by side (4 by default), prints the block and lane figures and writes `doc/eye_typical.png` |
+| `make lane-half` | the same at 0.8 Gb/s with the half band alone, writing `doc/eye_half_typical.png` |
+| `make blocks` | the characterisation, training and block figures alone at `CORNER`, without the lane deck |
+| `make bathtub` | the estimated bathtub at 1e-12 on the committed typical parameters, `doc/bathtub_typical.png` |
+| `make flow` | the logic through the kit's OpenROAD flow to a routed design, with its slack and violations |
 | `make logic` | the logic bench closed around the model at the committed typical parameters |
-| `make typical-params` | the committed typical parameter set `tests/cases/model_typical`, from the blocks bench |
+| `make typical-params` | the committed typical parameter set `tests/cases/model_typical`, from the characterisation at typical |
 | `make layout`, `make extract` | the receiver front end's GDS in `build/layout/` from `layout/rxfe.py`, and its extracted netlist in `build/extracted/`, which the benches take when run by hand |
 | `make layout-png` | `doc/rxfe_layout.png` from the same script |
 | `make zq-mismatch` | calibration on the transistor receiver at 20 mismatch samples of the fast corner, written to `doc/zq_mismatch.rst`, outside CI |
@@ -518,8 +522,9 @@ On a fresh machine, from the project's root:
 | `make channel`, `make steps` | the channel ladder from the line's geometry, its loss plot, and the step responses at `CORNER` |
 | `bash .ci/run` | installs what the tests use, then `make test`: synthesis of the logic, the pending list, then the unit tests beside `signoff run` on every configuration in `signoff/` |
 
-They need ngspice, Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under
-`PDK_ROOT` and `signoff`, which the machine provides. Every bench takes a
+They need ngspice, Icarus Verilog, Yosys, KLayout, OpenROAD and its flow in
+`FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and `signoff`, which the
+machine provides. Every bench takes a
 simulator slot (a lock file in `$TMPDIR/souva-slots`, `benches/slots.py`)
 for each ngspice or Icarus run, one slot a core, and while a lane bench
 runs three of the slots are kept for it.
@@ -545,9 +550,10 @@ the three corners, and the planted layout slip. Only the last line
 | `rtl/` | the training logic, one module a file |
 | `model/` | the real-number model and its parameter files |
 | `tb/` | the logic bench, the training bench and the calibration bench, on the model |
-| `benches/` | the blocks, lane, driver, offset and logic benches, the characterisation scripts, block decks, the channel and packages |
+| `benches/` | the lane, driver, offset and logic benches, the characterisation scripts, block decks, the channel and packages |
 | `layout/` | the receiver front end's layout script |
-| `budget/` | the line's geometry, RLGC and S21 |
+| `budget/` | the line's geometry, RLGC and S21, and the model's bathtub |
+| `flow/` | the logic's OpenROAD configuration, constraints and flow script |
 | `signoff/` | the sign-off configurations of the slice and of the drawn receiver, their locked limits and the pending list |
 | `doc/` | channel, crossed corners, design review, design failures and plots |
 | `tests/` | unit tests, their cases, the committed typical model parameters and the planted faults |
