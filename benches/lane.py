@@ -419,7 +419,7 @@ def plot_eye(eyes, ui, threshold, path, title):
     ax.set_xlim(-0.5, 1.5)
     ax.set_xlabel("time (UI)")
     ax.set_ylabel("slice B dq pad (mV)")
-    ax.set_title(title)
+    ax.set_title(title, fontsize=10)
     ax.legend(loc="upper right")
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
