@@ -548,12 +548,16 @@ def strobe_table(rundir, corner, drive, jobs=SWEEP_RANGES, bands=BANDS):
     cells = (pathlib.Path(rundir) / "cells.spice").read_text()
     unit_nodes, order = dly_units(cells)
     plates = plate_levels(cells, vdd)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(bands) * max(jobs, 1)) as pool:
-        paths = {band: pool.submit(run_path, rundir, corner, band, vdd, order, drive) for band in bands}
-        paths = {band: future.result() for band, future in paths.items()}
-        runs = [(band, first, last, pool.submit(run_sweep, rundir, band, vdd, first, last, paths[band],
-                                                unit_nodes, order, plates))
-                for band in bands for first, last in chunks(band, jobs)]
+    # each band's sweep starts as soon as its own path deck has ended
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(bands) * (max(jobs, 1) + 1)) as pool:
+        pending = {pool.submit(run_path, rundir, corner, band, vdd, order, drive): band for band in bands}
+        paths, runs = {}, []
+        for future in concurrent.futures.as_completed(pending):
+            band = pending[future]
+            paths[band] = future.result()
+            runs += [(band, first, last, pool.submit(run_sweep, rundir, band, vdd, first, last, paths[band],
+                                                     unit_nodes, order, plates))
+                     for first, last in chunks(band, jobs)]
         line = {band: {"rise": np.zeros(CODES), "fall": np.zeros(CODES)} for band in bands}
         for band, first, last, future in runs:
             delays = future.result()
