@@ -35,7 +35,7 @@ module eyescan #(
     logic         requested, flushed, finished;
     logic [7:0]   last_point;
     logic [6:0]   check_at, point_end;
-    logic         point_pass;
+    logic         point_pass, point_judged;
 
     // run scan
     logic [7:0]   index;
@@ -72,6 +72,13 @@ module eyescan #(
     assign point_end = (sweep == VREF_SWEEP) ? 7'd127 : 7'd63;
     assign point_pass = check_locked && check_errors == 16'd0
                         && check_compared >= {7'd0, SCAN_WORDS, 4'd0} - 16'd32;
+    assign point_judged = state == POINT && !abort && burst_done && requested && flushed;
+
+    // every point of a sweep is judged before the sweep's scan reads it, so the store has no reset
+    always_ff @(posedge wclk) begin
+        if (point_judged)
+            pass[point] <= point_pass;
+    end
 
     assign padded = {{(EYE_MIN-1){1'b1}}, pass, {(EYE_MIN-1){1'b1}}};
 
@@ -101,11 +108,10 @@ module eyescan #(
             chosen = 7'((best_start + best_end) >> 1);
     end
 
-    always_ff @(posedge wclk) begin
+    always_ff @(posedge wclk or posedge rst) begin
         if (rst) begin
             state <= IDLE;
             sweep <= DELAY_FIRST;
-            pass <= '0;
             point <= '0;
             timer <= '0;
             requested <= 1'b0;
@@ -195,10 +201,8 @@ module eyescan #(
                         flushed <= 1'b1;
                         burst_request <= 1'b1;
                     end
-                    if (burst_done && requested && flushed) begin
+                    if (point_judged)
                         finished <= 1'b1;
-                        pass[point] <= point_pass;
-                    end
                     if (timer >= point_end && finished) begin
                         timer <= '0;
                         requested <= 1'b0;

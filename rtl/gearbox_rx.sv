@@ -42,8 +42,15 @@ module gearbox_rx (
         end
     end
 
-    always_ff @(posedge wclk) begin
-        if (rst || restart) begin
+    always_ff @(posedge wclk or posedge rst) begin
+        if (rst) begin
+            count <= '0;
+            previous <= '0;
+            word <= '0;
+            word_valid <= 1'b0;
+            marker_found <= 1'b0;
+            marker_position <= '0;
+        end else if (restart) begin
             count <= '0;
             previous <= '0;
             word <= '0;

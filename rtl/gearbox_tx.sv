@@ -36,7 +36,7 @@ module gearbox_tx #(
     // the request is registered once, so that the burst reaches the line a fixed two wclk
     // after the partner asked, and peer_burst_prbs held for a second wclk restarts the PRBS
     // words at the seed
-    always_ff @(posedge wclk) begin
+    always_ff @(posedge wclk or posedge rst) begin
         if (rst) begin
             request <= 1'b0;
             request_last <= 1'b0;
@@ -75,7 +75,7 @@ module gearbox_tx #(
         .advance(load_byte && prbs_mode), .bits(prbs_byte)
     );
 
-    always_ff @(posedge wclk) begin
+    always_ff @(posedge wclk or posedge rst) begin
         if (rst) begin
             state <= IDLE;
             txd <= '0;

@@ -53,8 +53,19 @@ module prbs_check (
     assign {generator_next, expected} = predict(generator);
     assign wrong = ones(byte_in ^ expected);
 
-    always_ff @(posedge clk) begin
-        if (rst || restart) begin
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            byte_in <= '0;
+            byte_valid <= 1'b0;
+            history <= '0;
+            hits_before <= '0;
+            generator <= '0;
+            locked <= 1'b0;
+            counting <= 1'b0;
+            wrong_count <= '0;
+            errors <= '0;
+            compared <= '0;
+        end else if (restart) begin
             byte_in <= '0;
             byte_valid <= 1'b0;
             history <= '0;

@@ -27,7 +27,7 @@ module prbs_gen #(
 
     assign {next_state, bits} = run(state);
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or posedge rst) begin
         if (rst)
             state <= SEED;
         else if (restart)

@@ -66,7 +66,7 @@ module regs (
         return (value < floor) ? floor : value;
     endfunction
 
-    always_ff @(posedge wclk) begin
+    always_ff @(posedge wclk or posedge rst) begin
         if (rst) begin
             idle <= 1'b0;
             odt_off <= 1'b0;

@@ -60,9 +60,10 @@ module rx_burst #(
     logic [4:0]  check_count;
 
     assign accepted = !busy && request && allowed;
-    // PRBS bursts are the trainer's, of its own lengths; user bursts have BURST_WORDS
-    assign words = !(accepted ? request_prbs : prbs_mode) ? burst_words
-                   : (accepted ? request_seed : seed_mode) ? LOCK_WORDS : SCAN_WORDS;
+    // PRBS bursts are the trainer's, of its own lengths; user bursts have BURST_WORDS. The
+    // length follows the burst's registered kind, which keeps the acceptance off the timing path
+    // to the words wanted, so those are taken a wclk into the burst.
+    assign words = !prbs_mode ? burst_words : seed_mode ? LOCK_WORDS : SCAN_WORDS;
     assign gate_at = (gate_word == 4'd0) ? 4'd1 : gate_word;
     assign gate_open = 6'(gate_at) - 6'd1;
     // gate_en falls with the partner's dqs_en, in the first postamble wclk, whatever the gate
@@ -98,7 +99,7 @@ module rx_burst #(
             difference_count = difference_count + 5'(difference[i]);
     end
 
-    always_ff @(posedge wclk) begin
+    always_ff @(posedge wclk or posedge rst) begin
         if (rst) begin
             prbs_mode <= 1'b0;
             seed_mode <= 1'b0;
@@ -145,7 +146,7 @@ module rx_burst #(
                 checking <= 1'b0;
             end else if (busy) begin
                 cycle <= cycle + 6'd1;
-                if (cycle == 6'd0)
+                if (cycle == 6'd1)
                     wanted <= wanted_next;
                 if (cycle == gate_open && gate_open < gate_close) begin
                     gate_en <= 1'b1;
@@ -191,7 +192,7 @@ module rx_burst #(
     always @(posedge wclk) begin
         if (!rst && !busy)
             assert (!word_in_valid) else $error("rx_burst: word received outside a burst");
-        if (!rst && accepted)
+        if (!rst && busy && cycle == 6'd0)
             assert (gate_open < gate_close) else $error("rx_burst: gate word %0d is past the postamble", gate_at);
     end
 

@@ -120,11 +120,19 @@ module souva_top (
     logic        check_locked;
     logic [15:0] check_bit_errors, check_compared;
 
+    // rst is asserted asynchronously and released two wclk later, on a wclk edge. The assertions
+    // at the end also sample wclk_rst on wclk.
+    /* verilator lint_off SYNCASYNCNET */
+    logic        wclk_rst;
+    /* verilator lint_on SYNCASYNCNET */
+
+    reset_sync #(.STAGES(2)) wclk_reset (.clk(wclk), .rst_in(rst), .rst_out(wclk_rst));
+
     assign band = speed_half;
     assign gate_word = speed_half ? gate_word_half : gate_word_full;
 
     regs registers (
-        .wclk(wclk), .rst(rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
+        .wclk(wclk), .rst(wclk_rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
         .zq_write(zq_write), .zq_pu(zq_pu), .zq_pd(zq_pd),
         .eye_write(eye_done && eye_failure == 2'd0), .eye_dly(eye_dly), .eye_vref(eye_vref),
         .latency_write(latency_write), .latency_found(latency_found),
@@ -140,10 +148,10 @@ module souva_top (
     assign status = {1'b0, phase, train_error, marker_found, awake, zq_active, tx_busy, rx_busy, vref_ready,
                      train_done, train_busy};
 
-    vref_settle settle (.wclk(wclk), .rst(rst), .vref_code(vref_code), .ready(vref_ready));
+    vref_settle settle (.wclk(wclk), .rst(wclk_rst), .vref_code(vref_code), .ready(vref_ready));
 
     trainer #(.SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) training (
-        .wclk(wclk), .rst(rst), .start(train_start), .calibrate_only(calibrate_only), .vref_ready(vref_ready && awake),
+        .wclk(wclk), .rst(wclk_rst), .start(train_start), .calibrate_only(calibrate_only), .vref_ready(vref_ready && awake),
         .zq_start(zq_start), .zq_abort(zq_abort), .zq_done(zq_done),
         .zq_pd_timeout(zq_pd_timeout), .zq_pu_timeout(zq_pu_timeout),
         .eye_start(eye_start), .eye_abort(eye_abort), .eye_done(eye_done), .eye_failure(eye_failure),
@@ -155,7 +163,7 @@ module souva_top (
     );
 
     zqcal calibration (
-        .wclk(wclk), .rst(rst), .start(zq_start), .abort(zq_abort), .cmp(cmp), .vref_ready(vref_ready && awake),
+        .wclk(wclk), .rst(wclk_rst), .start(zq_start), .abort(zq_abort), .cmp(cmp), .vref_ready(vref_ready && awake),
         .line_free(!tx_busy && !rx_busy), .pu_now(reg_pu), .pd_now(reg_pd), .busy(zq_busy), .active(zq_active),
         .zq_hi(zq_hi_phase), .pull_up(zq_pull_up),
         .pu_code(zq_pu), .pd_code(zq_pd), .write(zq_write), .done(zq_done),
@@ -163,7 +171,7 @@ module souva_top (
     );
 
     eyescan #(.SCAN_WORDS(SCAN_WORDS)) scan (
-        .wclk(wclk), .rst(rst), .start(eye_start), .abort(eye_abort), .vref_now(reg_vref),
+        .wclk(wclk), .rst(wclk_rst), .start(eye_start), .abort(eye_abort), .vref_now(reg_vref),
         .vref_ready(vref_ready),
         .burst_request(eye_request), .burst_accepted(accepted && train_request), .burst_done(rx_done),
         .check_locked(check_locked), .check_errors(check_bit_errors), .check_compared(check_compared),
@@ -172,8 +180,10 @@ module souva_top (
     );
 
     // preamplifier wake after idle
-    always_ff @(posedge wclk) begin
-        if (rst || idle)
+    always_ff @(posedge wclk or posedge wclk_rst) begin
+        if (wclk_rst)
+            wake_count <= '0;
+        else if (idle)
             wake_count <= '0;
         else if (wake_count != 4'd10)
             wake_count <= wake_count + 4'd1;
@@ -182,8 +192,8 @@ module souva_top (
     assign awake = (wake_count == 4'd10);
     assign train_request = trainer_request || eye_request;
 
-    always_ff @(posedge wclk) begin
-        if (rst)
+    always_ff @(posedge wclk or posedge wclk_rst) begin
+        if (wclk_rst)
             user_pending <= 1'b0;
         else if (rx_request)
             user_pending <= 1'b1;
@@ -193,7 +203,7 @@ module souva_top (
 
     // every burst, a user's too, waits for VREF to settle after reset or a jump of its code
     rx_burst #(.SEED(SEED), .SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) receive (
-        .wclk(wclk), .rst(rst), .request(train_request || user_pending), .request_prbs(train_request),
+        .wclk(wclk), .rst(wclk_rst), .request(train_request || user_pending), .request_prbs(train_request),
         .request_seed(trainer_request),
         .allowed(awake && vref_ready && !zq_busy && !tx_busy), .accepted(accepted),
         .burst_words(burst_words), .gate_word(gate_word), .latency(latency),
@@ -204,30 +214,30 @@ module souva_top (
     );
 
     rx_fifo fifo (
-        .rclk(rclk), .rxd(rxd), .wclk(wclk), .rst(rst), .restart(restart), .data(fifo_data), .valid(fifo_valid)
+        .rclk(rclk), .rxd(rxd), .wclk(wclk), .rst(wclk_rst), .restart(restart), .data(fifo_data), .valid(fifo_valid)
     );
 
     gearbox_rx unpack (
-        .wclk(wclk), .rst(rst), .restart(accepted), .data(fifo_data), .valid(fifo_valid),
+        .wclk(wclk), .rst(wclk_rst), .restart(accepted), .data(fifo_data), .valid(fifo_valid),
         .rotation(latency[3:0]), .marker(MARKER), .word(rebuilt), .word_valid(rebuilt_valid),
         .marker_found(marker_found), .marker_position(marker_position)
     );
 
     prbs_check bit_check (
-        .clk(wclk), .rst(rst), .restart(accepted), .data(fifo_data), .valid(fifo_valid),
+        .clk(wclk), .rst(wclk_rst), .restart(accepted), .data(fifo_data), .valid(fifo_valid),
         .locked(check_locked), .errors(check_bit_errors), .compared(check_compared)
     );
 
     gearbox_tx #(.SEED(SEED), .SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) transmit (
-        .wclk(wclk), .rst(rst), .peer_burst(peer_burst), .peer_burst_prbs(peer_burst_prbs),
+        .wclk(wclk), .rst(wclk_rst), .peer_burst(peer_burst), .peer_burst_prbs(peer_burst_prbs),
         .allowed(!rx_busy && !zq_busy), .burst_words(burst_words), .cal(zq_active), .cal_ones(zq_pull_up),
         .tx_word(tx_word), .tx_valid(tx_valid), .tx_ready(tx_ready),
         .txd(txd), .tx_en(tx_en), .dqs_en(dqs_en), .busy(tx_busy)
     );
 
     // static codes to the slice
-    always_ff @(posedge wclk) begin
-        if (rst) begin
+    always_ff @(posedge wclk or posedge wclk_rst) begin
+        if (wclk_rst) begin
             pu_code <= 7'd64;
             pd_code <= 7'd64;
             vref_code <= 5'd8;
@@ -256,9 +266,15 @@ module souva_top (
     // the slice's codes go straight from the eye scan's to the registers' when the scan ends
     logic handed;
 
+    always_ff @(posedge wclk or posedge wclk_rst) begin
+        if (wclk_rst)
+            handed <= 1'b0;
+        else
+            handed <= eye_done && eye_failure == 2'd0;
+    end
+
     always @(posedge wclk) begin
-        handed <= !rst && eye_done && eye_failure == 2'd0;
-        if (!rst && handed) begin
+        if (handed) begin
             assert (vref_code == reg_vref) else $error("souva_top: VREF code %0d after the eye scan, %0d found",
                                                        vref_code, reg_vref);
             assert (dly_units == (128'd1 << reg_dly) - 128'd1)
@@ -267,7 +283,7 @@ module souva_top (
     end
 
     always @(posedge wclk) begin
-        if (!rst) begin
+        if (!wclk_rst) begin
             assert (!(tx_en && gate_en)) else $error("souva_top: driving while the gate is open");
             assert (!(cal && (gate_en || odt_en))) else $error("souva_top: gate or termination on in calibration");
         end

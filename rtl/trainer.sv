@@ -88,7 +88,7 @@ module trainer #(
         return 16'd1 << code;
     endfunction
 
-    always_ff @(posedge wclk) begin
+    always_ff @(posedge wclk or posedge rst) begin
         if (rst) begin
             state <= IDLE;
             timer <= '0;

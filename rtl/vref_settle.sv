@@ -12,21 +12,21 @@ module vref_settle (
 
     assign jump = (vref_code > last) ? (vref_code - last > 5'd1) : (last - vref_code > 5'd1);
 
-    always_ff @(posedge wclk) begin
+    // last follows the code through reset too, so it needs no reset of its own
+    always_ff @(posedge wclk)
+        last <= vref_code;
+
+    always_ff @(posedge wclk or posedge rst) begin
         if (rst) begin
-            last <= vref_code;
             count <= '0;
             ready <= 1'b0;
+        end else if (jump) begin
+            count <= '0;
+            ready <= 1'b0;
+        end else if (count == 9'd255) begin
+            ready <= 1'b1;
         end else begin
-            last <= vref_code;
-            if (jump) begin
-                count <= '0;
-                ready <= 1'b0;
-            end else if (count == 9'd255) begin
-                ready <= 1'b1;
-            end else begin
-                count <= count + 9'd1;
-            end
+            count <= count + 9'd1;
         end
     end
 

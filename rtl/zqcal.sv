@@ -44,7 +44,7 @@ module zqcal (
     assign code = pull_up ? pu_code : pd_code;
     assign moved = (want_up && code != 7'd127) ? code + 7'd1 : (!want_up && code != 7'd0) ? code - 7'd1 : code;
 
-    always_ff @(posedge wclk) begin
+    always_ff @(posedge wclk or posedge rst) begin
         if (rst) begin
             state <= IDLE;
             busy <= 1'b0;

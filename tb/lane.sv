@@ -25,6 +25,8 @@ module lane;
 
     // the logic's wait after reset and after a VREF jump of more than one code
     localparam int VREF_SETTLE = 256;
+    // wclk from rst falling to the logic leaving reset, through its reset synchroniser
+    localparam int RESET_RELEASE = 2;
     // the eye scan's wait at each VREF point
     localparam int VREF_POINT = 64;
 
@@ -231,16 +233,17 @@ module lane;
         clock_on = 1'b1;
     endtask
 
-    // one reset releases both dividers, then each logic reset is held for eight wclk
+    // one reset releases both dividers, then each logic is held in reset for eight wclk, the
+    // last two by its own synchroniser
     task automatic reset_lane();
         logic [15:0] gate;
         divider_rst = 1'b1;
         rst = 2'b11;
         repeat (4) @(posedge ck800);
         divider_rst <= 1'b0;
-        repeat (8) @(posedge wclk_b);
+        repeat (8 - RESET_RELEASE) @(posedge wclk_b);
         rst <= 2'b00;
-        @(posedge wclk_b);
+        repeat (1 + RESET_RELEASE) @(posedge wclk_b);
 
         // a trial gate constant for both slices, by hand only; the benches run the reset values
         if ($value$plusargs("gate_full=%h", gate))

@@ -316,8 +316,9 @@ module logic_tb;
         lane.check(lane.vref_code[B] <= 5'd8 || lane.vref_code[B] >= 5'd24,
                    $sformatf("logic reset in the VREF sweep at code %0d", lane.vref_code[B]));
         lane.rst <= 2'b11;
-        lane.wait_wclk(B, 8);
+        lane.wait_wclk(B, 8 - lane.RESET_RELEASE);
         lane.rst <= 2'b00;
+        lane.wait_wclk(B, lane.RESET_RELEASE);
         @(negedge lane.wclk_b);
         released = lane.wclk_count;
 

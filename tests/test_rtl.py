@@ -110,14 +110,14 @@ def test_rotation_within_a_byte_fails_at_75_bits(tmp_path):
 
 @pytest.mark.parametrize("period_ps, seed", [(5000, 1), (5000, 2), (4900, 3), (5370, 4), (10000, 5)])
 def test_fifo_between_unrelated_clocks(tmp_path, period_ps, seed):
-    text = simulate(compile_bench(tmp_path, "rx_fifo_tb", ["rx_fifo"]), f"+rclk_ps={period_ps}", f"+seed={seed}")
+    text = simulate(compile_bench(tmp_path, "rx_fifo_tb", ["rx_fifo", "reset_sync"]), f"+rclk_ps={period_ps}", f"+seed={seed}")
     assert figure(text, "bursts") == 20
     assert figure(text, "errors") == 0
 
 
 def test_fifo_bench_sees_an_overrun(tmp_path):
     # rclk faster than wclk is outside the design and must show up as lost bytes
-    text = simulate(compile_bench(tmp_path, "rx_fifo_tb", ["rx_fifo"]), "+rclk_ps=4000")
+    text = simulate(compile_bench(tmp_path, "rx_fifo_tb", ["rx_fifo", "reset_sync"]), "+rclk_ps=4000")
     assert figure(text, "errors") > 0
 
 
