@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all lane blocks logic synth unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch clean
+.PHONY: all lane blocks logic synth flow unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch clean
 
 all: test
 
@@ -23,7 +23,11 @@ logic:
 synth:
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL); synth -top souva_top; stat" >/dev/null
-	@grep -A3 "Number of cells" build/synth/yosys.log | head -4
+	@grep -E "^ +[0-9]+ +cells$$" build/synth/yosys.log | tail -1
+
+# the logic through the kit's stock OpenROAD flow to a routed design, and its figures
+flow:
+	$(PYTHON) flow/flow.py --work build/flow
 
 unit: extract
 	$(PYTHON) -m pytest -q tests
