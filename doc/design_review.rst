@@ -9,7 +9,8 @@ case, its severity, the fix in the design and the test or run that covers
 it. The figures of findings 1 to 12 were worked out by hand from the plan,
 and those of findings 13 to 36 come from runs of the logic on the model and
 schematic runs of the lane. Findings 37 to 39 come from the drawn receiver,
-extracted. Where
+extracted, and findings 40 to 46 from runs of the logic through the kit's
+OpenROAD flow and on the model. Where
 the part is not built yet, the row names the key of ``signoff/pending``
 that holds it.
 
@@ -495,3 +496,85 @@ schematic runs named in each row.
      - ``rx_offset_extremes``, ``rx_threshold_rise_sigma`` and
        ``rx_threshold_fall_sigma`` (2 mV, the project's budget) at every
        corner.
+   * - 40
+     - The logic reset synchronously, and the kit's only flip-flop has a
+       reset pin, so the flow tied every pin off with a cell of its own: 966
+       tie cells beside 1,001 flip-flops and 9,115 cells in all (the flow on
+       the logic of 656a163).
+     - moderate
+     - Every flip-flop is reset asynchronously, released two word clocks
+       after rst falls by a synchroniser on wclk (``rtl/reset_sync.sv``).
+       The eye scan's pass store, the FIFO's bytes and the VREF monitor's
+       last code are written before they are read and have no reset. Each of
+       those 165 flip-flops still ties its reset pin off, so the flow puts in
+       168 tie cells among 7,640 cells.
+     - The flow bench prints ``cells``, ``flip_flops`` and ``tie_cells``.
+       The logic bench's reset case holds every output of both slices known
+       from one word clock into reset (``reset_unknown``).
+   * - 41
+     - rclk runs only while the gate is open, so a two-stage synchroniser on
+       rclk would hold the FIFO's write side through the first two rclk
+       edges of every burst and lose its lead byte.
+     - serious
+     - One stage releases the rclk side. restart falls while rx_div is held
+       and rclk is stopped, so the stage never sees it change near an edge.
+       The stage also keeps the first rclk edge of a burst, whose byte is the
+       previous burst's last, out of the FIFO, which dropped that byte on
+       the wclk side before.
+     - ``tests/test_rtl.py`` runs the FIFO between unrelated clocks and with
+       rclk too fast. The logic bench and training at both speeds print the
+       same checks, codes and word clocks as before the change.
+   * - 42
+     - A configuration like the kit's gcd example repaired one corner and
+       left setup at slow 2 ns short, let clock leaves drive up to 22 sinks
+       against the fanout limit of 8, and routed on tracks off the cells'
+       grid with 2,863 violations after 29 CPU minutes (a trial at
+       2650491).
+     - serious
+     - ``flow/config.mk`` repairs the slow and fast corners in one run with
+       a hold margin of 0.1 ns, builds the tree with clusters of 8 and
+       buffers every 100 um, and lays tracks at 0.48 um in x and 0.42 um in
+       y on Metal1 to Metal5 with a layer adjustment of 0.3.
+     - ``route_violations`` (0), ``setup_slack`` (+0.073 ns at slow) and
+       ``hold_slack`` (+0.123 ns at fast), on the platform's nominal RC
+       extraction with the 5 % derate.
+   * - 43
+     - The flow's finish report gives the worst slack over both corners
+       together, so the worse corner could not be named, and a per-corner
+       figure could not be checked against it.
+     - minor
+     - A step after the final report writes each corner's worst setup and
+       hold slack (``flow/corners.tcl``). The script takes the worse corner
+       and fails where it differs from the finish report's worst setup slack
+       or worst hold path.
+     - ``tests/test_flow.py`` picks the worse corner for both signs in both
+       orders and fails on a disagreement, a missing file or section and a
+       garbled line.
+   * - 44
+     - Clock groups between rclk and wclk would leave the FIFO's Gray
+       pointers and bytes, and restart's path into the rclk side, without a
+       bound.
+     - moderate
+     - The crossing is bounded to one period each way, clock latency
+       ignored, with no hold check (``flow/constraint.sdc``).
+     - ``setup_slack``. The flow's report shows the crossing's worst path at
+       +1.42 ns (FIFO byte to the marker position, slow).
+   * - 45
+     - The synchroniser releases the logic two word clocks after rst falls,
+       so a register write or a training start in those two word clocks is
+       lost.
+     - moderate
+     - The testbench lowers rst two word clocks earlier and waits for the
+       release (``RESET_RELEASE`` in ``tb/lane.sv``), so the logic leaves
+       reset on the same edge as before.
+     - The logic bench (11 cases) and training at both speeds, with every
+       check, code and word-clock count as before.
+   * - 46
+     - The first routed run of the logic with its own resets missed setup by
+       0.03 ns at slow, from the transmitter's state through a burst's
+       acceptance and word count to the words that the burst expects.
+     - moderate
+     - The word count follows the burst's registered kind, and the words
+       expected are taken a word clock into the burst.
+     - ``setup_slack`` (+0.073 ns at slow, now on the eye scan's UI
+       estimate). The logic bench and training give the same results.

@@ -7,8 +7,9 @@ in ``benches/blocks/`` and the characterisation scripts in ``benches/`` for
 the blocks, ``python3 benches/channel.py --measure`` and
 ``tests/test_channel.py`` for the channel, and
 ``signoff sim signoff/souva.toml lane --corner C`` for the lane. Logic figures
-are from the Icarus benches of ``tests/cases/rtl/`` and ``tb/``, model
-figures from Icarus runs of ``model/``.
+are from the Icarus benches of ``tests/cases/rtl/`` and ``tb/``, flow
+figures from ``flow/flow.py`` on the kit's OpenROAD flow, and model figures
+from Icarus runs of ``model/``.
 
 Channel
 -------
@@ -650,6 +651,43 @@ Marker repeated in a long seeded burst
    bursts running (latency 33 instead of 82, check errors, link testbench).
    Lock and check bursts stay at eight words, and only the eye scan's
    unseeded bursts have ten.
+
+Logic through the OpenROAD flow
+-------------------------------
+
+Every flip-flop's reset pin tied off
+   The logic reset synchronously, and the kit's only flip-flop
+   (sg13g2_dfrbpq) has a reset pin, so the flow tied every pin off with a
+   tie cell of its own: 966 tie cells among 9,115 cells and 1,001
+   flip-flops (the flow on the logic of 656a163). The flip-flops are now
+   reset asynchronously through a reset synchroniser in each clock domain,
+   and the flow puts in 168 tie cells among 7,640 cells. The 165
+   flip-flops without a reset (the eye scan's pass store, the FIFO's bytes
+   and the VREF monitor's last code) still tie their pins off.
+
+Reset and clear in one condition refused
+   The synthesis frontend refused ``if (rst || restart)`` in a block
+   sensitive to ``posedge rst`` ("condition cannot be matched to any signal
+   from the event list"). The synchronous clear on restart is a branch of
+   its own after the reset.
+
+Half-speed delay code moved by the reset release
+   The first testbench for the synchroniser held rst for eight word clocks
+   and then waited for the release, so the logic left reset two word clocks
+   later than before, and training on the model at half speed placed the
+   delay at code 85 instead of 84. The logic before the change does the same
+   when its reset is held two word clocks longer, so it is the training's
+   phase against the bench that moves the code. The bench now lowers rst two
+   word clocks earlier, the logic leaves reset on the same edge as before,
+   and every code and word-clock count is as before at both speeds.
+
+Setup missed on a burst's word count
+   The first routed run of the logic with its own resets missed setup by
+   0.03 ns at slow, on the path from the transmitter's state through the
+   acceptance of a burst and its word count to the words that the burst
+   expects (rx_burst). The word count now follows the burst's registered
+   kind, and the words expected are taken a word clock into the burst.
+   Setup at slow is +0.073 ns, now on the eye scan's UI estimate.
 
 Model
 -----
