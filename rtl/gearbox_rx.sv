@@ -51,12 +51,10 @@ module gearbox_rx (
             marker_found <= 1'b0;
             marker_position <= '0;
         end else if (restart) begin
+            // the rest is written before it is read in each burst
             count <= '0;
-            previous <= '0;
-            word <= '0;
             word_valid <= 1'b0;
             marker_found <= 1'b0;
-            marker_position <= '0;
         end else begin
             word_valid <= complete;
             if (complete)

@@ -66,14 +66,12 @@ module prbs_check (
             errors <= '0;
             compared <= '0;
         end else if (restart) begin
-            byte_in <= '0;
+            // byte_in, generator and wrong_count are written before they are read in each burst
             byte_valid <= 1'b0;
             history <= '0;
             hits_before <= '0;
-            generator <= '0;
             locked <= 1'b0;
             counting <= 1'b0;
-            wrong_count <= '0;
             errors <= '0;
             compared <= '0;
         end else begin
