@@ -507,7 +507,7 @@ schematic runs named in each row.
        The eye scan's pass store, the FIFO's bytes and the VREF monitor's
        last code are written before they are read and have no reset. Each of
        those 165 flip-flops still ties its reset pin off, so the flow puts in
-       168 tie cells among 7,640 cells.
+       168 tie cells among 7,450 cells.
      - The flow bench prints ``cells``, ``flip_flops`` and ``tie_cells``.
        The logic bench's reset case holds every output of both slices known
        from one word clock into reset (``reset_unknown``).
@@ -535,8 +535,8 @@ schematic runs named in each row.
        a hold margin of 0.1 ns, builds the tree with clusters of 8 and
        buffers every 100 um, and lays tracks at 0.48 um in x and 0.42 um in
        y on Metal1 to Metal5 with a layer adjustment of 0.3.
-     - ``route_violations`` (0), ``setup_slack`` (+0.073 ns at slow) and
-       ``hold_slack`` (+0.123 ns at fast), on the platform's nominal RC
+     - ``route_violations`` (0), ``setup_slack`` (+0.297 ns at slow) and
+       ``hold_slack`` (+0.121 ns at fast), on the platform's nominal RC
        extraction with the 5 % derate.
    * - 43
      - The flow's finish report gives the worst slack over both corners
@@ -558,7 +558,7 @@ schematic runs named in each row.
      - The crossing is bounded to one period each way, clock latency
        ignored, with no hold check (``flow/constraint.sdc``).
      - ``setup_slack``. The flow's report shows the crossing's worst path at
-       +1.42 ns (FIFO byte to the marker position, slow).
+       +1.71 ns (FIFO byte to the marker position, slow).
    * - 45
      - The synchroniser releases the logic two word clocks after rst falls,
        so a register write or a training start in those two word clocks is
@@ -576,5 +576,5 @@ schematic runs named in each row.
      - moderate
      - The word count follows the burst's registered kind, and the words
        expected are taken a word clock into the burst.
-     - ``setup_slack`` (+0.073 ns at slow, now on the eye scan's UI
-       estimate). The logic bench and training give the same results.
+     - ``setup_slack`` (+0.297 ns at slow, now in the eye scan's run
+       scan). The logic bench and training give the same results.

@@ -661,7 +661,7 @@ Every flip-flop's reset pin tied off
    tie cell of its own: 966 tie cells among 9,115 cells and 1,001
    flip-flops (the flow on the logic of 656a163). The flip-flops are now
    reset asynchronously through a reset synchroniser in each clock domain,
-   and the flow puts in 168 tie cells among 7,640 cells. The 165
+   and the flow puts in 168 tie cells among 7,450 cells. The 165
    flip-flops without a reset (the eye scan's pass store, the FIFO's bytes
    and the VREF monitor's last code) still tie their pins off.
 
@@ -687,7 +687,8 @@ Setup missed on a burst's word count
    acceptance of a burst and its word count to the words that the burst
    expects (rx_burst). The word count now follows the burst's registered
    kind, and the words expected are taken a word clock into the burst.
-   Setup at slow is +0.073 ns, now on the eye scan's UI estimate.
+   With a burst's start clearing only what the burst reads before writing
+   it, setup at slow is +0.297 ns, now in the eye scan's run scan.
 
 Model
 -----
