@@ -42,14 +42,19 @@ module gearbox_rx (
         end
     end
 
-    always_ff @(posedge wclk) begin
-        if (rst || restart) begin
+    always_ff @(posedge wclk or posedge rst) begin
+        if (rst) begin
             count <= '0;
             previous <= '0;
             word <= '0;
             word_valid <= 1'b0;
             marker_found <= 1'b0;
             marker_position <= '0;
+        end else if (restart) begin
+            // the rest is written before it is read in each burst
+            count <= '0;
+            word_valid <= 1'b0;
+            marker_found <= 1'b0;
         end else begin
             word_valid <= complete;
             if (complete)

@@ -53,8 +53,8 @@ module prbs_check (
     assign {generator_next, expected} = predict(generator);
     assign wrong = ones(byte_in ^ expected);
 
-    always_ff @(posedge clk) begin
-        if (rst || restart) begin
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
             byte_in <= '0;
             byte_valid <= 1'b0;
             history <= '0;
@@ -63,6 +63,15 @@ module prbs_check (
             locked <= 1'b0;
             counting <= 1'b0;
             wrong_count <= '0;
+            errors <= '0;
+            compared <= '0;
+        end else if (restart) begin
+            // byte_in, generator and wrong_count are written before they are read in each burst
+            byte_valid <= 1'b0;
+            history <= '0;
+            hits_before <= '0;
+            locked <= 1'b0;
+            counting <= 1'b0;
             errors <= '0;
             compared <= '0;
         end else begin
