@@ -690,6 +690,16 @@ Setup missed on a burst's word count
    With a burst's start clearing only what the burst reads before writing
    it, setup at slow is +0.297 ns, now in the eye scan's run scan.
 
+Flow stopped under the test command's parallel make
+   In the clean-clone CI run of aab585f the flow stopped at its first step
+   with "No rule to make target ... 2_1_floorplan.sdc", because
+   ``make -j2 unit signoff`` passed its job slots through MAKEFLAGS to the
+   flow's own make, whose steps must run in order. The flow ran to the end
+   under ``signoff sim`` by hand, which no make calls. ``flow/flow.py`` now
+   gives the flow's make an environment without MAKEFLAGS, MFLAGS,
+   MAKELEVEL and MAKEOVERRIDES, and under ``make -j2`` the flow then passed
+   its synthesis and reached placement in a hand run stopped after a minute.
+
 Model
 -----
 

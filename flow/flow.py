@@ -234,8 +234,11 @@ def run_flow(work):
     for name in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / name, ignore_errors=True)
 
-    # yosys's abc hangs under a long TMPDIR
-    env = dict(os.environ, TMPDIR="/tmp")
+    # yosys's abc hangs under a long TMPDIR. The flow's steps must run in order, so a parallel
+    # make that calls this script (make -j2 test) must not pass its jobs on to the flow.
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env["TMPDIR"] = "/tmp"
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"]
     with open(work / "flow.log", "w") as log:
         done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env)

@@ -153,3 +153,21 @@ def test_script_exits_non_zero_without_reports(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "missing" in done.stderr
+
+
+def test_flow_runs_serially_under_a_parallel_make(monkeypatch, tmp_path):
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:/tmp/GMfifo1")
+    monkeypatch.setenv("MAKELEVEL", "2")
+    monkeypatch.setattr(flow.shutil, "which", lambda name: f"/usr/bin/{name}")
+    seen = {}
+
+    def run(command, stdout, stderr, env):
+        seen.update(env)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    flow.run_flow(tmp_path / "work")
+    assert "MAKEFLAGS" not in seen and "MAKELEVEL" not in seen
+    assert seen["TMPDIR"] == "/tmp" and seen["FLOW_HOME"] == str(tmp_path)
