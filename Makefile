@@ -76,7 +76,7 @@ steps: extract
 crossed: extract
 	$(PYTHON) benches/crossed.py --dir build/crossed --rst build/crossed/table.rst
 
-# the model's committed typical parameter set, from the blocks bench
+# the model's committed typical parameter set, from the characterisation at typical
 typical-params: extract
 	$(PYTHON) benches/blocks.py --corner typical --dir build/blocks/typical --write-typical tests/cases/model_typical
 

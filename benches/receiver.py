@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DQ receiver of slice B, characterised at one corner for the model and the blocks bench.
+"""DQ receiver of slice B, characterised at one corner for the model and the lane bench.
 
 The receiver is measured as it sits in the slice: the pad, its ESD, the ODT and
 the idle driver on the pin, a 50 ohm source like the channel, VREF from the

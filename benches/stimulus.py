@@ -1,4 +1,4 @@
-"""Deck pieces shared by the lane and the blocks bench: logic waveforms, supplies and clocks."""
+"""Deck pieces shared by the lane bench and its characterisation: logic waveforms, supplies and clocks."""
 import pathlib
 import resource
 

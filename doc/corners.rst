@@ -168,7 +168,7 @@ The driver impedance at the deck's own codes (pull-up 51, pull-down 56) and
 the ODT resistance are listed without a limit, because calibration moves the
 driver codes at every corner and the ODT has a nominal value only. The dly
 runs give the range and the mean step only. Monotonicity and the largest
-single step need the full code sweep of the blocks bench (``benches/strobe.py``),
+single step need the full code sweep of the lane bench (``benches/strobe.py``),
 which was not run at the crossings.
 
 The script runs at most two ngspice processes at once and exits with 1 when

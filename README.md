@@ -77,25 +77,27 @@ the bench resistor, and its codes drive every line.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-1bbd031 on 2026-12-21, whose `signoff run signoff/souva.toml` runs each
-command bench once a corner. Every block is simulated from its schematic
-but the receiver front end (rxfe), which is simulated from its extracted
-layout, capacitance only. The eye, resolve and offset figures are therefore
-those of the extracted receiver.
+40f8745 on 2026-12-21, whose `signoff run signoff/souva.toml` runs the lane
+bench once a corner and the half-speed lane at typical. Every block is
+simulated from its schematic but the receiver front end (rxfe), which is
+simulated from its extracted layout, capacitance only. The eye, resolve and
+offset figures are therefore those of the extracted receiver.
 
 ### Lane
 
-At each corner the lane bench characterises the blocks, writes the model's
-parameters, trains the logic on the model in Icarus, and then sends 128 bits
-of PRBS7 on DQ with PRBS7 neighbours of other seeds, through pads, packages
-and the channel, to slice B's receive half at the codes that the logic found.
-The neighbours are bench sources behind 50 ohm, the driver's calibrated
-impedance, with the 20 to 80 % edges of slice A's own pad, switching at the
-victim's pad edges. The lane runs at a 10 ps time step.
-Every byte that slice B deserialises is compared with the bits sent at the
-latency that the logic locked on the model, so that a bit slip between the
-model and the transistors counts as errors. About 130 bits at a corner prove
-no error rate: they show a working lane.
+At each corner the lane bench (`benches/lane.py`) characterises every block
+in both bands of the delay line, writes the model's parameters, trains the
+logic on the model in Icarus at both speeds and prints the block figures
+below. It then sends 128 bits of PRBS7 on DQ with PRBS7 neighbours of other
+seeds, through pads, packages and the channel, to slice B's receive half at
+the codes that the logic found at full speed. The neighbours are bench
+sources behind 50 ohm, the driver's calibrated impedance, with the 20 to
+80 % edges of slice A's own pad, switching at the victim's pad edges. The
+lane runs at a 10 ps time step. Every byte that slice B deserialises is
+compared with the bits sent at the latency that the logic locked on the
+model, so that a bit slip between the model and the transistors counts as
+errors. About 130 bits at a corner prove no error rate: they show a working
+lane.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
@@ -103,11 +105,12 @@ no error rate: they show a working lane.
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | eye height at slice B's pad, middle of the eye width, extracted receiver (mV) | 136.1 | 138.9 | 135.5 | at least 60 |
 | eye width at slice B's pad, extracted receiver (UI) | 0.719 | 0.672 | 0.781 | at least 0.5 |
+| estimated eye width at 1e-12, model, 5 ps rms random jitter (UI) | 0.585 | 0.546 | 0.585 | at least 0.3 (stretch) |
 | latency locked on the model / the transistors' best offset from it (bits) | 4 / 0 | 3 / 0 | 5 / 0 | |
 | model eye height / width against the lane (%) | 0.90 / 0.00 | 0.86 / 2.33 | 1.40 / 8.00 | at most 20 |
 | energy, both slices' supplies, data words (pJ/bit) | 4.34 | 3.55 | 5.18 | at most 14 (typical) |
 | trained decision instant after the middle of the eye at the slicer input, rise / fall slicer (ps) | 14.5 / 0.1 | 15.8 / -15.6 | 3.4 / -21.7 | 20 either way (project), not met at fast |
-| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, worse edge (ps) | 1.11 | 4.83 | 4.21 | 5 either way (project) |
+| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, worse edge (ps) | 1.09 | 4.83 | 4.21 | 5 either way (project) |
 | word-clock skew between slices after reset (ps) | 0.00 | 0.00 | 0.00 | |
 
 The eye is measured at slice B's DQ pad against the trained VREF over every
@@ -127,15 +130,75 @@ rise and fall delays differ by 17, 38 and 21 ps at the trained codes
 19 and 10 ps from the middle of its own eye. The code step (10, 15 and 6 ps)
 and the model's error take the rest, and at fast the fall slicer decides
 21.7 ps early (20.8 ps with the schematic receiver, `doc/failures.rst`,
-third attempt).
+third attempt). The decision instant also moves with the bit pattern: in
+`make lane` at typical on commit 1e5cc2a, whose four lane runs carry four
+other stretches of the PRBS7 stream (144 bits compared, no error), the rise
+slicer decides 20.8 ps late in its worst run.
 
-The plots below come from `benches/lane.py --plot` run by hand at each corner
-on commit c9ad89b, with the schematic receiver. They were not made again with
-the extracted one, whose eye is within 1.0 mV and 0.016 UI of them.
+The eye plots come from the lane benches of the same CI run (`--plot`),
+with the extracted receiver.
 
 ![typical eye](doc/eye_typical.png)
 ![slow eye](doc/eye_slow.png)
 ![fast eye](doc/eye_fast.png)
+
+### Half speed
+
+The `lane_half` bench (`benches/lane.py --speed half`, typical) characterises
+the half band of the delay line and the half-speed gate alone, times slice
+A's transmit half at 0.8 Gb/s, trains the logic at half speed on that
+model, and sends PRBS7 through the same transistor lane at 0.8 Gb/s with
+band set, at the half band's delay code and the half-speed gate constant.
+Its 128 bits run as two lane runs of 64 side by side, each with its own
+reset, wake, preamble and postamble, so that a 280 ns deck does not set the
+length of the sign-off run. The model's full-band columns repeat the half
+band in this bench, and training at half speed reads only the half band.
+
+| Figure, typical, 0.8 Gb/s | Value | Limit |
+|---|---|---|
+| PRBS7 bits compared / errors | 134 / 0 | at least 127 / 0 |
+| eye height / width at slice B's pad, extracted receiver | 159.4 mV / 0.875 UI | |
+| model eye height / width against the lane | 0.11 / 0.00 % | |
+| trained decision instant after the middle of the eye, rise / fall slicer | 8.1 / 15.4 ps | |
+| lane's strobe against the model's half-band table at the trained code, worse edge | 0.13 ps | |
+| energy, both slices' supplies, data words | 7.38 pJ/bit | |
+| codes: pu / pd, VREF, delay (half band), gate_delay, latency | 43 / 55, 7, 85, 2, 5 bits | |
+| training at half speed on the model | 27,485 word clocks | at most 50,000 |
+
+The energy per bit nearly doubles at half speed, because the bias currents
+of the receiver, the ladder and the strobe path flow for twice as long a
+bit. Training takes exactly as many word clocks at both speeds at every
+corner, because every phase of the trainer is counted in word clocks and
+none ends early: calibration steps its codes on the comparator, which sees
+a static pad, the eye scan judges every delay code of its band and every
+VREF code on bursts of fixed length, and lock and check send fixed bursts.
+At half speed the same count takes twice as long (275 us against 137 us at
+typical).
+
+![half-speed eye](doc/eye_half_typical.png)
+
+### Estimated eye at 1e-12
+
+`budget/bathtub.py` builds the DQ line's pulse responses from the model's
+own rising and falling steps and the crosstalk steps of both neighbours,
+exactly as the model sums them, and finds the worst pad levels over every
+pattern of the three lines at each sampling phase. Against the trained VREF
+this gives the deterministic eye. Gaussian random jitter of 5 ps rms at a
+transition density of 0.5 then gives the bathtub, with no voltage noise
+beyond the worst-case crosstalk and ISI. The lane bench prints the width of
+the opening at 1e-12 that holds the worse slicer's trained decision instant,
+as an estimate from the model.
+
+| Estimate, model | typical | slow | fast |
+|---|---|---|---|
+| worst-case eye width, no jitter (UI) | 0.696 | 0.657 | 0.696 |
+| eye width at 1e-12 with 5 ps rms random jitter (UI) | 0.585 | 0.546 | 0.585 |
+
+The worst-case pattern is narrower than any PRBS7 eye, and random jitter
+takes 2 x 6.93 x 5 ps, 0.111 UI. The plot is the typical lane bench's of
+the same CI run, with the trained decision instant marked.
+
+![bathtub](doc/bathtub_typical.png)
 
 ### Codes found by the logic on the model
 
@@ -152,10 +215,14 @@ and the final PRBS check. The word clocks count slice B's training.
 | gate word / gate_delay (logic constants) | 2 / 3 | 2 / 3 | 2 / 3 |
 | training (word clocks) | 27,485 | 27,965 | 28,517 |
 
+At half speed the logic found the same driver and VREF codes at typical,
+delay code 85 in the half band, gate_delay 2 and latency 5 (`lane_half`).
+
 ### Blocks
 
-From the blocks bench (`benches/blocks.py`) at each corner, with the
-extracted receiver and every other block a schematic. The
+From the lane bench's characterisation (`benches/blocks.py`, which
+`benches/lane.py` runs first) at each corner, with the extracted receiver
+and every other block a schematic. The
 strobe table comes from the lane-driven path deck of `benches/strobe.py`:
 slice A's own predrivers and drivers at the calibrated codes drive slice B's
 DQS pads through packages and channel, into slice B's whole receive half,
@@ -174,7 +241,7 @@ middle. The delay-line rows cover all 128 codes of both bands.
 | full band: largest step / range (ps) | 11.7 / 1274 | 19.4 / 2010 | 8.0 / 791 | at most 20 / at least 700 |
 | half band: largest step / range (ps) | 21.7 / 2400 | 35.9 / 3879 | 13.5 / 1477 | at most 40 / at least 1400 |
 | strobe rise against fall, worst code, full / half band (ps) | 28.9 / 41.6 | 81.4 / 49.9 | 32.4 / 46.4 | 20 (project), not met |
-| table against the 5 ps path deck at the trained code, worse edge (ps) | 0.93 | 1.47 | 2.49 | 3 either way (project) |
+| table against the 5 ps path deck at the trained code, worse edge (ps) | 0.94 | 1.47 | 2.51 | 3 either way (project) |
 | slicer aperture, rise / fall slicer (ps) | 79.3 / 85.2 | 100.3 / 108.7 | 67.0 / 70.4 | |
 | slicer resolve, 20 mV either side of VREF, extracted receiver (ps) | 330 | 469 | 242 | at most 625 (500 project) |
 | gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1026 / 1107 | 837 / 1205 | 1157 / 1041 | at least 600 (project) |
@@ -241,7 +308,7 @@ wiring). Every port is labelled on metal, and pre_p and pre_n too. The GDS
 is built in `build/layout/` by `make layout` and never committed.
 
 `signoff run signoff/rxfe.toml` checks the block alone against the locked
-resolve row of `signoff/rxfe.limits.toml`. The lane, blocks and offset
+resolve row of `signoff/rxfe.limits.toml`. The lane, lane_half and offset
 benches of `signoff/souva.toml` simulate the same extracted netlist
 (capacitance only), and every other block stays a schematic with its
 estimated wire loads.
@@ -252,14 +319,14 @@ shorted dummies dropped). The block is 3,636 um2 with 233 fF of wiring. The
 resolve time is that of both slicers, 20 mV either side of VREF, with the
 data and strobes from 50 ohm sources and VREF behind the ladder's impedance
 (`signoff/rxfe.toml`, bench `resolve`), and of the same figure behind the pad,
-ODT, idle driver and ladder in the blocks bench.
+ODT, idle driver and ladder in the lane bench.
 
 | Resolve, both slicers (ps) | typical | slow | fast | Limit |
 |---|---|---|---|---|
 | rxfe alone, extracted | 325.4 | 454.0 | 240.0 | at most 625 |
 | rxfe alone, schematic (`signoff sim ... --schematic`, by hand on bdc94b1) | 273.6 | 375.9 | 204.1 | |
-| behind the pin in the blocks bench, extracted | 330.3 | 469.0 | 242.3 | at most 625 (500 project) |
-| behind the pin in the blocks bench, schematic (CI run of 926c838) | 284.3 | 389.7 | 210.8 | |
+| behind the pin in the lane bench, extracted | 330.3 | 469.0 | 242.3 | at most 625 (500 project) |
+| behind the pin in the blocks bench of 926c838, schematic (CI run) | 284.3 | 389.7 | 210.8 | |
 
 The extracted receiver resolves about 20 % slower than its schematic,
 because the slicer and latch nodes carry 5 to 9 fF of wiring each, which
@@ -331,19 +398,9 @@ cases.
 | byte_lines | in four user bursts from A to B, every bit that slice B receives on lines 0 to 2 and 4 to 7 after a burst's first byte is the PRBS7 that slice A sent on that line, at one offset for all seven lines | 13 of 13 |
 | reset | no output of either logic top is unknown from one word clock into reset through a user transfer after it; the run's assertion errors are counted apart (row reset_assertions, 0) | 1 of 1 |
 
-The logic bench's Icarus CPU time was measured with the trees of c9ad89b and
-of the byte-wide model run side by side on one machine, together with a third
-tree that has the byte-wide model but the lane testbench's earlier generator
-of the neighbour lines. They took 270.3, 264.8 and 337.0 CPU seconds, so the
-byte-wide tree takes 0.98 times the time of c9ad89b. The model alone costs
-1.25 times as much, and the testbench now takes each neighbour's byte from one
-stored period of its PRBS7 instead of stepping the register bit by bit, which
-saves about the same. Training on the model gives the same codes and word
-clocks as at c9ad89b (pu 43, pd 54, VREF 7, delay 57, latency 4, 27,509 word
-clocks at full and at half speed), and every case but byte_lines prints the
-same lines. On the committed set taken from the extracted receiver, training
-gives pd 55 and 27,485 word clocks, and the CI run's logic bench took 287.9
-Icarus CPU seconds.
+Training on the committed set taken from the extracted receiver gives pu 43,
+pd 55, VREF 7, delay 56 and latency 4 in 27,485 word clocks at full speed,
+and the CI run's logic bench took 221.7 Icarus CPU seconds.
 
 Training bursts have lengths of their own. The eye scan's are ten words, so
 that each delay code is judged on a whole PRBS7 period, and the lock's and
@@ -356,13 +413,48 @@ A reset run in Icarus counts the outputs of the logic top that are unknown
 after reset, and the assertion errors of the logic and the model in that run.
 The logic synthesises with Yosys (`make synth`, about 5,250 cells).
 
+### Logic through the OpenROAD flow
+
+`flow/flow.py` takes `rtl/` through the kit's stock OpenROAD flow in
+`FLOW_HOME` on the ihp-sg13g2 platform (`flow/config.mk`,
+`flow/constraint.sdc`) to a routed, finished design, and reads its figures
+from the flow's own reports. The flow repairs the slow and fast corners in
+one run, and a step after its final report writes each corner's worst setup
+and hold slack. wclk and rclk are 5 ns clocks, and the rclk to wclk crossing
+of the receive FIFO is bounded to one period each way with the clock trees
+left out and no hold check. Every delay carries the 5 % derate. The wire RC
+is the platform's nominal extraction alone, so the two corners differ only
+in their Liberty. The flow runs on two threads, and the figures are those of
+the CI run named under Results. With the synchronous resets of commit
+656a163 the same configuration gave 9,115 cells with 966 tie cells, and
+setup at slow was +0.063 ns (`flow/flow.py` by hand).
+
+| Figure | Value | Limit |
+|---|---|---|
+| cells after the flow, fill left out | 7,450 | |
+| flip-flops / tie cells | 1,001 / 168 | |
+| worst setup slack, slow corner, 5 % derate (ns) | +0.297 (fast +2.065) | at least 0 |
+| worst hold slack, fast corner, 5 % derate (ns) | +0.121 (slow +0.286) | at least 0 |
+| router violations | 0 | 0 |
+| flow's own CPU minutes | 20.5 | |
+
+Every flip-flop that needs a reset takes it on the kit's reset pin, asserted
+asynchronously and released by a synchroniser in each clock domain
+(`rtl/reset_sync.sv`). The logic leaves reset two word clocks after rst
+falls and takes no register write or training start before then. The eye
+scan's pass store, the FIFO's bytes and the VREF monitor's last code are
+written before they are read and have no reset, and their 165 flip-flops are
+the ones whose reset pins the flow still ties off. The logic bench and
+training at both speeds print the same checks, codes and word clocks as the
+logic before the change.
+
 ### Rows judged in CI
 
 Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
-of commit 1bbd031 on a clean clone printed it (its own table, worst figure
+of commit 40f8745 on a clean clone printed it (its own table, worst figure
 over the corners). signoff calls a row "on the schematic" when any block of
 its bench is a schematic, and rxfe is the extracted one in every bench. The
-spec check passed 48 of 58 rows, every row that is not met stands in
+spec check passed 53 of 58 rows, every row that is not met stands in
 `signoff/pending`, and the faults `fault_circuit_model`, `fault_circuit` and
 `fault_logic` were caught (3 of 3). The run's last line was:
 
@@ -376,8 +468,8 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | PRBS7 bits compared at 1.6 Gb/s, typical corner | at least 127 | 132 | bits | typical | 132 | 132 | met on the schematic |
 | PRBS7 errors at 1.6 Gb/s, every data-path block in transistors | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | PRBS7 bits compared at 1.6 Gb/s | at least 127 | 131 | bits | fast | 131 | 133 | met on the schematic |
-| PRBS7 errors at 0.8 Gb/s, every data-path block in transistors | at most 0 |  | bits |  |  |  | not measured |
-| PRBS7 bits compared at 0.8 Gb/s | at least 127 |  | bits |  |  |  | not measured |
+| PRBS7 errors at 0.8 Gb/s, every data-path block in transistors | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| PRBS7 bits compared at 0.8 Gb/s | at least 127 | 134 | bits | typical | 134 | 134 | met on the schematic |
 | eye height at the receiver pad, neighbours switching | at least 60 | 135.47 | mV | fast | 135.47 | 138.89 | met on the schematic |
 | eye width at the receiver pad, neighbours switching | at least 0.5 | 0.672 | UI | slow | 0.672 | 0.781 | met on the schematic |
 | energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.336 | pJ/bit | typical | 4.336 | 4.336 | met on the schematic |
@@ -386,7 +478,7 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | pull-up impedance at VDDQ/2 after calibration | at least 44, at most 56 | 49.39 | ohm | slow | 49.39 | 50.54 | met on the schematic |
 | pull-down impedance at VDDQ/2 after calibration | at least 44, at most 56 | 49.78 | ohm | typical | 49.78 | 50.01 | met on the schematic |
 | DQS delay code steps that do not add delay, both bands | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
-| largest DQS delay step, full-speed band | at most 20 | 19.36 | ps | slow | 7.95 | 19.36 | met on the schematic |
+| largest DQS delay step, full-speed band | at most 20 | 19.38 | ps | slow | 7.95 | 19.38 | met on the schematic |
 | DQS delay range, full-speed band | at least 700 | 790.5 | ps | fast | 790.5 | 2010.4 | met on the schematic |
 | largest DQS delay step, half-speed band | at most 40 | 35.93 | ps | slow | 13.47 | 35.93 | met on the schematic |
 | DQS delay range, half-speed band | at least 1400 | 1477.2 | ps | fast | 1477.2 | 3879.2 | met on the schematic |
@@ -396,13 +488,13 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | training at 0.8 Gb/s, on the model | at most 50000 | 28517 | word clocks | fast | 27485 | 28517 | met on the schematic |
 | idle exit to the first correct word, worse speed, on the model | at most 32 |  | word clocks |  |  |  | not measured |
 | trained codes changed by idle entry and exit, on the model | at most 0 |  | codes |  |  |  | not measured |
-| estimated eye width at 1e-12 with 5 ps rms random jitter, on the model | at least 0.3 |  | UI |  |  |  | not measured (stretch) |
+| estimated eye width at 1e-12 with 5 ps rms random jitter, on the model | at least 0.3 | 0.546 | UI | slow | 0.546 | 0.585 | met on the schematic (stretch) |
 | failed checks of the logic bench closed around the model | at most 0 | 0 | checks | typical | 0 | 0 | met |
 | logic bench cases run to the end | at least 6 | 11 | cases | typical | 11 | 11 | met |
 | logic outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| router violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.2966 | ns | typical | 0.2966 | 0.2966 | met |
+| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.1211 | ns | typical | 0.1211 | 0.1211 | met |
+| router violations of the routed logic | at most 0 | 0 | violations | typical | 0 | 0 | met |
 | largest difference of any timing entry (strobe and gate tables, DQ delay, launch, resolve) between the model's fresh parameters and the committed typical set | at most 10 | 1.13 | ps | typical | 1.13 | 1.13 | met on the schematic |
 | largest difference of a driver table entry from the committed typical set, in percent of that entry (1 nA at least) | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | assertion errors of the logic and the model in the reset run in Icarus | at most 0 | 0 | errors | typical | 0 | 0 | met |
@@ -418,8 +510,8 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | rx_div's reset after the gate closes, less the longest strobe path at code 127, full speed | at least 0 | 1896.3 | ps | slow | 1896.3 | 4880.4 | met on the schematic |
 | rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6781.7 | ps | slow | 6781.7 | 11352 | met on the schematic |
 | trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 21.7 | ps | fast | 14.5 | 21.7 | missed on the schematic |
-| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.83 | ps | slow | 1.11 | 4.83 | met on the schematic |
-| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 2.49 | ps | fast | 0.93 | 2.49 | met on the schematic |
+| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.83 | ps | slow | 1.09 | 4.83 | met on the schematic |
+| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 2.51 | ps | fast | 0.94 | 2.51 | met on the schematic |
 | largest difference between the driver's fresh leg tables, the model's driver, and the committed typical set, in percent of each entry (1 nA at least) | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | code range left beyond the codes nearest 50 ohm, worse side, at crossed supplies and both temperature ends | at least 10 | 11.81 | % | slow temp=-40 vdd=1.14 vddq=0.42 | 11.81 | 45.67 | met on the schematic |
 | largest code step next to the code nearest 50 ohm, as a share of 50 ohm, worse side | at most 2 | 1.971 | % | fast temp=-40 vdd=1.26 vddq=0.38 | 1.172 | 1.971 | met on the schematic |
@@ -449,58 +541,52 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 |---|---|
 | strobe rise against fall | 81.4 ps at slow, full band, code 127, and 49.9 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
 | first strobe pulse at slow | at slow, full band, code 127, the first strobe pulse after a pause narrows from about 580 ps at the gated strobe to 280 ps at the line's last loaded stage (path deck, schematic receiver), so the line is close to swallowing it |
-| sampling point | one delay code serves both slicers, so the strobe path's rise against fall (17 to 38 ps at the trained codes) puts the fall slicer 21.7 ps early at fast, after three attempts (`doc/failures.rst`) |
+| sampling point | one delay code serves both slicers, so the strobe path's rise against fall (17 to 38 ps at the trained codes) puts the fall slicer 21.7 ps early at fast, after three attempts (`doc/failures.rst`), and other stretches of PRBS7 put the rise slicer 20.8 ps late at typical (`make lane`, four runs) |
 | training budget | 27,485 word clocks at typical and 28,517 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
 | calibration at mismatch | sample 19 of `make zq-mismatch` stops on a too small time step with both integration methods and gives no figure (`doc/zq_mismatch.rst`) |
-| strobe table at fast | the strobe table and the lane's strobe at fast are 2.49 and 4.21 ps from their references (3 and 5 allowed), up from 0.99 and 1.42 ps before the 5 ps anchor |
-| CI cost | 212 CPU minutes and 29 minutes on 8 cores for the whole of `.ci/run` (1bbd031), inside the aim of 30 minutes in that run; the machine's speed moves by a third between runs, so the benches are compared side by side below |
+| strobe table at fast | the strobe table and the lane's strobe at fast are 2.51 and 4.21 ps from their references (3 and 5 allowed) |
+| main job | `make lane` took 17.8 minutes on 8 cores against the aim of about 12, because the full band's 5 ps path deck and the lane deck follow one another (below) |
 
 ### CPU minutes
 
-Each bench's own count of its CPU time and its simulators' (`cpu_minutes`),
-from runs of the bench at typical on the tree of e990d49 (extracted receiver,
-before the full band's 5 ps anchor) and on commit 2650491's, four runs
-started together by hand on one machine, against the ratios planned for the
-verification. The logic bench was not run again. Its figures come from the
-same kind of side-by-side run of c67c978, whose logic is this commit's.
+Each bench's CPU minutes are its own count of its CPU time and its
+simulators' (`cpu_minutes`). The lane bench was compared with the two
+benches that it replaces in one side-by-side run at typical: the tree of
+8df70ab, with a stand-in for the bathtub step (1.7 CPU seconds) and the
+transmit half timed at half speed too, which the full-speed bench has since
+dropped, beside the blocks and lane benches of 656a163, all three started
+together by `signoff sim` on one machine. The logic bench was compared the
+same way on 40f8745 against 656a163. The new benches are held against their
+planned figures, from the runs named.
 
-| Bench (typical) | 2650491 | this tree | ratio | planned ratio |
+| Bench (typical) | 656a163 | this tree | ratio | planned |
 |---|---|---|---|---|
-| blocks (CPU minutes) | 19.90 | 31.16 | 1.57 | 1.09 (78 to 85 over three corners) |
-| lane (CPU minutes) | 18.03 | 26.82 | 1.49 | 1.27 (71 to 90, finer time step) |
-| logic (no corner, Icarus CPU seconds, c67c978) | 172.7 | 261.1 | 1.51 | 2.0 (5 to 10, with the byte-wide model) |
+| lane (CPU minutes) against blocks plus lane | 40.3 + 34.9 | 58.3 | 0.78 | 0.74 (140 against 190 over three corners) |
+| logic (Icarus CPU seconds) | 226.3 | 227.0 | 1.00 | 1.0 (no case added) |
+| lane_half (CPU minutes, hand run of 432c10f) | | 57.6 | | 50 (ratio 1.15) |
+| flow (CPU minutes, its own logs, CI run of 40f8745) | | 20.5 | | 30 (ratio 0.68) |
 
-The blocks bench is 1.44 times its planned ratio. The lane-driven path
-decks (slice A's predrivers and drivers, the channel and slice B's whole
-receive half, about 1,000 transistors against 570) take 2.5 times the old
-ideal-ramp decks, the 5 ps path deck at the trained code adds about 250 CPU
-seconds, and the receiver's threshold and aperture runs about 130 and 200
-(hand runs of 728cf26). The extracted receiver has 116 devices against the
-schematic's 47, because each finger is a device of its own, and its runs
-cost about 3 % more (1.57 against 1.53 for the blocks bench and 1.49
-against 1.45 for the lane, in the side-by-side run of a656683 with the
-schematic receiver). Since e990d49 the full band's path deck runs at 5 ps, 275 to 284
-CPU seconds a corner in each of the blocks and lane benches against 126 to
-153 at 10 ps in the CI run of e990d49, so both benches carry about 2.3 CPU
-minutes a corner more.
+`make lane` at typical on commit 1e5cc2a, with its lane deck in four runs
+side by side on an 8-core machine where another run of the flow kept two
+threads busy, took 17.8 minutes and 70.2 CPU minutes. Its critical path is
+the driver's code search (9.7 CPU seconds), the full band's path deck at 5
+ps (323), the full band's line sweep in four ranges side by side (61 to 84
+each), training at full speed in Icarus (48 seconds of wall time), then the
+four lane runs (474 to 494 each). The receiver's aperture run (128) and the
+half band's path deck (269) and line sweep (106 to 132 a range) run beside
+them. The lane deck's four runs took 1,921 CPU seconds, against 856 for one
+run of all 128 bits in the side-by-side run above, because each repeats
+about 60 ns of reset, wake, preamble and postamble. Splitting the 5 ps path
+deck by code is the next step towards 12 minutes.
 
-The new benches against their plan of 15 CPU minutes (rxfe's resolve, DRC
-and LVS, rx_offset and their faults): the offset bench's 60 runs took 8.9
-and 10.2 ngspice CPU minutes in the CI runs of e990d49 and 1bbd031, the
-whole of `signoff run signoff/rxfe.toml` less than half a minute, and the
-fault `fault_circuit` three VREF ripple runs of about 33 CPU seconds each.
-`make zq-mismatch`, outside CI, took 89 CPU minutes.
-
-The whole of `.ci/run` on a clean clone of 1bbd031 took 212 CPU minutes
-(`/usr/bin/time`, 12,661 s user and 57 s system) and 29 minutes, with 516
-unit tests beside the sign-off run. The calibration target's last samples
-ran beside it for its first three minutes. In that run the blocks bench took
-31.2, 31.2 and 31.8 CPU minutes at typical, slow and fast, the lane bench
-27.9, 27.1 and 28.3, and the logic bench 288 Icarus CPU seconds. The run of
-e990d49 an hour earlier, without the 5 ps anchor, took 167 CPU minutes and
-24 minutes, with the blocks bench at 24.5 to 25.1 and the lane at 20.7 to
-21.9 CPU minutes, and its offset bench 13 % cheaper than the same bench in
-the later run, which is the machine's own spread.
+The whole of `.ci/run` on a clean clone of 40f8745 took 190 CPU minutes
+(`/usr/bin/time`, 11,325 s user and 100 s system) and 28.2 minutes on 8
+cores, with 629 unit tests beside the sign-off run. In that run the lane
+bench took 33.8, 34.7 and 34.7 CPU minutes at typical, slow and fast,
+lane_half 36.6 and the flow 20.5. The run of aab585f 50 minutes earlier, in
+which the flow stopped at its first step (`doc/failures.rst`), took 271 CPU
+minutes and 46 minutes with the lane bench at 54.7 to 56.0 CPU minutes a
+corner, beside another run of the flow, which is the machine's own spread.
 
 ## Running
 
@@ -532,10 +618,11 @@ runs three of the slots are kept for it.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine.
-`signoff run signoff/souva.toml` runs the benches at the typical, slow and
-fast corners and holds each figure to the specification's limits in
-`signoff/souva.limits.toml`, and to the project's own rows in
-`signoff/souva.toml`. `signoff run signoff/rxfe.toml` judges the drawn
+`signoff run signoff/souva.toml` runs the lane bench and the short block
+benches at the typical, slow and fast corners, `lane_half` at typical, and
+the logic bench and the flow once, and holds each figure to the
+specification's limits in `signoff/souva.limits.toml`, and to the project's
+own rows in `signoff/souva.toml`. `signoff run signoff/rxfe.toml` judges the drawn
 receiver front end alone: DRC, LVS against `circuits/rxfe.spice`, the
 capacitance extraction and the resolve row of `signoff/rxfe.limits.toml` at
 the three corners, and the planted layout slip. Only the last line
