@@ -162,18 +162,20 @@ def transmit_timing(rundir, corner, mode="full"):
 STAGES = []
 
 
+def timed(name, job, *args):
+    """job(*args), with its start and end in STAGES under name."""
+    start = time.time()
+    try:
+        return job(*args)
+    finally:
+        STAGES.append((name, start, time.time()))
+
+
 def pool_map(jobs):
     """Run named zero-argument jobs side by side and return their results by name.
 
-    Each job's start and end go to STAGES. The ngspice runs inside them wait for
-    simulator slots (benches/slots.py), so the pool itself needs no limit."""
-    def timed(name, job):
-        start = time.time()
-        try:
-            return job()
-        finally:
-            STAGES.append((name, start, time.time()))
-
+    The ngspice runs inside them wait for simulator slots (benches/slots.py), so the
+    pool itself needs no limit."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
         futures = {name: pool.submit(timed, name, job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}

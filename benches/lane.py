@@ -34,7 +34,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SLICE = ROOT / "circuits" / "slice.spice"
 CHANNEL = ROOT / "benches" / "channel.spice"
 PACKAGE = ROOT / "benches" / "package.spice"
-TYPICAL_PARAMS = blocks.TYPICAL_PARAMS
 
 CK800 = {"full": 1.25e-9, "half": 2.5e-9}
 # the receiver wakes within 26 ns of rx_en, more than five words, before the data
@@ -509,13 +508,7 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=16) as pool:
         def timed(name, job, *job_args):
-            def run():
-                start = time.time()
-                try:
-                    return job(*job_args)
-                finally:
-                    blocks.STAGES.append((name, start, time.time()))
-            return pool.submit(run)
+            return pool.submit(blocks.timed, name, job, *job_args)
 
         training = {s: timed(f"train_{s}", icarus.train, model_dir, rundir / f"train_{s}", s) for s in speeds}
         trained = training[speed].result()
@@ -545,7 +538,7 @@ def main():
     strobe_error = lane_strobe_error(table, figures["strobe"])
     printed = lane_figures(figures, strobe_error, model_eye)
     if speed == "full":
-        committed = params.read(TYPICAL_PARAMS) if corner == "typical" else None
+        committed = params.read(blocks.TYPICAL_PARAMS) if corner == "typical" else None
         printed.update(blocks.block_figures(corner, characterised, trainings, measured,
                                             params.read(model_dir), committed))
     else:
