@@ -135,8 +135,9 @@ third attempt). The decision instant also moves with the bit pattern: in
 other stretches of the PRBS7 stream (144 bits compared, no error), the rise
 slicer decides 20.8 ps late in its worst run.
 
-The eye plots come from the lane benches of the same CI run (`--plot`),
-with the extracted receiver.
+The eye plots come from the lane benches (`--plot`) of the clean-clone run
+of aab585f, whose lane figures equal those above, with the extracted
+receiver. The half-speed eye and the bathtub below come from the same run.
 
 ![typical eye](doc/eye_typical.png)
 ![slow eye](doc/eye_slow.png)
@@ -195,8 +196,8 @@ as an estimate from the model.
 | eye width at 1e-12 with 5 ps rms random jitter (UI) | 0.585 | 0.546 | 0.585 |
 
 The worst-case pattern is narrower than any PRBS7 eye, and random jitter
-takes 2 x 6.93 x 5 ps, 0.111 UI. The plot is the typical lane bench's of
-the same CI run, with the trained decision instant marked.
+takes 2 x 6.93 x 5 ps, 0.111 UI. The plot is the typical lane bench's, with
+the trained decision instant marked.
 
 ![bathtub](doc/bathtub_typical.png)
 
