@@ -233,6 +233,7 @@ def model_parameters(corner, found):
         "tx": {"launch": tx["launch"], "dqs_skew": tx["dqs_skew"]},
         "rx": {"dq_delay_rise": table["data"]["dq_delay_rise"], "dq_delay_fall": table["data"]["dq_delay_fall"],
                "offset_r": rx["offset_r"], "offset_f": rx["offset_f"], "resolve": rx["rx_resolve"], "wake": rx["wake"],
+               "dqs_wake": rx["dqs_wake"],
                "vref_step": rx["vref_step"], "vref_tau": rx["vref_tau"], "pin_cap": rx["pin_cap"]},
         "strobe": strobe_parameters(table, {"rise": rx["aperture_rise"], "fall": rx["aperture_fall"]}),
         "gate": {"open_offset_full": found["gate_full"]["open_offset"],
@@ -307,7 +308,7 @@ def table_errors(table, code, path):
 
 # parameters in seconds, each entry held within 10 ps of the committed set
 TIMING_KEYS = ("ck800", "tx", "strobe", "gate", "line.dt", "line.t0", "rx.dq_delay_rise", "rx.dq_delay_fall",
-               "rx.resolve", "rx.wake", "rx.vref_tau")
+               "rx.resolve", "rx.wake", "rx.dqs_wake", "rx.vref_tau")
 # driver tables, each entry within 5 % of itself; entries below 20 nA are held to 1 nA,
 # because the leg sweeps resolve no finer
 DRIVER_KEYS = ("driver",)
@@ -467,6 +468,8 @@ def block_figures(corner, found, trained, measured, fresh=None, committed=None):
     figures["deser_slack_ps"] = round(rx["deser_slack"] * 1e12, 1)
     figures["rx_aperture_rise_ps"] = round(rx["aperture_rise"] * 1e12, 1)
     figures["rx_aperture_fall_ps"] = round(rx["aperture_fall"] * 1e12, 1)
+    figures["rx_wake_ps"] = round(rx["wake"] * 1e12, 1)
+    figures["dqs_wake_ps"] = round(rx["dqs_wake"] * 1e12, 1)
     for speed in SPEEDS:
         band = band_table(table, BAND[speed])
         margin = rx_rst_margin(found[f"gate_{speed}"]["rx_rst_hold"], band["rise"], band["fall"])

@@ -22,6 +22,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "budget"
 import bathtub  # noqa: E402
 import blocks  # noqa: E402
 import icarus  # noqa: E402
+import idle  # noqa: E402
 import measure  # noqa: E402
 import model_eye  # noqa: E402
 import ngspice  # noqa: E402
@@ -524,6 +525,7 @@ def main():
         model_run = timed("model_eye", model_figures, model_dir, rundir, found, segments, vddq)
         after = {}
         if speed == "full":
+            idle_run = timed("idle", idle.run, corner, vdd, found, rundir / "idle")
             waits = {s: future.result for s, future in training.items()}
             after = {name: timed(name, job) for name, job in
                      blocks.after_training(corner, rundir / "blocks", waits).items()}
@@ -541,6 +543,7 @@ def main():
         committed = params.read(blocks.TYPICAL_PARAMS) if corner == "typical" else None
         printed.update(blocks.block_figures(corner, characterised, trainings, measured,
                                             params.read(model_dir), committed))
+        printed.update(idle_run.result())
     else:
         printed.update(blocks.training_figures(trainings))
 

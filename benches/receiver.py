@@ -53,6 +53,16 @@ WAKE_FRACTION = 0.9
 SETTLED_SPAN = 20e-9
 SETTLED_VREF = 0.5e-3
 
+# dqs_rx wakes with the strobe toggling at the lane's rate. Each copy of the pin and dqs_rx has
+# its own enable, leading the strobe edge WAKE_EDGE by its share of a half period, so that the
+# copies together place the wake within a twelfth of a half period whatever its length.
+WAKE_COPIES = 12
+WAKE_EDGE = 2
+WAKE_STOP = 8e-9
+SETTLED_EDGES = 4
+# the lane's strobe is held to 5 ps of the model's table
+DQS_DELAY_TOLERANCE = 5e-12
+
 PROBES = ["v(dq)", "v(vref)", "v(xrx.pre_p)", "v(xrx.pre_n)", "v(clk_r)", "v(clk_f)",
           "v(q_r)", "v(q_f)", "v(xdes_r.s0)", "v(xdes_f.s0)"]
 STATIC_PROBES = ["v(vref)", "v(xrx.pre_p)", "v(xrx.pre_n)", "v(en)", "v(c4)"]
@@ -199,6 +209,100 @@ def static_deck(vddq, vref, divider):
               "option numdgt=7", "save " + " ".join(STATIC_PROBES), "run",
               "wrdata static.txt " + " ".join(STATIC_PROBES), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def wake_leads():
+    return [k * STROBE / 2 / WAKE_COPIES for k in range(WAKE_COPIES)]
+
+
+def dqs_wake_deck(vddq):
+    """Copies of dqs_rx behind the strobe pads, ODT and idle drivers, each loaded by a shut gate
+    and woken by its own enable.
+
+    The strobe pair swings 0 to VDDQ behind 50 ohm into the ODT, as at slice B's pads."""
+    off = " ".join(["tie0"] * (2 * LEGS + 2))
+    edge = FIRST_EDGE + PAD_EDGE / 2 + WAKE_EDGE * STROBE / 2
+    lines = ["dqs_rx wake", ".include header.spice", ".include cells.spice",
+             "* the shut gates' latches float at dc. KLU takes a third of the time, but its first Newton",
+             "* pass at the operating point finds the ODT tail of a pad at 0 V singular, so the run goes",
+             "* straight to gmin stepping.",
+             ".option klu rshunt=1e9 noopiter", "",
+             "vdd vdd 0 {vdd}", "vq vddq 0 {vddq}",
+             f"rtie1 vdd tie1 {TIE_OHM}", f"rtie0 tie0 0 {TIE_OHM}", "",
+             "* strobe pair",
+             f"vt src_t 0 pulse(0 {vddq:.6g} {FIRST_EDGE:.4e} {PAD_EDGE:.3e} {PAD_EDGE:.3e} "
+             f"{STROBE / 2 - PAD_EDGE:.4e} {STROBE:.4e})",
+             f"vc src_c 0 pulse({vddq:.6g} 0 {FIRST_EDGE:.4e} {PAD_EDGE:.3e} {PAD_EDGE:.3e} "
+             f"{STROBE / 2 - PAD_EDGE:.4e} {STROBE:.4e})"]
+    probes = []
+    for k, lead in enumerate(wake_leads()):
+        lines += ["", f"* copy {k}"]
+        for pin in ("t", "c"):
+            node = f"dqs_{pin}{k}"
+            lines += [f"rsrc_{pin}{k} src_{pin} {node} {SOURCE_OHM}",
+                      f"xpad_{pin}{k} {node} vdd vddq 0 pad",
+                      f"xodt_{pin}{k} {node} tie1 0 odt",
+                      f"xdrv_{pin}{k} {node} {off} vddq 0 drv"]
+        at = edge - lead
+        lines += [f"ven{k} en{k}_s 0 pwl(0 0 {at - EDGE / 2:.5e} 0 {at + EDGE / 2:.5e} {{vdd}})",
+                  f"ren{k} en{k}_s en{k} {TIE_OHM}",
+                  f"xrx{k} dqs_t{k} dqs_c{k} en{k} out{k} vdd 0 dqs_rx",
+                  f"xgate{k} out{k} tie0 tie0 tie0 tie0 tie0 gated{k} rx_rst{k} vdd 0 dqs_gate"]
+        probes += [f"v(dqs_t{k})", f"v(dqs_c{k})", f"v(en{k})", f"v(out{k})"]
+    lines += ["", f".tran 10p {WAKE_STOP:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", "save " + " ".join(probes), "run",
+              "wrdata dqs_wake.txt " + " ".join(probes), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def wake_time(time, strobe, enable, out, vdd):
+    """Time from one dqs_rx's enable to the first strobe edge at its input from which every edge
+    is passed correctly: one output edge of the strobe's direction before the next strobe edge,
+    and none of the other, at the settled delay of that direction within DQS_DELAY_TOLERANCE.
+
+    The settled delay is the mean over the last SETTLED_EDGES edges of each direction, which
+    must agree among themselves."""
+    half = vdd / 2
+    enabled = measure.crossings(time, enable, half, True)
+    if enabled.size != 1:
+        raise RuntimeError("dqs_rx's enable does not rise once")
+    outputs = {rising: measure.crossings(time, out, half, rising) for rising in (True, False)}
+    if any(np.any(crossed < enabled[0]) for crossed in outputs.values()):
+        raise RuntimeError("dqs_rx passes the strobe before it is enabled")
+    edges = sorted([(t, True) for t in measure.crossings(time, strobe, 0.0, True)]
+                   + [(t, False) for t in measure.crossings(time, strobe, 0.0, False)])
+    edges = [(t, rising) for t, rising in edges if t > enabled[0]]
+    delays = []
+    for k, (t, rising) in enumerate(edges[:-1]):
+        until = edges[k + 1][0]
+        own = outputs[rising][(outputs[rising] > t) & (outputs[rising] < until)]
+        other = outputs[not rising][(outputs[not rising] > t) & (outputs[not rising] < until)]
+        delays.append((t, rising, float(own[0] - t) if own.size == 1 and other.size == 0 else None))
+    settled = {}
+    for rising in (True, False):
+        last = [delay for _, edge_rising, delay in delays if edge_rising == rising][-SETTLED_EDGES:]
+        if len(last) < SETTLED_EDGES or None in last:
+            raise RuntimeError("dqs_rx does not pass the last strobe edges of the run")
+        if max(last) - min(last) > DQS_DELAY_TOLERANCE:
+            raise RuntimeError("dqs_rx's delay is still moving at the end of the run")
+        settled[rising] = float(np.mean(last))
+    first = None
+    for t, rising, delay in delays:
+        if delay is None or abs(delay - settled[rising]) > DQS_DELAY_TOLERANCE:
+            first = None
+        elif first is None:
+            first = t
+    return first - enabled[0]
+
+
+def dqs_wake(table, vdd):
+    """The shortest wake of the copies: the time from rx_en to the first strobe edge that dqs_rx
+    passes correctly, to within the copies' spacing."""
+    time = column(table, "time")
+    wakes = [wake_time(time, column(table, f"v(dqs_t{k})") - column(table, f"v(dqs_c{k})"),
+                       column(table, f"v(en{k})"), column(table, f"v(out{k})"), vdd)
+             for k in range(WAKE_COPIES)]
+    return min(wakes)
 
 
 def first_after(times, t, before=math.inf):
@@ -431,15 +535,16 @@ def aperture_figures(table, plan, vdd):
 def characterise(rundir, corner=None, jobs=1):
     """Receiver figures at a corner (schematic), all times in seconds.
 
-    jobs is the number of ngspice runs at once: the threshold run and the static run go
+    jobs is the number of ngspice runs at once: the threshold, static and dqs_rx wake runs go
     beside the chain of the pin, timing and aperture runs."""
     vdd, vddq = ngspice.corner_supplies(corner)
     rundir = ngspice.prepare(rundir, corner)
-    for name in ("timing.txt", "static.txt", "aperture.txt"):
+    for name in ("timing.txt", "static.txt", "aperture.txt", "dqs_wake.txt"):
         if (rundir / name).exists():
             (rundir / name).unlink()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         threshold_run = pool.submit(ngspice.run, THRESHOLD_DECK.read_text(), rundir, "threshold")
+        wake_run = pool.submit(ngspice.run, dqs_wake_deck(vddq), rundir, "dqs_wake")
         pin = read_pin(ngspice.run(pin_deck(vddq), rundir, "pin"))
         timing_text, changes = timing_deck(vddq, pin["vref"], pin["divider"])
         static_run = pool.submit(ngspice.run, static_deck(vddq, pin["vref"], pin["divider"]), rundir, "static")
@@ -450,6 +555,7 @@ def characterise(rundir, corner=None, jobs=1):
         aperture_text, plan = aperture_deck(vddq, clock_delay(timing, vdd), np.mean(list(delays.values())))
         ngspice.run(aperture_text, rundir, "aperture")
         static_run.result()
+        wake_run.result()
         threshold_log = threshold_run.result()
     static = measure.read_table(rundir / "static.txt")
 
@@ -458,6 +564,7 @@ def characterise(rundir, corner=None, jobs=1):
     result.update(delays)
     result.update(timing_figures(decisions(timing, vdd, pin["vref"])))
     result.update(static_figures(static, vdd))
+    result["dqs_wake"] = dqs_wake(measure.read_table(rundir / "dqs_wake.txt"), vdd)
     result.update(aperture_figures(measure.read_table(rundir / "aperture.txt"), plan, vdd))
     result["slicer_bits"] = SLICER_BITS
     return result

@@ -67,7 +67,7 @@ module souva_slice #(
     real line_dt, line_t0, level_high, level_low;
     int samples, ref_pu_code, ref_pd_code;
     real tx_launch, tx_dqs_skew;
-    real dq_delay_rise, dq_delay_fall, offset_r, offset_f, resolve, wake;
+    real dq_delay_rise, dq_delay_fall, offset_r, offset_f, resolve, wake, dqs_wake;
     real vref_step, vref_tau, pin_cap, rx_rst_hold, first_rclk, r_bench;
     real pad_volts [0:PAD_POINTS-1];
     real pu_table [0:8*PAD_POINTS-1];
@@ -190,6 +190,7 @@ module souva_slice #(
         read_scalar(fd, "rx_offset_f", offset_f);
         read_scalar(fd, "rx_resolve", resolve);
         read_scalar(fd, "rx_wake", wake);
+        read_scalar(fd, "dqs_wake", dqs_wake);
         read_scalar(fd, "rx_vref_step", vref_step);
         read_scalar(fd, "rx_vref_tau", vref_tau);
         read_scalar(fd, "rx_pin_cap", pin_cap);

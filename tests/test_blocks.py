@@ -111,6 +111,9 @@ def test_drift_holds_timing_to_each_entry_in_picoseconds():
     assert blocks.drift(committed, fresh)["timing_ps"] == pytest.approx(12.0)
     fresh["rx"]["wake"] = 10.3e-9
     assert blocks.drift(fresh, committed)["timing_ps"] == pytest.approx(300.0)
+    committed["rx"]["dqs_wake"] = 0.11e-9
+    fresh["rx"] |= {"wake": 10e-9, "dqs_wake": 0.164e-9}
+    assert blocks.drift(fresh, committed)["timing_ps"] == pytest.approx(54.0)
     assert blocks.drift(committed, committed) == {"timing_ps": 0.0, "driver_pct": 0.0, "other_pct": 0.0}
 
 
@@ -195,6 +198,7 @@ def characterised():
         "driver": driver, "steps": line, "strobe": strobe,
         # the receiver deck's own dq delays, from ideal edges, must not reach the model
         "receiver": {"dq_delay_rise": 78e-12, "dq_delay_fall": 81e-12, "rx_resolve": 287e-12, "wake": 21e-9,
+                     "dqs_wake": 164e-12,
                      "offset_r": 0.8e-3, "offset_f": -0.4e-3, "aperture_rise": 58e-12, "aperture_fall": 64e-12,
                      "vref_step": 12.5e-3, "vref_tau": 40e-9, "pin_cap": 443e-15, "deser_slack": 338e-12},
         "timing": {"launch": 1.36e-9, "dqs_skew": 5e-12, "pad_delay": 280e-12},
@@ -222,6 +226,7 @@ def test_model_parameters_known_answer(tmp_path):
     assert result["rx"]["dq_delay_rise"] == 101e-12 and result["rx"]["dq_delay_fall"] == 82e-12
     assert result["rx"]["offset_r"] == 0.8e-3 and result["rx"]["offset_f"] == -0.4e-3
     assert result["rx"]["resolve"] == 287e-12
+    assert result["rx"]["wake"] == 21e-9 and result["rx"]["dqs_wake"] == 164e-12
     for edge, aperture in (("rise", 58e-12), ("fall", 64e-12)):
         assert np.asarray(result["strobe"][edge]) == pytest.approx(np.asarray(found["strobe"][edge]) + aperture,
                                                                    abs=1e-18)
@@ -232,6 +237,7 @@ def test_model_parameters_known_answer(tmp_path):
     back = params.read(params.write(tmp_path / "model", result, command="test"))
     assert back["driver"]["pd_base"] == pytest.approx(model["pd_base"], rel=1e-9)
     assert back["driver"]["pd_legs"][6] == pytest.approx(model["pd_legs"][6], rel=1e-9)
+    assert back["rx"]["dqs_wake"] == pytest.approx(164e-12, rel=1e-9)
 
 
 def test_model_parameters_need_every_leg():

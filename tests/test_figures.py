@@ -79,7 +79,8 @@ def block_inputs(path_error, margins=((1026e-12, 1107e-12), (2235e-12, 2398e-12)
               "data": {"dq_delay_rise": 98 * PS, "dq_delay_fall": 91 * PS}}
     found = {"strobe": strobe,
              "receiver": {"rx_resolve": 330 * PS, "pin_cap": 434e-15, "deser_slack": 292 * PS,
-                          "aperture_rise": 79.3 * PS, "aperture_fall": 85.2 * PS},
+                          "aperture_rise": 79.3 * PS, "aperture_fall": 85.2 * PS, "wake": 4578.6 * PS,
+                          "dqs_wake": 111.4 * PS},
              "gate_full": {"rx_rst_hold": 5e-9}, "gate_half": {"rx_rst_hold": 12e-9},
              "timing": {"wclk_skew": 0.0}}
     trained = {speed: {"train_error": 0, "assertion_errors": 0, "training_clocks": 27485, "pu_code": 43,
@@ -119,6 +120,7 @@ def test_block_figures_scales_and_picks():
     assert figures["dq_pin_ff"] == pytest.approx(434)
     assert figures["dq_delay_ps"] == pytest.approx(98)
     assert (figures["rx_aperture_rise_ps"], figures["rx_aperture_fall_ps"]) == (79.3, 85.2)
+    assert (figures["rx_wake_ps"], figures["dqs_wake_ps"]) == (4578.6, 111.4)
     assert (figures["gate_early_full_ps"], figures["gate_late_full_ps"]) == (1026, 1107)
     assert (figures["gate_early_half_ps"], figures["gate_late_half_ps"]) == (2235, 2398)
     # full band: longest path is the fall edge at code 127, 1 ns + 1270 ps + 5 ps

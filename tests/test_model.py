@@ -68,7 +68,8 @@ def hand_params():
                  "ref_pu_code": REF_CODE, "ref_pd_code": REF_CODE, "level_high": high, "level_low": 0.0},
         "tx": {"launch": 1.0e-9, "dqs_skew": 0.0},
         "rx": {"dq_delay_rise": 50e-12, "dq_delay_fall": 50e-12, "offset_r": 0.0, "offset_f": 0.0,
-               "resolve": 200e-12, "wake": 10e-9, "vref_step": VDDQ / 32, "vref_tau": 10e-9, "pin_cap": 4e-13},
+               "resolve": 200e-12, "wake": 10e-9, "dqs_wake": 0.2e-9, "vref_step": VDDQ / 32, "vref_tau": 10e-9,
+               "pin_cap": 4e-13},
         "strobe": {"rise": [(500e-12 + 5e-12 * codes).tolist(), (900e-12 + 10e-12 * codes).tolist()],
                    "fall": [(500e-12 + 5e-12 * codes).tolist(), (900e-12 + 10e-12 * codes).tolist()]},
         "gate": {"open_offset_full": [2.175e-9 + 0.625e-9 * g for g in range(8)],
@@ -317,6 +318,7 @@ def test_parameters_round_trip(tmp_path):
     ("line.txt", 5, "0.1 0.2 0.0 0.1 0.1"),
     ("driver.txt", 0, "0.0 1 2 3"),
     ("main.txt", 3, "vdd_q 0.4"),
+    ("main.txt", 20, "rx_vref_step 0.0125"),
 ])
 def test_garbled_parameters_fail(bench, tmp_path, name, row, text):
     params.write(tmp_path, hand_params(), command="pytest")

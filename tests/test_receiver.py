@@ -230,3 +230,96 @@ def test_typical_pin(tmp_path):
     assert 380e-15 < pin["pin_cap"] < 500e-15
     assert pin["divider"] == pytest.approx(0.5, abs=0.03)
     assert pin["vref"] == pytest.approx(0.1, abs=1e-3)
+
+
+HALF = T / 2
+# strobe edges at the pads from 1 ns, one a half period
+STROBE_EDGES = 1e-9 + HALF * np.arange(20)
+DELAY = {True: 300e-12, False: 280e-12}
+
+
+def wake_copy(time, enabled, woken, late=20e-12, inverted=False, before=(), slips=()):
+    """One dqs_rx copy: the strobe pair, its enable rising at enabled, and an output that follows
+    each strobe edge after enabled at DELAY, late by late until the strobe edge at woken.
+
+    inverted swaps the output's edges, before adds output edges ahead of the enable, and the
+    strobe edges numbered in slips come 20 ps late."""
+    strobe, out = [], []
+    for k, t in enumerate(STROBE_EDGES):
+        rising = k % 2 == 0
+        strobe += edge(t, -0.2, 0.2, rising)
+        if t > enabled:
+            at = t + DELAY[rising] + (late if t < woken - 1e-15 else 0.0) + (20e-12 if k in slips else 0.0)
+            out += edge(at, 0.0, VDD, rising != inverted)
+    for t in before:
+        out += edge(t, 0.0, VDD, True) + edge(t + 0.1e-9, 0.0, VDD, False)
+    difference = wave(time, strobe, -0.2)
+    return 0.2 + difference / 2, 0.2 - difference / 2, wave(time, edge(enabled, 0, VDD, True), 0.0), \
+        wave(time, sorted(out), VDD if inverted else 0.0)
+
+
+def test_dqs_rx_wake_known_answer():
+    time = np.arange(0, STROBE_EDGES[-1] + HALF, 1e-12)
+    enabled = STROBE_EDGES[4] - 100e-12
+    # edges 4 and 5 come 20 ps late, so the wake runs to edge 6
+    t, c, en, out = wake_copy(time, enabled, STROBE_EDGES[6])
+    assert receiver.wake_time(time, t - c, en, out, VDD) == pytest.approx(STROBE_EDGES[6] - enabled, abs=2e-12)
+    # 20 ps early is as wrong as 20 ps late
+    t, c, en, out = wake_copy(time, enabled, STROBE_EDGES[6], late=-20e-12)
+    assert receiver.wake_time(time, t - c, en, out, VDD) == pytest.approx(STROBE_EDGES[6] - enabled, abs=2e-12)
+    # 4 ps late is within the tolerance, so the first edge after the enable counts
+    t, c, en, out = wake_copy(time, enabled, STROBE_EDGES[6], late=4e-12)
+    assert receiver.wake_time(time, t - c, en, out, VDD) == pytest.approx(100e-12, abs=2e-12)
+    t, c, en, out = wake_copy(time, enabled, STROBE_EDGES[8], late=-8e-12)
+    assert receiver.wake_time(time, t - c, en, out, VDD) == pytest.approx(STROBE_EDGES[8] - enabled, abs=2e-12)
+    # an edge that slips after a good one starts the count again
+    t, c, en, out = wake_copy(time, enabled, STROBE_EDGES[4], slips=(5,))
+    assert receiver.wake_time(time, t - c, en, out, VDD) == pytest.approx(STROBE_EDGES[6] - enabled, abs=2e-12)
+
+
+@pytest.mark.parametrize("damage", ["inverted", "before", "moving", "enable"])
+def test_dqs_rx_wake_fails_on_a_wrong_receiver(damage):
+    time = np.arange(0, STROBE_EDGES[-1] + HALF, 1e-12)
+    enabled = STROBE_EDGES[4] - 100e-12
+    t, c, en, out = wake_copy(time, enabled, STROBE_EDGES[6], inverted=damage == "inverted",
+                              before=[STROBE_EDGES[1] + 0.3e-9] if damage == "before" else (),
+                              late=20e-12 if damage != "moving" else 0.0)
+    if damage == "moving":
+        # the output drifts by 2 ps an edge to the end of the run
+        strobe = t - c
+        out = np.interp(time - 2e-12 * np.floor((time - enabled) / HALF).clip(0), time, out)
+        t, c = strobe / 2 + 0.2, 0.2 - strobe / 2
+    if damage == "enable":
+        en = np.zeros_like(time)
+    with pytest.raises(RuntimeError):
+        receiver.wake_time(time, t - c, en, out, VDD)
+
+
+@pytest.mark.parametrize("leads", [(50e-12, 150e-12, 400e-12), (400e-12, 50e-12, 150e-12),
+                                   (150e-12, 400e-12, 50e-12)])
+def test_dqs_wake_takes_the_shortest_copy(monkeypatch, leads):
+    monkeypatch.setattr(receiver, "WAKE_COPIES", 3)
+    time = np.arange(0, STROBE_EDGES[-1] + HALF, 1e-12)
+    table = {"time": time}
+    for k, lead in enumerate(leads):
+        # the copy woken 50 ps ahead passes its first edge late, and wakes a half period later
+        woken = STROBE_EDGES[4] if lead > 100e-12 else STROBE_EDGES[5]
+        t, c, en, out = wake_copy(time, STROBE_EDGES[4] - lead, woken)
+        table |= {f"v(dqs_t{k})": t, f"v(dqs_c{k})": c, f"v(en{k})": en, f"v(out{k})": out}
+    assert receiver.dqs_wake(table, VDD) == pytest.approx(150e-12, abs=2e-12)
+    del table["v(out1)"]
+    with pytest.raises(RuntimeError):
+        receiver.dqs_wake(table, VDD)
+
+
+def test_dqs_wake_deck_leads_one_edge_by_a_half_period_in_steps():
+    deck = receiver.dqs_wake_deck(0.4)
+    leads = receiver.wake_leads()
+    assert len(leads) == receiver.WAKE_COPIES and leads[0] == 0.0
+    assert leads[-1] + leads[1] == pytest.approx(T / 2)
+    edge_at = receiver.FIRST_EDGE + receiver.PAD_EDGE / 2 + receiver.WAKE_EDGE * T / 2
+    for k, lead in enumerate(leads):
+        line = next(row for row in deck.splitlines() if row.startswith(f"ven{k} "))
+        values = [float(v) for v in line[line.index("pwl(") + 4:-1].split()[:5]]
+        assert (values[2] + values[4]) / 2 == pytest.approx(edge_at - lead, abs=0.1e-12)
+        assert f"xrx{k} dqs_t{k} dqs_c{k} en{k} out{k} vdd 0 dqs_rx" in deck
