@@ -101,19 +101,10 @@ def data_bytes():
 def deck(corner, found, vdd, stop):
     timeline = lane.Timeline(found["wclk"], 4 * found["ck800"])
     lines = stimulus.header_lines(f"* souva idle, {corner}", found["ck800"], lane.OPTIONS)
-    lines += [
-        f".include {lane.SLICE}",
-        f".include {lane.PACKAGE}",
-        "",
-        "* supplies of the ip, the partner's apart",
-        stimulus.supply("vvdd_a", "vdd_a", "vdd"),
-        stimulus.supply("vvddq_a", "vddq_a", "vddq"),
-        stimulus.supply("vvdd_x", "vdd_x", "vdd"),
-        stimulus.supply("vvddq_x", "vddq_x", "vddq"),
-        "",
-        "* logic inputs",
-    ]
-    lines += stimulus.source_lines(schedule(timeline, data_bytes(), vdd))
+    lines += [f".include {lane.SLICE}", f".include {lane.PACKAGE}", "", "* supplies of the ip, the partner's apart"]
+    lines += [stimulus.supply(f"v{supply}_{side}", f"{supply}_{side}", supply)
+              for side in ("a", "x") for supply in ("vdd", "vddq")]
+    lines += ["", "* logic inputs"] + stimulus.source_lines(schedule(timeline, data_bytes(), vdd))
 
     lines += ["", "* the slice"]
     lines.append(slice_line(found, subckt_ports(lane.SLICE.read_text(), "slice")))
