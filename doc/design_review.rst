@@ -35,8 +35,10 @@ that holds it.
        mux.
      - ``benches/blocks/ser8_*.cir`` holds tx_en low and checks that wclk
        keeps running while dq holds. The model derives each slice's word
-       clock from ck800 (``tests/test_model.py``). The count of word-clock
-       edges in idle on transistors is not yet covered (``idle``).
+       clock from ck800 (``tests/test_model.py``). The lane bench's idle
+       deck takes one whole slice from a transfer into idle at every
+       corner and counts the word clock's rising edges over six word
+       periods (``idle_wclk``) while dq holds (``idle_dq``).
    * - 2
      - The model kept only the delay line's table and left out dqs_rx, the
        gate, clkbuf and the preamplifier, so its trained sampling point lands
