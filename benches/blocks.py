@@ -224,6 +224,8 @@ def model_parameters(corner, found):
     vdd, vddq = ngspice.corner_supplies(corner)
     driver, line, rx, tx = found["driver"], found["steps"], found["receiver"], found["timing"]
     table = found["strobe"]
+    # dqs_rx's wake is not measured yet, and the preamplifier's stands in for it
+    dqs_wake = rx["wake"]
     return {
         "corner": corner, "vdd": vdd, "vddq": vddq, "ck800": CK800["full"],
         "driver": driver_parameters(driver),
@@ -233,7 +235,7 @@ def model_parameters(corner, found):
         "tx": {"launch": tx["launch"], "dqs_skew": tx["dqs_skew"]},
         "rx": {"dq_delay_rise": table["data"]["dq_delay_rise"], "dq_delay_fall": table["data"]["dq_delay_fall"],
                "offset_r": rx["offset_r"], "offset_f": rx["offset_f"], "resolve": rx["rx_resolve"], "wake": rx["wake"],
-               "vref_step": rx["vref_step"], "vref_tau": rx["vref_tau"], "pin_cap": rx["pin_cap"]},
+               "dqs_wake": dqs_wake, "vref_step": rx["vref_step"], "vref_tau": rx["vref_tau"], "pin_cap": rx["pin_cap"]},
         "strobe": strobe_parameters(table, {"rise": rx["aperture_rise"], "fall": rx["aperture_fall"]}),
         "gate": {"open_offset_full": found["gate_full"]["open_offset"],
                  "open_offset_half": found["gate_half"]["open_offset"],
@@ -307,7 +309,7 @@ def table_errors(table, code, path):
 
 # parameters in seconds, each entry held within 10 ps of the committed set
 TIMING_KEYS = ("ck800", "tx", "strobe", "gate", "line.dt", "line.t0", "rx.dq_delay_rise", "rx.dq_delay_fall",
-               "rx.resolve", "rx.wake", "rx.vref_tau")
+               "rx.resolve", "rx.wake", "rx.dqs_wake", "rx.vref_tau")
 # driver tables, each entry within 5 % of itself; entries below 20 nA are held to 1 nA,
 # because the leg sweeps resolve no finer
 DRIVER_KEYS = ("driver",)
@@ -417,7 +419,8 @@ def after_training(corner, rundir, trained, submit=None):
 
 
 def training_figures(trained):
-    """Word clocks of each speed's training, or its error code, or its model assertions."""
+    """Word clocks of each speed's training, or its error code, or its model assertions, and
+    the idle figures."""
     figures = {}
     for speed in (speed for speed in SPEEDS if speed in trained):
         # a model assertion voids the training as an error code does
@@ -427,7 +430,31 @@ def training_figures(trained):
             figures[f"training_clocks_{speed}"] = trained[speed]["training_clocks"]
         else:
             figures[f"training_error_{speed}"] = trained[speed]["train_error"]
+    figures.update(idle_figures(trained))
     return figures
+
+
+def idle_figures(trained):
+    """Idle exit at the worse speed and the codes that idle moved, summed over the speeds.
+
+    After training, both slices enter idle, and on one word-clock edge both take the exit
+    request and slice B asks for a burst. idle_exit_clocks counts slice B's word clocks from
+    that edge to the edge on which gearbox_rx delivers the first word equal to the first one
+    sent, the worse of an exit on an even and on an odd count. idle_codes_changed counts both
+    slices' pu and pd codes and slice B's VREF, delay, gate delay and latency that idle moved.
+    A speed whose training ended in an error or a model assertion leaves both figures out, so
+    that their rows fail."""
+    runs = [trained[speed] for speed in SPEEDS if speed in trained]
+    if not runs:
+        raise ValueError("no training run to take the idle figures from")
+    for run in runs:
+        missing = [key for key in ("idle_exit_clocks", "idle_codes_changed") if key not in run]
+        if missing:
+            raise ValueError("a training run printed no " + ", ".join(missing))
+    if any(run["assertion_errors"] or run["train_error"] != 0 for run in runs):
+        return {}
+    return {"idle_exit_clocks": max(run["idle_exit_clocks"] for run in runs),
+            "idle_codes_changed": sum(run["idle_codes_changed"] for run in runs)}
 
 
 def block_figures(corner, found, trained, measured, fresh=None, committed=None):

@@ -31,6 +31,10 @@ CASES = (
     "gate_parity",
     "divider_states",
     "byte_lines",
+    "idle_burst",
+    "idle_exit_entry",
+    "idle_training",
+    "idle_partner",
 )
 RESET_CASE = "reset"
 # the training case trains first and prints the codes it found; the later cases that only
@@ -42,7 +46,8 @@ SPEEDS = ("full", "half")
 
 TRAIN_KEYS = (
     "pu_code", "pd_code", "vref_code", "dly_code", "band", "gate_word",
-    "gate_delay", "rotation", "training_clocks", "train_error", "train_done",
+    "gate_delay", "rotation", "training_clocks", "train_error", "train_done", "idle_exit_clocks",
+    "idle_codes_changed",
 )
 
 RESULT = re.compile(r"^(PASS|FAIL) (\w+): (.+)$")

@@ -993,3 +993,39 @@ Strobe table and lane strobe moved by the drawn receiver
    keeps 10 ps. At slow the table then reads 1.47 ps from the 5 ps deck and
    the lane 4.83 ps from the table (``signoff sim`` of the blocks and lane
    benches at slow, by hand).
+
+Idle
+----
+
+Idle asked for in the middle of a burst
+   MODE bit 0 turned rx_en off on the next word clock, whatever the slice
+   was doing. Asked of slice B 7 word clocks into a burst, it left 6 of 8
+   words wrong and 96 unknown bytes at rclk in the model (logic bench case
+   ``idle_burst`` run on the logic before the power module). The power
+   module now waits until neither side of the slice has a transfer under
+   way, so the slice enters idle after the postamble and all 8 words
+   arrive.
+
+Idle slice sending for its partner
+   gearbox_tx knew nothing of idle, so an idle slice A sent a whole burst
+   when slice B asked for one, with tx_en high on 42 of its idle word clocks
+   (case ``idle_partner``). gearbox_tx now starts no burst in idle, and the
+   idle slice raises quiet to its partner, which refuses a user request
+   while it sees it.
+
+Idle accepted during training
+   Idle asked for in slice B's eye scan turned its receiver off for the rest
+   of the training, which ended in the eye scan's time-out (error 8) after
+   34,938 word clocks with 32 unknown bytes at rclk, and a training start in
+   idle ran as well (case ``idle_training``). Both are now refused, with
+   POWER bits 3 and 4, and MODE bit 0 reads 0 after a refused request.
+
+Deserialiser bytes kept through idle
+   The model kept deser4's bytes while the strobe was parked, but each latch
+   is a clocked inverter without a keeper, so the transistors lose them in a
+   long idle. The model now makes them unknown when rx_en falls, and leaves
+   the first rclk edge after idle out of its unknown-byte check, because
+   rx_fifo's write reset keeps that byte from being read. The model also
+   woke only the preamplifier after idle, although rx_en switches dqs_rx as
+   well. It now reads dqs_rx's own wake (``dqs_wake``) and reports and drops
+   a strobe edge that reaches dqs_rx before it.

@@ -45,6 +45,7 @@ SCALARS = (
     ("rx_offset_f", "rx", "offset_f"),
     ("rx_resolve", "rx", "resolve"),
     ("rx_wake", "rx", "wake"),
+    ("dqs_wake", "rx", "dqs_wake"),
     ("rx_vref_step", "rx", "vref_step"),
     ("rx_vref_tau", "rx", "vref_tau"),
     ("rx_pin_cap", "rx", "pin_cap"),
@@ -57,8 +58,8 @@ CODE_KEYS = ("line_ref_pu_code", "line_ref_pd_code")
 # scalars that must be above zero
 POSITIVE = ("vdd", "vddq", "ck800", "line_dt", "rx_vref_step", "rx_vref_tau", "rx_resolve",
             "gate_rx_rst_hold", "calibration_r_bench")
-NOT_NEGATIVE = ("line_t0", "tx_launch", "rx_dq_delay_rise", "rx_dq_delay_fall", "rx_wake", "rx_pin_cap",
-                "gate_first_rclk")
+NOT_NEGATIVE = ("line_t0", "tx_launch", "rx_dq_delay_rise", "rx_dq_delay_fall", "rx_wake", "dqs_wake",
+                "rx_pin_cap", "gate_first_rclk")
 MAX_SAMPLES = 20000
 TAKE = 0.4e-9
 

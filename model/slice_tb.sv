@@ -21,7 +21,7 @@ module slice_tb;
     logic [7:0] latency = 8'd0;
     logic band = 1'b0;
 
-    string test;
+    string test, wake;
     real ui, after;
     integer words, first_word, gate_word, code, count, neighbours;
     logic [7:0] data [0:255];
@@ -77,6 +77,26 @@ module slice_tb;
     always @(posedge rclk_b)
         if (test == "burst")
             $display("RX %h", rxd_b);
+
+    task automatic send_burst();
+        for (int k = 0; k < words + 5; k++) begin
+            if (k == gate_word)
+                gate_en <= 1'b1;
+            if (k == words + 2)
+                gate_en <= 1'b0;
+            tx_en <= k < words + 4;
+            dqs_en <= k >= 1 && k <= words + 1;
+            txd <= k >= 1 && k <= words ? data[(k - 1) % 256] : 8'h00;
+            // neighbours on lines 2 and 4 switch with other bytes of the table
+            if (neighbours && k >= 1 && k <= words) begin
+                lines_txd[8 * 2 +: 8] <= data[(k + 85) % 256];
+                lines_txd[8 * 4 +: 8] <= data[(k + 170) % 256] ^ 8'h96;
+            end
+            if (k >= 1 && k <= words)
+                $display("TX %h", data[(k - 1) % 256]);
+            @(posedge wclk_a);
+        end
+    endtask
 
     initial begin
         if (!$value$plusargs("ui=%f", ui))
@@ -153,24 +173,23 @@ module slice_tb;
             if (!$value$plusargs("neighbours=%d", neighbours)) neighbours = 0;
             for (int k = 0; k < 256; k++)
                 data[k] = (8'h5a * (k + 1)) ^ (8'h3c << (k % 3));
-            rx_en_b <= 1'b1;
+            // receiver b on 30 wclk ahead of the burst, on the burst's first wclk (wake=late) or never
+            if (!$value$plusargs("wake=%s", wake)) wake = "early";
+            rx_en_b <= wake == "early";
+            if ($test$plusargs("stray"))
+                txd <= 8'ha5;
             repeat (30) @(posedge wclk_a);
-            for (int k = 0; k < words + 5; k++) begin
-                if (k == gate_word)
-                    gate_en <= 1'b1;
-                if (k == words + 2)
-                    gate_en <= 1'b0;
-                tx_en <= k < words + 4;
-                dqs_en <= k >= 1 && k <= words + 1;
-                txd <= k >= 1 && k <= words ? data[(k - 1) % 256] : 8'h00;
-                // neighbours on lines 2 and 4 switch with other bytes of the table
-                if (neighbours && k >= 1 && k <= words) begin
-                    lines_txd[8 * 2 +: 8] <= data[(k + 85) % 256];
-                    lines_txd[8 * 4 +: 8] <= data[(k + 170) % 256] ^ 8'h96;
-                end
-                if (k >= 1 && k <= words)
-                    $display("TX %h", data[(k - 1) % 256]);
-                @(posedge wclk_a);
+            txd <= 8'h00;
+            rx_en_b <= wake != "never";
+            send_burst();
+            // idle: receiver b off for this many wclk and on again 30 wclk ahead of a second burst
+            if ($value$plusargs("idle=%d", count)) begin
+                rx_en_b <= 1'b0;
+                repeat (count) @(posedge wclk_a);
+                rx_en_b <= 1'b1;
+                repeat (30) @(posedge wclk_a);
+                $display("SECOND");
+                send_burst();
             end
             repeat (8) @(posedge wclk_a);
         end

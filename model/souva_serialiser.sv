@@ -46,6 +46,7 @@ module souva_serialiser (
         drive = 1'b0;
         next_lines = 8'd0;
         next_dqs = 1'b0;
+        edge_time = 0.0;
     end
 
     // bit period from the bench clock, so that half speed needs no setting
@@ -56,16 +57,25 @@ module souva_serialiser (
     end
 
     // predrv takes tx_en straight, so the drivers follow it without retiming
-    always @(tx_en)
+    always @(tx_en) begin
         drive = (tx_en === 1'b1);
+        if ($realtime - edge_time > TAKE * 1e12)
+            $error("model: tx_en changed %g s after the wclk edge, where ser8's gate may cut a byte",
+                   ($realtime - edge_time) * 1e-12);
+    end
 
     // ser8 takes its byte 0.4 ns after the wclk edge at which the logic sets it, and its
     // pass-gate tree lets later changes through, so the byte is read there and not on the edge.
     // Bit 0 leaves two ck800 half periods after the edge plus gate delays, so the launch,
-    // measured at full speed, grows by the longer period at half speed.
+    // measured at full speed, grows by the longer period at half speed. The bit clock gate
+    // latches tx_en while ck800 is low and opens on the rising edge that clocks bit 0, so a byte
+    // taken with tx_en high leaves whole, and with tx_en low nothing leaves and the mux holds
+    // its last bit.
     always @(posedge wclk) begin
         edge_time = $realtime;
         #(TAKE * 1e12);
+        if (tx_en === 1'b0 && (txd !== 8'h00 || dqs_en !== 1'b0))
+            $error("model: a byte or strobe given to ser8 while tx_en is low, whose gated clock drops it");
         if (tx_en === 1'b1) begin
             bits = launch_order;
             for (int j = 0; j < 8; j++) begin

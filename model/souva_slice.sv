@@ -67,7 +67,7 @@ module souva_slice #(
     real line_dt, line_t0, level_high, level_low;
     int samples, ref_pu_code, ref_pd_code;
     real tx_launch, tx_dqs_skew;
-    real dq_delay_rise, dq_delay_fall, offset_r, offset_f, resolve, wake;
+    real dq_delay_rise, dq_delay_fall, offset_r, offset_f, resolve, wake, dqs_wake;
     real vref_step, vref_tau, pin_cap, rx_rst_hold, first_rclk, r_bench;
     real pad_volts [0:PAD_POINTS-1];
     real pu_table [0:8*PAD_POINTS-1];
@@ -190,6 +190,7 @@ module souva_slice #(
         read_scalar(fd, "rx_offset_f", offset_f);
         read_scalar(fd, "rx_resolve", resolve);
         read_scalar(fd, "rx_wake", wake);
+        read_scalar(fd, "dqs_wake", dqs_wake);
         read_scalar(fd, "rx_vref_step", vref_step);
         read_scalar(fd, "rx_vref_tau", vref_tau);
         read_scalar(fd, "rx_pin_cap", pin_cap);
@@ -656,12 +657,14 @@ module souva_slice #(
         end
     end
 
-    // preamplifier wake
-    real awake_from;
+    // preamplifier and dqs_rx wake
+    real awake_from, dqs_awake_from;
 
     always @(rx_en)
-        if (loaded)
+        if (loaded) begin
             awake_from = rx_en === 1'b1 ? now() + wake : NEVER;
+            dqs_awake_from = rx_en === 1'b1 ? now() + dqs_wake : NEVER;
+        end
 
     // line 3's rise slicer in calibration, on the dc pad; a sleeping preamplifier gives x
     function logic calibration_decision(input real t);
@@ -912,7 +915,7 @@ module souva_slice #(
 
     always begin
         real t_edge, t_cross, due;
-        bit rising, open;
+        bit rising, open, asleep;
         int index;
         wait (strobe_head != strobe_tail);
         t_edge = strobe_edge[strobe_head];
@@ -922,6 +925,12 @@ module souva_slice #(
             #((due - now()) * 1e12);
         strobe_head = (strobe_head + 1) % QUEUE;
         t_cross = strobe_crossing(t_edge, rising);
+        // dqs_rx is parked low with rx_en low and until its wake has passed, so the edge is lost
+        asleep = t_cross < dqs_awake_from;
+        if (asleep) begin
+            $error("model: a strobe edge reached dqs_rx %g s before it woke", dqs_awake_from - t_cross);
+            failures++;
+        end
 
         open = 1'b0;
         for (int k = 0; k < OPENINGS; k++) begin
@@ -936,7 +945,7 @@ module souva_slice #(
                 open = 1'b1;
         end
         // the gate changes only while its strobe is low
-        if (cal !== 1'b1 && (rising ? open : gated_high)) begin
+        if (cal !== 1'b1 && !asleep && (rising ? open : gated_high)) begin
             gated_high = rising;
             clock_time[clock_tail] = t_cross + (rising ? strobe_rise[band * 128 + dly_code]
                                                        : strobe_fall[band * 128 + dly_code]);
@@ -970,6 +979,20 @@ module souva_slice #(
         end
 
     assign rxd = lines_rxd[8 * VICTIM +: 8];
+
+    // Every deser4 latch is a clocked inverter without a keeper, and in idle the strobe is parked,
+    // so the bytes held before idle are lost. The first rclk edge after idle therefore carries an
+    // unknown byte, which rx_fifo's write reset keeps from being read.
+    bit stale_byte;
+
+    always @(rx_en)
+        if (loaded && rx_en === 1'b0) begin
+            deser_rise = 'x;
+            deser_fall = 'x;
+            even_bits = 'x;
+            odd_bits = 'x;
+            stale_byte = 1'b1;
+        end
 
     task clock_edge(input real t, input bit rising);
         logic [LINES-1:0] shifted;
@@ -1111,7 +1134,9 @@ module souva_slice #(
     end
 
     always @(posedge rclk)
-        if (loaded)
+        if (stale_byte)
+            stale_byte = 1'b0;
+        else if (loaded)
             for (int line = 0; line < LINES; line++)
                 if (unknown(lines_rxd[8 * line +: 8])) begin
                     $error("model: line %0d's byte unknown at the rclk edge", line);
@@ -1131,6 +1156,7 @@ module souva_slice #(
         deser_fall = '0;
         even_bits = '0;
         odd_bits = '0;
+        stale_byte = 1'b0;
         divide_count = 0;
         counted_opening = -1;
         boundary_unknown = 1'b0;
@@ -1189,6 +1215,7 @@ module souva_slice #(
         vref_since = 0.0;
         vref_to = unknown(vref_code) ? 0.0 : vref_code * vref_step;
         awake_from = rx_en === 1'b1 ? wake : NEVER;
+        dqs_awake_from = rx_en === 1'b1 ? dqs_wake : NEVER;
         loaded = 1'b1;
     end
 

@@ -27,6 +27,8 @@ module regs (
     input  logic [7:0]  eye_width,
     input  logic [7:0]  pd_steps,
     input  logic [7:0]  pu_steps,
+    input  logic [7:0]  power,
+    input  logic        idle_refused,
 
     output logic        idle,
     output logic        odt_off,
@@ -60,6 +62,7 @@ module regs (
     localparam logic [4:0] EYE_VREF = 5'h0e;
     localparam logic [4:0] EYE_WIDTH = 5'h0f;
     localparam logic [4:0] ZQ_STEPS = 5'h10;
+    localparam logic [4:0] POWER = 5'h11;
 
     // burst and gate floors
     function automatic logic [3:0] at_least(input logic [3:0] value, input logic [3:0] floor);
@@ -94,6 +97,9 @@ module regs (
             end
             if (latency_write)
                 latency <= latency_found;
+            // a refused idle request reads back as not asked for
+            if (idle_refused)
+                idle <= 1'b0;
 
             // host writes win over training
             if (we) begin
@@ -132,6 +138,7 @@ module regs (
             EYE_VREF: rdata = {3'd0, vref_high, 3'd0, vref_low};
             EYE_WIDTH: rdata = {8'd0, eye_width};
             ZQ_STEPS: rdata = {pu_steps, pd_steps};
+            POWER: rdata = {8'd0, power};
             default: rdata = 16'd0;
         endcase
     end

@@ -16,6 +16,8 @@ module souva_top (
     input  logic         peer_burst_prbs, // high with peer_burst for PRBS7 words, a wclk more for the seed
     output logic         burst,
     output logic         burst_prbs,
+    input  logic         peer_quiet,    // the partner takes no burst request: idle or entering it
+    output logic         quiet,
 
     // training
     input  logic         train_start,
@@ -102,9 +104,12 @@ module souva_top (
     logic [15:0] error_flags, check_errors, train_cycles;
     logic [2:0]  phase;
 
+    // power
+    logic        awake, asleep, partner_quiet, idle_refused, train_allowed;
+    logic        burst_ready, user_refused;
+    logic [7:0]  power_status;
+
     // bursts
-    logic        awake;
-    logic [3:0]  wake_count;
     logic        user_pending, train_request;
     logic        accepted, rx_done, restart;
     logic        odt_on, tx_busy;
@@ -138,7 +143,7 @@ module souva_top (
         .latency_write(latency_write), .latency_found(latency_found),
         .status(status), .error_flags(error_flags), .check_errors(check_errors), .train_cycles(train_cycles),
         .first_delay(first_delay), .vref_low(vref_low), .vref_high(vref_high), .eye_width(eye_width),
-        .pd_steps(pd_steps), .pu_steps(pu_steps),
+        .pd_steps(pd_steps), .pu_steps(pu_steps), .power(power_status), .idle_refused(idle_refused),
         .idle(idle), .odt_off(odt_off), .calibrate_only(calibrate_only), .burst_words(burst_words), .pu_code(reg_pu), .pd_code(reg_pd),
         .vref_code(reg_vref), .dly_code(reg_dly), .latency(latency),
         .gate_word_full(gate_word_full), .gate_delay_full(gate_delay_full),
@@ -151,7 +156,7 @@ module souva_top (
     vref_settle settle (.wclk(wclk), .rst(wclk_rst), .vref_code(vref_code), .ready(vref_ready));
 
     trainer #(.SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) training (
-        .wclk(wclk), .rst(wclk_rst), .start(train_start), .calibrate_only(calibrate_only), .vref_ready(vref_ready && awake),
+        .wclk(wclk), .rst(wclk_rst), .start(train_start && train_allowed), .calibrate_only(calibrate_only), .vref_ready(vref_ready && awake),
         .zq_start(zq_start), .zq_abort(zq_abort), .zq_done(zq_done),
         .zq_pd_timeout(zq_pd_timeout), .zq_pu_timeout(zq_pu_timeout),
         .eye_start(eye_start), .eye_abort(eye_abort), .eye_done(eye_done), .eye_failure(eye_failure),
@@ -179,25 +184,28 @@ module souva_top (
         .first_delay(first_delay), .vref_low(vref_low), .vref_high(vref_high), .eye_width(eye_width)
     );
 
-    // preamplifier wake after idle
-    always_ff @(posedge wclk or posedge wclk_rst) begin
-        if (wclk_rst)
-            wake_count <= '0;
-        else if (idle)
-            wake_count <= '0;
-        else if (wake_count != 4'd10)
-            wake_count <= wake_count + 4'd1;
-    end
+    power idle_control (
+        .wclk(wclk), .rst(wclk_rst), .request(idle), .training(train_busy || zq_busy || eye_active),
+        .train_start(train_start), .rx_busy(rx_busy), .tx_busy(tx_busy), .peer_burst(peer_burst),
+        .peer_quiet(peer_quiet), .user_refused(user_refused), .user_accepted(accepted && !train_request),
+        .refused(idle_refused), .train_allowed(train_allowed), .rx_en(rx_en), .awake(awake), .asleep(asleep),
+        .quiet(quiet), .partner_quiet(partner_quiet), .status(power_status)
+    );
 
-    assign awake = (wake_count == 4'd10);
     assign train_request = trainer_request || eye_request;
+    assign burst_ready = awake && vref_ready && !zq_busy && !tx_busy;
+    // A user request is refused, not held, while the partner is quiet. The gate opens a fixed
+    // time after this slice takes a request, so the partner cannot hold it through its own wake,
+    // and a request held here would start a burst whenever the partner woke, long after the host
+    // stopped waiting. Training requests are held, and the trainer's phase limits end them.
+    assign user_refused = user_pending && !train_request && !rx_busy && burst_ready && partner_quiet;
 
     always_ff @(posedge wclk or posedge wclk_rst) begin
         if (wclk_rst)
             user_pending <= 1'b0;
         else if (rx_request)
             user_pending <= 1'b1;
-        else if (accepted && !train_request)
+        else if ((accepted && !train_request) || user_refused)
             user_pending <= 1'b0;
     end
 
@@ -205,7 +213,7 @@ module souva_top (
     rx_burst #(.SEED(SEED), .SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) receive (
         .wclk(wclk), .rst(wclk_rst), .request(train_request || user_pending), .request_prbs(train_request),
         .request_seed(trainer_request),
-        .allowed(awake && vref_ready && !zq_busy && !tx_busy), .accepted(accepted),
+        .allowed(burst_ready && !partner_quiet), .accepted(accepted),
         .burst_words(burst_words), .gate_word(gate_word), .latency(latency),
         .word_in(rebuilt), .word_in_valid(rebuilt_valid),
         .burst(burst), .burst_prbs(burst_prbs), .gate_en(gate_en), .odt_on(odt_on), .restart(restart),
@@ -230,7 +238,7 @@ module souva_top (
 
     gearbox_tx #(.SEED(SEED), .SCAN_WORDS(SCAN_WORDS), .LOCK_WORDS(LOCK_WORDS)) transmit (
         .wclk(wclk), .rst(wclk_rst), .peer_burst(peer_burst), .peer_burst_prbs(peer_burst_prbs),
-        .allowed(!rx_busy && !zq_busy), .burst_words(burst_words), .cal(zq_active), .cal_ones(zq_pull_up),
+        .allowed(!rx_busy && !zq_busy && !asleep), .burst_words(burst_words), .cal(zq_active), .cal_ones(zq_pull_up),
         .tx_word(tx_word), .tx_valid(tx_valid), .tx_ready(tx_ready),
         .txd(txd), .tx_en(tx_en), .dqs_en(dqs_en), .busy(tx_busy)
     );
@@ -244,7 +252,6 @@ module souva_top (
             dly_units <= '0;
             gate_delay <= 3'd4;
             odt_en <= 1'b0;
-            rx_en <= 1'b1;
             cal <= 1'b0;
             zq_en <= 1'b0;
             zq_hi <= 1'b0;
@@ -256,7 +263,6 @@ module souva_top (
                 dly_units[i] <= (7'(i) < (eye_active ? eye_dly : reg_dly));
             gate_delay <= speed_half ? gate_delay_half : gate_delay_full;
             odt_en <= odt_on && !odt_off && !zq_busy;
-            rx_en <= !idle;
             cal <= zq_active;
             zq_en <= zq_active;
             zq_hi <= zq_active && zq_hi_phase;

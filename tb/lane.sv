@@ -19,7 +19,19 @@ module lane;
     localparam logic [4:0] GATE_FULL = 5'h0a;
     localparam logic [4:0] GATE_HALF = 5'h0b;
     localparam logic [4:0] ZQ_STEPS = 5'h10;
+    localparam logic [4:0] POWER = 5'h11;
 
+    // POWER bits
+    localparam int IDLE = 0;
+    localparam int ENTERING = 1;
+    localparam int WAKING = 2;
+    localparam int IDLE_REFUSED = 3;
+    localparam int TRAINING_REFUSED = 4;
+    localparam int PARTNER_REFUSED = 5;
+    localparam int PARTNER_ASKED = 6;
+    localparam int PARTNER_QUIET = 7;
+
+    localparam logic [2:0] PHASE_EYE = 3'd3;
     localparam logic [2:0] PHASE_CHECK = 3'd5;
     localparam int PRBS_PERIOD = 127;
 
@@ -39,7 +51,7 @@ module lane;
     logic        speed_half = 1'b0;
 
     // per slice, index A or B
-    logic [1:0]  cmp, burst, burst_prbs;
+    logic [1:0]  cmp, burst, burst_prbs, quiet;
     logic [1:0]  train_start = 2'b00, train_busy, train_done;
     logic [3:0]  train_error [0:1];
     logic [4:0]  reg_addr [0:1];
@@ -103,7 +115,7 @@ module lane;
             .tx_word(tx_word[s]), .tx_valid(tx_valid[s]), .tx_ready(tx_ready[s]),
             .rx_word(rx_word[s]), .rx_valid(rx_valid[s]), .rx_request(rx_request[s]), .rx_busy(rx_busy[s]),
             .peer_burst(burst[1 - s]), .peer_burst_prbs(burst_prbs[1 - s]),
-            .burst(burst[s]), .burst_prbs(burst_prbs[s]),
+            .burst(burst[s]), .burst_prbs(burst_prbs[s]), .peer_quiet(quiet[1 - s]), .quiet(quiet[s]),
             .train_start(train_start[s]), .train_busy(train_busy[s]), .train_done(train_done[s]),
             .train_error(train_error[s]),
             .reg_addr(reg_addr[s]), .reg_wdata(reg_wdata[s]), .reg_we(reg_we[s]), .reg_rdata(reg_rdata[s]),
@@ -193,8 +205,10 @@ module lane;
 
     // checks
 
+    // slice_name and phase assign their result, because Icarus refuses a return in a function of
+    // this module that a task of the bench calls inside a fork
     function automatic string slice_name(input int s);
-        return s == A ? "A" : "B";
+        slice_name = s == A ? "A" : "B";
     endfunction
 
     function automatic bit unknown(input logic [255:0] value);
@@ -287,7 +301,7 @@ module lane;
     endtask
 
     function automatic logic [2:0] phase(input int s);
-        return reg_addr[s] == STATUS ? reg_rdata[s][14:12] : 3'd7;
+        phase = reg_addr[s] == STATUS ? reg_rdata[s][14:12] : 3'd7;
     endfunction
 
     // training: wclk from the edge that takes train_start to the edge that raises train_done
@@ -344,11 +358,6 @@ module lane;
 
     int sender = A;
     int receiver = B;
-    realtime first_valid;
-
-    function automatic real word_period();
-        return 8.0 * ck800_half;
-    endfunction
 
     for (genvar s = 0; s < 2; s++) begin : user
         always @(posedge side[s].word_clock) begin
@@ -359,8 +368,6 @@ module lane;
                 tx_word[s] <= next_word();
             end
             if (receiver == s && rx_valid[s] === 1'b1) begin
-                if (received.size() == 0)
-                    first_valid = $realtime - word_period();
                 received.push_back(rx_word[s]);
                 if (verbose)
                     $display("word received %h at wclk %0d", rx_word[s], wclk_count);
@@ -404,28 +411,58 @@ module lane;
                 wrong++;
     endtask
 
-    function automatic int codes_changed(input logic [163:0] earlier, input logic [163:0] later);
-        return (earlier[163:157] !== later[163:157]) + (earlier[156:150] !== later[156:150])
-               + (earlier[149:143] !== later[149:143]) + (earlier[142:136] !== later[142:136])
-               + (earlier[135:131] !== later[135:131]) + (earlier[130:128] !== later[130:128])
-               + (earlier[127:0] !== later[127:0]);
+    // a slice's codes: pu, pd, VREF, gate delay, delay units and the latency register
+    function automatic logic [157:0] slice_codes(input int s);
+        if (s == A)
+            return {pu_code[A], pd_code[A], vref_code[A], gate_delay[A], dly_units[A], side[A].top.registers.latency};
+        return {pu_code[B], pd_code[B], vref_code[B], gate_delay[B], dly_units[B], side[B].top.registers.latency};
     endfunction
 
-    function automatic logic [163:0] retained_codes();
-        return {pu_code[A], pd_code[A], pu_code[B], pd_code[B], vref_code[B], gate_delay[B], dly_units[B]};
+    // codes that differ, one a field; drive_only counts pu and pd alone
+    function automatic int codes_changed(input logic [157:0] earlier, input logic [157:0] later,
+                                         input bit drive_only);
+        int count;
+        count = (earlier[157:151] !== later[157:151]) + (earlier[150:144] !== later[150:144]);
+        if (!drive_only)
+            count += (earlier[143:139] !== later[143:139]) + (earlier[138:136] !== later[138:136])
+                     + (earlier[135:8] !== later[135:8]) + (earlier[7:0] !== later[7:0]);
+        return count;
     endfunction
 
-    // idle entry, then exit on an even or odd wclk count with a burst asked for at the same
-    // edge; wclk from the exit to the first word on rx_valid (256 when the first word sent
-    // never arrives), and codes changed by idle
+    // every wclk that a slice spends idle (rx_en low), and those on which it drives or opens its gate
+    int idle_clocks [0:1] = '{0, 0};
+    int idle_driven [0:1] = '{0, 0};
+
+    task automatic watch_idle(input int s);
+        if (rx_en[s] === 1'b0) begin
+            idle_clocks[s]++;
+            if (tx_en[s] !== 1'b0 || dqs_en[s] !== 1'b0 || gate_en[s] !== 1'b0)
+                idle_driven[s]++;
+        end
+    endtask
+
+    always @(posedge wclk_a)
+        watch_idle(A);
+
+    always @(posedge wclk_b)
+        watch_idle(B);
+
+    // Both slices enter idle, and on one wclk edge both take the exit request and slice B asks for
+    // a burst, on an even or odd wclk count. clocks counts slice B's wclk from that edge to the
+    // edge on which gearbox_rx delivers the first word equal to the first one sent, or is
+    // EXIT_GIVE_UP when none does. changed counts the codes of both drivers and of B's receiver
+    // that idle moved, and wrong the words of the burst that are wrong or missing.
+    localparam int EXIT_GIVE_UP = 256;
+
     task automatic idle_exit(input int parity, output int clocks, output int changed, output int wrong);
-        logic [163:0] earlier;
-        logic [15:0] latency_before, latency_after;
-        realtime exit_time;
+        logic [157:0] earlier [0:1];
+        logic [15:0] first;
+        bit delivered;
         int limit;
 
-        earlier = retained_codes();
-        reg_read(B, RX_LATENCY, latency_before);
+        for (int s = 0; s < 2; s++)
+            earlier[s] = slice_codes(s);
+        reg_write(A, MODE, 16'h0001);
         reg_write(B, MODE, 16'h0001);
         if (verbose)
             $display("idle entry at wclk %0d", wclk_count);
@@ -438,43 +475,47 @@ module lane;
         receiver = B;
         sent.delete();
         received.delete();
-        tx_word[A] <= next_word();
+        first = next_word();
+        tx_word[A] <= first;
         tx_valid[A] <= 1'b1;
-        reg_addr[B] <= MODE;
-        reg_wdata[B] <= 16'h0000;
-        reg_we[B] <= 1'b1;
+        for (int s = 0; s < 2; s++) begin
+            reg_addr[s] <= MODE;
+            reg_wdata[s] <= 16'h0000;
+            reg_we[s] <= 1'b1;
+        end
         rx_request[B] <= 1'b1;
         @(posedge wclk_b);
-        exit_time = $realtime;
         if (verbose)
             $display("idle exit at wclk %0d", wclk_count);
-        reg_we[B] <= 1'b0;
-        reg_addr[B] <= STATUS;
+        for (int s = 0; s < 2; s++) begin
+            reg_we[s] <= 1'b0;
+            reg_addr[s] <= STATUS;
+        end
         rx_request[B] <= 1'b0;
 
-        limit = 0;
-        while (rx_busy[B] !== 1'b1 && limit < 64) begin
+        clocks = 0;
+        delivered = 1'b0;
+        while (!delivered && clocks < EXIT_GIVE_UP) begin
             @(posedge wclk_b);
-            limit++;
+            clocks++;
+            @(negedge wclk_b);
+            delivered = side[B].top.unpack.word_valid === 1'b1 && side[B].top.unpack.word === first;
         end
-        while (rx_busy[B] !== 1'b0 && limit < 256) begin
+        if (!delivered)
+            clocks = EXIT_GIVE_UP;
+        limit = 0;
+        while (rx_busy[B] !== 1'b0 && limit < EXIT_GIVE_UP) begin
             @(posedge wclk_b);
             limit++;
         end
         wait_wclk(B, 4);
         tx_valid[A] <= 1'b0;
 
-        changed = codes_changed(earlier, retained_codes());
-        reg_read(B, RX_LATENCY, latency_after);
-        changed += (latency_after !== latency_before);
+        changed = codes_changed(earlier[A], slice_codes(A), 1'b1) + codes_changed(earlier[B], slice_codes(B), 1'b0);
         wrong = (sent.size() > received.size()) ? sent.size() - received.size() : received.size() - sent.size();
         for (int k = 0; k < received.size() && k < sent.size(); k++)
             if (received[k] !== sent[k])
                 wrong++;
-        if (received.size() == 0 || sent.size() == 0 || received[0] !== sent[0])
-            clocks = 256;
-        else
-            clocks = $rtoi((first_valid - exit_time) / word_period() + 0.5);
     endtask
 
     // distance of a slice's trained strobe delay from the middle of its data eye, in UI, from

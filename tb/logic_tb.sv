@@ -514,6 +514,7 @@ module logic_tb;
     task automatic case_gate_parity();
         bring_up("gate_parity", TRAINING_LIMIT);
         load_trained();
+        keep_codes();
         for (int parity = 0; parity < 2; parity++) begin
             do
                 @(negedge lane.wclk_b);
@@ -529,6 +530,216 @@ module logic_tb;
                        $sformatf("first word %0d wclk after the exit (limit %0d), %0d codes changed",
                                  count, IDLE_EXIT_LIMIT, changed));
         end
+        expect_codes_kept("idle exits");
+        expect_quiet_idle();
+    endtask
+
+    // idle
+
+    logic [157:0] codes_before [0:1];
+    int gate_openings [0:1] = '{0, 0};
+
+    always @(posedge lane.gate_en[A])
+        gate_openings[A]++;
+
+    always @(posedge lane.gate_en[B])
+        gate_openings[B]++;
+
+    task automatic keep_codes();
+        for (int s = 0; s < 2; s++)
+            codes_before[s] = lane.slice_codes(s);
+    endtask
+
+    task automatic expect_codes_kept(input string what);
+        changed = lane.codes_changed(codes_before[A], lane.slice_codes(A), 1'b0)
+                  + lane.codes_changed(codes_before[B], lane.slice_codes(B), 1'b0);
+        lane.check(changed == 0, $sformatf("%s: %0d codes of either slice changed", what, changed));
+    endtask
+
+    task automatic expect_quiet_idle();
+        lane.check(lane.idle_driven[A] == 0 && lane.idle_driven[B] == 0
+                   && lane.idle_clocks[A] + lane.idle_clocks[B] > 0,
+                   $sformatf("tx_en, dqs_en and gate_en low while idle: %0d of %0d wclk at A, %0d of %0d at B",
+                             lane.idle_driven[A], lane.idle_clocks[A], lane.idle_driven[B], lane.idle_clocks[B]));
+    endtask
+
+    task automatic set_idle(input int s, input bit on);
+        lane.reg_write(s, lane.MODE, {15'd0, on});
+    endtask
+
+    // POWER of a slice against the bits expected, after the wake has passed
+    task automatic expect_power(input int s, input logic [7:0] expected, input string what);
+        lane.reg_read(s, lane.POWER, value);
+        lane.check(value == {8'd0, expected}, $sformatf("slice %s %s: POWER reads %h, %h expected",
+                                                        lane.slice_name(s), what, value, expected));
+    endtask
+
+    function automatic logic [7:0] power_bit(input int position);
+        return 8'd1 << position;
+    endfunction
+
+    // an idle request 7 wclk into a burst, to the receiving and then to the sending slice
+    task automatic case_idle_burst();
+        bring_up("idle_burst", 3000);
+        load_trained();
+        keep_codes();
+        for (int s = B; s >= A; s--) begin
+            fork
+                expect_words(A, 1, $sformatf("idle asked of slice %s 7 wclk into the burst", lane.slice_name(s)));
+                begin
+                    while (lane.rx_busy[B] !== 1'b1)
+                        @(negedge lane.wclk_b);
+                    lane.wait_wclk(B, 7);
+                    set_idle(s, 1'b1);
+                end
+            join
+            lane.wait_wclk(B, 16);
+            lane.check(lane.rx_en[s] === 1'b0, $sformatf("slice %s idle after the postamble", lane.slice_name(s)));
+            expect_power(s, power_bit(lane.IDLE), "in idle");
+            set_idle(s, 1'b0);
+            lane.wait_wclk(B, 16);
+            expect_power(s, 8'd0, "after the exit");
+            expect_words(A, 1, "the next burst");
+        end
+        expect_codes_kept("idle in a burst");
+        expect_quiet_idle();
+    endtask
+
+    // an exit asked for while the entry waits for the burst to end: the receiver never sleeps
+    task automatic case_idle_exit_entry();
+        logic [15:0] entering;
+        bring_up("idle_exit_entry", 3000);
+        load_trained();
+        keep_codes();
+        for (int s = B; s >= A; s--) begin
+            fork
+                expect_words(A, 1, $sformatf("slice %s leaving idle during its entry", lane.slice_name(s)));
+                begin
+                    while (lane.rx_busy[B] !== 1'b1)
+                        @(negedge lane.wclk_b);
+                    lane.wait_wclk(B, 4);
+                    set_idle(s, 1'b1);
+                    lane.reg_read(s, lane.POWER, entering);
+                    set_idle(s, 1'b0);
+                end
+            join
+            lane.check(entering == {8'd0, power_bit(lane.ENTERING)},
+                       $sformatf("slice %s POWER reads %h during the burst", lane.slice_name(s), entering));
+            lane.wait_wclk(B, 16);
+            expect_power(s, 8'd0, "after the exit");
+            expect_words(A, 1, "the next burst");
+        end
+        lane.check(lane.idle_clocks[A] == 0 && lane.idle_clocks[B] == 0,
+                   $sformatf("rx_en low on %0d and %0d wclk", lane.idle_clocks[A], lane.idle_clocks[B]));
+        expect_codes_kept("idle entry left");
+        lane.check(lane.idle_driven[A] == 0 && lane.idle_driven[B] == 0, "no slice drove while idle");
+    endtask
+
+    // A training start in idle is refused. After idle, user words and then a retraining, during
+    // whose eye scan an idle request is refused; the retraining must reach the training case's
+    // codes, VREF within one code and the delay within two.
+    task automatic case_idle_training();
+        logic [15:0] mode;
+        int started, idle_before;
+        bring_up("idle_training", 2 * TRAINING_LIMIT);
+        load_trained();
+        keep_codes();
+        set_idle(A, 1'b1);
+        set_idle(B, 1'b1);
+        lane.wait_wclk(B, 16);
+
+        started = 0;
+        fork
+            begin
+                @(posedge lane.wclk_b);
+                lane.train_start[B] <= 1'b1;
+                @(posedge lane.wclk_b);
+                lane.train_start[B] <= 1'b0;
+            end
+            repeat (64) begin
+                @(negedge lane.wclk_b);
+                started += lane.train_busy[B] === 1'b1 || lane.train_done[B] === 1'b1;
+            end
+        join
+        lane.check(started == 0, $sformatf("training started in idle on %0d wclk", started));
+        expect_power(B, power_bit(lane.IDLE) | power_bit(lane.TRAINING_REFUSED) | power_bit(lane.PARTNER_QUIET),
+                     "after a training start in idle");
+        expect_codes_kept("training start in idle");
+
+        set_idle(A, 1'b0);
+        set_idle(B, 1'b0);
+        lane.wait_wclk(B, 16);
+        expect_words(A, 1, "user words after idle");
+        expect_quiet_idle();
+
+        idle_before = lane.idle_clocks[B];
+        fork
+            lane.train(B, TRAINING_LIMIT, clocks_b);
+            begin
+                while (lane.phase(B) != lane.PHASE_EYE)
+                    @(negedge lane.wclk_b);
+                lane.wait_wclk(B, 1000);
+                set_idle(B, 1'b1);
+                lane.reg_read(B, lane.MODE, mode);
+                lane.check(mode[0] == 1'b0, $sformatf("MODE reads %h after idle asked in the eye scan", mode));
+                expect_power(B, power_bit(lane.IDLE_REFUSED), "after idle asked in the eye scan");
+            end
+        join
+        expect_trained(B, clocks_b);
+        lane.reg_read(B, lane.CHECK_ERRORS, value);
+        lane.check(value == 16'd0, $sformatf("slice B counted %0d errors in its final PRBS words", value));
+        lane.check(lane.idle_clocks[B] == idle_before,
+                   $sformatf("rx_en low on %0d wclk of the training", lane.idle_clocks[B] - idle_before));
+        expect_retrained();
+        expect_words(A, BURSTS, "user words after the retraining");
+    endtask
+
+    task automatic expect_retrained();
+        int vref, delay, latency;
+        if ($value$plusargs("vref_code=%d", vref) && $value$plusargs("dly_code=%d", delay)
+            && $value$plusargs("latency=%d", latency)) begin
+            lane.reg_read(B, lane.RX_LATENCY, value);
+            lane.check(lane.vref_code[B] + 1 >= vref && lane.vref_code[B] <= vref + 1
+                       && lane.thermometer_count(lane.dly_units[B]) + 2 >= delay
+                       && lane.thermometer_count(lane.dly_units[B]) <= delay + 2 && value[7:0] == 8'(latency),
+                       $sformatf("VREF %0d, delay %0d and latency %0d against the training case's %0d, %0d and %0d",
+                                 lane.vref_code[B], lane.thermometer_count(lane.dly_units[B]), value[7:0], vref,
+                                 delay, latency));
+        end else begin
+            lane.check(1'b0, "no receiver codes from the training case to compare with");
+        end
+    endtask
+
+    // a request to an idle partner is refused, and the idle slice stays quiet when asked anyway
+    task automatic case_idle_partner();
+        int openings;
+        bring_up("idle_partner", 3000);
+        load_trained();
+        keep_codes();
+        set_idle(A, 1'b1);
+        lane.wait_wclk(B, 16);
+
+        openings = gate_openings[B];
+        lane.transfer(A, 1, wrong, words);
+        lane.check(words == 0 && gate_openings[B] == openings && lane.rx_busy[B] === 1'b0,
+                   $sformatf("%0d words and %0d gate openings at B from an idle partner", words,
+                             gate_openings[B] - openings));
+        expect_power(B, power_bit(lane.PARTNER_REFUSED) | power_bit(lane.PARTNER_QUIET), "refused");
+
+        // the partner's burst request forced onto A's input
+        @(negedge lane.wclk_a);
+        force lane.side[A].top.peer_burst = 1'b1;
+        @(negedge lane.wclk_a);
+        release lane.side[A].top.peer_burst;
+        lane.wait_wclk(A, 32);
+        expect_power(A, power_bit(lane.IDLE) | power_bit(lane.PARTNER_ASKED), "asked for a burst");
+        expect_quiet_idle();
+        expect_codes_kept("partner refused");
+
+        set_idle(A, 1'b0);
+        lane.wait_wclk(B, 16);
+        expect_words(A, 1, "user words after the partner's exit");
+        expect_power(B, 8'd0, "after a burst");
     endtask
 
     // word clocks that start apart are put in phase by the one divider reset
@@ -604,6 +815,10 @@ module logic_tb;
         else if (name == "gate_parity") case_gate_parity();
         else if (name == "divider_states") case_divider_states();
         else if (name == "byte_lines") case_byte_lines();
+        else if (name == "idle_burst") case_idle_burst();
+        else if (name == "idle_exit_entry") case_idle_exit_entry();
+        else if (name == "idle_training") case_idle_training();
+        else if (name == "idle_partner") case_idle_partner();
         else if (name == "reset") case_reset();
         else $fatal(1, "logic_tb has no case %s", name);
         lane.finish_case();

@@ -222,6 +222,8 @@ def test_model_parameters_known_answer(tmp_path):
     assert result["rx"]["dq_delay_rise"] == 101e-12 and result["rx"]["dq_delay_fall"] == 82e-12
     assert result["rx"]["offset_r"] == 0.8e-3 and result["rx"]["offset_f"] == -0.4e-3
     assert result["rx"]["resolve"] == 287e-12
+    # dqs_rx's wake is not characterised yet, so the preamplifier's stands in
+    assert result["rx"]["wake"] == result["rx"]["dqs_wake"] == 21e-9
     for edge, aperture in (("rise", 58e-12), ("fall", 64e-12)):
         assert np.asarray(result["strobe"][edge]) == pytest.approx(np.asarray(found["strobe"][edge]) + aperture,
                                                                    abs=1e-18)
@@ -248,3 +250,41 @@ def test_rx_rst_margin_from_the_longest_strobe_path(longest, code):
     tables[longest][code] = 2.4e-9
     assert blocks.rx_rst_margin(3.0e-9, tables["rise"], tables["fall"]) == pytest.approx(0.6e-9, abs=1e-15)
     assert blocks.rx_rst_margin(2.0e-9, tables["rise"], tables["fall"]) == pytest.approx(-0.4e-9, abs=1e-15)
+
+
+def idle_run(clocks, changed, error=0, assertions=0):
+    return {"train_error": error, "assertion_errors": assertions, "training_clocks": 27485,
+            "idle_exit_clocks": clocks, "idle_codes_changed": changed}
+
+
+@pytest.mark.parametrize("full, half", [(20, 27), (27, 20)])
+def test_idle_exit_takes_the_worse_speed(full, half):
+    figures = blocks.idle_figures({"full": idle_run(full, 0), "half": idle_run(half, 0)})
+    assert figures == {"idle_exit_clocks": 27, "idle_codes_changed": 0}
+
+
+@pytest.mark.parametrize("full, half", [(1, 2), (2, 1)])
+def test_idle_codes_changed_summed_over_the_speeds(full, half):
+    figures = blocks.idle_figures({"full": idle_run(22, full), "half": idle_run(22, half)})
+    assert figures["idle_codes_changed"] == 3
+
+
+def test_idle_figures_of_one_speed():
+    assert blocks.idle_figures({"half": idle_run(24, 0)}) == {"idle_exit_clocks": 24, "idle_codes_changed": 0}
+
+
+def test_idle_figures_fail_on_a_missing_key_or_run():
+    run = idle_run(22, 0)
+    del run["idle_exit_clocks"]
+    with pytest.raises(ValueError):
+        blocks.idle_figures({"full": idle_run(22, 0), "half": run})
+    with pytest.raises(ValueError):
+        blocks.idle_figures({})
+
+
+@pytest.mark.parametrize("error, assertions", [(5, 0), (0, 2)])
+def test_idle_figures_left_out_after_a_failed_training(error, assertions):
+    trained = {"full": idle_run(22, 0), "half": idle_run(22, 0, error, assertions)}
+    assert blocks.idle_figures(trained) == {}
+    figures = blocks.training_figures(trained)
+    assert "idle_exit_clocks" not in figures and "idle_codes_changed" not in figures

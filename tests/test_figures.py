@@ -83,7 +83,8 @@ def block_inputs(path_error, margins=((1026e-12, 1107e-12), (2235e-12, 2398e-12)
              "gate_full": {"rx_rst_hold": 5e-9}, "gate_half": {"rx_rst_hold": 12e-9},
              "timing": {"wclk_skew": 0.0}}
     trained = {speed: {"train_error": 0, "assertion_errors": 0, "training_clocks": 27485, "pu_code": 43,
-                       "pd_code": 55, "dly_code": 56} for speed in ("full", "half")}
+                       "pd_code": 55, "dly_code": 56, "idle_exit_clocks": 22, "idle_codes_changed": 0}
+               for speed in ("full", "half")}
     code_delay = full[56]
     measured = {"zq": {"pu_ohm": 50.381, "pd_ohm": 49.784},
                 "path": {"rise": code_delay - path_error["rise"], "fall": code_delay + 5 * PS - path_error["fall"]}}
@@ -108,6 +109,7 @@ def test_strobe_table_error_takes_the_worse_edge_by_magnitude(path_error, worst)
 def test_block_figures_scales_and_picks():
     figures = blocks.block_figures("slow", *block_inputs({"rise": 0.0, "fall": 0.0}))
     assert figures["training_clocks_full"] == 27485
+    assert (figures["idle_exit_clocks"], figures["idle_codes_changed"]) == (22, 0)
     assert (figures["zq_pullup_ohm"], figures["zq_pulldown_ohm"]) == (50.38, 49.78)
     assert figures["dqs_step_full_ps"] == pytest.approx(11.7)
     assert figures["dqs_range_full_ps"] == pytest.approx(1274)
@@ -136,6 +138,7 @@ def test_block_figures_name_each_speed_that_failed():
     assert figures["training_error_half"] == 5
     assert figures["training_assertions_full"] == 2
     assert "training_clocks_full" not in figures and "training_clocks_half" not in figures
+    assert "idle_exit_clocks" not in figures and "idle_codes_changed" not in figures
 
 
 def test_band_table_reads_a_lone_band_at_its_own_place():

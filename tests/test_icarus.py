@@ -28,6 +28,8 @@ TRAIN rotation = 11
 TRAIN training_clocks = 28416
 TRAIN train_error = 0
 TRAIN train_done = 1
+TRAIN idle_exit_clocks = 22
+TRAIN idle_codes_changed = 0
 """
 
 
@@ -139,6 +141,8 @@ def test_train_missing_or_garbled_line_raises():
     with pytest.raises(icarus.GarbledOutput):
         icarus.parse_train(TRAIN_TEXT.replace("TRAIN rotation = 11\n", ""))
     with pytest.raises(icarus.GarbledOutput):
+        icarus.parse_train(TRAIN_TEXT.replace("TRAIN idle_exit_clocks = 22\n", ""))
+    with pytest.raises(icarus.GarbledOutput):
         icarus.parse_train(TRAIN_TEXT.replace("= 8", "= x8"))
 
 
@@ -220,7 +224,7 @@ def test_logic_figures_from_canned_runs(tmp_path, monkeypatch):
     figures = icarus.logic(params, tmp_path)
     # zq_open died (1 for the error line, 1 for no end), registers failed once, gate_parity twice
     assert figures["failures"] == 5
-    assert figures["cases"] == 9
+    assert figures["cases"] == len(icarus.CASES) - 2
     assert figures["reset_unknown_outputs"] == 1
     assert figures["died"] == ["zq_open"]
     assert figures["aborted"] == ["gate_parity"]

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -68,7 +69,8 @@ def hand_params():
                  "ref_pu_code": REF_CODE, "ref_pd_code": REF_CODE, "level_high": high, "level_low": 0.0},
         "tx": {"launch": 1.0e-9, "dqs_skew": 0.0},
         "rx": {"dq_delay_rise": 50e-12, "dq_delay_fall": 50e-12, "offset_r": 0.0, "offset_f": 0.0,
-               "resolve": 200e-12, "wake": 10e-9, "vref_step": VDDQ / 32, "vref_tau": 10e-9, "pin_cap": 4e-13},
+               "resolve": 200e-12, "wake": 10e-9, "dqs_wake": 10e-9,
+               "vref_step": VDDQ / 32, "vref_tau": 10e-9, "pin_cap": 4e-13},
         "strobe": {"rise": [(500e-12 + 5e-12 * codes).tolist(), (900e-12 + 10e-12 * codes).tolist()],
                    "fall": [(500e-12 + 5e-12 * codes).tolist(), (900e-12 + 10e-12 * codes).tolist()]},
         "gate": {"open_offset_full": [2.175e-9 + 0.625e-9 * g for g in range(8)],
@@ -250,8 +252,10 @@ def test_word_clocks_in_phase_after_reset(bench):
 
 
 def burst_bytes(log):
+    """Bytes sent and received; an unknown received byte is None."""
     sent = [int(line.split()[1], 16) for line in log.splitlines() if line.startswith("TX ")]
-    received = [int(line.split()[1], 16) for line in log.splitlines() if line.startswith("RX ")]
+    received = [None if "x" in line.split()[1] else int(line.split()[1], 16)
+                for line in log.splitlines() if line.startswith("RX ")]
     return sent, received
 
 
@@ -281,6 +285,60 @@ def test_burst_round_trip(bench, latency):
     shift, wrong = best_shift(stream(sent), stream(received[1:]))
     assert wrong == 0
     assert shift == 1 - latency
+
+
+BURST = {"test": "burst", "words": 12, "gate_word": 0, "gate_delay": 5, "dly": 97, "vref": 8, "pu": REF_CODE,
+         "pd": REF_CODE}
+
+
+def test_strobe_edges_at_a_sleeping_strobe_receiver(bench):
+    # 13 strobed bytes of eight edges each, every one at a receiver that is off
+    code, log = run(bench, **BURST, wake="never")
+    assert code == 0
+    assert len([line for line in errors(log) if "reached dqs_rx" in line]) == 104
+
+
+def test_strobe_edges_inside_the_strobe_receiver_wake(bench):
+    # rx_en rises with the burst's first word; edge j crosses 5 + 1.6 + 0.625 j ns later, so
+    # edges 0 to 5 come inside the 10 ns wake, the last 0.275 ns before its end
+    code, log = run(bench, **BURST, wake="late")
+    assert code == 0
+    early = [float(re.search(r"dqs_rx (\S+) s before", line).group(1)) for line in errors(log)
+             if "reached dqs_rx" in line]
+    assert len(early) == 6
+    assert min(early) == pytest.approx(0.275e-9, abs=2e-12)
+    assert max(early) == pytest.approx(3.4e-9, abs=2e-12)
+
+
+def test_strobe_receiver_awake_after_its_own_wake(bench, tmp_path):
+    # the preamplifier woken long ago, dqs_rx not: the edges are lost all the same
+    p = hand_params()
+    p["rx"]["dqs_wake"] = 400e-9
+    params.write(tmp_path, p, command="pytest")
+    code, log = run(bench, param_dir=tmp_path, **BURST)
+    assert code == 0 and any("reached dqs_rx" in line for line in errors(log))
+    code, log = run(bench, **BURST)
+    assert code == 0 and not errors(log), log
+
+
+def test_byte_given_with_tx_en_low(bench):
+    code, log = run(bench, **BURST, stray=1)
+    assert code == 0
+    assert len([line for line in errors(log) if "while tx_en is low" in line]) == 30
+
+
+def test_deserialiser_bytes_lost_in_idle(bench):
+    code, log = run(bench, **BURST, idle=40)
+    assert code == 0 and not errors(log), log
+    first, second = log.split("SECOND")
+    sent, received = burst_bytes(second)
+    # the first rclk edge after idle carries the latches' unknown contents
+    assert re.search(r"^RX xx$", second, re.M)
+    assert received[0] is None
+    shift, wrong = best_shift(stream(sent), stream(received[1:]))
+    assert wrong == 0 and shift == 1
+    # without idle the same edge carries the previous burst's last byte
+    assert burst_bytes(first)[1][0] == 0
 
 
 def test_gate_opening_on_a_strobe_edge(bench, tmp_path):

@@ -29,14 +29,14 @@ module link_tb;
     logic        b_rclk = 0, b_cmp = 0;
     logic        a_tx_ready_unused, a_rx_valid, a_rx_busy, b_rx_busy, b_tx_ready;
     logic [15:0] a_rx_word;
-    logic        a_train_busy, a_train_done;
+    logic        a_train_busy, a_train_done, a_quiet, b_quiet;
     logic [3:0]  a_train_error;
 
     souva_top a (
         .wclk(wclk), .rst(rst), .tx_word(a_tx_word), .tx_valid(a_tx_valid), .tx_ready(a_tx_ready),
         .rx_word(a_rx_word), .rx_valid(a_rx_valid), .rx_request(1'b0), .rx_busy(a_rx_busy),
         .peer_burst(b_burst), .peer_burst_prbs(b_burst_prbs), .burst(a_burst), .burst_prbs(a_burst_prbs),
-        .train_start(1'b0), .train_busy(a_train_busy), .train_done(a_train_done), .train_error(a_train_error),
+        .peer_quiet(b_quiet), .quiet(a_quiet), .train_start(1'b0), .train_busy(a_train_busy), .train_done(a_train_done), .train_error(a_train_error),
         .reg_addr(5'd0), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata(a_reg_rdata), .speed_half(half),
         .txd(a_txd), .tx_en(a_tx_en), .dqs_en(a_dqs_en), .pu_code(a_pu), .pd_code(a_pd), .odt_en(a_odt),
         .vref_code(a_vref), .rx_en(a_rx_en), .gate_en(a_gate), .gate_delay(a_gate_delay), .dly_units(a_dly),
@@ -47,7 +47,7 @@ module link_tb;
         .wclk(wclk), .rst(rst), .tx_word(16'd0), .tx_valid(1'b0), .tx_ready(b_tx_ready),
         .rx_word(b_rx_word), .rx_valid(b_rx_valid), .rx_request(b_rx_request), .rx_busy(b_rx_busy),
         .peer_burst(a_burst), .peer_burst_prbs(a_burst_prbs), .burst(b_burst), .burst_prbs(b_burst_prbs),
-        .train_start(b_train_start), .train_busy(b_train_busy), .train_done(b_train_done),
+        .peer_quiet(a_quiet), .quiet(b_quiet), .train_start(b_train_start), .train_busy(b_train_busy), .train_done(b_train_done),
         .train_error(b_train_error), .reg_addr(b_reg_addr), .reg_wdata(b_reg_wdata), .reg_we(b_reg_we),
         .reg_rdata(b_reg_rdata), .speed_half(half),
         .txd(b_txd), .tx_en(b_tx_en), .dqs_en(b_dqs_en), .pu_code(b_pu), .pd_code(b_pd), .odt_en(b_odt),

@@ -20,8 +20,9 @@ parameters come from block simulations at the same corner, and the codes that
 the logic finds on it are the ones the transistor lane runs at. The receiver
 front end is drawn by a KLayout script on the kit's PCells and simulated from
 its extracted layout. The lane runs at 1.6 Gb/s and in a half-speed mode at
-0.8 Gb/s, with the delay line's half band. Idle with retained codes is not
-built yet (see `signoff/pending`).
+0.8 Gb/s, with the delay line's half band. Idle with retained codes is built
+in the logic and run on the model. Its word-clock edges and its current on
+transistors are not measured yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -51,7 +52,9 @@ The model (`model/souva_slice.sv`) carries the whole byte, DQ lines 0 to 7
 and the DQS pair. Every line has a driver built from the measured legs at the
 partner's codes, its own rising and falling step responses with the crosstalk
 of the lines beside it, and a receiver with the measured DQ delay, offsets,
-resolve and wake time and both slicers, clocked by the one strobe path. The
+resolve and wake time and both slicers, clocked by the one strobe path,
+whose dqs_rx has a wake of its own (`dqs_wake`). The committed typical set
+repeats the preamplifier's wake there until dqs_rx's wake is measured. The
 channel is measured as three coupled lines, so lines 1 to 6 take the middle
 line's steps with the crosstalk of both neighbours, and lines 0 and 7 take
 the same steps with the crosstalk of their one neighbour. The logic trains on
@@ -73,6 +76,15 @@ also report partner codes that are unknown while the partner drives, codes
 and control inputs that are unknown after reset, and a calibration phase that
 runs past 6,208 word clocks. Calibration runs on line 3's pad, the one with
 the bench resistor, and its codes drive every line.
+
+ser8 gates its bit-rate clock with tx_en, so the model sends nothing while
+tx_en is low, and it reports a byte or a strobe given with tx_en low and a
+tx_en change away from the word-clock edge. rx_en turns off dqs_rx as well as
+the preamplifier, and a strobe edge that reaches dqs_rx while rx_en is low or
+within dqs_wake after it rises is reported and lost. Every deser4 latch is a
+clocked inverter without a keeper, so the model makes the deserialisers'
+bytes unknown when rx_en falls, and it leaves the first rclk edge after idle
+out of the unknown-byte check, because rx_fifo never reads that byte.
 
 ## Results
 
@@ -380,9 +392,12 @@ two slices of logic on two model slices at the committed typical parameters.
 The training case runs first and prints the codes it found; latency_75,
 prbs_errors, gate_parity, divider_states and byte_lines load those codes
 through the registers instead of training the lane again, and latency_75 and
-prbs_errors then train slice B once more for what they check. The checks
-passed are those of the CI run named under Results, with 0 failures in 11
-cases.
+prbs_errors then train slice B once more for what they check, as
+idle_training does. The checks passed are those of the CI run named under
+Results, with 0 failures in 11 cases, but for the four idle cases and
+gate_parity's idle checks, which were added since. Their counts come from
+`python3 benches/icarus.py logic` on the committed typical set, with 0
+failures in 15 cases.
 
 | Case | What it checks | Checks passed |
 |---|---|---|
@@ -394,14 +409,23 @@ cases.
 | reset_vref | user words asked for straight after a reset in the middle of the VREF sweep are held back for the VREF wait, and calibration then reaches a clean start's codes | 5 of 5 |
 | prbs_errors | seven flipped bits are counted exactly | 3 of 3 |
 | registers | register write, read and override reach the slice ports | 27 of 27 |
-| gate_parity | gate openings on odd and even word-clock counts give whole words | 8 of 8 |
+| gate_parity | gate openings on odd and even word-clock counts give whole words, and so do idle exits of both slices at each count, the first word within 32 word clocks | 10 of 10 |
 | divider_states | two slices whose dividers start apart divide in phase after one reset | 3 of 3 |
 | byte_lines | in four user bursts from A to B, every bit that slice B receives on lines 0 to 2 and 4 to 7 after a burst's first byte is the PRBS7 that slice A sent on that line, at one offset for all seven lines | 13 of 13 |
+| idle_burst | idle asked of slice B and then of slice A 7 word clocks into a burst: all 8 words arrive, the slice enters idle after the postamble and leaves it for the next burst | 12 of 12 |
+| idle_exit_entry | an exit asked for while the entry waits for the burst to end: the burst arrives whole, rx_en never falls, and POWER reads entering during the burst and 0 after it | 11 of 11 |
+| idle_training | a training start in idle is refused and moves no code; after idle a user burst arrives, and a retraining during whose eye scan an idle request is refused ends with error 0 at the training case's codes, VREF within one code and the delay within two | 13 of 13 |
+| idle_partner | a user request to an idle partner is refused with no gate opening, and a burst request forced onto the idle slice's input sends nothing | 7 of 7 |
 | reset | no output of either logic top is unknown from one word clock into reset through a user transfer after it; the run's assertion errors are counted apart (row reset_assertions, 0) | 1 of 1 |
 
 Training on the committed set taken from the extracted receiver gives pu 43,
 pd 55, VREF 7, delay 56 and latency 4 in 27,485 word clocks at full speed,
 and the CI run's logic bench took 221.7 Icarus CPU seconds.
+
+Every idle case and gate_parity check that tx_en, dqs_en and gate_en are low
+on every word clock on which a slice's rx_en is low, and that no code of
+either slice (pu, pd, VREF, gate delay, delay and latency) has moved across
+idle.
 
 Training bursts have lengths of their own. The eye scan's are ten words, so
 that each delay code is judged on a whole PRBS7 period, and the lock's and
@@ -412,6 +436,62 @@ bursts.
 
 A reset run in Icarus counts the outputs of the logic top that are unknown
 after reset, and the assertion errors of the logic and the model in that run.
+
+MODE bit 0 asks for idle, and the power module (`rtl/power.sv`) sequences
+it. The slice raises quiet to its partner at once, and waits until neither
+its transmit nor its receive side has a transfer under way, so a request
+during a burst takes effect after the postamble. The partner takes no user
+request of a quiet slice from the next word clock on, and entry waits three
+word clocks with no request arriving, so that a burst which the partner
+accepted just before is sent whole. In idle rx_en is low, which turns off
+the preamplifier tail and dqs_rx, gate_en stays low, so the gate is shut and
+rx_div is held in reset, and gearbox_tx starts no burst, so tx_en stays low
+and ser8's bit-rate clock stays gated. The word clock, VREF, the registers
+and every code keep running. Clearing MODE bit 0 raises rx_en and drops
+quiet on the next word clock, and bursts are taken again 10 word clocks after
+rx_en rises. An exit asked for during the entry returns at once, since the
+receiver never slept.
+
+An idle request while the slice trains (trainer, calibration or eye scan) is
+refused, and MODE bit 0 reads 0 again. A training start in idle or during
+the entry is refused, and the trainer neither starts nor raises train_done.
+A user request to a quiet partner is refused rather than held. The receiver
+opens its gate a fixed time after it takes a request, so the partner cannot
+hold the request through its own wake, and a request held by the asking
+slice would start a burst long after the host stopped waiting. Training
+requests to a quiet partner are held, so a partner that enters idle during
+the other slice's training ends that training at a phase limit. A burst
+request that reaches an idle slice all the same sends nothing. POWER
+(address 0x11, read only) holds the state and the refusals.
+
+| POWER bit | Set while or when |
+|---|---|
+| 0 | the slice is idle |
+| 1 | idle is asked for and waits for a transfer to end |
+| 2 | the receiver wakes after idle |
+| 3 | an idle request came during training and was refused |
+| 4 | a training start came in idle or during the entry and was refused |
+| 5 | a user request was refused because the partner was quiet |
+| 6 | the partner asked for a burst while the slice was idle |
+| 7 | the partner is quiet |
+
+Bits 3 to 6 stay set until the next attempt of their kind succeeds: an idle
+entry clears bits 3 and 6, a training start bit 4 and an accepted user burst
+bit 5.
+
+The lane bench's idle exit (`lane.idle_exit_clocks`) is counted after
+training at each speed in `tb/train_tb.sv`. Both slices enter idle, and 64
+word clocks later both take the exit request on one edge, on which slice B
+also asks for a burst. The count runs in slice B's word clocks from that
+edge to the edge on which gearbox_rx delivers the first word equal to the
+first one sent, on an even and on an odd word-clock count, and the worse
+exit at the worse speed is kept. `lane.idle_codes_changed` counts both
+slices' pu and pd and slice B's VREF, delay, gate delay and latency that idle
+moved, summed over both exits and both speeds. On the committed typical set
+`python3 benches/icarus.py train` gives 22 word clocks and 0 codes at both
+speeds. rx_en rises one word clock after the exit edge, the wake takes 10,
+slice B takes the burst on the next edge, and gearbox_rx delivers the first
+word 10 word clocks after that.
 The logic synthesises with Yosys (`make synth`, about 5,250 cells).
 
 ### Logic through the OpenROAD flow
