@@ -578,6 +578,13 @@ module logic_tb;
         return 8'd1 << position;
     endfunction
 
+    // wclk into slice B's next burst, from the edge that takes it
+    task automatic into_burst(input int clocks);
+        while (lane.rx_busy[B] !== 1'b1)
+            @(negedge lane.wclk_b);
+        lane.wait_wclk(B, clocks);
+    endtask
+
     // an idle request 7 wclk into a burst, to the receiving and then to the sending slice
     task automatic case_idle_burst();
         bring_up("idle_burst", 3000);
@@ -587,9 +594,7 @@ module logic_tb;
             fork
                 expect_words(A, 1, $sformatf("idle asked of slice %s 7 wclk into the burst", lane.slice_name(s)));
                 begin
-                    while (lane.rx_busy[B] !== 1'b1)
-                        @(negedge lane.wclk_b);
-                    lane.wait_wclk(B, 7);
+                    into_burst(7);
                     set_idle(s, 1'b1);
                 end
             join
@@ -615,9 +620,7 @@ module logic_tb;
             fork
                 expect_words(A, 1, $sformatf("slice %s leaving idle during its entry", lane.slice_name(s)));
                 begin
-                    while (lane.rx_busy[B] !== 1'b1)
-                        @(negedge lane.wclk_b);
-                    lane.wait_wclk(B, 4);
+                    into_burst(4);
                     set_idle(s, 1'b1);
                     lane.reg_read(s, lane.POWER, entering);
                     set_idle(s, 1'b0);
