@@ -440,17 +440,17 @@ after reset, and the assertion errors of the logic and the model in that run.
 MODE bit 0 asks for idle, and the power module (`rtl/power.sv`) sequences
 it. The slice raises quiet to its partner at once, and waits until neither
 its transmit nor its receive side has a transfer under way, so a request
-during a burst takes effect after the postamble. The partner takes no user
-request of a quiet slice from the next word clock on, and entry waits three
-word clocks with no request arriving, so that a burst which the partner
-accepted just before is sent whole. In idle rx_en is low, which turns off
-the preamplifier tail and dqs_rx, gate_en stays low, so the gate is shut and
+during a burst takes effect after the postamble. The partner registers quiet
+and then asks the quiet slice for no burst, and entry waits three word clocks
+with no request arriving, so that a burst which the partner accepted just
+before is sent whole. In idle rx_en is low, which turns off the
+preamplifier tail and dqs_rx, gate_en stays low, so the gate is shut and
 rx_div is held in reset, and gearbox_tx starts no burst, so tx_en stays low
 and ser8's bit-rate clock stays gated. The word clock, VREF, the registers
 and every code keep running. Clearing MODE bit 0 raises rx_en and drops
-quiet on the next word clock, and bursts are taken again 10 word clocks after
-rx_en rises. An exit asked for during the entry returns at once, since the
-receiver never slept.
+quiet on the next word clock, and the slice takes bursts again once rx_en
+has been high for 10 word clocks. An exit asked for during the entry returns
+at once, since the receiver never slept.
 
 An idle request while the slice trains (trainer, calibration or eye scan) is
 refused, and MODE bit 0 reads 0 again. A training start in idle or during
