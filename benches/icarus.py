@@ -21,6 +21,7 @@ DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_typical"
 
 CASES = (
     "training",
+    "retrain_vref",
     "burst_lengths",
     "zq_open",
     "calibrate_only",
@@ -31,6 +32,16 @@ CASES = (
     "gate_parity",
     "divider_states",
     "byte_lines",
+    "vref_timeout",
+    "zq_pull_up_open",
+    "zq_timeout",
+    "eye_first_sweep",
+    "eye_vref_sweep",
+    "eye_second_sweep",
+    "eye_timeout",
+    "lock_missing",
+    "lock_timeout",
+    "check_timeout",
 )
 RESET_CASE = "reset"
 # the training case trains first and prints the codes it found; the later cases that only

@@ -5,7 +5,6 @@ module eyescan #(
     input  logic        rst,
     input  logic        start,
     input  logic        abort,
-    input  logic [4:0]  vref_now,
     input  logic        vref_ready,
     output logic        burst_request,
     input  logic        burst_accepted,
@@ -23,6 +22,10 @@ module eyescan #(
     output logic [4:0]  vref_high,
     output logic [7:0]  eye_width
 );
+
+    // The first delay sweep runs at VDDQ/4 (the reset code) whatever the VREF register holds,
+    // because from a code outside the eye that sweep and every retraining after it would fail.
+    localparam logic [4:0] FIRST_VREF = 5'd8;
 
     typedef enum logic [2:0] {IDLE, SETTLE, POINT, SCAN, ESTIMATE, PLACE, CHOOSE, FINISH} state_t;
     typedef enum logic [1:0] {DELAY_FIRST, VREF_SWEEP, DELAY_SECOND} sweep_t;
@@ -155,14 +158,14 @@ module eyescan #(
                 failure <= 2'd0;
                 state <= IDLE;
             end else case (state)
-                // active falls a wclk after done, once the registers hold the codes found, so
+                // active falls a wclk after done, once the codes found are held, so
                 // that the slice's VREF and delay codes never go back to the old ones between
                 IDLE: begin
                     active <= 1'b0;
                     if (start) begin
                         active <= 1'b1;
                         failure <= '0;
-                        vref_code <= vref_now;
+                        vref_code <= FIRST_VREF;
                         dly_code <= '0;
                         sweep <= DELAY_FIRST;
                         point <= '0;

@@ -97,10 +97,16 @@ module souva_top (
     logic [6:0]  eye_dly, first_delay;
     logic [4:0]  eye_vref, vref_low, vref_high;
     logic [7:0]  eye_width;
-    logic        trainer_request, latency_write;
+    logic        trainer_request, latency_write, commit;
     logic [7:0]  latency_found;
     logic [15:0] error_flags, check_errors, train_cycles;
     logic [2:0]  phase;
+
+    // codes held through training
+    logic        driver_held, eye_held, latency_held, driver_trial, eye_trial, latency_trial;
+    logic [6:0]  held_pu, held_pd, held_dly;
+    logic [4:0]  held_vref;
+    logic [7:0]  rx_latency;
 
     // bursts
     logic        awake;
@@ -133,9 +139,9 @@ module souva_top (
 
     regs registers (
         .wclk(wclk), .rst(wclk_rst), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
-        .zq_write(zq_write), .zq_pu(zq_pu), .zq_pd(zq_pd),
-        .eye_write(eye_done && eye_failure == 2'd0), .eye_dly(eye_dly), .eye_vref(eye_vref),
-        .latency_write(latency_write), .latency_found(latency_found),
+        .zq_write(commit && driver_held), .zq_pu(held_pu), .zq_pd(held_pd),
+        .eye_write(commit && eye_held), .eye_dly(held_dly), .eye_vref(held_vref),
+        .latency_write(commit && latency_held), .latency_found(rx_latency),
         .status(status), .error_flags(error_flags), .check_errors(check_errors), .train_cycles(train_cycles),
         .first_delay(first_delay), .vref_low(vref_low), .vref_high(vref_high), .eye_width(eye_width),
         .pd_steps(pd_steps), .pu_steps(pu_steps),
@@ -157,7 +163,7 @@ module souva_top (
         .eye_start(eye_start), .eye_abort(eye_abort), .eye_done(eye_done), .eye_failure(eye_failure),
         .burst_request(trainer_request), .burst_accepted(accepted && train_request), .burst_done(rx_done),
         .marker_found(marker_found), .marker_position(marker_position), .word_errors(word_errors),
-        .latency_write(latency_write), .latency(latency_found),
+        .latency_write(latency_write), .latency(latency_found), .commit(commit),
         .busy(train_busy), .done(train_done), .error(train_error), .error_flags(error_flags),
         .check_errors(check_errors), .cycles(train_cycles), .phase(phase)
     );
@@ -171,8 +177,7 @@ module souva_top (
     );
 
     eyescan #(.SCAN_WORDS(SCAN_WORDS)) scan (
-        .wclk(wclk), .rst(wclk_rst), .start(eye_start), .abort(eye_abort), .vref_now(reg_vref),
-        .vref_ready(vref_ready),
+        .wclk(wclk), .rst(wclk_rst), .start(eye_start), .abort(eye_abort), .vref_ready(vref_ready),
         .burst_request(eye_request), .burst_accepted(accepted && train_request), .burst_done(rx_done),
         .check_locked(check_locked), .check_errors(check_bit_errors), .check_compared(check_compared),
         .active(eye_active), .dly_code(eye_dly), .vref_code(eye_vref), .done(eye_done), .failure(eye_failure),
@@ -206,7 +211,7 @@ module souva_top (
         .wclk(wclk), .rst(wclk_rst), .request(train_request || user_pending), .request_prbs(train_request),
         .request_seed(trainer_request),
         .allowed(awake && vref_ready && !zq_busy && !tx_busy), .accepted(accepted),
-        .burst_words(burst_words), .gate_word(gate_word), .latency(latency),
+        .burst_words(burst_words), .gate_word(gate_word), .latency(rx_latency),
         .word_in(rebuilt), .word_in_valid(rebuilt_valid),
         .burst(burst), .burst_prbs(burst_prbs), .gate_en(gate_en), .odt_on(odt_on), .restart(restart),
         .busy(rx_busy), .done(rx_done), .rx_word(rx_word), .rx_valid(rx_valid),
@@ -219,7 +224,7 @@ module souva_top (
 
     gearbox_rx unpack (
         .wclk(wclk), .rst(wclk_rst), .restart(accepted), .data(fifo_data), .valid(fifo_valid),
-        .rotation(latency[3:0]), .marker(MARKER), .word(rebuilt), .word_valid(rebuilt_valid),
+        .rotation(rx_latency[3:0]), .marker(MARKER), .word(rebuilt), .word_valid(rebuilt_valid),
         .marker_found(marker_found), .marker_position(marker_position)
     );
 
@@ -235,6 +240,53 @@ module souva_top (
         .txd(txd), .tx_en(tx_en), .dqs_en(dqs_en), .busy(tx_busy)
     );
 
+    // Codes found in training drive the slice and the receive path while it runs, and the
+    // registers take them all together only on the trainer's commit. An error drops them, so
+    // the slice goes back to the registers' codes, those that training started from.
+    always_ff @(posedge wclk or posedge wclk_rst) begin
+        if (wclk_rst) begin
+            driver_held <= 1'b0;
+            eye_held <= 1'b0;
+            latency_held <= 1'b0;
+            held_pu <= '0;
+            held_pd <= '0;
+            held_vref <= '0;
+            held_dly <= '0;
+        end else if (!train_busy) begin
+            driver_held <= 1'b0;
+            eye_held <= 1'b0;
+            latency_held <= 1'b0;
+        end else begin
+            if (zq_write) begin
+                driver_held <= 1'b1;
+                held_pu <= zq_pu;
+                held_pd <= zq_pd;
+            end
+            if (eye_done && eye_failure == 2'd0) begin
+                eye_held <= 1'b1;
+                held_vref <= eye_vref;
+                held_dly <= eye_dly;
+            end
+            if (latency_write)
+                latency_held <= 1'b1;
+        end
+    end
+
+    assign driver_trial = driver_held && train_busy;
+    assign eye_trial = eye_held && train_busy;
+    assign latency_trial = latency_held && train_busy;
+
+    // the receive path takes the latency found straight from the trainer, because the first
+    // check burst reads it on the next wclk
+    always_ff @(posedge wclk or posedge wclk_rst) begin
+        if (wclk_rst)
+            rx_latency <= '0;
+        else if (latency_write)
+            rx_latency <= latency_found;
+        else if (!latency_trial)
+            rx_latency <= latency;
+    end
+
     // static codes to the slice
     always_ff @(posedge wclk or posedge wclk_rst) begin
         if (wclk_rst) begin
@@ -249,11 +301,11 @@ module souva_top (
             zq_en <= 1'b0;
             zq_hi <= 1'b0;
         end else begin
-            pu_code <= zq_active ? zq_pu : reg_pu;
-            pd_code <= zq_active ? zq_pd : reg_pd;
-            vref_code <= zq_busy ? 5'd16 : eye_active ? eye_vref : reg_vref;
+            pu_code <= zq_active ? zq_pu : driver_trial ? held_pu : reg_pu;
+            pd_code <= zq_active ? zq_pd : driver_trial ? held_pd : reg_pd;
+            vref_code <= zq_busy ? 5'd16 : eye_active ? eye_vref : eye_trial ? held_vref : reg_vref;
             for (int i = 0; i < 128; i++)
-                dly_units[i] <= (7'(i) < (eye_active ? eye_dly : reg_dly));
+                dly_units[i] <= (7'(i) < (eye_active ? eye_dly : eye_trial ? held_dly : reg_dly));
             gate_delay <= speed_half ? gate_delay_half : gate_delay_full;
             odt_en <= odt_on && !odt_off && !zq_busy;
             rx_en <= !idle;
@@ -263,7 +315,7 @@ module souva_top (
         end
     end
 
-    // the slice's codes go straight from the eye scan's to the registers' when the scan ends
+    // the slice's codes go straight from the eye scan's to the held ones when the scan ends
     logic handed;
 
     always_ff @(posedge wclk or posedge wclk_rst) begin
@@ -275,10 +327,10 @@ module souva_top (
 
     always @(posedge wclk) begin
         if (handed) begin
-            assert (vref_code == reg_vref) else $error("souva_top: VREF code %0d after the eye scan, %0d found",
-                                                       vref_code, reg_vref);
-            assert (dly_units == (128'd1 << reg_dly) - 128'd1)
-                else $error("souva_top: delay units %h after the eye scan, code %0d found", dly_units, reg_dly);
+            assert (vref_code == held_vref) else $error("souva_top: VREF code %0d after the eye scan, %0d found",
+                                                        vref_code, held_vref);
+            assert (dly_units == (128'd1 << held_dly) - 128'd1)
+                else $error("souva_top: delay units %h after the eye scan, code %0d found", dly_units, held_dly);
         end
     end
 

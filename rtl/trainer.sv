@@ -25,6 +25,7 @@ module trainer #(
     input  logic [15:0] word_errors,
     output logic        latency_write,
     output logic [7:0]  latency,
+    output logic        commit,
     output logic        busy,
     output logic        done,
     output logic [3:0]  error,
@@ -104,6 +105,7 @@ module trainer #(
             burst_request <= 1'b0;
             latency_write <= 1'b0;
             latency <= '0;
+            commit <= 1'b0;
             busy <= 1'b0;
             done <= 1'b0;
             error <= '0;
@@ -116,6 +118,7 @@ module trainer #(
             eye_start <= 1'b0;
             eye_abort <= 1'b0;
             latency_write <= 1'b0;
+            commit <= 1'b0;
             if (burst_accepted)
                 burst_request <= 1'b0;
             if (busy && cycles != 16'hffff)
@@ -150,7 +153,10 @@ module trainer #(
                     end
                 end
 
-                // a calibration time-out is recorded, and training goes on with the kept codes
+                // A search time-out is recorded and training goes on with the previous driver
+                // codes. Driver codes found are committed with the others at the end, after a
+                // clean check or a calibration alone, so that any later error leaves the codes
+                // that training started from.
                 ZQ: begin
                     if (zq_done) begin
                         error_flags <= error_flags | (zq_pd_timeout ? flag(ZQ_PD_SEARCH) : 16'd0)
@@ -159,6 +165,7 @@ module trainer #(
                             error <= zq_pd_timeout ? ZQ_PD_SEARCH : zq_pu_timeout ? ZQ_PU_SEARCH : 4'd0;
                         timer <= '0;
                         if (only_zq) begin
+                            commit <= 1'b1;
                             state <= FINISH;
                         end else begin
                             eye_start <= 1'b1;
@@ -238,6 +245,8 @@ module trainer #(
                             if (check_errors != 16'd0 || word_errors != 16'd0) begin
                                 error <= (error == 4'd0) ? CHECK_ERRORS : error;
                                 error_flags <= error_flags | flag(CHECK_ERRORS);
+                            end else begin
+                                commit <= 1'b1;
                             end
                             state <= FINISH;
                         end

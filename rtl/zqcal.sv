@@ -74,7 +74,6 @@ module zqcal (
                 busy <= 1'b0;
                 active <= 1'b0;
                 pull_up <= 1'b0;
-                write <= 1'b1;
                 state <= IDLE;
             end else case (state)
                 IDLE: begin
@@ -150,6 +149,7 @@ module zqcal (
                         wait_count <= '0;
                         state <= SETTLING;
                     end else begin
+                        // a time-out in either search restores both codes and writes neither
                         pu_steps <= (steps > 9'd255) ? 8'd255 : steps[7:0];
                         if (pd_timeout || pu_timeout) begin
                             pu_code <= pu_saved;
@@ -158,7 +158,7 @@ module zqcal (
                         busy <= 1'b0;
                         active <= 1'b0;
                         pull_up <= 1'b0;
-                        write <= 1'b1;
+                        write <= !(pd_timeout || pu_timeout);
                         done <= 1'b1;
                         state <= IDLE;
                     end

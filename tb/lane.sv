@@ -20,6 +20,9 @@ module lane;
     localparam logic [4:0] GATE_HALF = 5'h0b;
     localparam logic [4:0] ZQ_STEPS = 5'h10;
 
+    localparam logic [2:0] PHASE_ZQ = 3'd2;
+    localparam logic [2:0] PHASE_EYE = 3'd3;
+    localparam logic [2:0] PHASE_LOCK = 3'd4;
     localparam logic [2:0] PHASE_CHECK = 3'd5;
     localparam int PRBS_PERIOD = 127;
 

@@ -7,9 +7,18 @@ module logic_tb;
     localparam int TRAINING_LIMIT = 50000;
     localparam int ZQ_STEP_CLOCKS = 24;
     localparam int ZQ_STEP_LIMIT = 256;
+    localparam logic [3:0] VREF_TIMEOUT = 4'd1;
     localparam logic [3:0] ZQ_PD_SEARCH = 4'd2;
     localparam logic [3:0] ZQ_PU_SEARCH = 4'd3;
+    localparam logic [3:0] ZQ_TIMEOUT = 4'd4;
+    localparam logic [3:0] EYE_FIRST_SWEEP = 4'd5;
+    localparam logic [3:0] EYE_VREF_SWEEP = 4'd6;
+    localparam logic [3:0] EYE_SECOND_SWEEP = 4'd7;
+    localparam logic [3:0] EYE_TIMEOUT = 4'd8;
+    localparam logic [3:0] LOCK_MISSING = 4'd9;
+    localparam logic [3:0] LOCK_TIMEOUT = 4'd10;
     localparam logic [3:0] CHECK_FAILED = 4'd11;
+    localparam logic [3:0] CHECK_TIMEOUT = 4'd12;
     localparam int BURSTS = 4;
     localparam int IDLE_EXIT_LIMIT = 32;
     // leaves about 100 ps to either edge of the 0.64 UI eye budgeted at the slow corner
@@ -68,11 +77,14 @@ module logic_tb;
     int code_slice [0:CODES-1] = '{A, A, B, B, B};
     logic [4:0] code_register [0:CODES-1] = '{lane.PU_CODE, lane.PD_CODE, lane.VREF_CODE, lane.DLY_CODE,
                                                lane.RX_LATENCY};
+    localparam logic [CODES-1:0] ALL_CODES = 5'b11111;
+    localparam logic [CODES-1:0] DRIVER_CODES = 5'b00011;
+    localparam logic [CODES-1:0] ALL_BUT_VREF = 5'b11011;
 
-    task automatic write_trained(input bit with_vref = 1'b1);
+    task automatic write_trained(input logic [CODES-1:0] written = ALL_CODES);
         int found;
         for (int k = 0; k < CODES; k++) begin
-            if (!with_vref && code_register[k] == lane.VREF_CODE)
+            if (!written[k])
                 continue;
             if (!$value$plusargs({code_key[k], "=%d"}, found))
                 $fatal(1, "logic_tb: case %s needs +%s from the training case", lane.case_name, code_key[k]);
@@ -179,17 +191,20 @@ module logic_tb;
         end
     endtask
 
-    // the bench resistor of slice B is open: both searches run to their time-out
+    // The bench resistor of slice B is open from the start of calibration, so that both
+    // searches run to their time-out, or from the pull-up search on, so that the pull-down
+    // search ends in range. A time-out in either search keeps both previous driver codes.
 
-    task automatic case_zq_open();
+    task automatic zq_open_case(input string case_name, input bit pull_up_only);
         logic [6:0] pu_before, pd_before;
-        int zq_clocks;
-        bring_up("zq_open", 3 * ZQ_STEP_LIMIT * ZQ_STEP_CLOCKS);
+        int zq_clocks, searches;
+        bring_up(case_name, 3 * ZQ_STEP_LIMIT * ZQ_STEP_CLOCKS);
         pu_before = 7'd40;
         pd_before = 7'd45;
         lane.reg_write(B, lane.PU_CODE, 16'(pu_before));
         lane.reg_write(B, lane.PD_CODE, 16'(pd_before));
-        lane.open_bench_resistor(B);
+        if (!pull_up_only)
+            lane.open_bench_resistor(B);
 
         @(posedge lane.wclk_b);
         lane.train_start[B] <= 1'b1;
@@ -198,18 +213,29 @@ module logic_tb;
         wait (lane.zq_en[B] === 1'b1);
         zq_clocks = 0;
         while (lane.zq_en[B] === 1'b1) begin
+            if (pull_up_only && lane.zq_hi[B] === 1'b0)
+                lane.open_bench_resistor(B);
             @(posedge lane.wclk_b);
             zq_clocks++;
         end
         lane.wait_wclk(B, 4);
 
-        lane.check(zq_clocks >= 2 * ZQ_STEP_LIMIT * ZQ_STEP_CLOCKS,
-                   $sformatf("calibration ran %0d wclk, both phases to 256 steps", zq_clocks));
-        lane.check(lane.train_error[B] === ZQ_PD_SEARCH,
-                   $sformatf("train_error %0d, the pull-down search time-out", lane.train_error[B]));
+        searches = pull_up_only ? 1 : 2;
+        lane.check(zq_clocks >= searches * ZQ_STEP_LIMIT * ZQ_STEP_CLOCKS,
+                   $sformatf("calibration ran %0d wclk, %s to 256 steps", zq_clocks,
+                             pull_up_only ? "the pull-up search" : "both searches"));
         lane.reg_read(B, lane.ERROR_FLAGS, value);
-        lane.check(value[ZQ_PD_SEARCH] && value[ZQ_PU_SEARCH],
-                   $sformatf("error flags %h hold both search time-outs", value));
+        if (pull_up_only) begin
+            lane.check(lane.train_error[B] === ZQ_PU_SEARCH,
+                       $sformatf("train_error %0d, the pull-up search time-out", lane.train_error[B]));
+            lane.check(value == 16'd1 << ZQ_PU_SEARCH,
+                       $sformatf("error flags %h hold the pull-up search time-out alone", value));
+        end else begin
+            lane.check(lane.train_error[B] === ZQ_PD_SEARCH,
+                       $sformatf("train_error %0d, the pull-down search time-out", lane.train_error[B]));
+            lane.check(value[ZQ_PD_SEARCH] && value[ZQ_PU_SEARCH],
+                       $sformatf("error flags %h hold both search time-outs", value));
+        end
         lane.check(lane.pu_code[B] === pu_before && lane.pd_code[B] === pd_before,
                    $sformatf("codes %0d and %0d kept at the slice port", lane.pu_code[B], lane.pd_code[B]));
         lane.reg_read(B, lane.PU_CODE, value);
@@ -222,6 +248,7 @@ module logic_tb;
 
     task automatic case_calibrate_only();
         int clocks, pu, pd;
+        logic [15:0] written;
         bring_up("calibrate_only", 2 * CALIBRATION_LIMIT);
         lane.reg_write(B, lane.VREF_CODE, 16'd21);
         lane.reg_write(B, lane.DLY_CODE, 16'd77);
@@ -249,6 +276,12 @@ module logic_tb;
                                  lane.pu_code[B], lane.pd_code[B], pu, pd));
         else
             lane.check(1'b0, "no driver codes from the training case to compare with");
+        pu = lane.pu_code[B];
+        pd = lane.pd_code[B];
+        lane.reg_read(B, lane.PU_CODE, value);
+        lane.reg_read(B, lane.PD_CODE, written);
+        lane.check(value == 16'(pu) && written == 16'(pd),
+                   $sformatf("PU_CODE and PD_CODE read %0d and %0d, the codes at the port", value, written));
     endtask
 
     // 75 bits of extra receive latency at slice B: nine bytes and three bits. The model holds
@@ -323,7 +356,7 @@ module logic_tb;
         released = lane.wclk_count;
 
         // VREF stays at its reset code 8, inside the eye, so that no write restarts the wait
-        write_trained(1'b0);
+        write_trained(ALL_BUT_VREF);
         expect_settled_words(released, "user words after the reset");
 
         @(posedge lane.wclk_b);
@@ -337,6 +370,43 @@ module logic_tb;
                    $sformatf("codes after the reset %0d and %0d, from a clean start %0d and %0d",
                              lane.pu_code[B], lane.pd_code[B], pu_clean, pd_clean));
         lane.check(lane.train_error[B] === 4'd0, $sformatf("train_error %0d", lane.train_error[B]));
+    endtask
+
+    // Error cases train slice B from its reset codes on slice A's calibrated driver, so that
+    // every code that training moves differs from the one that an error must leave. Each code
+    // is packed a byte, in the order of code_key, as its register reads and where it acts: at
+    // the slice port, and in the receive path for the latency.
+
+    task automatic codes_of_b(output logic [8*CODES-1:0] registers, output logic [8*CODES-1:0] acting);
+        for (int k = 0; k < CODES; k++) begin
+            lane.reg_read(B, code_register[k], value);
+            registers[8 * k +: 8] = value[7:0];
+        end
+        acting = {lane.side[B].top.rx_latency, 8'(lane.thermometer_count(lane.dly_units[B])), 3'd0,
+                  lane.vref_code[B], 1'b0, lane.pd_code[B], 1'b0, lane.pu_code[B]};
+    endtask
+
+    task automatic start_error_case(input string case_name, output logic [8*CODES-1:0] registers,
+                                    output logic [8*CODES-1:0] acting);
+        bring_up(case_name, 2 * TRAINING_LIMIT);
+        write_trained(DRIVER_CODES);
+        codes_of_b(registers, acting);
+    endtask
+
+    task automatic expect_error(input logic [3:0] code, input logic [8*CODES-1:0] registers,
+                                input logic [8*CODES-1:0] acting);
+        logic [8*CODES-1:0] registers_after, acting_after;
+        lane.check(lane.train_done[B] === 1'b1 && lane.train_error[B] === code,
+                   $sformatf("train_error %0d, error %0d expected", lane.train_error[B], code));
+        lane.reg_read(B, lane.ERROR_FLAGS, value);
+        lane.check(value == 16'd1 << code, $sformatf("ERROR_FLAGS %h holds bit %0d alone", value, code));
+        codes_of_b(registers_after, acting_after);
+        for (int k = 0; k < CODES; k++)
+            lane.check(registers_after[8 * k +: 8] == registers[8 * k +: 8]
+                       && acting_after[8 * k +: 8] == acting[8 * k +: 8],
+                       $sformatf("%s reads %0d and acts at %0d, as at the start (%0d and %0d)", code_key[k],
+                                 registers_after[8 * k +: 8], acting_after[8 * k +: 8], registers[8 * k +: 8],
+                                 acting[8 * k +: 8]));
     endtask
 
     // bit flips in slice B's deserialised slicer decisions (rxd) during the final PRBS check
@@ -357,9 +427,13 @@ module logic_tb;
             byte_index = 0;
         end
 
+    // every bit received inverted, in which no PRBS7 check locks and no lock marker appears
+    localparam logic [7:0] FLIP_ALL = 8'hff;
+    bit flipping = 0;
+
     always @(posedge lane.rclk_b) begin
         byte_index++;
-        lane.inject[B] <= 8'd0;
+        lane.inject[B] <= flipping ? FLIP_ALL : 8'd0;
         if (injecting)
             for (int k = 0; k < 3; k++)
                 if (burst_index == flip_burst[k] && byte_index + 1 == flip_byte[k]) begin
@@ -370,12 +444,12 @@ module logic_tb;
 
     task automatic case_prbs_errors();
         int expected;
-        bring_up("prbs_errors", 2 * TRAINING_LIMIT);
+        logic [8*CODES-1:0] registers, acting;
+        start_error_case("prbs_errors", registers, acting);
         expected = 0;
         for (int k = 0; k < 3; k++)
             expected += $countones(flip_mask[k]);
 
-        load_trained();
         @(posedge lane.wclk_b);
         lane.train_start[B] <= 1'b1;
         @(posedge lane.wclk_b);
@@ -396,8 +470,125 @@ module logic_tb;
         lane.reg_read(B, lane.CHECK_ERRORS, value);
         lane.check(value == 16'(injected),
                    $sformatf("CHECK_ERRORS reads %0d for %0d flipped bits", value, injected));
-        lane.check(lane.train_error[B] === CHECK_FAILED,
-                   $sformatf("train_error %0d, the failed final check", lane.train_error[B]));
+        expect_error(CHECK_FAILED, registers, acting);
+    endtask
+
+    // Steps of slice B's training at which a stimulus starts, and the stimuli. A stimulus
+    // lasts from its step to the end of training.
+    localparam int FIRST_SWEEP = 0;
+    localparam int VREF_SWEEP = 1;
+    localparam int SECOND_SWEEP = 2;
+    localparam int LOCK = 3;
+    localparam int CHECK = 4;
+    localparam int CALIBRATION = 5;
+
+    localparam int FLIP_BITS = 0;
+    localparam int HOLD_BURSTS = 1;
+    localparam int HOLD_CALIBRATION = 2;
+
+    function automatic bit in_step(input int step);
+        if (step == CALIBRATION)
+            return lane.phase(B) == lane.PHASE_ZQ;
+        if (step == LOCK)
+            return lane.phase(B) == lane.PHASE_LOCK;
+        if (step == CHECK)
+            return lane.phase(B) == lane.PHASE_CHECK;
+        return lane.phase(B) == lane.PHASE_EYE && lane.side[B].top.scan.sweep == step;
+    endfunction
+
+    // Every training burst ends a fixed count of word clocks after rx_burst accepts it,
+    // whatever arrives, so the limits of the eye scan, the lock and the check stand behind
+    // the eye scan's points and the lock's and the check's counts of bursts. They are reached
+    // only when the logic stops accepting bursts, which HOLD_BURSTS stands for by forcing
+    // rx_burst's allowed low. The calibration phase's limit (14,336 wclk) stands behind
+    // zqcal's own time-outs of 256 steps a search, and the VREF code that zqcal waits for is
+    // held at 16 throughout, so HOLD_CALIBRATION forces zqcal's vref_ready low from the
+    // phase's start and zqcal waits with the bench resistor off. Held inside a search, zqcal
+    // keeps the resistor on past the model's own limit for a calibration phase (6,209 wclk),
+    // which the model reports as an assertion error.
+    task automatic apply(input int stimulus, input bit on);
+        case (stimulus)
+            FLIP_BITS: flipping = on;
+            HOLD_BURSTS:
+                if (on)
+                    force lane.side[B].top.receive.allowed = 1'b0;
+                else
+                    release lane.side[B].top.receive.allowed;
+            HOLD_CALIBRATION:
+                if (on)
+                    force lane.side[B].top.calibration.vref_ready = 1'b0;
+                else
+                    release lane.side[B].top.calibration.vref_ready;
+            default: $fatal(1, "logic_tb has no stimulus %0d", stimulus);
+        endcase
+    endtask
+
+    task automatic error_case(input string case_name, input logic [3:0] code, input int step, input int stimulus);
+        logic [8*CODES-1:0] registers, acting;
+        start_error_case(case_name, registers, acting);
+        fork
+            lane.train(B, TRAINING_LIMIT, clocks_b);
+            begin
+                while (!in_step(step) && lane.train_done[B] !== 1'b1)
+                    @(posedge lane.wclk_b);
+                apply(stimulus, 1'b1);
+                while (lane.train_done[B] !== 1'b1)
+                    @(posedge lane.wclk_b);
+                apply(stimulus, 1'b0);
+            end
+        join
+        expect_error(code, registers, acting);
+    endtask
+
+    // host writes move slice B's VREF by more than one code just before the start and twice in
+    // the VREF phase, the last back to the code it started from, so that the ladder is still
+    // settling when the phase's 512 wclk run out
+
+    task automatic case_vref_timeout();
+        logic [8*CODES-1:0] registers, acting;
+        start_error_case("vref_timeout", registers, acting);
+        lane.reg_write(B, lane.VREF_CODE, 16'd0);
+        fork
+            lane.train(B, TRAINING_LIMIT, clocks_b);
+            begin
+                lane.wait_wclk(B, 200);
+                lane.reg_write(B, lane.VREF_CODE, 16'd16);
+                lane.wait_wclk(B, 200);
+                lane.reg_write(B, lane.VREF_CODE, 16'(registers[8 * 2 +: 8]));
+            end
+        join
+        expect_error(VREF_TIMEOUT, registers, acting);
+    endtask
+
+    // a trained lane retrains from VREF codes written by the host, two of them outside the
+    // eye, and must reach the training case's codes within its tolerances each time
+
+    int start_vref [0:3] = '{0, 13, 16, 31};
+
+    task automatic case_retrain_vref();
+        int vref, delay, latency, found;
+        real apart;
+        bring_up("retrain_vref", 5 * TRAINING_LIMIT);
+        load_trained();
+        if (!$value$plusargs("vref_code=%d", vref) || !$value$plusargs("dly_code=%d", delay)
+            || !$value$plusargs("latency=%d", latency))
+            $fatal(1, "logic_tb: case retrain_vref needs the training case's codes");
+        foreach (start_vref[k]) begin
+            lane.reg_write(B, lane.VREF_CODE, 16'(start_vref[k]));
+            lane.train(B, TRAINING_LIMIT, clocks_b);
+            expect_trained(B, clocks_b);
+            found = lane.thermometer_count(lane.dly_units[B]);
+            apart = (lane.strobe_delay(B, found) - lane.strobe_delay(B, delay)) / lane.unit_interval();
+            lane.check(lane.vref_code[B] <= vref + VREF_TOLERANCE && lane.vref_code[B] + VREF_TOLERANCE >= vref,
+                       $sformatf("from VREF %0d: VREF %0d, training case %0d", start_vref[k], lane.vref_code[B], vref));
+            lane.check(apart <= CENTRE_TOLERANCE && apart >= -CENTRE_TOLERANCE,
+                       $sformatf("from VREF %0d: delay %0d samples %0.2f UI from the training case's %0d",
+                                 start_vref[k], found, apart, delay));
+            lane.reg_read(B, lane.RX_LATENCY, value);
+            lane.check(value[7:0] == 8'(latency),
+                       $sformatf("from VREF %0d: latency %0d, training case %0d", start_vref[k], value[7:0], latency));
+            expect_words(A, 1, $sformatf("user words after training from VREF %0d", start_vref[k]));
+        end
     endtask
 
     // The other seven lines at slice B on a trained lane. Each burst's bits on a line must be
@@ -595,11 +786,23 @@ module logic_tb;
             $fatal(1, "logic_tb needs +case=NAME");
         if (name == "training") case_training();
         else if (name == "burst_lengths") case_burst_lengths();
-        else if (name == "zq_open") case_zq_open();
+        else if (name == "zq_open") zq_open_case(name, 1'b0);
+        else if (name == "zq_pull_up_open") zq_open_case(name, 1'b1);
         else if (name == "calibrate_only") case_calibrate_only();
         else if (name == "latency_75") case_latency_75();
         else if (name == "reset_vref") case_reset_vref();
         else if (name == "prbs_errors") case_prbs_errors();
+        else if (name == "retrain_vref") case_retrain_vref();
+        else if (name == "vref_timeout") case_vref_timeout();
+        // zq_timeout, eye_timeout, lock_timeout and check_timeout stand on a force (see apply)
+        else if (name == "zq_timeout") error_case(name, ZQ_TIMEOUT, CALIBRATION, HOLD_CALIBRATION);
+        else if (name == "eye_first_sweep") error_case(name, EYE_FIRST_SWEEP, FIRST_SWEEP, FLIP_BITS);
+        else if (name == "eye_vref_sweep") error_case(name, EYE_VREF_SWEEP, VREF_SWEEP, FLIP_BITS);
+        else if (name == "eye_second_sweep") error_case(name, EYE_SECOND_SWEEP, SECOND_SWEEP, FLIP_BITS);
+        else if (name == "eye_timeout") error_case(name, EYE_TIMEOUT, FIRST_SWEEP, HOLD_BURSTS);
+        else if (name == "lock_missing") error_case(name, LOCK_MISSING, LOCK, FLIP_BITS);
+        else if (name == "lock_timeout") error_case(name, LOCK_TIMEOUT, LOCK, HOLD_BURSTS);
+        else if (name == "check_timeout") error_case(name, CHECK_TIMEOUT, CHECK, HOLD_BURSTS);
         else if (name == "registers") case_registers();
         else if (name == "gate_parity") case_gate_parity();
         else if (name == "divider_states") case_divider_states();

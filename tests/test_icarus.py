@@ -176,6 +176,13 @@ def test_top_without_outputs_raises():
         icarus.top_outputs("module souva_top (input logic a);\nendmodule\n")
 
 
+def test_every_case_has_a_branch_in_the_bench():
+    text = (icarus.ROOT / "tb" / "logic_tb.sv").read_text()
+    branches = re.findall(r'\bname == "(\w+)"', text)
+    assert len(branches) == len(set(branches))
+    assert sorted(branches) == sorted(icarus.CASES + (icarus.RESET_CASE,))
+
+
 def test_register_case_on_the_typical_set(tmp_path):
     if not shutil.which("iverilog"):
         pytest.fail("iverilog is not installed")
@@ -220,7 +227,7 @@ def test_logic_figures_from_canned_runs(tmp_path, monkeypatch):
     figures = icarus.logic(params, tmp_path)
     # zq_open died (1 for the error line, 1 for no end), registers failed once, gate_parity twice
     assert figures["failures"] == 5
-    assert figures["cases"] == 9
+    assert figures["cases"] == len(icarus.CASES) - 2
     assert figures["reset_unknown_outputs"] == 1
     assert figures["died"] == ["zq_open"]
     assert figures["aborted"] == ["gate_parity"]

@@ -18,7 +18,7 @@ module eyescan_tb;
     bit    point_passes;
 
     eyescan #(.SCAN_WORDS(4'd4)) scan (
-        .wclk(wclk), .rst(rst), .start(start), .abort(1'b0), .vref_now(5'd16), .vref_ready(1'b1),
+        .wclk(wclk), .rst(rst), .start(start), .abort(1'b0), .vref_ready(1'b1),
         .burst_request(burst_request), .burst_accepted(burst_accepted),
         .burst_done(burst_done), .check_locked(check_locked), .check_errors(check_errors),
         .check_compared(check_compared), .active(active), .dly_code(dly_code), .vref_code(vref_code),
