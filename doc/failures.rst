@@ -652,6 +652,30 @@ Marker repeated in a long seeded burst
    Lock and check bursts stay at eight words, and only the eye scan's
    unseeded bursts have ten.
 
+Training codes and error codes
+------------------------------
+
+Mixed codes after a failed lock
+   The eye scan wrote VREF and delay to the registers when it ended, the
+   trainer wrote the latency when the lock was found and calibration wrote
+   the driver codes at its own end, and no later error put anything back.
+   Slice B trained from its reset codes with every received bit inverted in
+   the lock ended with error 9 holding pu 43, pd 55, VREF 7 and delay 56 with
+   latency 0, and a check time-out left all five codes moved. The codes found
+   now drive the slice port and the receive path from souva_top's held copies,
+   and the registers take them together only on the trainer's commit, after
+   a clean check or a calibration alone. zqcal writes only when both searches
+   end in range. The logic bench's error cases find every code as it was at
+   the start.
+
+Retraining stuck at a VREF outside the eye
+   The first delay sweep ran at the VREF that the register held. From VREF
+   codes 0, 13, 16 and 31 a trained slice B ended every retraining with
+   error 5 after 10,741 to 11,921 word clocks, and kept the code, so the next
+   retraining failed the same way. The first sweep now runs at code 8, the
+   reset value, and the same four starts train to VREF 7, delay 55 to 57 and
+   latency 4 (case retrain_vref).
+
 Logic through the OpenROAD flow
 -------------------------------
 

@@ -198,6 +198,7 @@ module logic_tb;
     task automatic zq_open_case(input string case_name, input bit pull_up_only);
         logic [6:0] pu_before, pd_before;
         int zq_clocks, searches;
+        string searched;
         bring_up(case_name, 3 * ZQ_STEP_LIMIT * ZQ_STEP_CLOCKS);
         pu_before = 7'd40;
         pd_before = 7'd45;
@@ -221,9 +222,12 @@ module logic_tb;
         lane.wait_wclk(B, 4);
 
         searches = pull_up_only ? 1 : 2;
+        if (pull_up_only)
+            searched = "the pull-up search";
+        else
+            searched = "both searches";
         lane.check(zq_clocks >= searches * ZQ_STEP_LIMIT * ZQ_STEP_CLOCKS,
-                   $sformatf("calibration ran %0d wclk, %s to 256 steps", zq_clocks,
-                             pull_up_only ? "the pull-up search" : "both searches"));
+                   $sformatf("calibration ran %0d wclk, %s to 256 steps", zq_clocks, searched));
         lane.reg_read(B, lane.ERROR_FLAGS, value);
         if (pull_up_only) begin
             lane.check(lane.train_error[B] === ZQ_PU_SEARCH,

@@ -377,31 +377,58 @@ calibrated all 20, at worst 51.83 and 52.78 ohm.
 
 The logic bench (`tb/logic_tb.sv`, `python3 benches/icarus.py logic`) runs
 two slices of logic on two model slices at the committed typical parameters.
-The training case runs first and prints the codes it found; latency_75,
-prbs_errors, gate_parity, divider_states and byte_lines load those codes
-through the registers instead of training the lane again, and latency_75 and
-prbs_errors then train slice B once more for what they check. The checks
-passed are those of the CI run named under Results, with 0 failures in 11
+The training case runs first and prints the codes it found. retrain_vref,
+latency_75, gate_parity, divider_states and byte_lines load those codes
+through the registers instead of training the lane again, and retrain_vref
+and latency_75 then train slice B once more for what they check. prbs_errors
+and the error cases (vref_timeout to check_timeout) load slice A's driver
+codes alone and train slice B from its reset codes, so that every code that
+training moves differs from the one that an error must leave. Each error case
+checks train_error, that ERROR_FLAGS holds that code's bit alone, and that
+pu_code, pd_code, vref_code, dly_code and the latency read in their
+registers and act at the slice port and in the receive path exactly as at
+the start. zq_open and zq_pull_up_open check the driver codes alone, since
+training goes on after a search time-out. The checks passed are those of a
+run by hand of `python3 benches/icarus.py logic`, with 0 failures in 22
 cases.
 
 | Case | What it checks | Checks passed |
 |---|---|---|
 | training | slice A calibrates alone, then both slices train at full speed to error-free whole words, words both ways, user words after a VREF jump held back for the VREF wait, sampling point near the middle of the eye, trained VREF within one code of the middle of the codes that pass | 15 of 15 |
 | burst_lengths | slice B trains at BURST_WORDS 2 and then 15, each followed by error-free user words in bursts of that length, while training bursts keep their own lengths | 8 of 8 |
-| zq_open | an open bench resistor ends calibration in its time-out and error code, the previous codes kept | 6 of 6 |
-| calibrate_only | a training start with MODE bit 2 set calibrates the driver alone, within one code of the training case's, and keeps the receiver's codes | 7 of 7 |
+| retrain_vref | a trained slice B retrains from VREF codes 0, 13, 16 and 31 written by the host, each time to error 0, VREF within one code and a sampling point within 0.15 UI of the training case's, its latency, and whole user words | 24 of 24 |
+| zq_open | an open bench resistor ends both searches in their time-outs, error 2 with both search flags, the previous driver codes kept | 6 of 6 |
+| zq_pull_up_open | the bench resistor opened at the start of the pull-up search gives error 3 with its flag alone, both previous driver codes kept | 6 of 6 |
+| calibrate_only | a training start with MODE bit 2 set calibrates the driver alone, within one code of the training case's, writes the codes found to PU_CODE and PD_CODE, and keeps the receiver's codes | 8 of 8 |
 | latency_75 | 75 bits of extra receive latency give whole words | 4 of 4 |
 | reset_vref | user words asked for straight after a reset in the middle of the VREF sweep are held back for the VREF wait, and calibration then reaches a clean start's codes | 5 of 5 |
-| prbs_errors | seven flipped bits are counted exactly | 3 of 3 |
+| prbs_errors | seven flipped bits in the final check are counted exactly, and give error 11 with every code kept | 9 of 9 |
 | registers | register write, read and override reach the slice ports | 27 of 27 |
 | gate_parity | gate openings on odd and even word-clock counts give whole words | 8 of 8 |
 | divider_states | two slices whose dividers start apart divide in phase after one reset | 3 of 3 |
 | byte_lines | in four user bursts from A to B, every bit that slice B receives on lines 0 to 2 and 4 to 7 after a burst's first byte is the PRBS7 that slice A sent on that line, at one offset for all seven lines | 13 of 13 |
+| vref_timeout | host writes that move VREF by more than one code just before the start and twice in the VREF phase, the last back to the start code, give error 1 | 7 of 7 |
+| zq_timeout | zqcal held waiting for VREF from the calibration phase's start (a force) gives error 4 at the phase's limit | 7 of 7 |
+| eye_first_sweep | every bit that slice B receives inverted from the first delay sweep on gives error 5 | 7 of 7 |
+| eye_vref_sweep | the same from the VREF sweep on gives error 6 | 7 of 7 |
+| eye_second_sweep | the same from the second delay sweep on gives error 7 | 7 of 7 |
+| eye_timeout | bursts held off from the eye scan's start (a force) give error 8 | 7 of 7 |
+| lock_missing | every bit received inverted from the lock's start gives error 9 | 7 of 7 |
+| lock_timeout | bursts held off from the lock's start (a force) give error 10 | 7 of 7 |
+| check_timeout | bursts held off from the check's start (a force) give error 12 | 7 of 7 |
 | reset | no output of either logic top is unknown from one word clock into reset through a user transfer after it; the run's assertion errors are counted apart (row reset_assertions, 0) | 1 of 1 |
 
+A training burst ends a fixed count of word clocks after it is accepted,
+whatever arrives, and zqcal's own time-outs end each search, so the phase
+limits of calibration, the eye scan, the lock and the check are reached only
+by a failure inside the logic. Their cases force an internal signal:
+zqcal's vref_ready or rx_burst's allowed, held low.
+
 Training on the committed set taken from the extracted receiver gives pu 43,
-pd 55, VREF 7, delay 56 and latency 4 in 27,485 word clocks at full speed,
-and the CI run's logic bench took 221.7 Icarus CPU seconds.
+pd 55, VREF 7, delay 56 and latency 4 in 27,485 word clocks at full speed.
+The CI run's logic bench took 221.7 Icarus CPU seconds with its 11 cases.
+With the 22 cases it took 542.0 Icarus CPU seconds, against 233.9 for the 11
+cases in a run side by side on one machine.
 
 Training bursts have lengths of their own. The eye scan's are ten words, so
 that each delay code is judged on a whole PRBS7 period, and the lock's and
@@ -412,7 +439,84 @@ bursts.
 
 A reset run in Icarus counts the outputs of the logic top that are unknown
 after reset, and the assertion errors of the logic and the model in that run.
-The logic synthesises with Yosys (`make synth`, about 5,250 cells).
+The logic synthesises with Yosys (`make synth`, about 6,500 cells).
+
+### Registers
+
+Each slice has its own registers on reg_addr, reg_wdata, reg_we and
+reg_rdata, in the word-clock domain. A write takes effect on the edge that
+samples reg_we, and reg_rdata gives the addressed register combinationally.
+Addresses from 0x11 up read 0, and writes to read-only registers are
+ignored.
+
+| Address | Name | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0x00 | MODE | 0 | 0 | read/write | idle request |
+| | | 1 | 0 | read/write | termination off during the slice's own receive bursts (odt_off) |
+| | | 2 | 0 | read/write | a training start calibrates the driver alone (calibrate_only) |
+| 0x01 | STATUS | 15:0 | | read only | state of the slice, below |
+| 0x02 | ERROR_FLAGS | 15:0 | 0 | read only | bit n is set for every error code n raised in the last training |
+| 0x03 | CHECK_ERRORS | 15:0 | 0 | read only | bit errors counted in the final check of the last training, held at 65,535 |
+| 0x04 | BURST_WORDS | 3:0 | 8 | read/write | words in a user burst, 2 to 15 (a write below 2 gives 2) |
+| 0x05 | PU_CODE | 6:0 | 64 | read/write | pull-up code of the driver |
+| 0x06 | PD_CODE | 6:0 | 64 | read/write | pull-down code of the driver |
+| 0x07 | VREF_CODE | 4:0 | 8 | read/write | VREF ladder code |
+| 0x08 | DLY_CODE | 6:0 | 0 | read/write | strobe delay code, units switched in |
+| 0x09 | RX_LATENCY | 7:0 | 0 | read/write | receive latency in bits (two's complement), whose bits 3:0 give the rotation within a word |
+| 0x0a | GATE_FULL | 3:0 | 2 | read/write | gate word at full speed, the word clocks from a burst's request to gate_en (a write of 0 gives 1) |
+| | | 6:4 | 3 | read/write | gate_delay at full speed: the gate opens (7 + gate_delay) ck800 half cycles after gate_en |
+| 0x0b | GATE_HALF | 3:0 | 2 | read/write | gate word at half speed (a write of 0 gives 1) |
+| | | 6:4 | 2 | read/write | gate_delay at half speed |
+| 0x0c | TRAIN_CYCLES | 15:0 | 0 | read only | word clocks of the last training, held at 65,535 |
+| 0x0d | EYE_DELAY | 6:0 | 0 | read only | delay code chosen by the first delay sweep |
+| 0x0e | EYE_VREF | 4:0 | 0 | read only | lowest VREF code that passed the VREF sweep |
+| | | 12:8 | 0 | read only | highest VREF code that passed the VREF sweep |
+| 0x0f | EYE_WIDTH | 7:0 | 0 | read only | delay codes that passed the second delay sweep |
+| 0x10 | ZQ_STEPS | 7:0 | 0 | read only | steps of the last pull-down search, held at 255 |
+| | | 15:8 | 0 | read only | steps of the last pull-up search, held at 255 |
+
+| STATUS bits | Contents |
+|---|---|
+| 0 | train_busy |
+| 1 | train_done |
+| 2 | VREF settled (vref_ready) |
+| 3 | receive burst running (rx_busy) |
+| 4 | transmit burst running (tx_busy) |
+| 5 | calibration connected (zq_active) |
+| 6 | preamplifier awake |
+| 7 | lock marker found in the last burst |
+| 11:8 | train_error |
+| 14:12 | training phase: 0 idle, 1 VREF wait, 2 calibration, 3 eye scan, 4 lock, 5 check, 6 end |
+
+Both slices of a lane must hold the same BURST_WORDS, because the sender and
+the receiver each read their own. A sender at 15 against a receiver at 2
+delivers 6 of 30 words, and nothing reports the mismatch.
+
+While training runs, the codes it finds drive the slice port and the receive
+path, and PU_CODE, PD_CODE, VREF_CODE, DLY_CODE and RX_LATENCY keep the codes
+that training started from. The five registers take the codes found together
+when the final check ends without an error, or when a calibration alone
+ends. Every error leaves all five codes as they were at the start, in the
+registers and at the slice. A search time-out (error 2 or 3) is the one
+exception, because training goes on after it. Both driver codes keep their
+previous values, and a clean check then commits the receiver's codes alone.
+The first delay sweep runs at VREF code 8 (VDDQ/4) whatever VREF_CODE holds.
+train_error gives the first error raised, and ERROR_FLAGS every error raised.
+
+| Error | Raised when |
+|---|---|
+| 1 | VREF has not settled 512 word clocks after the start |
+| 2 | the pull-down search has not turned within 256 steps |
+| 3 | the pull-up search has not turned within 256 steps |
+| 4 | calibration has not ended within 14,336 word clocks |
+| 5 | no delay code passes in the first delay sweep |
+| 6 | no VREF code passes in the VREF sweep |
+| 7 | no delay code passes in the second delay sweep |
+| 8 | the eye scan has not ended within 34,240 word clocks |
+| 9 | eight lock bursts have not found the lock marker at one bit in two bursts running |
+| 10 | the lock has not ended within 640 word clocks |
+| 11 | the eight check bursts counted any bit error |
+| 12 | the check has not ended within 640 word clocks |
 
 ### Logic through the OpenROAD flow
 
