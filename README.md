@@ -421,8 +421,9 @@ cases.
 A training burst ends a fixed count of word clocks after it is accepted,
 whatever arrives, and zqcal's own time-outs end each search, so the phase
 limits of calibration, the eye scan, the lock and the check are reached only
-by a failure inside the logic. Their cases force an internal signal:
-zqcal's vref_ready or rx_burst's allowed, held low.
+if the logic stops accepting bursts or zqcal stops waiting for VREF. Their
+cases hold an internal signal low by a force (zqcal's vref_ready or
+rx_burst's allowed).
 
 Training on the committed set taken from the extracted receiver gives pu 43,
 pd 55, VREF 7, delay 56 and latency 4 in 27,485 word clocks at full speed.
