@@ -31,7 +31,9 @@ module lane;
     localparam int PARTNER_ASKED = 6;
     localparam int PARTNER_QUIET = 7;
 
+    localparam logic [2:0] PHASE_ZQ = 3'd2;
     localparam logic [2:0] PHASE_EYE = 3'd3;
+    localparam logic [2:0] PHASE_LOCK = 3'd4;
     localparam logic [2:0] PHASE_CHECK = 3'd5;
     localparam int PRBS_PERIOD = 127;
 

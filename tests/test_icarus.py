@@ -180,6 +180,13 @@ def test_top_without_outputs_raises():
         icarus.top_outputs("module souva_top (input logic a);\nendmodule\n")
 
 
+def test_every_case_has_a_branch_in_the_bench():
+    text = (icarus.ROOT / "tb" / "logic_tb.sv").read_text()
+    branches = re.findall(r'\bname == "(\w+)"', text)
+    assert len(branches) == len(set(branches))
+    assert sorted(branches) == sorted(icarus.CASES + (icarus.RESET_CASE,))
+
+
 def test_register_case_on_the_typical_set(tmp_path):
     if not shutil.which("iverilog"):
         pytest.fail("iverilog is not installed")
