@@ -446,7 +446,9 @@ Training on the committed set taken from the extracted receiver gives pu 43,
 pd 55, VREF 7, delay 56 and latency 4 in 27,485 word clocks at full speed.
 The CI run's logic bench took 221.7 Icarus CPU seconds with its 11 cases.
 With the 22 cases it took 542.0 Icarus CPU seconds, against 233.9 for the 11
-cases in a run side by side on one machine.
+cases in a run side by side on one machine. With the four idle cases, 26 cases
+in all, it took 589.2 Icarus CPU seconds against 557.9 for the 22 cases of
+commit f9575c7, side by side on one machine, each bench one case at a time.
 
 Every idle case and gate_parity check that tx_en, dqs_en and gate_en are low
 on every word clock on which a slice's rx_en is low, and that no code of
