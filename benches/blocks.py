@@ -289,14 +289,18 @@ def band_table(strobe_table, band):
     return {edge: strobe_table[edge][index] for edge in ("rise", "fall")}
 
 
-def trained_path(rundir, corner, code, drive):
+def trained_path(rundir, corner, code, drive, lane=None):
     """Pad-to-clk_r delay of the full band at one code from the strobe path deck at the
-    finer check step, each edge."""
+    finer check step, each edge. With the lane's times (strobe.path_deck), the deck idles
+    as the lane does and its first strobe pulses come under pulses."""
     vdd, _ = ngspice.corner_supplies(corner)
     rundir = ngspice.prepare(rundir, corner)
     _, order = strobe.dly_units((rundir / "cells.spice").read_text())
-    result = strobe.run_path(rundir, corner, 0, vdd, order, drive, codes=(code,), step=strobe.CHECK_STEP)[code]
-    return {edge: result[edge]["to_gate"] + result[edge]["to_clock"] for edge in ("rise", "fall")}
+    found = strobe.run_path(rundir, corner, 0, vdd, order, drive, codes=(code,), step=strobe.CHECK_STEP, lane=lane)
+    result = {edge: found[code][edge]["to_gate"] + found[code][edge]["to_clock"] for edge in ("rise", "fall")}
+    if lane is not None:
+        result["pulses"] = found["pulses"]
+    return result
 
 
 def table_errors(table, code, path):
@@ -385,9 +389,10 @@ def worst(values):
     return max(values, key=abs)
 
 
-def after_training(corner, rundir, trained, submit=None):
+def after_training(corner, rundir, trained, submit=None, lane=None):
     """Transistor runs at the codes trained on the model: the gate's margins at both speeds,
-    the driver's impedance and the full band's strobe path at the trained code.
+    the driver's impedance and the full band's strobe path at the trained code, which idles
+    as the lane does when lane holds the lane's times (strobe.path_deck).
 
     trained maps a speed to its training result, or to a zero-argument call that waits for
     it. Returns zero-argument jobs by name, for pool_map."""
@@ -409,7 +414,7 @@ def after_training(corner, rundir, trained, submit=None):
 
     def path():
         full = result("full")
-        return trained_path(rundir / "path", corner, full["dly_code"], (full["pu_code"], full["pd_code"]))
+        return trained_path(rundir / "path", corner, full["dly_code"], (full["pu_code"], full["pd_code"]), lane)
 
     jobs = {f"margin_{speed}": (lambda speed=speed: margin(speed)) for speed in SPEEDS}
     jobs.update(zq=zq, path=path)
@@ -458,6 +463,13 @@ def block_figures(corner, found, trained, measured, fresh=None, committed=None):
         margin = measured[f"margin_{speed}"]
         figures[f"gate_early_{speed}_ps"] = round(margin["early_margin"] * 1e12, 1)
         figures[f"gate_late_{speed}_ps"] = round(margin["late_margin"] * 1e12, 1)
+    if "pulses" in measured["path"]:
+        first = strobe.first_pulse(measured["path"]["pulses"], {"rise": rx["aperture_rise"], "fall": rx["aperture_fall"]},
+                                   rx["rx_resolve"])
+        figures["first_pulse_edge"] = first["edge"]
+        figures["first_pulse_window_ps"] = round(first["window"] * 1e12, 1)
+        figures["first_pulse_margin_ps"] = round(first["margin"] * 1e12, 1)
+        figures["lead_pulse_window_ps"] = round(first["lead_window"] * 1e12, 1)
     figures["pu_code_spare_pct"] = round(code_spare_pct(full["pu_code"]), 1)
     figures["pd_code_spare_pct"] = round(code_spare_pct(full["pd_code"]), 1)
     figures["dqs_rise_fall_full_ps"] = round(table["rise_fall_max"][0] * 1e12, 1)

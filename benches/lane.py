@@ -119,6 +119,16 @@ def schedule(timeline, data_bytes, gate_word, vdd):
     return waves, timeline.edge(last + 3)
 
 
+def strobe_start(found):
+    """The times at which the lane raises rx_en, tx_en and gate_en, its gate code, and slice A's
+    first strobe edge at the serialiser output, for the strobe path deck at the trained code."""
+    timeline = Timeline(found["wclk"], 4 * found["ck800"])
+    return {"rx_en": timeline.launch(RX_ON_WORD), "tx_en": timeline.launch(FIRST_WORD - 2),
+            "gate_en": timeline.launch(REQUEST_WORD + found["gate_word"]), "gate_delay": found["gate_delay"],
+            # the lead byte leaves as the timing run's first strobed byte
+            "first_edge": timeline.edge(FIRST_WORD - 1) + found["launch"] - found["dqs_skew"]}
+
+
 def aggressor_pwl(stream, t_first, ui, high, rise, fall):
     """Bench source of one neighbour, idle low before its first bit.
 
@@ -432,7 +442,8 @@ def lane_codes(trained, characterised, speed):
     return {"pu": trained["pu_code"], "pd": trained["pd_code"], "vref": trained["vref_code"],
             "dly": trained["dly_code"], "band": blocks.BAND[speed], "gate_word": trained["gate_word"],
             "latency": trained["latency"], "gate_delay": trained["gate_delay"], "ck800": CK800[speed],
-            "wclk": timing["wclk"], "launch": timing["launch"], "pad_delay": timing["pad_delay"],
+            "wclk": timing["wclk"], "launch": timing["launch"], "dqs_skew": timing["dqs_skew"],
+            "pad_delay": timing["pad_delay"],
             "edge_rise": timing["edge_rise"], "edge_fall": timing["edge_fall"],
             "aperture": {"rise": characterised["receiver"]["aperture_rise"],
                          "fall": characterised["receiver"]["aperture_fall"]}}
@@ -526,7 +537,7 @@ def main():
         if speed == "full":
             waits = {s: future.result for s, future in training.items()}
             after = {name: timed(name, job) for name, job in
-                     blocks.after_training(corner, rundir / "blocks", waits).items()}
+                     blocks.after_training(corner, rundir / "blocks", waits, lane=strobe_start(found)).items()}
         results = lane_runs.result()
         model_eye = model_run.result()
         measured = {name: future.result() for name, future in after.items()}

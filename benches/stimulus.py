@@ -49,10 +49,15 @@ def header_lines(title, period, options=()):
         "rtie1 tie1s tie1 100",
         "vtie0 tie0s 0 0",
         "rtie0 tie0s tie0 100",
-        f"vck ck_s 0 pulse(0 {{vdd}} {period / 4:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
-        f"rck ck_s ck800 {SOURCE_OHM}",
+        *clock_lines(period),
     ]
     return lines
+
+
+def clock_lines(period):
+    """ck800 through its source impedance, a quarter period late."""
+    return [f"vck ck_s 0 pulse(0 {{vdd}} {period / 4:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
+            f"rck ck_s ck800 {SOURCE_OHM}"]
 
 
 def source_lines(waves):

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+import stimulus  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -63,6 +64,10 @@ SETTLED = 5e-12
 # The line sweep of a band runs as this many code ranges side by side. Each range repeats
 # WARMUP periods and the tail, about a quarter of a 32-code range's time in the full band.
 SWEEP_RANGES = 4
+# the lead byte's strobe edges come ahead of the first data bit
+LEAD_BITS = 8
+# strobe edges of the path deck timed for the first pulses, from the gate's opening
+PULSE_EDGES = 2 * PERIODS - 1
 UNIT = re.compile(r"^XCU(\d+)\s+(s\d+)\s", re.M | re.I)
 PLATE = re.compile(r"^XC\w*\s+(s\d+)\s+(\w+)\s+cap_cmim", re.M | re.I)
 SUBCKT = re.compile(r"^\.subckt\s+dly\s.*?^\.ends", re.M | re.S | re.I)
@@ -114,6 +119,8 @@ def read_waves(path, names):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(names) + 1 or data.shape[0] < 10:
         raise RuntimeError(f"waveform file {path} has shape {data.shape}, expected {len(names) + 1} columns")
+    if not np.all(np.isfinite(data)):
+        raise RuntimeError(f"waveform file {path} holds a value that is not a number")
     waves = {"time": data[:, 0]}
     waves.update({name: data[:, i + 1] for i, name in enumerate(names)})
     return waves
@@ -150,16 +157,16 @@ def drive_sources(band, times, high):
     return text(true), text(comp)
 
 
-def data_source(band, stop, high):
-    """Input of slice A's DQ predriver: PRBS7 at the band's UI from DQ_START until a UI before
+def data_source(band, stop, high, start=DQ_START):
+    """Input of slice A's DQ predriver: PRBS7 at the band's UI from start until a UI before
     stop. Returns the source and the bit changes as (source time, rising)."""
     ui = PERIOD[band] / 2
-    count = int((stop - DQ_START) / ui) - 1
+    count = int((stop - start) / ui) - 1
     stream = measure.prbs7(count, measure.SEED_DQ)
     points, changes, level = [(0.0, 0.0)], [], 0
     for index, bit in enumerate(stream):
         if bit != level:
-            t = DQ_START + index * ui
+            t = start + index * ui
             points += [(t - DRIVE_EDGE / 2, level * high), (t + DRIVE_EDGE / 2, bit * high)]
             changes.append((t, bool(bit)))
             level = bit
@@ -172,25 +179,51 @@ def bits(value, width):
 
 # deck names of the path deck's probes, and the names that the measurements read
 PATH_PROBES = {"v(dqs_t)": "v(dqs_t)", "v(dqs_c)": "v(dqs_c)", "v(xb.dqs_rx)": "v(rx_out)",
-               "v(xb.dqs_gated)": "v(gated)", "v(xb.clk_r)": "v(clk_r)", "v(dq)": "v(dq)",
+               "v(xb.dqs_gated)": "v(gated)", "v(xb.clk_r)": "v(clk_r)", "v(xb.clk_f)": "v(clk_f)", "v(dq)": "v(dq)",
                "v(xb.vref)": "v(vref)", "v(xb.xrxfe.pre_p)": "v(xrx.pre_p)", "v(xb.xrxfe.pre_n)": "v(xrx.pre_n)"}
 
 
-def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=None):
+def enable_lines(band, vdd, lane):
+    """ck800, the enables of slice A's drivers and of slice B's receiver and gate, and the
+    gate code: from the start, or at the lane's own times when lane gives them."""
+    period = PERIOD[band]
+    if lane is None:
+        return ({"tx_en": "tie1", "rx_en": "tie1", "gate_delay": "tie0 tie0 tie0"}, [
+            f"vck ck 0 pulse(0 {{vdd}} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})",
+            "rck ck ck800 100",
+            f"vgate gate_src 0 pwl(0 0 {GATE_ON:g} 0 {GATE_ON + 50e-12:g} {{vdd}})",
+            "rgate gate_src gate_en 100"])
+    if not lane["rx_en"] < lane["first_edge"] or not lane["tx_en"] < lane["first_edge"]:
+        raise ValueError("the lane's receiver and drivers must be on before its first strobe edge")
+    waves = {name: stimulus.Pwl(vdd) for name in ("tx_en", "rx_en", "gate_en")}
+    for name, wave in waves.items():
+        wave.set(lane[name], 1)
+    gate_delay = " ".join("tie1" if b else "tie0" for b in bits(lane["gate_delay"], 3))
+    return ({"tx_en": "tx_en", "rx_en": "rx_en", "gate_delay": gate_delay},
+            ["* the lane's ck800 and enables, so that the strobe idles and starts as in the lane",
+             *stimulus.clock_lines(period), *stimulus.source_lines(waves)])
+
+
+def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=None, lane=None):
     """Slice A's strobe and data drivers at the calibrated codes, through packages and channel,
     into slice B's whole receive half, at each code in turn.
 
     drive is the (pull-up, pull-down) code pair. Each code gets PERIODS strobe periods and a
-    pause; the delay units of the next code switch on during the pause. DQ carries PRBS7
-    throughout, for the data's delay from the pad to the slicer input."""
+    pause; the delay units of the next code switch on during the pause. DQ carries PRBS7 on
+    the strobe's bit grid from FIRST_EDGE - DQ_START before the first strobe edge, for the
+    data's delay from the pad to the slicer input. lane, when given, holds the times at which
+    the lane raises tx_en, rx_en and gate_en, its gate code and its first strobe edge at the
+    predriver inputs (first_edge), and the deck then idles as the lane does until that edge."""
     step = step or PATH_STEP[band]
     period = PERIOD[band]
     if list(codes) != sorted(codes) or not all(0 <= code < CODES for code in codes):
         raise ValueError(f"path codes {codes} must rise within 0 to {CODES - 1}")
-    starts = [FIRST_EDGE[band] + k * (PERIODS * period + PAUSE[band]) for k in range(len(codes))]
+    first = FIRST_EDGE[band] if lane is None else lane["first_edge"]
+    starts = [first + k * (PERIODS * period + PAUSE[band]) for k in range(len(codes))]
     stop = starts[-1] + PERIODS * period + PAUSE[band]
+    ports, enables = enable_lines(band, vdd, lane)
     true, comp = drive_sources(band, starts, vdd)
-    data, changes = data_source(band, stop, vdd)
+    data, changes = data_source(band, stop, vdd, first - FIRST_EDGE[band] + DQ_START)
     pu, pd = bits(drive[0], 7), bits(drive[1], 7)
     ties = " ".join(("tie1" if b else "tie0") for b in pu + pd)
     legs = lambda side: " ".join(f"{side}_{g}" for g in ["gu"] + [f"gu{k}" for k in range(7)]
@@ -210,10 +243,7 @@ def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=None):
         f"vtie1 tie1s 0 pwl(0 0 {RAMP:g} {{vdd}})",
         "rtie1 tie1s tie1 100",
         "rtie0 tie0 0 100",
-        f"vck ck 0 pulse(0 {{vdd}} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})",
-        "rck ck ck800 100",
-        f"vgate gate_src 0 pwl(0 0 {GATE_ON:g} 0 {GATE_ON + 50e-12:g} {{vdd}})",
-        "rgate gate_src gate_en 100",
+        *enables,
         "",
         "* slice a's predrivers and drivers at the calibrated codes, fed as ser8 feeds them",
         f"vst st_s 0 pwl({true})",
@@ -222,9 +252,7 @@ def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=None):
         f"rst st_s ser_t {DRIVE_OHM}",
         f"rsc sc_s ser_c {DRIVE_OHM}",
         f"rsd sd_s ser_d {DRIVE_OHM}",
-        f"xpre_t ser_t tie1 {ties} {legs('t')} vcore 0 predrv",
-        f"xpre_c ser_c tie1 {ties} {legs('c')} vcore 0 predrv",
-        f"xpre_d ser_d tie1 {ties} {legs('d')} vcore 0 predrv",
+        *[f"xpre_{pin} ser_{pin} {ports['tx_en']} {ties} {legs(pin)} vcore 0 predrv" for pin in ("t", "c", "d")],
         f"xdrv_t a_t {legs('t')} vio 0 drv",
         f"xdrv_c a_c {legs('c')} vio 0 drv",
         f"xdrv_d a_d {legs('d')} vio 0 drv",
@@ -257,7 +285,7 @@ def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=None):
         "* slicers, rx_div and both deser4 with their wires",
         "xpads_b dq dqs_t dqs_c vcore vio 0 slice_pads",
         *[f"xdrv_b_{pin} {pin} {off} vio 0 drv" for pin in ("dq", "dqs_t", "dqs_c")],
-        f"xb dq dqs_t dqs_c ck800 tie0 tie1 {vref} tie1 gate_en tie0 tie0 tie0 band tie0",
+        f"xb dq dqs_t dqs_c ck800 tie0 tie1 {vref} {ports['rx_en']} gate_en {ports['gate_delay']} band tie0",
         *thermometer_line(units.split(), CODES),
         "+ " + " ".join(f"rxd{i}" for i in range(8)) + " rclk q_r vcore vio 0 slice_rx",
         *[f"cl_rxd{i} rxd{i} 0 5f" for i in range(8)],
@@ -334,14 +362,13 @@ def measure_path(waves, band, vdd, starts, nodes, codes=(0, CODES - 1)):
     return result
 
 
-def measure_data(waves, changes, ui):
-    """DQ delay from the pad to the slicer input: the shift of the middle of the spread of
-    every edge's crossing, the pad's of VREF and the preamplifier output's of zero.
+def data_crossings(waves, changes, ui):
+    """The first DQ change's latency from its source to the pad's crossing of VREF, and every
+    later change's crossings of VREF at the pad and of zero at the slicer input, each from
+    its source time plus that latency.
 
-    The eye's middle lies half a UI from the middle of the transitions around it, so this is
-    the eye middle's own delay, and it serves both edges. changes holds (source time, rising).
-    The first change follows a quiet line longer than any run of PRBS7, so it gives the
-    latency and is left out of the spread."""
+    changes holds (source time, rising). The first change follows a quiet line longer than
+    any run of PRBS7, so it gives the latency and is left out of the crossings."""
     time = waves["time"]
     pad = waves["v(dq)"] - waves["v(vref)"]
     pre = waves["v(xrx.pre_p)"] - waves["v(xrx.pre_n)"]
@@ -364,8 +391,98 @@ def measure_data(waves, changes, ui):
             raise RuntimeError(f"the preamplifier does not follow the dq edge at {found[-1] * 1e9:.3f} ns")
         pads.append(found[-1] - expected)
         slicers.append(follow[0] - expected)
+    return latency, pads, slicers
+
+
+def measure_data(waves, changes, ui):
+    """DQ delay from the pad to the slicer input: the shift of the middle of the spread of
+    every edge's crossing, the pad's of VREF and the preamplifier output's of zero.
+
+    The eye's middle lies half a UI from the middle of the transitions around it, so this is
+    the eye middle's own delay, and it serves both edges."""
+    _, pads, slicers = data_crossings(waves, changes, ui)
     delay = float((max(slicers) + min(slicers) - max(pads) - min(pads)) / 2)
     return {"dq_delay_rise": delay, "dq_delay_fall": delay}
+
+
+def data_boundary(waves, changes, ui):
+    """Time from the start of a DQ bit at the predriver input to its start at the slicer
+    input, the middle of the spread of the slicer input's crossings."""
+    latency, _, slicers = data_crossings(waves, changes, ui)
+    return float(latency + (max(slicers) + min(slicers)) / 2)
+
+
+def pulse_windows(waves, period, vdd, start, count=PULSE_EDGES):
+    """clk_r's crossing and the slicer's evaluation window of each of the first count strobe
+    edges after start, the first rising edge at the predriver inputs.
+
+    Edge 0 is the first rising edge. An even edge raises clk_r, and the rise slicer, whose
+    clock input is clk_f, evaluates while clk_f is low; an odd edge lowers clk_r, and the
+    fall slicer evaluates while clk_r is low. A window runs from its clock input's falling
+    crossing of vdd/2 to the next rising one."""
+    time = waves["time"]
+    level = vdd / 2
+    differential = waves["v(dqs_t)"] - waves["v(dqs_c)"]
+    pads = np.sort(np.concatenate([crossings(time, differential, 0.0, rising) for rising in (True, False)]))
+    pads = pads[pads > start - period / 4]
+    clock = {}
+    for name in ("clk_r", "clk_f"):
+        clock[name] = {rising: crossings(time, waves[f"v({name})"], level, rising) for rising in (True, False)}
+    rises = clock["clk_r"][True][clock["clk_r"][True] > start]
+    if rises.size == 0:
+        raise RuntimeError("clk_r never rises after the first strobe edge")
+    falls = clock["clk_r"][False][clock["clk_r"][False] > rises[0]]
+    edges, windows = [], []
+    for j in range(count):
+        own = rises if j % 2 == 0 else falls
+        if own.size <= j // 2 or pads.size <= j:
+            raise RuntimeError(f"strobe edge {j + 1} is missing at the pads or at clk_r")
+        edge = float(own[j // 2])
+        # the rise slicer's clock input clk_f falls as clk_r rises
+        name = "clk_f" if j % 2 == 0 else "clk_r"
+        opens = clock[name][False]
+        opened = opens[np.argmin(np.abs(opens - edge))] if opens.size else np.inf
+        if abs(opened - edge) > period / 4:
+            raise RuntimeError(f"{name} does not fall with clk_r's crossing of strobe edge {j + 1}")
+        closes = clock[name][True][clock[name][True] > opened]
+        if closes.size == 0:
+            raise RuntimeError(f"the window of strobe edge {j + 1} never closes")
+        edges.append(edge)
+        windows.append(float(closes[0] - opened))
+    # a pulse lost in the line would pair each later clock edge with a strobe edge a period early
+    delays = np.asarray(edges) - pads[:count]
+    if np.any(delays <= 0) or np.ptp(delays) > period / 2:
+        raise RuntimeError("the first strobe edges do not reach clk_r in order")
+    return {"edges": edges, "windows": windows}
+
+
+def first_pulses(waves, band, vdd, start, changes):
+    """The first strobe edges' clock crossings and windows (pulse_windows), and the start of the
+    first data bit after the lead byte at the slicer input, DQ being sent in step with the
+    strobe from LEAD_BITS before it."""
+    ui = PERIOD[band] / 2
+    found = pulse_windows(waves, PERIOD[band], vdd, start)
+    found["first_bit"] = start + LEAD_BITS * ui + data_boundary(waves, changes, ui)
+    found["ui"] = ui
+    return found
+
+
+def first_pulse(pulses, aperture, resolve):
+    """The strobe edge that samples the first data bit after the lead byte, counted from 1 at
+    the first rising edge, its slicer's evaluation window, the window less the slicer's
+    resolve time, and the lead byte's first window.
+
+    pulses is first_pulses' result and aperture each slicer's (rise, fall). An edge decides
+    at clk_r's crossing plus its slicer's aperture, the rise slicer's on rising edges."""
+    if not (resolve > 0 and all(np.isfinite([resolve, aperture["rise"], aperture["fall"]]))):
+        raise ValueError("the resolve time and the apertures must be finite and the resolve time positive")
+    start, ui = pulses["first_bit"], pulses["ui"]
+    for j, edge in enumerate(pulses["edges"]):
+        decision = edge + aperture["rise" if j % 2 == 0 else "fall"]
+        if start <= decision < start + ui:
+            window = pulses["windows"][j]
+            return {"edge": j + 1, "window": window, "margin": window - resolve, "lead_window": pulses["windows"][0]}
+    raise RuntimeError("no strobe edge of the path deck decides inside the first data bit")
 
 
 def switch_times(band, first, last, path, unit_nodes, order):
@@ -495,12 +612,17 @@ def figures(rise, fall):
     return result
 
 
-def run_path(rundir, corner, band, vdd, nodes, drive, codes=(0, CODES - 1), step=None):
+def run_path(rundir, corner, band, vdd, nodes, drive, codes=(0, CODES - 1), step=None, lane=None):
+    """The path deck's delays by code and its data delay; with the lane's times, also the
+    first strobe pulses (first_pulses)."""
     name = f"path_b{band}"
-    text, starts, probes, changes = path_deck(band, vdd, nodes, drive, codes, step)
+    text, starts, probes, changes = path_deck(band, vdd, nodes, drive, codes, step, lane)
     ngspice.run(text, rundir, name)
     waves = read_waves(pathlib.Path(rundir) / f"{name}.txt", probes)
-    return measure_path(waves, band, vdd, starts, nodes, codes) | {"data": measure_data(waves, changes, PERIOD[band] / 2)}
+    result = measure_path(waves, band, vdd, starts, nodes, codes) | {"data": measure_data(waves, changes, PERIOD[band] / 2)}
+    if lane is not None:
+        result["pulses"] = first_pulses(waves, band, vdd, starts[0], changes)
+    return result
 
 
 def run_sweep(rundir, band, vdd, first, last, path, unit_nodes, order, plates):

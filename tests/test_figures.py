@@ -128,6 +128,22 @@ def test_block_figures_scales_and_picks():
     assert "params_timing_drift_ps" not in figures
 
 
+def test_block_figures_give_the_first_pulse_with_the_lane_pause():
+    found, trained, measured = block_inputs({"rise": 0.0, "fall": 0.0})
+    assert "first_pulse_margin_ps" not in blocks.block_figures("slow", found, trained, measured)
+    ui = 625 * PS
+    # crossings a UI apart, windows of 300, 950, 540, 710 ... ps, and the first data bit
+    # 3.9 UI on: the fifth edge samples it, with the rise slicer (79.3 ps aperture)
+    measured["path"]["pulses"] = {"edges": [10e-9 + j * ui for j in range(9)], "ui": ui,
+                                  "windows": [w * PS for w in (300, 950, 540, 710, 545, 710, 550, 710, 550)],
+                                  "first_bit": 10e-9 + 3.9 * ui}
+    figures = blocks.block_figures("slow", found, trained, measured)
+    assert figures["first_pulse_edge"] == 5
+    assert figures["first_pulse_window_ps"] == pytest.approx(545)
+    assert figures["first_pulse_margin_ps"] == pytest.approx(545 - 330)
+    assert figures["lead_pulse_window_ps"] == pytest.approx(300)
+
+
 def test_block_figures_name_each_speed_that_failed():
     found, trained, measured = block_inputs({"rise": 0.0, "fall": 0.0})
     trained["half"] = dict(trained["half"], train_error=5)

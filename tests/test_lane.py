@@ -33,6 +33,21 @@ def test_schedule_follows_the_logic_transfer():
     assert waves["rx_en"].points[1][0] == pytest.approx(timeline.launch(lane.RX_ON_WORD))
 
 
+def test_strobe_start_follows_the_schedule():
+    found = {"wclk": [5.76e-9 + 5e-9 * k for k in range(7)], "ck800": PERIOD, "gate_word": 2, "gate_delay": 3,
+             "launch": 1.397e-9, "dqs_skew": 6e-12}
+    start = lane.strobe_start(found)
+    timeline = lane.Timeline(found["wclk"], 4 * PERIOD)
+    waves, _ = lane.schedule(timeline, [0x5A], found["gate_word"], 1.14)
+    for name in ("rx_en", "tx_en", "gate_en"):
+        assert start[name] == pytest.approx(waves[name].points[1][0])
+    assert start["gate_delay"] == 3
+    # the lead byte is sent from dqs_en's word, its first strobe edge dqs_skew ahead of its bit 0
+    assert waves["dqs_en"].points[1][0] == pytest.approx(timeline.launch(lane.FIRST_WORD - 1))
+    assert start["first_edge"] == pytest.approx(5.76e-9 + 5e-9 * (lane.FIRST_WORD - 1) + 1.397e-9 - 6e-12)
+    assert start["rx_en"] < start["gate_en"] <= start["tx_en"] < start["first_edge"]
+
+
 def test_align_finds_known_start():
     bits = measure.prbs7(40)
     time = np.arange(0, 40e-9, 5e-12)

@@ -137,6 +137,18 @@ def test_data_delay_is_the_shift_of_the_spread_middle():
     assert found["dq_delay_rise"] == pytest.approx(90 * PS, abs=1 * PS)
 
 
+def test_data_boundary_known_answer():
+    changes = dq_changes()
+    # rising edges 100 ps and falling ones 80 ps from the pad to the slicer input, behind the
+    # first edge's latency: the bits start 90 ps after their pad crossings
+    for rise, fall in ((100 * PS, 80 * PS), (80 * PS, 100 * PS)):
+        waves = dq_waves(changes, [0.0] * len(changes), edge_delays(changes, rise, fall))
+        assert strobe.data_boundary(waves, changes, UI) == pytest.approx(LATENCY + 90 * PS, abs=1 * PS)
+    # a first edge 40 ps late at the pad moves every later expected crossing with it
+    waves = dq_waves(changes, [40 * PS] + [0.0] * (len(changes) - 1), edge_delays(changes, 100 * PS, 80 * PS))
+    assert strobe.data_boundary(waves, changes, UI) == pytest.approx(LATENCY + 90 * PS, abs=1 * PS)
+
+
 def test_data_delay_fails_without_an_edge_or_a_following_output():
     changes = dq_changes()
     waves = dq_waves(changes, [0.0] * len(changes), edge_delays(changes, 100 * PS, 80 * PS))

@@ -127,6 +127,9 @@ def test_waveform_file_checked(tmp_path):
     with pytest.raises(RuntimeError):
         strobe.read_waves(path, ["v(in)", "v(clk_r)"])
     assert strobe.read_waves(path, ["v(in)"])["v(in)"].size == 20
+    path.write_text("time v(in)\n" + "\n".join(f"{i}e-12 {'nan' if i == 7 else 0.1}" for i in range(20)))
+    with pytest.raises(RuntimeError):
+        strobe.read_waves(path, ["v(in)"])
 
 
 def test_unit_switches_in_the_low_phase_of_its_node():
@@ -431,3 +434,130 @@ def test_table_without_a_falling_edge_fails(fake_runs, monkeypatch):
     monkeypatch.setattr(strobe, "run_path", run_path)
     with pytest.raises(KeyError):
         strobe.strobe_table(fake_runs / "strobe", "typical", DRIVE)
+
+
+PERIOD = strobe.PERIOD[0]
+UI = PERIOD / 2
+VDD = 1.14
+START = 8e-9
+PAD_DELAY = 1200 * PS
+# steady clk_r crossings after the pads' (ps), rising and falling
+CLOCK_RISE, CLOCK_FALL = 2500, 2415
+# clk_f falls and rises this long after clk_r rises and falls (ps)
+SKEW_FALL, SKEW_RISE = 3, 4
+
+
+def strobe_waves(first_fall=-240, lost=None, periods=strobe.PERIODS):
+    """Pads and slicer clocks of the first strobe periods after a pause: the first clk_r pulse
+    ends first_fall ps early, and lost, when given, is a clk_r pulse that never comes."""
+    time = np.arange(0.0, START + 12e-9, 1 * PS)
+    pad_rises = [START + PAD_DELAY + k * PERIOD for k in range(periods)]
+    pad_falls = [t + UI for t in pad_rises]
+    rises = [t + CLOCK_RISE * PS for t in pad_rises]
+    falls = [t + (CLOCK_FALL + (first_fall if k == 0 else 0)) * PS for k, t in enumerate(pad_falls)]
+    if lost is not None:
+        del rises[lost], falls[lost]
+    true = wave(time, pad_rises, pad_falls, 0.2)
+    waves = {"time": time, "v(dqs_t)": true, "v(dqs_c)": 0.2 - true, "v(clk_r)": wave(time, rises, falls, VDD),
+             "v(clk_f)": wave(time, [t + SKEW_RISE * PS for t in falls], [t + SKEW_FALL * PS for t in rises], VDD,
+                              idle_high=True)}
+    return waves, rises, falls
+
+
+def test_windows_known_answer_for_each_slicer():
+    waves, rises, falls = strobe_waves()
+    found = strobe.pulse_windows(waves, PERIOD, VDD, START)
+    assert len(found["windows"]) == strobe.PULSE_EDGES == 9
+    # the rise slicer evaluates while clk_f is low: clk_r's high pulse widened by the skews
+    assert found["windows"][0] == pytest.approx((625 - 85 - 240 + 1) * PS, abs=0.5 * PS)
+    assert found["windows"][2] == pytest.approx((625 - 85 + 1) * PS, abs=0.5 * PS)
+    # the fall slicer evaluates while clk_r is low: the first low phase follows the short pulse
+    assert found["windows"][1] == pytest.approx((625 + 85 + 240) * PS, abs=0.5 * PS)
+    assert found["windows"][3] == pytest.approx((625 + 85) * PS, abs=0.5 * PS)
+    assert found["edges"][0] == pytest.approx(rises[0], abs=0.5 * PS)
+    assert found["edges"][1] == pytest.approx(falls[0], abs=0.5 * PS)
+    assert found["edges"][8] == pytest.approx(rises[4], abs=0.5 * PS)
+
+
+def test_windows_fail_on_a_lost_pulse_or_a_short_run():
+    waves, _, _ = strobe_waves(lost=1)
+    with pytest.raises(RuntimeError):
+        strobe.pulse_windows(waves, PERIOD, VDD, START)
+    waves, _, _ = strobe_waves(periods=4)
+    with pytest.raises(RuntimeError):
+        strobe.pulse_windows(waves, PERIOD, VDD, START)
+
+
+def test_windows_fail_without_the_slicer_clock_input():
+    waves, _, _ = strobe_waves()
+    with pytest.raises(KeyError):
+        strobe.pulse_windows({k: v for k, v in waves.items() if k != "v(clk_f)"}, PERIOD, VDD, START)
+    stuck = dict(waves, **{"v(clk_f)": np.full_like(waves["time"], VDD)})
+    with pytest.raises(RuntimeError):
+        strobe.pulse_windows(stuck, PERIOD, VDD, START)
+
+
+def pulses(first_bit):
+    """Clock crossings a UI apart from 10 ns, the falling ones 20 ps early, and windows of
+    300, 950, 540, 710, 540 ... ps."""
+    edges = [10e-9 + j * UI - (20 * PS if j % 2 else 0.0) for j in range(9)]
+    windows = [(300 if j == 0 else 950 if j == 1 else 540 if j % 2 == 0 else 710) * PS for j in range(9)]
+    return {"edges": edges, "windows": windows, "first_bit": first_bit, "ui": UI}
+
+
+APERTURE = {"rise": 80 * PS, "fall": 95 * PS}
+
+
+def test_first_pulse_known_answer():
+    # the first data bit starts 2.9 UI after the first crossing, and the fourth edge, a fall,
+    # decides 75 ps after its own place 3 UI on, inside the bit
+    found = strobe.first_pulse(pulses(10e-9 + 2.9 * UI), APERTURE, 469 * PS)
+    assert found["edge"] == 4
+    assert found["window"] == pytest.approx(710 * PS)
+    assert found["margin"] == pytest.approx(241 * PS)
+    assert found["lead_window"] == pytest.approx(300 * PS)
+    # one UI later the rising edge after it samples, with the rise slicer's window
+    found = strobe.first_pulse(pulses(10e-9 + 3.9 * UI), APERTURE, 469 * PS)
+    assert (found["edge"], found["margin"]) == (5, pytest.approx(71 * PS))
+
+
+def test_first_pulse_takes_each_slicer_aperture():
+    # the fifth edge, a rise, decides 5 ps before the bit with the rise slicer's aperture and
+    # inside it with the fall slicer's, so the sixth samples unless the apertures are swapped
+    start = 10e-9 + 4 * UI + 85 * PS
+    assert strobe.first_pulse(pulses(start), APERTURE, 469 * PS)["edge"] == 6
+    assert strobe.first_pulse(pulses(start), {"rise": 95 * PS, "fall": 80 * PS}, 469 * PS)["edge"] == 5
+
+
+def test_first_pulse_fails_without_a_sample_or_with_a_bad_resolve():
+    with pytest.raises(RuntimeError):
+        strobe.first_pulse(pulses(20e-9), APERTURE, 469 * PS)
+    for resolve in (0.0, np.nan):
+        with pytest.raises(ValueError):
+            strobe.first_pulse(pulses(10e-9 + 2.9 * UI), APERTURE, resolve)
+    with pytest.raises(ValueError):
+        strobe.first_pulse(pulses(10e-9 + 2.9 * UI), {"rise": np.nan, "fall": 95 * PS}, 469 * PS)
+
+
+LANE = {"rx_en": 7.6e-9, "tx_en": 30.5e-9, "gate_en": 25.5e-9, "gate_delay": 3, "first_edge": 37.1e-9}
+
+
+def test_path_deck_idles_as_the_lane():
+    text, starts, names, changes = strobe.path_deck(0, VDD, ["s1"], (84, 94), codes=(13,), step="5p", lane=LANE)
+    assert starts == [pytest.approx(LANE["first_edge"])]
+    # DQ keeps its place 8 UI ahead of the strobe
+    assert changes[0][0] == pytest.approx(LANE["first_edge"] - 8 * UI)
+    for name in ("rx_en", "tx_en", "gate_en"):
+        assert f"v{name} {name}_s 0 pwl(0.00000e+00 0 {LANE[name]:.5e} 0 " in text
+    assert "vgate " not in text
+    # gate code 3, the enables in place of the ties, and the lane's clock a quarter period late
+    assert " rx_en gate_en tie1 tie1 tie0 band tie0" in text
+    assert text.count("predrv") == 3 and text.count(" ser_t tx_en ") == 1
+    assert f"vck ck_s 0 pulse(0 {{vdd}} {PERIOD / 4:.4e} " in text
+    first = [line for line in text.splitlines() if line.startswith("vst ")][0]
+    assert f"{LANE['first_edge'] - strobe.DRIVE_EDGE / 2:.5e} 0 " in first
+
+
+def test_path_deck_refuses_a_lane_that_wakes_after_its_strobe():
+    with pytest.raises(ValueError):
+        strobe.path_deck(0, VDD, ["s1"], (84, 94), codes=(13,), lane=dict(LANE, rx_en=40e-9))
