@@ -993,3 +993,122 @@ Strobe table and lane strobe moved by the drawn receiver
    keeps 10 ps. At slow the table then reads 1.47 ps from the 5 ps deck and
    the lane 4.83 ps from the table (``signoff sim`` of the blocks and lane
    benches at slow, by hand).
+
+The first strobe pulse
+----------------------
+
+First strobe pulse narrowed in the delay line
+   At slow, full band and code 127, the first strobe pulse after a pause
+   reaches clk_r about half as wide as the pulses that follow it. The
+   table gives the widths in a hand run of the path deck of
+   ``benches/strobe.py`` at that code, with the extracted receiver, slice
+   A's calibrated codes at slow (pull-up 84, pull-down 94), a 5 ps step and
+   every stage node of the line probed, whose first strobe edge reaches the
+   predriver inputs 100.5 ns after the supplies start. The same deck with
+   the table's 8 ns start stands beside it. Widths are taken between
+   crossings of vdd/2 (of zero at the pads), and clk_f's is its low phase.
+
+   ==================================  =============  =============  =============
+   Probe                               first pulse,   first pulse,   third pulse,
+                                       100 ns (ps)    8 ns (ps)      100 ns (ps)
+   ==================================  =============  =============  =============
+   DQS pads, differential              589.0          589.3          624.0
+   gated strobe                        585.9          586.3          621.8
+   s17, end of the idle-high half      460.4          461.1          530.1
+   s32, last loaded stage              321.0          326.0          549.1
+   clk_r high                          288.5          296.1          540.8
+   clk_f low                           298.4          306.0          550.7
+   ==================================  =============  =============  =============
+
+   No node carries the pause into the first edges. Stage by stage, the
+   first pulse's leading edge (falling at the idle-high nodes, rising at
+   the idle-low ones) has the stage delays of the third pulse within 2 ps
+   at every node, and the floating plates (band twins, band loads and the
+   plate of unit 127) idle at the levels that they return to between
+   strobe edges. The loss lies in the trailing edges. At slow and code 127
+   a loaded node takes 290 to 350 ps from vdd/2 to within 2 % of its rail,
+   so a narrower pulse leaves it further from the rail (the first pulse
+   peaks at 1.117 V at s18 and 0.991 V at s32, the third at 1.128 to
+   1.140 V). Its trailing edge then crosses vdd/2 early, and the next
+   loaded stage receives a narrower pulse still. Against the third pulse,
+   the first pulse's trailing edge comes 6.1, 9.2, 11.1, 13.8, 17.4, 22.9,
+   31.6 and 36.0 ps earlier at the loaded nodes s18 to s32, and 0.6 to
+   5.1 ps earlier at s1 to s15, where the pulse is still 455 to 556 ps
+   wide. The idle-low half loses most because the pulse reaches it
+   narrowest, not because its units differ.
+
+   The pulse enters the line narrow. Through the driven-low preamble the
+   channel settles to its full low level, so the first rising crossing at
+   slice B's pads comes 19 ps late and the first falling one 16 ps early
+   against the third pulse. The line turns those 35 ps into 252 ps at
+   clk_r. A pause of 100 ns instead of 8 ns narrows the first pulse by
+   0.3 ps at the pads and by 7.6 ps at clk_r. Two more hand runs of the
+   8 ns deck move the source pulses at the predriver inputs.
+
+   ==============================  ====================  ====================
+   Source pulses                   gated strobe, first   clk_r high, first
+                                   / third (ps)          / third (ps)
+   ==============================  ====================  ====================
+   as sent                         586.3 / 621.9         296.1 / 540.8
+   first pulse 35 ps wider         623.5 / 622.0         512.7 / 541.4
+   every pulse 35 ps narrower      548.6 / 581.1         222.6 / 324.3
+   ==============================  ====================  ====================
+
+   A first pulse of full width reaches clk_r within 29 ps of the third, and
+   a strobe whose every pulse is 41 ps short at the gated strobe loses
+   217 ps on each later pulse too. At code 127 and slow the line multiplies
+   a change of pulse width about five times, with or without a pause. The
+   remaining 29 ps (first falling edges 1 to 2 ps slower at each idle-high
+   loaded node, and trailing edges 1 to 2 ps early in the idle-low half)
+   has gone by the third pulse.
+
+   The circuit is left as it is. The slicers' windows follow the strobe's
+   pulse widths, and the line magnifies any error in them at long codes.
+   Slicer clocks taken from edges of one polarity, as in the
+   pseudo-differential line planned for after the specification (clk_r from
+   the rising edges of one line, clk_f from those of the other), would make
+   each window half a period less the lines' skew, whatever the widths, as
+   long as every pulse passes. Stronger loaded stages would lower the gain
+   but move every strobe table and the code step.
+
+No row on the first pulse that samples data
+   The first strobe pulse falls on the lead byte, so no data bit hangs on
+   it, but nothing held the window of the first pulse that does sample
+   data. The row ``first_pulse_margin`` now holds it at slow, from the path
+   deck at the trained code, which idles and starts as the lane does. Its
+   ck800, rx_en, tx_en, gate_en and gate code follow the lane's timeline,
+   and its first strobe edge reaches the predriver inputs when the lane's
+   serialiser sends the lead byte. DQ runs on the strobe's bit grid, so the
+   first bit after the lead byte starts eight UI after that edge at the
+   predriver inputs, plus the DQ path to the slicer input (the middle of
+   the spread of its crossings there). The edge that samples the bit is
+   the first whose clk_r crossing plus its slicer's aperture falls inside
+   it. A StrongARM here evaluates while its clock input is low, clk_f for
+   the rise slicer and clk_r for the fall slicer, and its window runs from
+   that input's falling crossing of vdd/2 to its next rising one. The
+   resolve time is counted from the other clock's rising crossing, which
+   comes 2 to 7 ps after the window opens at slow, so the margin reads that
+   much high. The lane bench prints the edge (counted from 1 at the first rising edge, odd for
+   the rise slicer) as ``first_pulse_edge``, its window, the window less
+   ``rx_resolve_ps`` as ``first_pulse_margin_ps``, and the first rising
+   edge's window as ``lead_pulse_window_ps``.
+
+   =========  ====  ===============  ==========  ===========  ==========  ===========
+   Corner     Code  Sampling edge    Window      Resolve      Margin      Lead window
+                                     (ps)        (ps)         (ps)        (ps)
+   =========  ====  ===============  ==========  ===========  ==========  ===========
+   typical    56    5, rise slicer   605.2       330.3        274.9       575.9
+   slow       13    4, fall slicer   672.0       469.0        203.0       549.7
+   fast       89    6, fall slicer   649.9       242.3        407.6       576.5
+   =========  ====  ===============  ==========  ===========  ==========  ===========
+
+   The typical and fast figures come from hand runs of the deck on the
+   codes of the clean-clone run of c7ef44d, and the slow ones from
+   ``signoff sim signoff/souva.toml lane --corner slow``, which gave the
+   same figures as the hand run. Against that clean-clone run's lane decks,
+   at a 10 ps step, the deck's clk_r high and low phases agree within 6 ps
+   on the first period and 7.1 ps on the next three at every corner. The
+   pause moves the deck's settled delays at the trained code by at most
+   0.22 ps, so ``strobe_table_error_ps`` at slow reads 1.68 ps against
+   1.47 ps, and it lengthens the deck from 22 to 51 ns (261 to 296 against
+   123 CPU seconds at slow), which still ends before the lane deck.

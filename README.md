@@ -541,7 +541,7 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | Item | Figure |
 |---|---|
 | strobe rise against fall | 81.4 ps at slow, full band, code 127, and 49.9 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
-| first strobe pulse at slow | at slow, full band, code 127, the first strobe pulse after a pause narrows from about 580 ps at the gated strobe to 280 ps at the line's last loaded stage (path deck, schematic receiver), so the line is close to swallowing it |
+| first strobe pulse at slow | at slow, full band and code 127, the first strobe pulse after 100 ns of pause is 589 ps wide at slice B's pads, 35 ps short of the later pulses because the channel has settled low, and the delay line multiplies that to 288 ps at clk_r against 541 ps (path deck, extracted receiver, Design failures, The first strobe pulse). The row `first_pulse_margin` holds the first pulse that samples a data bit at the trained code, 203 ps over the resolve time at slow. Slicer clocks from edges of one polarity would remove the dependence on pulse width. |
 | sampling point | one delay code serves both slicers, so the strobe path's rise against fall (17 to 38 ps at the trained codes) puts the fall slicer 21.7 ps early at fast, after three attempts (`doc/failures.rst`), and other stretches of PRBS7 put the rise slicer 20.8 ps late at typical (`make lane`, four runs) |
 | training budget | 27,485 word clocks at typical and 28,517 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
 | calibration at mismatch | sample 19 of `make zq-mismatch` stops on a too small time step with both integration methods and gives no figure (`doc/zq_mismatch.rst`) |
