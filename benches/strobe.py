@@ -66,7 +66,7 @@ SETTLED = 5e-12
 SWEEP_RANGES = 4
 # the lead byte's strobe edges come ahead of the first data bit
 LEAD_BITS = 8
-# strobe edges of the path deck timed for the first pulses, from the gate's opening
+# strobe edges of the path deck whose windows close inside its PERIODS periods
 PULSE_EDGES = 2 * PERIODS - 1
 UNIT = re.compile(r"^XCU(\d+)\s+(s\d+)\s", re.M | re.I)
 PLATE = re.compile(r"^XC\w*\s+(s\d+)\s+(\w+)\s+cap_cmim", re.M | re.I)
