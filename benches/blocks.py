@@ -290,14 +290,18 @@ def band_table(strobe_table, band):
     return {edge: strobe_table[edge][index] for edge in ("rise", "fall")}
 
 
-def trained_path(rundir, corner, code, drive):
+def trained_path(rundir, corner, code, drive, lane=None):
     """Pad-to-clk_r delay of the full band at one code from the strobe path deck at the
-    finer check step, each edge."""
+    finer check step, each edge. With the lane's times (strobe.path_deck), the deck idles
+    as the lane does and its first strobe pulses come under pulses."""
     vdd, _ = ngspice.corner_supplies(corner)
     rundir = ngspice.prepare(rundir, corner)
     _, order = strobe.dly_units((rundir / "cells.spice").read_text())
-    result = strobe.run_path(rundir, corner, 0, vdd, order, drive, codes=(code,), step=strobe.CHECK_STEP)[code]
-    return {edge: result[edge]["to_gate"] + result[edge]["to_clock"] for edge in ("rise", "fall")}
+    found = strobe.run_path(rundir, corner, 0, vdd, order, drive, codes=(code,), step=strobe.CHECK_STEP, lane=lane)
+    result = {edge: found[code][edge]["to_gate"] + found[code][edge]["to_clock"] for edge in ("rise", "fall")}
+    if lane is not None:
+        result["pulses"] = found["pulses"]
+    return result
 
 
 def table_errors(table, code, path):
@@ -386,9 +390,10 @@ def worst(values):
     return max(values, key=abs)
 
 
-def after_training(corner, rundir, trained, submit=None):
+def after_training(corner, rundir, trained, submit=None, lane=None):
     """Transistor runs at the codes trained on the model: the gate's margins at both speeds,
-    the driver's impedance and the full band's strobe path at the trained code.
+    the driver's impedance and the full band's strobe path at the trained code, which idles
+    as the lane does when lane holds the lane's times (strobe.path_deck).
 
     trained maps a speed to its training result, or to a zero-argument call that waits for
     it. Returns zero-argument jobs by name, for pool_map."""
@@ -410,7 +415,7 @@ def after_training(corner, rundir, trained, submit=None):
 
     def path():
         full = result("full")
-        return trained_path(rundir / "path", corner, full["dly_code"], (full["pu_code"], full["pd_code"]))
+        return trained_path(rundir / "path", corner, full["dly_code"], (full["pu_code"], full["pd_code"]), lane)
 
     jobs = {f"margin_{speed}": (lambda speed=speed: margin(speed)) for speed in SPEEDS}
     jobs.update(zq=zq, path=path)
@@ -418,7 +423,8 @@ def after_training(corner, rundir, trained, submit=None):
 
 
 def training_figures(trained):
-    """Word clocks of each speed's training, or its error code, or its model assertions."""
+    """Word clocks of each speed's training, or its error code, or its model assertions, and
+    the idle figures."""
     figures = {}
     for speed in (speed for speed in SPEEDS if speed in trained):
         # a model assertion voids the training as an error code does
@@ -428,7 +434,31 @@ def training_figures(trained):
             figures[f"training_clocks_{speed}"] = trained[speed]["training_clocks"]
         else:
             figures[f"training_error_{speed}"] = trained[speed]["train_error"]
+    figures.update(idle_figures(trained))
     return figures
+
+
+def idle_figures(trained):
+    """Idle exit at the worse speed and the codes that idle moved, summed over the speeds.
+
+    After training, both slices enter idle, and on one word-clock edge both take the exit
+    request and slice B asks for a burst. idle_exit_clocks counts slice B's word clocks from
+    that edge to the edge on which gearbox_rx delivers the first word equal to the first one
+    sent, the worse of an exit on an even and on an odd count. idle_codes_changed counts both
+    slices' pu and pd codes and slice B's VREF, delay, gate delay and latency that idle moved.
+    A speed whose training ended in an error or a model assertion leaves both figures out, so
+    that their rows fail."""
+    runs = [trained[speed] for speed in SPEEDS if speed in trained]
+    if not runs:
+        raise ValueError("no training run to take the idle figures from")
+    for run in runs:
+        missing = [key for key in ("idle_exit_clocks", "idle_codes_changed") if key not in run]
+        if missing:
+            raise ValueError("a training run printed no " + ", ".join(missing))
+    if any(run["assertion_errors"] or run["train_error"] != 0 for run in runs):
+        return {}
+    return {"idle_exit_clocks": max(run["idle_exit_clocks"] for run in runs),
+            "idle_codes_changed": sum(run["idle_codes_changed"] for run in runs)}
 
 
 def block_figures(corner, found, trained, measured, fresh=None, committed=None):
@@ -459,6 +489,13 @@ def block_figures(corner, found, trained, measured, fresh=None, committed=None):
         margin = measured[f"margin_{speed}"]
         figures[f"gate_early_{speed}_ps"] = round(margin["early_margin"] * 1e12, 1)
         figures[f"gate_late_{speed}_ps"] = round(margin["late_margin"] * 1e12, 1)
+    if "pulses" in measured["path"]:
+        first = strobe.first_pulse(measured["path"]["pulses"], {"rise": rx["aperture_rise"], "fall": rx["aperture_fall"]},
+                                   rx["rx_resolve"])
+        figures["first_pulse_edge"] = first["edge"]
+        figures["first_pulse_window_ps"] = round(first["window"] * 1e12, 1)
+        figures["first_pulse_margin_ps"] = round(first["margin"] * 1e12, 1)
+        figures["lead_pulse_window_ps"] = round(first["lead_window"] * 1e12, 1)
     figures["pu_code_spare_pct"] = round(code_spare_pct(full["pu_code"]), 1)
     figures["pd_code_spare_pct"] = round(code_spare_pct(full["pd_code"]), 1)
     figures["dqs_rise_fall_full_ps"] = round(table["rise_fall_max"][0] * 1e12, 1)

@@ -21,6 +21,7 @@ DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_typical"
 
 CASES = (
     "training",
+    "retrain_vref",
     "burst_lengths",
     "zq_open",
     "calibrate_only",
@@ -31,6 +32,20 @@ CASES = (
     "gate_parity",
     "divider_states",
     "byte_lines",
+    "vref_timeout",
+    "zq_pull_up_open",
+    "zq_timeout",
+    "eye_first_sweep",
+    "eye_vref_sweep",
+    "eye_second_sweep",
+    "eye_timeout",
+    "lock_missing",
+    "lock_timeout",
+    "check_timeout",
+    "idle_burst",
+    "idle_exit_entry",
+    "idle_training",
+    "idle_partner",
 )
 RESET_CASE = "reset"
 # the training case trains first and prints the codes it found; the later cases that only
@@ -42,7 +57,8 @@ SPEEDS = ("full", "half")
 
 TRAIN_KEYS = (
     "pu_code", "pd_code", "vref_code", "dly_code", "band", "gate_word",
-    "gate_delay", "rotation", "training_clocks", "train_error", "train_done",
+    "gate_delay", "rotation", "training_clocks", "train_error", "train_done", "idle_exit_clocks",
+    "idle_codes_changed",
 )
 
 RESULT = re.compile(r"^(PASS|FAIL) (\w+): (.+)$")

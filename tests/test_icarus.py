@@ -28,6 +28,8 @@ TRAIN rotation = 11
 TRAIN training_clocks = 28416
 TRAIN train_error = 0
 TRAIN train_done = 1
+TRAIN idle_exit_clocks = 22
+TRAIN idle_codes_changed = 0
 """
 
 
@@ -139,6 +141,8 @@ def test_train_missing_or_garbled_line_raises():
     with pytest.raises(icarus.GarbledOutput):
         icarus.parse_train(TRAIN_TEXT.replace("TRAIN rotation = 11\n", ""))
     with pytest.raises(icarus.GarbledOutput):
+        icarus.parse_train(TRAIN_TEXT.replace("TRAIN idle_exit_clocks = 22\n", ""))
+    with pytest.raises(icarus.GarbledOutput):
         icarus.parse_train(TRAIN_TEXT.replace("= 8", "= x8"))
 
 
@@ -174,6 +178,13 @@ def test_top_without_outputs_raises():
         icarus.top_outputs("module other (input logic a);\nendmodule\n")
     with pytest.raises(icarus.IcarusError):
         icarus.top_outputs("module souva_top (input logic a);\nendmodule\n")
+
+
+def test_every_case_has_a_branch_in_the_bench():
+    text = (icarus.ROOT / "tb" / "logic_tb.sv").read_text()
+    branches = re.findall(r'\bname == "(\w+)"', text)
+    assert len(branches) == len(set(branches))
+    assert sorted(branches) == sorted(icarus.CASES + (icarus.RESET_CASE,))
 
 
 def test_register_case_on_the_typical_set(tmp_path):
@@ -220,7 +231,7 @@ def test_logic_figures_from_canned_runs(tmp_path, monkeypatch):
     figures = icarus.logic(params, tmp_path)
     # zq_open died (1 for the error line, 1 for no end), registers failed once, gate_parity twice
     assert figures["failures"] == 5
-    assert figures["cases"] == 9
+    assert figures["cases"] == len(icarus.CASES) - 2
     assert figures["reset_unknown_outputs"] == 1
     assert figures["died"] == ["zq_open"]
     assert figures["aborted"] == ["gate_parity"]
