@@ -13,7 +13,10 @@ extracted. Findings 40 to 42 come from a review of the byte-wide lane with
 the drawn receiver, which planted slips in the measurement code and ran the
 benches again, findings 43 and 44 from the half-speed lane and the estimated
 eye built after it, and findings 45 to 51 from runs of the logic through the
-kit's OpenROAD flow and on the model. Where
+kit's OpenROAD flow and on the model. Findings 52 to 56 come from a second
+review of the byte-wide lane, which probed the trainer's error paths and the
+strobe path after a pause, and findings 57 to 60 from the idle state built
+after it. Where
 the part is not built yet, the row names the key of ``signoff/pending``
 that holds it.
 
@@ -130,8 +133,10 @@ that holds it.
        receive FIFO and byte pairing restart at every gate opening, before
        rotation lock too.
      - The logic bench opens the gate on odd and even word-clock counts, and
-       ``tests/test_rtl.py`` leaves idle at even and odd counts. Idle with
-       retained codes on the model is not yet covered (``idle``).
+       ``tests/test_rtl.py`` leaves idle at even and odd counts. Training at
+       both speeds leaves idle on an even and an odd count and prints the
+       worse exit count and the codes changed (rows ``idle_exit`` and
+       ``idle_codes``).
    * - 11
      - The two slices' word clocks have no defined phase after power-up, so
        slice B's gate constant can be 1.25 or 2.5 ns off and open outside the
@@ -643,3 +648,118 @@ schematic runs named in each row.
        expected are taken a word clock into the burst.
      - ``setup_slack`` (+0.297 ns at slow, now in the eye scan's run
        scan). The logic bench and training give the same results.
+   * - 52
+     - A failed lock or check left a mixed set of codes. The eye scan wrote
+       VREF and delay when it ended and the trainer the latency at the lock,
+       and errors 9 to 12 restored nothing. Slice B from VREF 8, delay 0 and
+       latency 0 with every byte flipped in the lock ended with error 9,
+       holding VREF 7 and delay 56 with latency 0, and 16 of 16 user words
+       came out wrong.
+     - moderate
+     - souva_top holds the codes found and drives the slice port and the
+       receive path with them while training runs. The registers take all
+       five together on the trainer's commit, after a clean check or a
+       calibration alone, and any other error drops them. A search
+       time-out (error 2 or 3) keeps both previous driver codes and training
+       goes on.
+     - Logic bench cases ``vref_timeout`` to ``check_timeout`` and
+       ``prbs_errors`` check each code in its register and at the slice
+       against the start. On the logic before the fix ``lock_missing``,
+       ``check_timeout`` and ``eye_first_sweep`` fail.
+   * - 53
+     - The first delay sweep ran at the register's VREF. From codes 0, 13
+       and 16 training ended in error 5 after 10,741 to 11,921 word clocks,
+       and since error 5 kept the code, every retraining failed the same way.
+     - moderate
+     - The first delay sweep runs at VREF code 8 (VDDQ/4, the reset value)
+       whatever the register holds.
+     - Case ``retrain_vref`` retrains slice B from codes 0, 13, 16 and 31 to
+       error 0 and the training case's codes. It fails 12 of 24 checks on
+       the logic before the fix.
+   * - 54
+     - Only error codes 2 and 11 were raised by any bench.
+     - moderate
+     - A logic bench case for each code. Codes 1, 2, 3, 5, 6, 7, 9 and 11
+       come from host VREF writes, an open bench resistor and inverted or
+       flipped received bits. Codes 4, 8, 10 and 12 are phase limits behind
+       zqcal's own time-outs and the fixed length of training bursts, so the
+       bench reaches them by forcing zqcal's ``vref_ready`` or rx_burst's
+       ``allowed`` low.
+     - Cases ``vref_timeout``, ``zq_open``, ``zq_pull_up_open``,
+       ``zq_timeout``, ``eye_first_sweep``, ``eye_vref_sweep``,
+       ``eye_second_sweep``, ``eye_timeout``, ``lock_missing``,
+       ``lock_timeout``, ``prbs_errors`` and ``check_timeout``, each checking
+       train_error, its ERROR_FLAGS bit and the codes kept.
+   * - 55
+     - The sender and the receiver each read their own BURST_WORDS. Sender 15
+       against receiver 2 delivered 6 of 30 words, sender 2 against receiver
+       15 left the gate open on an undriven strobe, and no status bit was
+       raised.
+     - minor
+     - The register table in the README states that both slices of a lane
+       must hold the same BURST_WORDS.
+     - No bench runs a mismatch.
+   * - 56
+     - At slow, full band, code 127, the first strobe pulse after a pause
+       was 586 ps wide after the gate and 297 ps at clk_r (288 ps after
+       100 ns of idle), against 541 ps for the third pulse and 469 ps of
+       slicer resolve time. It fell on the lead byte, and no row held the
+       window of the first pulse that samples a data bit.
+     - moderate
+     - No node carries the pause. The first pulse leaves the channel 35 ps
+       short after the driven-low preamble, and at code 127 and slow the
+       line multiplies a change of pulse width about five times, because
+       its loaded nodes need 290 to 350 ps to settle within 2 % of their
+       rails (Design failures, The first strobe pulse). The circuit is
+       unchanged. The path deck at the trained code idles and starts as the
+       lane does and gives the window of the slicer on the first strobe
+       edge that samples a data bit.
+     - Row ``first_pulse_margin`` (at least 0 ps at slow).
+       ``tests/test_strobe.py`` holds the windows and the sampling edge
+       against known answers, a lost pulse and missing or garbled probes.
+   * - 57
+     - Idle asked of slice B 7 word clocks into a burst turned its receiver
+       off at once: 6 of 8 words wrong and 96 unknown bytes at rclk in the
+       model.
+     - serious
+     - The power module (``rtl/power.sv``) enters idle only when neither
+       side of the slice has a transfer under way, so after the postamble.
+     - Logic bench cases ``idle_burst`` (idle asked of the receiving and of
+       the sending slice, all 8 words, nothing driven in idle, codes kept)
+       and ``idle_exit_entry`` (exit during entry).
+   * - 58
+     - An idle slice A sent a whole burst when slice B asked for one (tx_en
+       high on 42 idle word clocks), and nothing told the asking slice that
+       its partner was idle.
+     - moderate
+     - gearbox_tx starts no burst in idle. An idle or entering slice raises
+       ``quiet``, and its partner refuses a user request with POWER bit 5
+       rather than hold it, because the receiver opens its gate a fixed
+       time after its own request.
+     - Logic bench case ``idle_partner`` (refusal and no gate opening; a
+       request forced onto the idle slice sends nothing and sets POWER
+       bit 6).
+   * - 59
+     - Idle asked for in slice B's eye scan was accepted: training ended in
+       error 8 after 34,938 word clocks with 32 unknown bytes at rclk, and a
+       training start in idle ran.
+     - moderate
+     - An idle request during training is refused (MODE bit 0 cleared,
+       POWER bit 3), and so is a training start in idle or during entry
+       (POWER bit 4).
+     - Logic bench case ``idle_training`` (a refused start, a user burst
+       after idle, then a retraining with idle asked in its eye scan that
+       ends with error 0 and the training case's codes).
+   * - 60
+     - The model woke only the preamplifier after idle, though rx_en also
+       switches dqs_rx, and kept deser4's bytes through idle, which its
+       dynamic latches lose.
+     - moderate
+     - The model reads ``dqs_wake`` (dqs_rx's wake measured by the lane
+       bench's receiver characterisation), reports and drops strobe edges
+       that arrive before it, makes the deserialiser bytes unknown when
+       rx_en falls, and reports a byte or strobe given to ser8 with tx_en
+       low.
+     - ``tests/test_model.py`` and ``tests/test_receiver.py`` (the wake deck
+       against known answers); row ``params_timing_drift`` compares the
+       fresh ``dqs_wake`` with the committed set.

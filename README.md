@@ -21,8 +21,8 @@ the logic finds on it are the ones the transistor lane runs at. The receiver
 front end is drawn by a KLayout script on the kit's PCells and simulated from
 its extracted layout. The lane runs at 1.6 Gb/s and in a half-speed mode at
 0.8 Gb/s, with the delay line's half band. Idle with retained codes is built
-in the logic and run on the model. Its word-clock edges and its current on
-transistors are not measured yet (see `signoff/pending`).
+in the logic and run on the model, and a transistor deck shows one slice's
+word clock running in idle while its pad holds still, and its idle current.
 
 ## Block diagram
 
@@ -189,6 +189,52 @@ At half speed the same count takes twice as long (275 us against 137 us at
 typical).
 
 ![half-speed eye](doc/eye_half_typical.png)
+
+### Idle
+
+MODE bit 0 puts a slice in idle between transfers (Logic, below, gives the
+sequence). Training at each speed ends with both slices entering idle and
+leaving it on an even and an odd word-clock count, slice B asking for a
+burst on the edge that takes the exit. The exit count runs in slice B's word
+clocks from that edge to the edge on which gearbox_rx delivers the first
+16-bit word equal to the one sent, and the worse speed is kept.
+
+The idle deck (`benches/idle.py`), a job of the lane bench at every corner,
+runs one whole slice at the codes that the logic found on the model, with
+ck800 from its bench source. The slice's pads reach the partner's terminated
+pads through two packages, and the channel is left out. The slice sends five
+bytes of the lane's PRBS7 with its receiver on and its gate shut, as the
+logic leaves a sending slice. After the postamble tx_en and rx_en fall on
+one word-clock edge, so the bit-rate clock, both driver sides, the
+preamplifier tail and dqs_rx stop while ck800, the dividers, the word clock,
+VREF and every code run on. From one word clock later the deck counts the
+word clock's rising edges over six word periods, takes dq's peak-to-peak
+excursion at the slice's pad and averages the current of the slice's own
+vdd and vddq sources. The current while sending is averaged the same way
+over four data words at the pad that hold as many ones as zeros. The bench
+clock, the logic's sources and the partner's supplies are left out, as in
+the energy figure.
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| idle exit to the first correct word, worse speed (model) | 22 | | | at most 32 word clocks |
+| codes changed by idle entry and exit, both speeds (model) | 0 | | | 0 |
+| rising word-clock edges over six word periods of idle (one slice, extracted receiver) | 6 | 6 | 6 | exactly 6 (project) |
+| dq peak to peak in idle | 0.07 mV | 0.05 mV | 0.06 mV | at most 10 mV (project) |
+| idle current, vdd + vddq | 690 (363 + 327) uA | 587 (281 + 306) uA | 800 (418 + 382) uA | |
+| current while sending, vdd + vddq | 8,159 (2,547 + 5,612) uA | 6,979 (2,246 + 4,733) uA | 9,437 (2,946 + 6,490) uA | |
+| dqs_rx wake, rx_en to the first strobe edge passed within 5 ps of its settled delay | 111 ps | 164 ps | 111 ps | |
+
+The typical column comes from a lane bench at typical on the merged idle
+deck (commit 1e7f1d8). The slow and fast columns of the idle deck and the
+wake come from runs of the same decks by hand on the trained codes of the
+clean-clone run of c7ef44d. The exit count is the same at both speeds (1
+word clock to rx_en, 10 of wake, the burst taken on the next edge, 10 more
+to the first word). Most of the idle vddq current is the VREF ladder (0.33
+mA). The vdd current is the running ck800 buffers, dividers and word clock
+(ser8 70 uA), the gate's ck800 latches (32 uA) and the static current of the
+code inputs. The wake deck runs 12 copies of dqs_rx whose rx_en rises 52 ps
+apart against the strobe, so dqs_wake is an upper bound within 52 ps.
 
 ### Estimated eye at 1e-12
 
@@ -733,6 +779,8 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | training budget | 27,485 word clocks at typical and 28,517 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
 | calibration at mismatch | sample 19 of `make zq-mismatch` stops on a too small time step with both integration methods and gives no figure (`doc/zq_mismatch.rst`) |
 | strobe table at fast | the strobe table and the lane's strobe at fast are 2.51 and 4.21 ps from their references (3 and 5 allowed) |
+| power-up pulse on dq | when tx_en first rises after reset, dq carries a pulse of about 1 ns and 200 mV (idle deck, 6.2 to 7.2 ns), the mux tree's power-up state flushing out; in the lane it falls two words before the data with slice B's gate shut |
+| calibration watchdog | the trainer's calibration phase limit (14,336 word clocks) lies behind zqcal's own time-outs and beyond the model's limit on the bench resistor's connection (6,209), so a stall inside a search trips the model's assertion before the watchdog |
 | main job | `make lane` took 17.8 minutes on 8 cores against the aim of about 12, because the full band's 5 ps path deck and the lane deck follow one another (below) |
 
 ### CPU minutes
