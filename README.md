@@ -89,8 +89,12 @@ out of the unknown-byte check, because rx_fifo never reads that byte.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-40f8745 on 2026-12-21, whose `signoff run signoff/souva.toml` runs the lane
-bench once a corner and the half-speed lane at typical. Every block is
+5c13ca5 on 2026-12-22, whose `signoff run signoff/souva.toml` runs the lane
+bench once a corner and the half-speed lane at typical. In that run 6 of the
+60 samples of the offset bench timed out waiting for simulator slots, which
+benches run by hand beside it held, so the offset figures come from the run
+of 40f8745 (the receiver, its layout and the offset bench are unchanged
+since). Every block is
 simulated from its schematic but the receiver front end (rxfe), which is
 simulated from its extracted layout, capacitance only. The eye, resolve and
 offset figures are therefore those of the extracted receiver.
@@ -192,12 +196,10 @@ typical).
 
 ### Idle
 
-MODE bit 0 puts a slice in idle between transfers (Logic, below, gives the
-sequence). Training at each speed ends with both slices entering idle and
-leaving it on an even and an odd word-clock count, slice B asking for a
-burst on the edge that takes the exit. The exit count runs in slice B's word
-clocks from that edge to the edge on which gearbox_rx delivers the first
-16-bit word equal to the one sent, and the worse speed is kept.
+MODE bit 0 puts a slice in idle between transfers. The logic's power module
+sequences entry and exit, and training at each speed ends with an idle exit
+on the model, counted in slice B's word clocks from the edge that takes the
+exit request to the first correct word (Logic, below).
 
 The idle deck (`benches/idle.py`), a job of the lane bench at every corner,
 runs one whole slice at the codes that the logic found on the model, with
@@ -217,20 +219,17 @@ the energy figure.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| idle exit to the first correct word, worse speed (model) | 22 | | | at most 32 word clocks |
-| codes changed by idle entry and exit, both speeds (model) | 0 | | | 0 |
+| idle exit to the first correct word, worse speed (model) | 22 | 23 | 22 | at most 32 word clocks |
+| codes changed by idle entry and exit, both speeds (model) | 0 | 0 | 0 | 0 |
 | rising word-clock edges over six word periods of idle (one slice, extracted receiver) | 6 | 6 | 6 | exactly 6 (project) |
 | dq peak to peak in idle | 0.07 mV | 0.05 mV | 0.06 mV | at most 10 mV (project) |
 | idle current, vdd + vddq | 690 (363 + 327) uA | 587 (281 + 306) uA | 800 (418 + 382) uA | |
 | current while sending, vdd + vddq | 8,159 (2,547 + 5,612) uA | 6,979 (2,246 + 4,733) uA | 9,437 (2,946 + 6,490) uA | |
 | dqs_rx wake, rx_en to the first strobe edge passed within 5 ps of its settled delay | 111 ps | 164 ps | 111 ps | |
 
-The typical column comes from a lane bench at typical on the merged idle
-deck (commit 1e7f1d8). The slow and fast columns of the idle deck and the
-wake come from runs of the same decks by hand on the trained codes of the
-clean-clone run of c7ef44d. The exit count is the same at both speeds (1
-word clock to rx_en, 10 of wake, the burst taken on the next edge, 10 more
-to the first word). Most of the idle vddq current is the VREF ladder (0.33
+The exit count at typical is the same at both speeds (1 word clock to
+rx_en, 10 of wake, the burst taken on the next edge, 10 more to the first
+word), and the slow corner's longer receive path adds one. Most of the idle vddq current is the VREF ladder (0.33
 mA). The vdd current is the running ck800 buffers, dividers and word clock
 (ser8 70 uA), the gate's ck800 latches (32 uA) and the static current of the
 code inputs. The wake deck runs 12 copies of dqs_rx whose rx_en rises 52 ps
@@ -300,7 +299,7 @@ middle. The delay-line rows cover all 128 codes of both bands.
 | full band: largest step / range (ps) | 11.7 / 1274 | 19.4 / 2010 | 8.0 / 791 | at most 20 / at least 700 |
 | half band: largest step / range (ps) | 21.7 / 2400 | 35.9 / 3879 | 13.5 / 1477 | at most 40 / at least 1400 |
 | strobe rise against fall, worst code, full / half band (ps) | 28.9 / 41.6 | 81.4 / 49.9 | 32.4 / 46.4 | 20 (project), not met |
-| table against the 5 ps path deck at the trained code, worse edge (ps) | 0.94 | 1.47 | 2.51 | 3 either way (project) |
+| table against the 5 ps path deck at the trained code, worse edge (ps) | 1.06 | 1.68 | 2.46 | 3 either way (project) |
 | slicer aperture, rise / fall slicer (ps) | 79.3 / 85.2 | 100.3 / 108.7 | 67.0 / 70.4 | |
 | slicer resolve, 20 mV either side of VREF, extracted receiver (ps) | 330 | 469 | 242 | at most 625 (500 project) |
 | gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1026 / 1107 | 837 / 1205 | 1157 / 1041 | at least 600 (project) |
@@ -490,11 +489,6 @@ rx_burst's allowed).
 
 Training on the committed set taken from the extracted receiver gives pu 43,
 pd 55, VREF 7, delay 56 and latency 4 in 27,485 word clocks at full speed.
-The CI run's logic bench took 221.7 Icarus CPU seconds with its 11 cases.
-With the 22 cases it took 542.0 Icarus CPU seconds, against 233.9 for the 11
-cases in a run side by side on one machine. With the four idle cases, 26 cases
-in all, it took 589.2 Icarus CPU seconds against 557.9 for the 22 cases of
-commit f9575c7, side by side on one machine, each bench one case at a time.
 
 Every idle case and gate_parity check that tx_en, dqs_en and gate_en are low
 on every word clock on which a slice's rx_en is low, and that no code of
@@ -685,15 +679,20 @@ logic before the change.
 ### Rows judged in CI
 
 Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
-of commit 40f8745 on a clean clone printed it (its own table, worst figure
+of commit 5c13ca5 on a clean clone printed it (its own table, worst figure
 over the corners). signoff calls a row "on the schematic" when any block of
 its bench is a schematic, and rxfe is the extracted one in every bench. The
-spec check passed 53 of 58 rows, every row that is not met stands in
-`signoff/pending`, and the faults `fault_circuit_model`, `fault_circuit` and
-`fault_logic` were caught (3 of 3). The run's last line was:
+spec check passed 55 of 61 rows. The three rows that missed are those of
+`signoff/pending`. The offset bench's rows at typical (the trained offset and
+both threshold sigmas) read "not measured", because 6 of its 20 samples at
+typical timed out while benches run by hand beside that run held the
+machine's simulator slots, and the run ended with an error on them. In the
+run of 40f8745 they gave 10.57 mV, 1.17 mV and 1.84 mV (Receiver front end,
+drawn). The faults `fault_circuit_model`, `fault_circuit` and `fault_logic`
+were caught (3 of 3). The run's last line was:
 
 ```
-SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF FAIL souva (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -717,16 +716,16 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | largest DQS delay step, half-speed band | at most 40 | 35.93 | ps | slow | 13.47 | 35.93 | met on the schematic |
 | DQS delay range, half-speed band | at least 1400 | 1477.2 | ps | fast | 1477.2 | 3879.2 | met on the schematic |
 | both slicers resolve 20 mV either side of VREF, from the strobe edge | at most 625 | 469 | ps | slow | 242.3 | 469 | met on the schematic |
-| receiver offset after VREF training, worse slicer | at most 20 | 10.572 | mV | typical sample 13 | 7.0206 | 10.572 | met on the schematic |
+| receiver offset after VREF training, worse slicer | at most 20 |  | mV |  |  |  | not measured |
 | training at 1.6 Gb/s, on the model | at most 50000 | 28517 | word clocks | fast | 27485 | 28517 | met on the schematic |
 | training at 0.8 Gb/s, on the model | at most 50000 | 28517 | word clocks | fast | 27485 | 28517 | met on the schematic |
-| idle exit to the first correct word, worse speed, on the model | at most 32 |  | word clocks |  |  |  | not measured |
-| trained codes changed by idle entry and exit, on the model | at most 0 |  | codes |  |  |  | not measured |
+| idle exit to the first correct word, worse speed, on the model | at most 32 | 23 | word clocks | slow | 22 | 23 | met on the schematic |
+| trained codes changed by idle entry and exit, on the model | at most 0 | 0 | codes | typical | 0 | 0 | met on the schematic |
 | estimated eye width at 1e-12 with 5 ps rms random jitter, on the model | at least 0.3 | 0.546 | UI | slow | 0.546 | 0.585 | met on the schematic (stretch) |
 | failed checks of the logic bench closed around the model | at most 0 | 0 | checks | typical | 0 | 0 | met |
-| logic bench cases run to the end | at least 6 | 11 | cases | typical | 11 | 11 | met |
+| logic bench cases run to the end | at least 6 | 26 | cases | typical | 26 | 26 | met |
 | logic outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.2966 | ns | typical | 0.2966 | 0.2966 | met |
+| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.3327 | ns | typical | 0.3327 | 0.3327 | met |
 | worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.1211 | ns | typical | 0.1211 | 0.1211 | met |
 | router violations of the routed logic | at most 0 | 0 | violations | typical | 0 | 0 | met |
 | largest difference of any timing entry (strobe and gate tables, DQ delay, launch, resolve) between the model's fresh parameters and the committed typical set | at most 10 | 1.13 | ps | typical | 1.13 | 1.13 | met on the schematic |
@@ -745,7 +744,10 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6781.7 | ps | slow | 6781.7 | 11352 | met on the schematic |
 | trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 21.7 | ps | fast | 14.5 | 21.7 | missed on the schematic |
 | lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.83 | ps | slow | 1.09 | 4.83 | met on the schematic |
-| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 2.51 | ps | fast | 0.94 | 2.51 | met on the schematic |
+| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 2.46 | ps | fast | 1.06 | 2.46 | met on the schematic |
+| evaluation window of the slicer on the first strobe edge that samples a data bit after the lane's pause, less the slicer's resolve time (lane.rx_resolve_ps), path deck at the trained code | at least 0 | 203 | ps | slow | 203 | 203 | met on the schematic |
+| rising word-clock edges over six word periods of idle, exactly the count that ck800/4 gives | at least 6, at most 6 | 6 | edges | typical | 6 | 6 | met on the schematic |
+| dq's peak-to-peak excursion at the slice's pad over the same six word periods of idle | at most 10 | 0.07 | mV | typical | 0.05 | 0.07 | met on the schematic |
 | largest difference between the driver's fresh leg tables, the model's driver, and the committed typical set, in percent of each entry (1 nA at least) | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | code range left beyond the codes nearest 50 ohm, worse side, at crossed supplies and both temperature ends | at least 10 | 11.81 | % | slow temp=-40 vdd=1.14 vddq=0.42 | 11.81 | 45.67 | met on the schematic |
 | largest code step next to the code nearest 50 ohm, as a share of 50 ohm, worse side | at most 2 | 1.971 | % | fast temp=-40 vdd=1.26 vddq=0.38 | 1.172 | 1.971 | met on the schematic |
@@ -755,17 +757,8 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | DQS receiver duty-cycle error at 800 MHz, each supply end against the other and both temperature ends | at most 20 | 3.7653 | ps | slow temp=-40 vdd=1.14 vddq=0.42 | 0.17831 | 3.7653 | met on the schematic |
 | VREF peak to peak at the preamplifier input over one PRBS7 period of 200 mV at 1.6 Gb/s on the pad, code 8 | at most 2 | 1.3997 | mV | fast | 0.96324 | 1.3997 | met on the schematic |
 | receiver offset after VREF training, worse slicer, every mismatch sample, at the extreme corners (a row with samples runs at typical alone unless it names its corners) | at most 20 | 11.537 | mV | fast sample 3 | 5.6551 | 11.537 | met on the schematic |
-| rise slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 | 1.1715 | mV | typical, sigma of 20 samples | 1.0791 | 1.1715 | met on the schematic |
-| fall slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 | 1.835 | mV | slow, sigma of 20 samples | 1.4967 | 1.835 | met on the schematic |
-
-`signoff run signoff/rxfe.toml` in the same run passed DRC, LVS, the
-extraction, its row and the fault `fault_layout` (a missing via between the
-preamplifier and the rise slicer, caught by LVS), and ended
-`SIGNOFF PASS rxfe: 6 passed; not applicable: lef, rebuilt, goals`.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| both slicers resolve 20 mV either side of VREF within this time of the strobe edge, extracted receiver | at most 625 | 454.03 | ps | slow | 240.01 | 454.03 | met |
+| rise slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 |  | mV |  |  |  | not measured |
+| fall slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 |  | mV |  |  |  | not measured |
 
 ## Open items
 
@@ -778,51 +771,39 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 | sampling point | one delay code serves both slicers, so the strobe path's rise against fall (17 to 38 ps at the trained codes) puts the fall slicer 21.7 ps early at fast, after three attempts (`doc/failures.rst`), and other stretches of PRBS7 put the rise slicer 20.8 ps late at typical (`make lane`, four runs) |
 | training budget | 27,485 word clocks at typical and 28,517 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
 | calibration at mismatch | sample 19 of `make zq-mismatch` stops on a too small time step with both integration methods and gives no figure (`doc/zq_mismatch.rst`) |
-| strobe table at fast | the strobe table and the lane's strobe at fast are 2.51 and 4.21 ps from their references (3 and 5 allowed) |
+| strobe table at fast | the strobe table and the lane's strobe at fast are 2.46 and 4.21 ps from their references (3 and 5 allowed) |
 | power-up pulse on dq | when tx_en first rises after reset, dq carries a pulse of about 1 ns and 200 mV (idle deck, 6.2 to 7.2 ns), the mux tree's power-up state flushing out; in the lane it falls two words before the data with slice B's gate shut |
 | calibration watchdog | the trainer's calibration phase limit (14,336 word clocks) lies behind zqcal's own time-outs and beyond the model's limit on the bench resistor's connection (6,209), so a stall inside a search trips the model's assertion before the watchdog |
-| main job | `make lane` took 17.8 minutes on 8 cores against the aim of about 12, because the full band's 5 ps path deck and the lane deck follow one another (below) |
+| main job | `make lane` on 1e5cc2a took 17.8 minutes on 8 cores against the aim of about 12, its critical path the driver's code search, the full band's 5 ps path deck (323 CPU seconds), a range of the line sweep, training and the lane deck; splitting the path deck by code is the next step |
 
 ### CPU minutes
 
 Each bench's CPU minutes are its own count of its CPU time and its
-simulators' (`cpu_minutes`). The lane bench was compared with the two
-benches that it replaces in one side-by-side run at typical: the tree of
-8df70ab, with a stand-in for the bathtub step (1.7 CPU seconds) and the
-transmit half timed at half speed too, which the full-speed bench has since
-dropped, beside the blocks and lane benches of 656a163, all three started
-together by `signoff sim` on one machine. The logic bench was compared the
-same way on 40f8745 against 656a163. The new benches are held against their
-planned figures, from the runs named.
+simulators' (`cpu_minutes`, Icarus CPU seconds for the logic bench). Each
+bench at typical was run by `signoff sim` on this tree (1e7f1d8, whose
+benches are those of 5c13ca5) and on 249090c, the six runs started together
+on one machine, so each ratio compares two runs that met the same load.
+The plan is the cost table of the architecture (section Verification).
 
-| Bench (typical) | 656a163 | this tree | ratio | planned |
+| Bench (typical) | 249090c | this tree | ratio | planned |
 |---|---|---|---|---|
-| lane (CPU minutes) against blocks plus lane | 40.3 + 34.9 | 58.3 | 0.78 | 0.74 (140 against 190 over three corners) |
-| logic (Icarus CPU seconds) | 226.3 | 227.0 | 1.00 | 1.0 (no case added) |
-| lane_half (CPU minutes, hand run of 432c10f) | | 57.6 | | 50 (ratio 1.15) |
-| flow (CPU minutes, its own logs, CI run of 40f8745) | | 20.5 | | 30 (ratio 0.68) |
+| lane (CPU minutes) | 42.6 | 49.6 | 1.16 | 140 over three corners, 47 a corner |
+| lane_half (CPU minutes) | 44.8 | 46.4 | 1.04 | 50 |
+| logic (Icarus CPU seconds) | 235.0 | 634.9 | 2.70 | about 3 times (idle and error-code cases) |
+| flow (CPU minutes, its own logs, CI run of 5c13ca5) | | 24.1 | not run side by side | 30 |
 
-`make lane` at typical on commit 1e5cc2a, with its lane deck in four runs
-side by side on an 8-core machine where another run of the flow kept two
-threads busy, took 17.8 minutes and 70.2 CPU minutes. Its critical path is
-the driver's code search (9.7 CPU seconds), the full band's path deck at 5
-ps (323), the full band's line sweep in four ranges side by side (61 to 84
-each), training at full speed in Icarus (48 seconds of wall time), then the
-four lane runs (474 to 494 each). The receiver's aperture run (128) and the
-half band's path deck (269) and line sweep (106 to 132 a range) run beside
-them. The lane deck's four runs took 1,921 CPU seconds, against 856 for one
-run of all 128 bits in the side-by-side run above, because each repeats
-about 60 ns of reset, wake, preamble and postamble. Splitting the 5 ps path
-deck by code is the next step towards 12 minutes.
-
-The whole of `.ci/run` on a clean clone of 40f8745 took 190 CPU minutes
-(`/usr/bin/time`, 11,325 s user and 100 s system) and 28.2 minutes on 8
-cores, with 629 unit tests beside the sign-off run. In that run the lane
-bench took 33.8, 34.7 and 34.7 CPU minutes at typical, slow and fast,
-lane_half 36.6 and the flow 20.5. The run of aab585f 50 minutes earlier, in
-which the flow stopped at its first step (`doc/failures.rst`), took 271 CPU
-minutes and 46 minutes with the lane bench at 54.7 to 56.0 CPU minutes a
-corner, beside another run of the flow, which is the machine's own spread.
+The lane bench gains the idle deck (190 CPU seconds at typical), dqs_rx's
+wake deck (47) and a path deck at the trained code that idles and starts as
+the lane does (339 against about 125), all beside the lane deck. The logic
+bench with its fault is planned at 15 CPU minutes and took 10.9 and 10.0
+(655 and 598 Icarus CPU seconds in the CI run of 5c13ca5), 1.4 times the
+plan, because retrain_vref trains slice B four times (126 s), each of the
+error cases trains slice B from its reset codes up to its phase, and
+idle_training trains once more after idle. The whole of `.ci/run` on a clean
+clone of 5c13ca5 took 269 CPU minutes (`/usr/bin/time`, 15,931 s user and
+214 s system) and 67 minutes on 8 cores, with the six benches above running
+beside it. The lane bench took 50.2, 50.1 and 51.5 CPU minutes at typical,
+slow and fast in that run, and lane_half 45.6.
 
 ## Running
 
