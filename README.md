@@ -89,12 +89,8 @@ out of the unknown-byte check, because rx_fifo never reads that byte.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-5c13ca5 on 2026-12-22, whose `signoff run signoff/souva.toml` runs the lane
-bench once a corner and the half-speed lane at typical. In that run 6 of the
-60 samples of the offset bench timed out waiting for simulator slots, which
-benches run by hand beside it held, so the offset figures come from the run
-of 40f8745 (the receiver, its layout and the offset bench are unchanged
-since). Every block is
+7c9c003 on 2026-12-22, whose `signoff run signoff/souva.toml` runs the lane
+bench once a corner and the half-speed lane at typical. Every block is
 simulated from its schematic but the receiver front end (rxfe), which is
 simulated from its extracted layout, capacitance only. The eye, resolve and
 offset figures are therefore those of the extracted receiver.
@@ -679,20 +675,15 @@ logic before the change.
 ### Rows judged in CI
 
 Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
-of commit 5c13ca5 on a clean clone printed it (its own table, worst figure
+of commit 7c9c003 on a clean clone printed it (its own table, worst figure
 over the corners). signoff calls a row "on the schematic" when any block of
 its bench is a schematic, and rxfe is the extracted one in every bench. The
-spec check passed 55 of 61 rows. The three rows that missed are those of
-`signoff/pending`. The offset bench's rows at typical (the trained offset and
-both threshold sigmas) read "not measured", because 6 of its 20 samples at
-typical timed out while benches run by hand beside that run held the
-machine's simulator slots, and the run ended with an error on them. In the
-run of 40f8745 they gave 10.57 mV, 1.17 mV and 1.84 mV (Receiver front end,
-drawn). The faults `fault_circuit_model`, `fault_circuit` and `fault_logic`
-were caught (3 of 3). The run's last line was:
+spec check passed 58 of 61 rows, the three rows that missed are those of
+`signoff/pending`, and the faults `fault_circuit_model`, `fault_circuit` and
+`fault_logic` were caught (3 of 3). The run's last line was:
 
 ```
-SIGNOFF FAIL souva (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -716,7 +707,7 @@ SIGNOFF FAIL souva (not signed off): 2 passed; failed: spec; not applicable: log
 | largest DQS delay step, half-speed band | at most 40 | 35.93 | ps | slow | 13.47 | 35.93 | met on the schematic |
 | DQS delay range, half-speed band | at least 1400 | 1477.2 | ps | fast | 1477.2 | 3879.2 | met on the schematic |
 | both slicers resolve 20 mV either side of VREF, from the strobe edge | at most 625 | 469 | ps | slow | 242.3 | 469 | met on the schematic |
-| receiver offset after VREF training, worse slicer | at most 20 |  | mV |  |  |  | not measured |
+| receiver offset after VREF training, worse slicer | at most 20 | 10.572 | mV | typical sample 13 | 7.0206 | 10.572 | met on the schematic |
 | training at 1.6 Gb/s, on the model | at most 50000 | 28517 | word clocks | fast | 27485 | 28517 | met on the schematic |
 | training at 0.8 Gb/s, on the model | at most 50000 | 28517 | word clocks | fast | 27485 | 28517 | met on the schematic |
 | idle exit to the first correct word, worse speed, on the model | at most 32 | 23 | word clocks | slow | 22 | 23 | met on the schematic |
@@ -757,8 +748,8 @@ SIGNOFF FAIL souva (not signed off): 2 passed; failed: spec; not applicable: log
 | DQS receiver duty-cycle error at 800 MHz, each supply end against the other and both temperature ends | at most 20 | 3.7653 | ps | slow temp=-40 vdd=1.14 vddq=0.42 | 0.17831 | 3.7653 | met on the schematic |
 | VREF peak to peak at the preamplifier input over one PRBS7 period of 200 mV at 1.6 Gb/s on the pad, code 8 | at most 2 | 1.3997 | mV | fast | 0.96324 | 1.3997 | met on the schematic |
 | receiver offset after VREF training, worse slicer, every mismatch sample, at the extreme corners (a row with samples runs at typical alone unless it names its corners) | at most 20 | 11.537 | mV | fast sample 3 | 5.6551 | 11.537 | met on the schematic |
-| rise slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 |  | mV |  |  |  | not measured |
-| fall slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 |  | mV |  |  |  | not measured |
+| rise slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 | 1.1715 | mV | typical, sigma of 20 samples | 1.0791 | 1.1715 | met on the schematic |
+| fall slicer's input-referred threshold sigma over the mismatch samples, the project's budget | at most 2 | 1.835 | mV | slow, sigma of 20 samples | 1.4967 | 1.835 | met on the schematic |
 
 ## Open items
 
@@ -790,20 +781,22 @@ The plan is the cost table of the architecture (section Verification).
 | lane (CPU minutes) | 42.6 | 49.6 | 1.16 | 140 over three corners, 47 a corner |
 | lane_half (CPU minutes) | 44.8 | 46.4 | 1.04 | 50 |
 | logic (Icarus CPU seconds) | 235.0 | 634.9 | 2.70 | about 3 times (idle and error-code cases) |
-| flow (CPU minutes, its own logs, CI run of 5c13ca5) | | 24.1 | not run side by side | 30 |
+| flow (CPU minutes, its own logs, CI run of 7c9c003) | | 27.7 | not run side by side | 30 |
 
 The lane bench gains the idle deck (190 CPU seconds at typical), dqs_rx's
 wake deck (47) and a path deck at the trained code that idles and starts as
 the lane does (339 against about 125), all beside the lane deck. The logic
-bench with its fault is planned at 15 CPU minutes and took 10.9 and 10.0
-(655 and 598 Icarus CPU seconds in the CI run of 5c13ca5), 1.4 times the
+bench with its fault is planned at 15 CPU minutes and took 12.8 and 11.4
+(768 and 682 Icarus CPU seconds in the CI run of 7c9c003), 1.6 times the
 plan, because retrain_vref trains slice B four times (126 s), each of the
 error cases trains slice B from its reset codes up to its phase, and
 idle_training trains once more after idle. The whole of `.ci/run` on a clean
-clone of 5c13ca5 took 269 CPU minutes (`/usr/bin/time`, 15,931 s user and
-214 s system) and 67 minutes on 8 cores, with the six benches above running
-beside it. The lane bench took 50.2, 50.1 and 51.5 CPU minutes at typical,
-slow and fast in that run, and lane_half 45.6.
+clone of 7c9c003 took 305 CPU minutes (`/usr/bin/time`, 18,317 s user and
+169 s system) and 45.5 minutes on 8 cores, against about 270 planned. The
+lane bench took 59.4, 55.6 and 58.5 CPU minutes at typical, slow and fast in
+that run, lane_half 52.4 and the flow 27.7. An earlier run of 5c13ca5 beside
+the six benches above took 269 CPU minutes and 67 minutes, and 6 of the
+offset bench's 60 samples timed out there waiting for simulator slots.
 
 ## Running
 
