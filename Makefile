@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all lane lane-half blocks logic synth flow unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch bathtub clean
+.PHONY: all lane lane-half blocks logic synth flow logic-paths unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch bathtub clean
 
 all: test
 
@@ -36,6 +36,9 @@ synth:
 # the logic through the kit's stock OpenROAD flow to a routed design, and its figures
 flow:
 	$(PYTHON) flow/flow.py --work build/flow
+
+logic-paths:
+	$(PYTHON) flow/paths.py --work build/flow --out benches/logic_paths.spice
 
 unit: extract
 	$(PYTHON) -m pytest -q tests

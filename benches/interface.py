@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""ser8 and the DQS gate fed by the routed logic's clock tree, flip-flops and output cells.
+
+Run by signoff as the command bench `interface`, at every corner and crossed supply and
+temperature that its rows ask for, or by hand:
+    python3 benches/interface.py --corner slow --dir build/interface
+"""
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+import stimulus  # noqa: E402
+from stimulus import Pwl  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SER8 = ROOT / "circuits" / "ser8.spice"
+GATE = ROOT / "circuits" / "dqs_gate.spice"
+PATHS = ROOT / "benches" / "logic_paths.spice"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CK800 = 1.25e-9
+WORD = 4 * CK800
+UI = CK800 / 2
+STEP = "20p"
+# word-clock edges after reset: tx_en, then the strobed bytes, then gate_en and the closing
+TX_ON_WORD = 1
+FIRST_WORD = 2
+BYTES = 6
+GATE_WORD = 3
+GATE_DELAY = 3
+# the bytes of the lane's PRBS7 stream from its start; every bit position changes between bytes
+DATA_START = 0
+# The logic's flip-flops take their D a word-clock edge after it changes, so D moves half a word
+# after an edge, clear of the leaf clock's insertion delay.
+D_CHANGE = WORD / 2
+# the reference gate takes gate_en at the lane bench's launch time
+REFERENCE = stimulus.LAUNCH
+# The clock run leaves the logic out and loads wclk with its root net instead, which moves
+# the edges by a few picoseconds; the flip-flops' inputs move half a word from them.
+EDGE_TOLERANCE = 50e-12
+# the logic's root clock buffer and its wire, as routed
+ROOT_LOAD = "72f"
+SER8_INPUTS = [f"d{i}" for i in range(8)] + ["tx_en", "dqs_en"]
+LOGIC_OUTPUTS = [f"txd{i}" for i in range(8)] + ["tx_en", "dqs_en", "gate_en"]
+
+
+def subckt_ports(text, name):
+    """Port names of a subcircuit, from its .subckt line and continuations."""
+    match = re.search(rf"^\.subckt\s+{name}\s+((?:.*\n\+.*)*.*)$", text, re.M | re.I)
+    if not match:
+        raise ValueError(f"no subcircuit {name}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def instance(name, cell, ports, nets):
+    """An instance line whose nets are given by port name; a port without a net raises."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ValueError(f"{cell} ports without a net: " + " ".join(missing))
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def bits(value, width):
+    return [(int(value) >> i) & 1 for i in range(width)]
+
+
+def data_bytes(count=BYTES, start=DATA_START):
+    stream = measure.prbs7(start + 8 * count, measure.SEED_DQ)[start:]
+    return [int("".join(str(b) for b in stream[8 * j:8 * j + 8][::-1]), 2) for j in range(count)]
+
+
+def levels(count=BYTES):
+    """The level of each ser8 input and of gate_en for every word from 0, as the logic sets them."""
+    words = FIRST_WORD + count + 4
+    plan = {name: [0] * words for name in SER8_INPUTS + ["gate_en"]}
+    last = FIRST_WORD + count
+    for k in range(TX_ON_WORD, last + 2):
+        plan["tx_en"][k] = 1
+    for k in range(FIRST_WORD, last):
+        plan["dqs_en"][k] = 1
+    for k in range(GATE_WORD, last):
+        plan["gate_en"][k] = 1
+    for j, byte in enumerate(data_bytes(count)):
+        for i, bit in enumerate(bits(byte, 8)):
+            plan[f"d{i}"][FIRST_WORD + j] = bit
+    return plan
+
+
+def flop_inputs(plan, edges, vdd):
+    """D of each launching flip-flop, set half a word before the edge that takes it."""
+    word = edges[1] - edges[0]
+    names = {f"d{i}": f"d_txd{i}" for i in range(8)} | {"tx_en": "d_tx_en", "dqs_en": "d_dqs_en",
+                                                          "gate_en": "d_gate_en"}
+    waves = {}
+    for signal, node in names.items():
+        wave = Pwl(vdd)
+        for k, level in enumerate(plan[signal]):
+            edge = edges[k] if k < len(edges) else edges[-1] + (k - len(edges) + 1) * word
+            wave.set(edge - D_CHANGE, level)
+        waves[node] = wave
+    return waves
+
+
+def reference_gate(plan, edges, vdd):
+    """gate_en of the reference gate, changed at the lane bench's launch time."""
+    wave = Pwl(vdd)
+    for k, level in enumerate(plan["gate_en"]):
+        wave.set(edges[k] + REFERENCE if k < len(edges) else edges[-1] + (k - len(edges) + 1) * WORD + REFERENCE,
+                 level)
+    return wave
+
+
+def deck(corner, vdd, stop, waves, name, logic=True):
+    """ser8 loaded by its predrivers, two DQS gates, and the routed logic on ser8's wclk, or a
+    capacitor for the logic's root clock net where logic is False."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set")
+    lines = stimulus.header_lines(f"* ser8 and the dqs gate fed by the routed logic, {corner}", CK800)
+    if logic:
+        lines += [f".include {pathlib.Path(pdk) / STDCELLS}", f".include {PATHS}"]
+    lines += ["", stimulus.supply("vvdd", "vdd", "vdd"), "", "* reset, the flip-flops' inputs and the reference gate's enable"]
+    rst = Pwl(vdd, initial=1)
+    rst.set(stimulus.RESET_RELEASE, 0)
+    held = {f"d_{port}": Pwl(vdd) for port in LOGIC_OUTPUTS} | {"gate_en_ref": Pwl(vdd)}
+    lines += stimulus.source_lines(held | waves | {"rst": rst})
+
+    if logic:
+        lines += ["", "* the logic's clock tree, launching flip-flops and output cells, as routed"]
+        nets = {"wclk": "wclk", "vdd": "vdd", "vss": "0"} | {port: port for port in LOGIC_OUTPUTS}
+        nets |= {f"d_{port}": f"d_{port}" for port in LOGIC_OUTPUTS}
+        lines.append(instance("xlogic", "logic_paths", subckt_ports(PATHS.read_text(), "logic_paths"), nets))
+    else:
+        lines += ["", "* the logic's root clock net", f"cl_wclk wclk 0 {ROOT_LOAD}"]
+        lines += [f"vhold_{port} {port} 0 0" for port in LOGIC_OUTPUTS]
+
+    lines += ["", "* ser8 with its predriver inputs and enables as the transmit half loads them"]
+    nets = {"ck800": "ck800", "rst": "rst", "tx_en": "tx_en", "dqs_en": "dqs_en", "wclk": "wclk", "dq": "ser_dq",
+            "dqs": "ser_dqs", "dqsb": "ser_dqsb", "tx_on": "tx_on", "vdd": "vdd", "vss": "0"}
+    nets |= {f"d{i}": f"txd{i}" for i in range(8)}
+    lines.append(instance("xser", "ser8", subckt_ports(SER8.read_text(), "ser8"), nets))
+    lines.append(".ic " + " ".join(f"v(xser.{node})={level * vdd}" for node, level in blocks.DIVIDER_STATES[0].items()))
+    lines += [f"cl_{pin} {pin} 0 15f" for pin in ("ser_dq", "ser_dqs", "ser_dqsb")] + ["cl_tx_on tx_on 0 75f"]
+
+    lines += ["", "* the routed gate and the reference gate at the logic's gate_delay, dqs_rx parked low",
+              "vdqs dqs_s 0 0", f"rdqs dqs_s dqs {stimulus.SOURCE_OHM}"]
+    gate_ports = subckt_ports(GATE.read_text(), "dqs_gate")
+    for label, enable in (("routed", "gate_en"), ("reference", "gate_en_ref")):
+        nets = {"dqs": "dqs", "gate_en": enable, "ck800": "ck800", "wclk": "wclk", "out": f"out_{label}",
+                "rx_rst": f"rst_{label}", "vdd": "vdd", "vss": "0"}
+        nets |= {f"gd{i}": "tie1" if bit else "tie0" for i, bit in enumerate(bits(GATE_DELAY, 3))}
+        lines.append(instance(f"xg_{label}", "dqs_gate", gate_ports, nets))
+        lines += [f"cl_out_{label} out_{label} 0 20f", f"cl_rst_{label} rst_{label} 0 10f"]
+    lines.append("")
+    probes = (["v(wclk)", "v(ck800)", "v(ser_dq)", "v(ser_dqs)", "v(gate_en)", "v(gate_en_ref)",
+               "v(rst_routed)", "v(rst_reference)", "v(xg_routed.enq)", "v(xg_reference.enq)"]
+              + [f"v(txd{i})" for i in range(8)] + ["v(tx_en)", "v(dqs_en)"])
+    lines += stimulus.control_lines(stop, f"{name}.txt", probes, STEP)
+    return "\n".join(lines) + "\n"
+
+
+def word_edges(time, wclk, vdd, count):
+    """Rising wclk edges after the reset release, at least count of them."""
+    edges = measure.crossings(time, wclk, vdd / 2)
+    edges = edges[edges > stimulus.RESET_RELEASE]
+    if edges.size < count:
+        raise RuntimeError(f"the word clock gives {edges.size} edges after reset, {count} needed")
+    return edges
+
+
+def serial_bits(time, dq, dqs, level, start, count, ui=UI):
+    """dq and dqs at the middle of count bit slots from the first dqs rise after start.
+
+    Returns the first rise and both lists of levels, one a slot."""
+    first = stimulus.after(measure.crossings(time, dqs, level), start, "strobe rise")
+    slots = first + (np.arange(count) + 0.5) * ui
+    if slots[-1] > time[-1]:
+        raise RuntimeError("the run ends before the last bit slot")
+    return first, (np.interp(slots, time, dq) > level).astype(int), (np.interp(slots, time, dqs) > level).astype(int)
+
+
+def bit_errors(expected, received):
+    expected, received = np.asarray(expected), np.asarray(received)
+    if expected.shape != received.shape or expected.size == 0:
+        raise ValueError(f"{received.size} bits received against {expected.size} expected")
+    return int(np.count_nonzero(expected != received))
+
+
+def expected_bits(count=BYTES):
+    """ser8's data bits, bit 0 of each byte first, and the strobe in the same slots."""
+    data = [bit for byte in data_bytes(count) for bit in bits(byte, 8)]
+    strobe = [1 - j % 2 for j in range(8 * count)]
+    return data, strobe
+
+
+def change_offsets(time, signal, level, edges):
+    """Each crossing of level after edges[0], as its time after the latest edge before it."""
+    times = np.concatenate([measure.crossings(time, signal, level, rising=rising) for rising in (True, False)])
+    times = np.sort(times[times > edges[0]])
+    index = np.searchsorted(edges, times, side="right") - 1
+    return times - np.asarray(edges)[index]
+
+
+def change_window(time, table, names, level, edges):
+    """Earliest and latest change of the named inputs after their word-clock edge."""
+    offsets = [change_offsets(time, table[name], level, edges) for name in names]
+    offsets = np.concatenate(offsets)
+    if offsets.size == 0:
+        raise RuntimeError("no input changes after the first word-clock edge")
+    return float(np.min(offsets)), float(np.max(offsets))
+
+
+def gate_slip(time, routed, reference, level, start, half, rising):
+    """Half cycles between the routed gate's edge and the reference gate's, after start."""
+    routed = stimulus.after(measure.crossings(time, routed, level, rising=rising), start, "routed gate edge")
+    reference = stimulus.after(measure.crossings(time, reference, level, rising=rising), start, "reference gate edge")
+    return int(round((routed - reference) / half))
+
+
+def evaluate(table, vdd, edges, count=BYTES):
+    """Bit and strobe errors of ser8, the gates' slip and the inputs' change times."""
+    time = table["time"]
+    level = vdd / 2
+    data, strobe = expected_bits(count)
+    first, dq, dqs = serial_bits(time, table["v(ser_dq)"], table["v(ser_dqs)"], level,
+                                 edges[FIRST_WORD], 8 * count)
+    if first > edges[FIRST_WORD + 1]:
+        raise RuntimeError("the strobe starts more than a word after its byte")
+    # the strobe stays low for a byte's slots after the last byte
+    after = first + (8 * count + np.arange(8) + 0.5) * UI
+    quiet = int(np.count_nonzero(np.interp(after, time, table["v(ser_dqs)"]) > level))
+    half = CK800 / 2
+    opening = gate_slip(time, table["v(rst_routed)"], table["v(rst_reference)"], level, edges[GATE_WORD], half,
+                        rising=False)
+    closing = gate_slip(time, table["v(xg_routed.enq)"], table["v(xg_reference.enq)"], level,
+                        edges[FIRST_WORD + count], half, rising=False)
+    early, late = change_window(time, table, [f"v(txd{i})" for i in range(8)] + ["v(tx_en)", "v(dqs_en)"],
+                                level, edges)
+    gate_early, gate_late = change_window(time, table, ["v(gate_en)"], level, edges)
+    return {"bits": 8 * count, "bit_errors": bit_errors(data, dq), "strobe_errors": bit_errors(strobe, dqs) + quiet,
+            "gate_slip": max(abs(opening), abs(closing)), "latency": first - edges[FIRST_WORD],
+            "change_early": early, "change_late": late, "gate_en_early": gate_early, "gate_en_late": gate_late}
+
+
+def routed(rundir, corner):
+    """The routed logic's run: a clock run for the word-clock edges, then the transfer."""
+    vdd, _ = ngspice.corner_supplies(corner)
+    rundir = ngspice.prepare(rundir, corner)
+    plan = levels()
+    words = len(plan["tx_en"])
+    stop = stimulus.RESET_RELEASE + 3 * WORD
+    table = stimulus.simulate(deck(corner, vdd, stop, {}, "clocks", logic=False), rundir, "clocks")
+    first = word_edges(table["time"], table["v(wclk)"], vdd, 2)
+    edges = first[0] + WORD * np.arange(words + 1)
+    waves = flop_inputs(plan, edges, vdd) | {"gate_en_ref": reference_gate(plan, edges, vdd)}
+    table = stimulus.simulate(deck(corner, vdd, edges[-1] + WORD, waves, "routed"), rundir, "routed")
+    measured = word_edges(table["time"], table["v(wclk)"], vdd, words)
+    if np.max(np.abs(measured[:words] - edges[:words])) > EDGE_TOLERANCE:
+        raise RuntimeError("the routed run's word clock left the clock run's edges")
+    return evaluate(table, vdd, measured)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="ser8 and the DQS gate fed by the routed logic")
+    parser.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
+    parser.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args()
+    rundir = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/interface").resolve()
+    corner = args.corner or ngspice.corner_name()
+    found = routed(rundir / "routed", corner)
+    print(f"routed_bits = {found['bits']}")
+    print(f"routed_bit_errors = {found['bit_errors']}")
+    print(f"routed_strobe_errors = {found['strobe_errors']}")
+    print(f"routed_errors = {found['bit_errors'] + found['strobe_errors']}")
+    print(f"gate_slip_half_cycles = {found['gate_slip']}")
+    print(f"ser8_latency_ps = {found['latency'] * 1e12:.1f}")
+    print(f"change_early_ps = {found['change_early'] * 1e12:.1f}")
+    print(f"change_late_ps = {found['change_late'] * 1e12:.1f}")
+    print(f"gate_en_change_ps = {found['gate_en_late'] * 1e12:.1f}")
+    print(f"cpu_minutes = {stimulus.cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
