@@ -53,9 +53,10 @@ def clock_deck(corner, vdd, period, stop):
     lines += stimulus.source_lines({"rst": rst})
     for name in ("a", "b"):
         lines.append(f"xser_{name} ck800 rst tie0 tie0 " + " ".join(["tie0"] * 8)
-                     + f" wclk_{name} dq_{name} dqs_{name} dqsb_{name} vdd 0 ser8")
+                     + f" wclk_{name} dq_{name} dqs_{name} dqsb_{name} tx_on_{name} vdd 0 ser8")
         lines.append(f"cl_wclk_{name} wclk_{name} 0 20f")
         lines += [f"cl_{pin}_{name} {pin}_{name} 0 10f" for pin in ("dq", "dqs", "dqsb")]
+        lines.append(f"cl_tx_on_{name} tx_on_{name} 0 25f")
     lines.append(".ic " + " ".join(f"v(xser_{name}.{node})={level * vdd}"
                                    for name, state in zip("ab", DIVIDER_STATES) for node, level in state.items()))
     lines += stimulus.control_lines(stop, "clocks.txt", ["v(wclk_a)", "v(wclk_b)"], step="10p")
@@ -85,7 +86,8 @@ def timing_deck(corner, vdd, period, edges, stop):
     lines.append("xa_pads dq dqs_t dqs_c vdd_a vddq_a 0 slice_pads")
     lines += [f"rline_{pin} {pin} 0 {stimulus.SOURCE_OHM}" for pin in ("dq", "dqs_t", "dqs_c")]
     lines.append("cl_wclk wclk 0 20f")
-    probes = ["v(wclk)", "v(xa.ser_dq)", "v(xa.ser_dqs)", "v(xa.ser_dqsb)", "v(dq)", "v(dqs_t)", "v(dqs_c)"]
+    probes = ["v(wclk)", "v(xa.ser_dq)", "v(xa.ser_dqs)", "v(xa.ser_dqsb)", "v(dq)", "v(dqs_t)", "v(dqs_c)",
+              "v(xa.tx_on)"]
     lines += stimulus.control_lines(stop, "timing.txt", probes, step="10p")
     return "\n".join(lines) + "\n"
 
@@ -109,8 +111,12 @@ def timing_figures(table, vdd, edges):
     launch runs from that word-clock edge to bit 0 at the serialiser output,
     dqs_skew is the DQ edge minus the DQS edge there, pad_skew the same at
     slice A's pads and pad_delay the serialiser output to the pad. edge_rise and
-    edge_fall are the pad's 20 to 80 % times."""
+    edge_fall are the pad's 20 to 80 % times. enable runs from edges[0], whose
+    word raises tx_en, to ser8's registered tx_en turning the predrivers on."""
     time = table["time"]
+    enable = stimulus.after(measure.crossings(time, table["v(xa.tx_on)"], vdd / 2), edges[0], "driver enable")
+    if enable > edges[1]:
+        raise RuntimeError("ser8 turns the drivers on more than a word after tx_en")
     start = edges[1] + stimulus.LAUNCH
     ser = stimulus.after(measure.crossings(time, table["v(xa.ser_dq)"], vdd / 2), start, "serialiser data edge")
     if ser > edges[3]:
@@ -130,7 +136,7 @@ def timing_figures(table, vdd, edges):
     edge_rise = measure.edge_time(time, table["v(dq)"], 0.0, high, True, ser)
     edge_fall = measure.edge_time(time, table["v(dq)"], 0.0, high, False, dq)
     return {"launch": ser - edges[1], "dqs_skew": ser - ser_dqs, "pad_delay": dq - ser, "pad_skew": dq - dqs,
-            "edge_rise": edge_rise, "edge_fall": edge_fall}
+            "edge_rise": edge_rise, "edge_fall": edge_fall, "enable": enable - edges[0]}
 
 
 def check_edges(table, vdd, edges, tolerance=5e-12):
@@ -512,7 +518,7 @@ def block_figures(corner, found, trained, measured, fresh=None, committed=None):
         margin = rx_rst_margin(found[f"gate_{speed}"]["rx_rst_hold"], band["rise"], band["fall"])
         figures[f"rx_rst_margin_{speed}_ps"] = round(margin * 1e12, 1)
     figures["wclk_skew_ps"] = round(found["timing"]["wclk_skew"] * 1e12, 2)
-    if corner == "typical":
+    if committed is not None:
         drifted = drift(fresh, committed)
         figures["params_timing_drift_ps"] = round(drifted["timing_ps"], 2)
         figures["params_driver_drift_pct"] = round(drifted["driver_pct"], 2)
@@ -525,15 +531,15 @@ def print_figures(figures, stream=sys.stdout):
         print(f"{name} = {value}", file=stream)
 
 
-def characterise_and_train(corner, rundir):
+def characterise_and_train(corner, rundir, compare=True):
     """Both bands at the corner, training at both speeds, then the transistor runs at the
     codes found. Returns the characterisation, the model's folder, the trainings and the
-    block figures."""
+    block figures, with the drift from the committed typical set where compare holds."""
     found, model_dir = characterise(corner, rundir)
     trained = pool_map({speed: (lambda speed=speed: icarus.train(model_dir, rundir / f"train_{speed}", speed))
                         for speed in SPEEDS})
     measured = pool_map(after_training(corner, rundir, trained))
-    committed = params.read(TYPICAL_PARAMS) if corner == "typical" else None
+    committed = params.read(TYPICAL_PARAMS) if corner == "typical" and compare else None
     figures = block_figures(corner, found, trained, measured, params.read(model_dir), committed)
     return found, model_dir, trained, figures
 
@@ -548,7 +554,8 @@ def main():
 
     rundir = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/blocks").resolve()
     corner = args.corner or ngspice.corner_name()
-    found, model_dir, _, figures = characterise_and_train(corner, rundir)
+    # a set that replaces the committed one is not held against it, which may no longer read
+    found, model_dir, _, figures = characterise_and_train(corner, rundir, compare=not args.write_typical)
     (rundir / "found.json").write_text(json.dumps(found, indent=1, default=float))
     print_figures(figures)
     if args.write_typical:

@@ -35,7 +35,7 @@ CODES = range(8)
 MARGIN_LIMIT = 0.6e-9
 # the gate opens (OPEN_HALF_CYCLES + gate_delay) ck800 half cycles after the word-clock edge
 # and holds rx_rst HOLD_HALF_CYCLES past its closing
-OPEN_HALF_CYCLES = 7
+OPEN_HALF_CYCLES = 11
 HOLD_HALF_CYCLES = 12
 # odd codes close a half cycle later than even ones, so their hold is the shorter
 HOLD_CODE = 1
@@ -43,8 +43,11 @@ HOLD_CODE = 1
 # chosen at typical as the middle of the preamble, checked at slow and fast (gate word, gate_delay)
 CONSTANTS = {"full": (3, 3), "half": (3, 2)}
 
+# ser8's word clock follows its ck800 rising edges by about this much
+WCLK_LAG = 0.3e-9
+
 # latch outputs of a gate whose enable has been low for a while; each latch inverts
-FLUSHED = {"s1": 1, "s2": 0, "p1": 1, "p2": 0, "p3": 1, "p4": 0, "a1": 1, "a2": 0, "m1": 0,
+FLUSHED = {"w1": 1, "w2": 0, "w2k": 1, "s1": 1, "s2": 0, "p1": 1, "p2": 0, "p3": 1, "p4": 0, "a1": 1, "a2": 0, "m1": 0,
            "b1": 1, "b2": 0, "b3": 1, "b4": 0, "m2": 0, "m2b": 1, "c1": 1, "late0": 0, "odd": 0,
            "en": 0, "d1": 1, "d2": 0, "d3": 1, "d4": 0, "d5": 1, "d6": 0, "d7": 1, "d8": 0,
            "d9": 1, "d10": 0, "d11": 1, "late": 0, "enqb": 1, "enq": 0}
@@ -118,12 +121,20 @@ def deck_start(title, period, vdd, release):
 
 
 def ser8_lines(tx_en="tie0", dqs_en="tie0"):
-    lines = [f"xser ck800 rst {tx_en} {dqs_en} " + " ".join(["tie0"] * 8) + " wclk ser_dq ser_dqs ser_dqsb vdd 0 ser8",
+    lines = [f"xser ck800 rst {tx_en} {dqs_en} " + " ".join(["tie0"] * 8)
+             + " wclk ser_dq ser_dqs ser_dqsb tx_on vdd 0 ser8",
              "* logic and clock buffer on the word clock, dq predriver on the data output",
              "cl_wclk wclk 0 20f", "cl_ser_dq ser_dq 0 15f"]
     if tx_en == "tie0":
-        lines += ["cl_ser_dqs ser_dqs 0 15f", "cl_ser_dqsb ser_dqsb 0 15f"]
+        lines += ["cl_ser_dqs ser_dqs 0 15f", "cl_ser_dqsb ser_dqsb 0 15f", "cl_tx_on tx_on 0 25f"]
     return lines
+
+
+def wclk_lines(period):
+    """The word clock as ser8 makes it from ck800, for a deck without ser8."""
+    delay = period / 4 + WCLK_LAG
+    return [f"vwclk wclk_s 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {2 * period - EDGE:.4e} {4 * period:.4e})",
+            f"rwclk wclk_s wclk {SOURCE_OHM}", "cl_wclk wclk 0 20f"]
 
 
 def closed(instances, vdd):
@@ -189,8 +200,9 @@ def check_edges(measured, expected, what):
 
 # gate table
 
-def gate_line(name, dqs, code, out, rst, clock="ck800"):
-    return f"x{name} {dqs} gate_en {clock} " + " ".join(tie(b) for b in bits(code, 3)) + f" {out} {rst} vdd 0 dqs_gate"
+def gate_line(name, dqs, code, out, rst, clock="ck800", supply="vdd", word_clock="wclk"):
+    return (f"x{name} {dqs} gate_en {clock} {word_clock} " + " ".join(tie(b) for b in bits(code, 3))
+            + f" {out} {rst} {supply} 0 dqs_gate")
 
 
 def open_deck(corner, mode, vdd, words, request):
@@ -201,13 +213,20 @@ def open_deck(corner, mode, vdd, words, request):
     lines = deck_start(f"* dqs_gate opening at every gate_delay, {corner}, {mode} speed", period, vdd, RESET_RELEASE)
     lines += ser8_lines() + source("gate_en", "gate_en", gate_en)
     lines += ["* dqs_rx output parked low", "vdqs dqs_s 0 0", f"rdqs dqs_s dqs {SOURCE_OHM}"]
+    # the gates take the clock run's word clock from a source, so that eight gates' inputs do not
+    # slow the edges of ser8's wclk, which the offsets are measured from
+    word_clock = Wave(vdd)
+    for k in range(len(words.edges) + 2):
+        word_clock.set(words.edge(k) - EDGE / 2, 1)
+        word_clock.set(words.edge(k) + 2 * period - EDGE / 2, 0)
+    lines += source("wclk_g", "wclk_g", word_clock)
     for code in CODES:
         clock = "ck800"
         if code:
             # one gate on each ck800 source, as in a slice; a capacitor stands in for ser8's clock input
             clock = f"ck800_{code}"
             lines += [f"rck{code} ck_s {clock} {SOURCE_OHM}", f"cl_ck{code} {clock} 0 5f"]
-        lines.append(gate_line(f"g{code}", "dqs", code, f"out{code}", f"rst{code}", clock))
+        lines.append(gate_line(f"g{code}", "dqs", code, f"out{code}", f"rst{code}", clock, word_clock="wclk_g"))
         lines += [f"cl_out{code} out{code} 0 20f", f"cl_rst{code} rst{code} 0 10f"]
     lines += closed([f"xg{code}" for code in CODES], vdd)
     return lines
@@ -227,6 +246,7 @@ def hold_deck(corner, mode, vdd, t_enable, t_strobe, periods, t_disable):
         strobe.set(t_strobe + k * period, 1)
         strobe.set(t_strobe + (k + 0.5) * period, 0)
     lines = deck_start(f"* dqs_gate divider reset and first rclk, {corner}, {mode} speed", period, vdd, None)
+    lines += wclk_lines(period)
     lines += ["* dqs_rx output", *source("dqs", "dqs", strobe), *source("gate_en", "gate_en", gate_en)]
     lines += [gate_line("g0", "dqs", HOLD_CODE, "gated", "rx_rst"),
               "* delay line input", "cl_gated gated 0 20f",
@@ -337,9 +357,10 @@ def clearance_deck(corner, mode, vdd, code, t_enable, t_disable, stop):
     lines = deck_start(f"* divider reset after the last strobe edge, code {code}, {corner}, {mode} speed",
                        period, vdd, None)
     lines = [line.replace("vvdd vdd 0 {vdd}", "vvdd vcore 0 {vdd}") for line in lines]
+    lines += wclk_lines(period)
     lines += ["* the delay line's switched capacitors float at dc", ".option rshunt=1e12",
               f"vdqs dqs_s 0 {strobe}", f"rdqs dqs_s dqs {SOURCE_OHM}", *source("gate_en", "gate_en", gate_en),
-              f"xg0 dqs gate_en ck800 " + " ".join(tie(b) for b in bits(HOLD_CODE, 3)) + " gated rx_rst vcore 0 dqs_gate",
+              gate_line("g0", "dqs", HOLD_CODE, "gated", "rx_rst", supply="vcore"),
               f"xdly gated delayed {tie(band)} {units} vcore 0 dly",
               "xbuf delayed tie0 tie0 clk_r clk_f vcore 0 clkbuf",
               "* slicers, deserialisers and wire", "cl_clk_r clk_r 0 25f", "cl_clk_f clk_f 0 25f",
@@ -411,7 +432,7 @@ def margin_deck(corner, mode, vdd, words, request, gate_word, gate_delay, pu_cod
     for pin, data in (("dqs_t", "ser_dqs"), ("dqs_c", "ser_dqsb")):
         gu = " ".join(f"a_{pin}_gu{x}" for x in [""] + list(range(7)))
         gd = " ".join(f"a_{pin}_gd{x}" for x in [""] + list(range(7)))
-        lines += [f"xa_pre_{pin} {data} tx_en {pu} {pd} {gu} {gd} vdd 0 predrv",
+        lines += [f"xa_pre_{pin} {data} tx_on {pu} {pd} {gu} {gd} vdd 0 predrv",
                   f"xa_drv_{pin} a_{pin} {gu} {gd} vddq 0 drv",
                   f"xa_pad_{pin} a_{pin} vdd vddq 0 pad",
                   f"xa_odt_{pin} a_{pin} tie0 0 odt",
@@ -503,8 +524,9 @@ def gate_margin(rundir, corner, mode, gate_word, gate_delay, driver=None):
 
     # the request is a word before the first edge after reset, as nothing happens on it
     request = -1
+    # the strobe leaves ser8 three ck800 periods and its gate delays after its word's edge
     t_strobe = words.edge(request + STROBE_WORD)
-    stop = t_strobe + 4e-9 + 2 * period
+    stop = t_strobe + 4e-9 + 4 * period
     lines = margin_deck(corner, mode, vdd, words, request, gate_word, gate_delay, *driver, stop)
     table = simulate("\n".join(lines) + "\n", rundir, "margin")
     time = table["time"]
@@ -568,7 +590,7 @@ def gate_closing(rundir, corner, mode, gate_word, gate_delay, close_word, off_wo
     words = Words(word_clock(rundir, corner, mode, vdd), 4 * period)
     request = -1
     ends = (STROBE_WORD + 1, close_word, off_word)
-    stop = words.edge(request + off_word) + 4e-9 + period
+    stop = words.edge(request + off_word) + 4e-9 + 3 * period
     lines = margin_deck(corner, mode, vdd, words, request, gate_word, gate_delay, *driver, stop, ends)
     table = simulate("\n".join(lines) + "\n", rundir, "closing")
     time = table["time"]

@@ -6,6 +6,7 @@ temperature that its rows ask for, or by hand:
     python3 benches/interface.py --corner slow --dir build/interface
 """
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -24,6 +25,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SER8 = ROOT / "circuits" / "ser8.spice"
 GATE = ROOT / "circuits" / "dqs_gate.spice"
 PATHS = ROOT / "benches" / "logic_paths.spice"
+CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 CK800 = 1.25e-9
@@ -48,8 +50,12 @@ REFERENCE = stimulus.LAUNCH
 EDGE_TOLERANCE = 50e-12
 # the logic's root clock buffer and its wire, as routed
 ROOT_LOAD = "72f"
+# KLU gave the same figures as the default solver at slow, in less time
+OPTIONS = [".option klu"]
 SER8_INPUTS = [f"d{i}" for i in range(8)] + ["tx_en", "dqs_en"]
 LOGIC_OUTPUTS = [f"txd{i}" for i in range(8)] + ["tx_en", "dqs_en", "gate_en"]
+# the logic's output port of each planned signal
+PORTS = {f"d{i}": f"txd{i}" for i in range(8)} | {"tx_en": "tx_en", "dqs_en": "dqs_en", "gate_en": "gate_en"}
 
 
 def subckt_ports(text, name):
@@ -94,53 +100,61 @@ def levels(count=BYTES):
     return plan
 
 
-def flop_inputs(plan, edges, vdd):
-    """D of each launching flip-flop, set half a word before the edge that takes it."""
-    word = edges[1] - edges[0]
-    names = {f"d{i}": f"d_txd{i}" for i in range(8)} | {"tx_en": "d_tx_en", "dqs_en": "d_dqs_en",
-                                                          "gate_en": "d_gate_en"}
+def timed(plan, edges, offset, vdd, signals=None):
+    """A source for each signal whose level for word k is set offset(k) after wclk edge k."""
     waves = {}
-    for signal, node in names.items():
+    for signal in signals or plan:
         wave = Pwl(vdd)
         for k, level in enumerate(plan[signal]):
-            edge = edges[k] if k < len(edges) else edges[-1] + (k - len(edges) + 1) * word
-            wave.set(edge - D_CHANGE, level)
-        waves[node] = wave
+            edge = edges[k] if k < len(edges) else edges[-1] + (k - len(edges) + 1) * WORD
+            wave.set(edge + offset(k), level)
+        waves[signal] = wave
     return waves
+
+
+def flop_inputs(plan, edges, vdd):
+    """D of each launching flip-flop, set half a word before the edge that takes it."""
+    signals = SER8_INPUTS + ["gate_en"]
+    return {f"d_{PORTS[signal]}": wave for signal, wave in timed(plan, edges, lambda k: -D_CHANGE, vdd, signals).items()}
 
 
 def reference_gate(plan, edges, vdd):
     """gate_en of the reference gate, changed at the lane bench's launch time."""
-    wave = Pwl(vdd)
-    for k, level in enumerate(plan["gate_en"]):
-        wave.set(edges[k] + REFERENCE if k < len(edges) else edges[-1] + (k - len(edges) + 1) * WORD + REFERENCE,
-                 level)
-    return wave
+    return timed(plan, edges, lambda k: REFERENCE, vdd, ["gate_en"])["gate_en"]
 
 
-def deck(corner, vdd, stop, waves, name, logic=True):
-    """ser8 loaded by its predrivers, two DQS gates, and the routed logic on ser8's wclk, or a
-    capacitor for the logic's root clock net where logic is False."""
+def deck(corner, vdd, stop, waves, name, drive="routed"):
+    """ser8 loaded by its predrivers and two DQS gates on ser8's wclk, with their inputs from
+
+    routed: the routed logic on wclk, its flip-flops' inputs from waves,
+    held: every input low and a capacitor for the logic's root clock net,
+    buffered: the same capacitor and each input from its source in waves through a kit buffer.
+    The reference gate's gate_en comes from its source through a kit buffer in every deck."""
+    if drive not in ("routed", "held", "buffered"):
+        raise ValueError(f"no drive {drive!r}")
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise RuntimeError("PDK_ROOT is not set")
-    lines = stimulus.header_lines(f"* ser8 and the dqs gate fed by the routed logic, {corner}", CK800)
-    if logic:
-        lines += [f".include {pathlib.Path(pdk) / STDCELLS}", f".include {PATHS}"]
-    lines += ["", stimulus.supply("vvdd", "vdd", "vdd"), "", "* reset, the flip-flops' inputs and the reference gate's enable"]
+    lines = stimulus.header_lines(f"* ser8 and the dqs gate fed by the logic, {drive}, {corner}", CK800, OPTIONS)
+    lines += [f".include {pathlib.Path(pdk) / STDCELLS}"] + ([f".include {PATHS}"] if drive == "routed" else [])
+    lines += ["", stimulus.supply("vvdd", "vdd", "vdd"), "", "* reset and the logic's sources"]
     rst = Pwl(vdd, initial=1)
     rst.set(stimulus.RESET_RELEASE, 0)
-    held = {f"d_{port}": Pwl(vdd) for port in LOGIC_OUTPUTS} | {"gate_en_ref": Pwl(vdd)}
-    lines += stimulus.source_lines(held | waves | {"rst": rst})
+    sources = [f"d_{port}" if drive == "routed" else f"src_{port}" for port in LOGIC_OUTPUTS] + ["src_gate_en_ref"]
+    missing = [node for node in waves if node not in sources]
+    if missing:
+        raise ValueError("no input for the waves " + " ".join(missing))
+    lines += stimulus.source_lines({node: Pwl(vdd) for node in sources} | waves | {"rst": rst})
+    lines.append("xb_ref gate_en_ref src_gate_en_ref vdd 0 sg13g2_buf_1")
 
-    if logic:
+    if drive == "routed":
         lines += ["", "* the logic's clock tree, launching flip-flops and output cells, as routed"]
         nets = {"wclk": "wclk", "vdd": "vdd", "vss": "0"} | {port: port for port in LOGIC_OUTPUTS}
         nets |= {f"d_{port}": f"d_{port}" for port in LOGIC_OUTPUTS}
         lines.append(instance("xlogic", "logic_paths", subckt_ports(PATHS.read_text(), "logic_paths"), nets))
     else:
-        lines += ["", "* the logic's root clock net", f"cl_wclk wclk 0 {ROOT_LOAD}"]
-        lines += [f"vhold_{port} {port} 0 0" for port in LOGIC_OUTPUTS]
+        lines += ["", "* the logic's root clock net", f"cl_wclk wclk 0 {ROOT_LOAD}", "* the logic's output cells"]
+        lines += [f"xb_{port} {port} src_{port} vdd 0 sg13g2_buf_1" for port in LOGIC_OUTPUTS]
 
     lines += ["", "* ser8 with its predriver inputs and enables as the transmit half loads them"]
     nets = {"ck800": "ck800", "rst": "rst", "tx_en": "tx_en", "dqs_en": "dqs_en", "wclk": "wclk", "dq": "ser_dq",
@@ -160,7 +174,7 @@ def deck(corner, vdd, stop, waves, name, logic=True):
         lines.append(instance(f"xg_{label}", "dqs_gate", gate_ports, nets))
         lines += [f"cl_out_{label} out_{label} 0 20f", f"cl_rst_{label} rst_{label} 0 10f"]
     lines.append("")
-    probes = (["v(wclk)", "v(ck800)", "v(ser_dq)", "v(ser_dqs)", "v(gate_en)", "v(gate_en_ref)",
+    probes = (["v(wclk)", "v(ck800)", "v(ser_dq)", "v(ser_dqs)", "v(gate_en)", "v(gate_en_ref)", "v(xser.take)",
                "v(rst_routed)", "v(rst_reference)", "v(xg_routed.enq)", "v(xg_reference.enq)"]
               + [f"v(txd{i})" for i in range(8)] + ["v(tx_en)", "v(dqs_en)"])
     lines += stimulus.control_lines(stop, f"{name}.txt", probes, STEP)
@@ -201,17 +215,9 @@ def expected_bits(count=BYTES):
     return data, strobe
 
 
-def change_offsets(time, signal, level, edges):
-    """Each crossing of level after edges[0], as its time after the latest edge before it."""
-    times = np.concatenate([measure.crossings(time, signal, level, rising=rising) for rising in (True, False)])
-    times = np.sort(times[times > edges[0]])
-    index = np.searchsorted(edges, times, side="right") - 1
-    return times - np.asarray(edges)[index]
-
-
 def change_window(time, table, names, level, edges):
     """Earliest and latest change of the named inputs after their word-clock edge."""
-    offsets = [change_offsets(time, table[name], level, edges) for name in names]
+    offsets = [measure.change_offsets(time, table[name], level, edges) for name in names]
     offsets = np.concatenate(offsets)
     if offsets.size == 0:
         raise RuntimeError("no input changes after the first word-clock edge")
@@ -232,11 +238,12 @@ def evaluate(table, vdd, edges, count=BYTES):
     data, strobe = expected_bits(count)
     first, dq, dqs = serial_bits(time, table["v(ser_dq)"], table["v(ser_dqs)"], level,
                                  edges[FIRST_WORD], 8 * count)
+    # the strobe is low for a byte's slots before the first byte and after the last, and
+    # a strobe that starts a word late is wrong in every slot
+    around = first + (np.concatenate([np.arange(-8, 0), 8 * count + np.arange(8)]) + 0.5) * UI
+    quiet = int(np.count_nonzero(np.interp(around, time, table["v(ser_dqs)"]) > level))
     if first > edges[FIRST_WORD + 1]:
-        raise RuntimeError("the strobe starts more than a word after its byte")
-    # the strobe stays low for a byte's slots after the last byte
-    after = first + (8 * count + np.arange(8) + 0.5) * UI
-    quiet = int(np.count_nonzero(np.interp(after, time, table["v(ser_dqs)"]) > level))
+        quiet += 8 * count
     half = CK800 / 2
     opening = gate_slip(time, table["v(rst_routed)"], table["v(rst_reference)"], level, edges[GATE_WORD], half,
                         rising=False)
@@ -245,46 +252,164 @@ def evaluate(table, vdd, edges, count=BYTES):
     early, late = change_window(time, table, [f"v(txd{i})" for i in range(8)] + ["v(tx_en)", "v(dqs_en)"],
                                 level, edges)
     gate_early, gate_late = change_window(time, table, ["v(gate_en)"], level, edges)
+    take = measure.edge_offsets(measure.crossings(time, table["v(xser.take)"], level), edges)
+    if take.size == 0:
+        raise RuntimeError("ser8 never takes a byte")
     return {"bits": 8 * count, "bit_errors": bit_errors(data, dq), "strobe_errors": bit_errors(strobe, dqs) + quiet,
             "gate_slip": max(abs(opening), abs(closing)), "latency": first - edges[FIRST_WORD],
-            "change_early": early, "change_late": late, "gate_en_early": gate_early, "gate_en_late": gate_late}
+            "change_early": early, "change_late": late, "gate_en_early": gate_early, "gate_en_late": gate_late,
+            "take": float(np.median(take))}
 
 
-def routed(rundir, corner):
-    """The routed logic's run: a clock run for the word-clock edges, then the transfer."""
+def clock_edges(rundir, corner, vdd, words):
+    """wclk's rising edges after reset, from a run with every input held low."""
+    stop = stimulus.RESET_RELEASE + 3 * WORD
+    table = stimulus.simulate(deck(corner, vdd, stop, {}, "clocks", "held"), rundir, "clocks")
+    first = word_edges(table["time"], table["v(wclk)"], vdd, 2)
+    return first[0] + WORD * np.arange(words + 1)
+
+
+def transfer(rundir, corner, vdd, edges, waves, name, drive):
+    """One transfer at the planned edges, evaluated; its word clock must keep those edges."""
+    words = len(levels()["tx_en"])
+    table = stimulus.simulate(deck(corner, vdd, edges[-1] + WORD, waves, name, drive), rundir, name)
+    measured = word_edges(table["time"], table["v(wclk)"], vdd, words)
+    if np.max(np.abs(measured[:words] - edges[:words])) > EDGE_TOLERANCE:
+        raise RuntimeError(f"the {name} run's word clock left the clock run's edges")
+    return evaluate(table, vdd, measured)
+
+
+def buffered(plan, edges, offset, vdd):
+    """The window run's sources: ser8's inputs and gate_en set offset(k) after edge k, and the
+    reference gate's at the lane bench's launch time."""
+    signals = SER8_INPUTS + ["gate_en"]
+    waves = {f"src_{PORTS[signal]}": wave for signal, wave in timed(plan, edges, offset, vdd, signals).items()}
+    return waves | {"src_gate_en_ref": reference_gate(plan, edges, vdd)}
+
+
+def alternate(early, late):
+    """Words that change late, each followed by one that changes early, so that every second
+    word stands for only the window's width."""
+    return lambda k: late if k % 2 == 0 else early
+
+
+def run(rundir, corner, window):
+    """The routed logic's transfer, and one from kit buffers at the edges of window (early, late)."""
     vdd, _ = ngspice.corner_supplies(corner)
     rundir = ngspice.prepare(rundir, corner)
     plan = levels()
-    words = len(plan["tx_en"])
-    stop = stimulus.RESET_RELEASE + 3 * WORD
-    table = stimulus.simulate(deck(corner, vdd, stop, {}, "clocks", logic=False), rundir, "clocks")
-    first = word_edges(table["time"], table["v(wclk)"], vdd, 2)
-    edges = first[0] + WORD * np.arange(words + 1)
-    waves = flop_inputs(plan, edges, vdd) | {"gate_en_ref": reference_gate(plan, edges, vdd)}
-    table = stimulus.simulate(deck(corner, vdd, edges[-1] + WORD, waves, "routed"), rundir, "routed")
-    measured = word_edges(table["time"], table["v(wclk)"], vdd, words)
-    if np.max(np.abs(measured[:words] - edges[:words])) > EDGE_TOLERANCE:
-        raise RuntimeError("the routed run's word clock left the clock run's edges")
-    return evaluate(table, vdd, measured)
+    edges = clock_edges(rundir, corner, vdd, len(plan["tx_en"]))
+    waves = flop_inputs(plan, edges, vdd) | {"src_gate_en_ref": reference_gate(plan, edges, vdd)}
+    found = {"routed": transfer(rundir, corner, vdd, edges, waves, "routed", "routed")}
+    waves = buffered(plan, edges, alternate(*window), vdd)
+    found["window"] = transfer(rundir, corner, vdd, edges, waves, "window", "buffered")
+    return found
+
+
+def passes(result):
+    return result["bit_errors"] + result["strobe_errors"] + result["gate_slip"] == 0
+
+
+def pin_edge(result, side):
+    """Where a run's inputs changed at ser8's and the gate's pins, the latest after the wclk edge
+    (side late) or the earliest before the next one (side early)."""
+    if side == "late":
+        return max(result["change_late"], result["gate_en_late"])
+    return min(result["change_early"], result["gate_en_early"]) - WORD
+
+
+def bisect(probe, start, stop, resolution):
+    """The last passing probe's result, halving the interval from start, which must pass, to
+    stop, which must fail, down to resolution."""
+    passed = probe(start)
+    if not passes(passed) or passes(probe(stop)):
+        raise RuntimeError(f"the interval {start:.4g} to {stop:.4g} does not hold the edge")
+    while abs(stop - start) > resolution:
+        middle = (start + stop) / 2
+        result = probe(middle)
+        if passes(result):
+            start, passed = middle, result
+        else:
+            stop = middle
+    return passed
+
+
+def scan(rundir, corner, side, start, stop, resolution=20e-12):
+    """The latest (side late) or earliest (side early) time after wclk at which every input may
+    change at the pins, every word at once, with the bytes and the gate's edges still right.
+
+    start and stop are the sources' times, before the kit buffers."""
+    vdd, _ = ngspice.corner_supplies(corner)
+    rundir = ngspice.prepare(rundir, corner)
+    plan = levels()
+    edges = clock_edges(rundir, corner, vdd, len(plan["tx_en"]))
+    count = 0
+
+    def probe(offset):
+        nonlocal count
+        count += 1
+        waves = buffered(plan, edges, lambda k: offset, vdd)
+        return transfer(rundir, corner, vdd, edges, waves, f"{side}{count}", "buffered")
+
+    return pin_edge(bisect(probe, start, stop, resolution), side)
+
+
+def sdc_window(text):
+    """The output window (early, late) of the constraint file, in seconds."""
+    found = {}
+    for name in ("window_early", "window_late"):
+        match = re.findall(rf"^set {name} (-?\d+(?:\.\d+)?)\s*$", text, re.M)
+        if len(match) != 1:
+            raise ValueError(f"the constraints set {name} {len(match)} times, once expected")
+        found[name] = float(match[0]) * 1e-9
+    if not found["window_early"] < 0 < found["window_late"] < WORD + found["window_early"]:
+        raise ValueError("the constraints' window is not a window around the word-clock edge")
+    return found["window_early"], found["window_late"]
+
+
+def margins(result, window):
+    """The routed inputs' distance from each end of the window, the worse of ser8's and gate_en's."""
+    early, late = window
+    return {"setup": late - max(result["change_late"], result["gate_en_late"]),
+            "hold": min(result["change_early"], result["gate_en_early"]) - early}
 
 
 def main():
     parser = argparse.ArgumentParser(description="ser8 and the DQS gate fed by the routed logic")
     parser.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
     parser.add_argument("--dir", default=None, help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--scan", action="store_true", help="find the window's ends on transistors instead")
     args = parser.parse_args()
     rundir = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/interface").resolve()
     corner = args.corner or ngspice.corner_name()
-    found = routed(rundir / "routed", corner)
-    print(f"routed_bits = {found['bits']}")
-    print(f"routed_bit_errors = {found['bit_errors']}")
-    print(f"routed_strobe_errors = {found['strobe_errors']}")
-    print(f"routed_errors = {found['bit_errors'] + found['strobe_errors']}")
-    print(f"gate_slip_half_cycles = {found['gate_slip']}")
-    print(f"ser8_latency_ps = {found['latency'] * 1e12:.1f}")
-    print(f"change_early_ps = {found['change_early'] * 1e12:.1f}")
-    print(f"change_late_ps = {found['change_late'] * 1e12:.1f}")
-    print(f"gate_en_change_ps = {found['gate_en_late'] * 1e12:.1f}")
+
+    if args.scan:
+        # both ends side by side, each from an interval that holds it at every corner
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            late = pool.submit(scan, rundir / "late", corner, "late", 1.8e-9, 2.8e-9)
+            early = pool.submit(scan, rundir / "early", corner, "early", -1.6e-9, -2.8e-9)
+            print(f"scan_early_ps = {early.result() * 1e12:.0f}")
+            print(f"scan_late_ps = {late.result() * 1e12:.0f}")
+        print(f"cpu_minutes = {stimulus.cpu_minutes():.2f}")
+        return 0
+
+    window = sdc_window(CONSTRAINTS.read_text())
+    found = run(rundir, corner, window)
+    routed, held = found["routed"], found["window"]
+    print(f"routed_bits = {routed['bits']}")
+    print(f"routed_errors = {routed['bit_errors'] + routed['strobe_errors']}")
+    print(f"gate_slip_half_cycles = {routed['gate_slip']}")
+    print(f"ser8_latency_ps = {routed['latency'] * 1e12:.1f}")
+    print(f"ser8_take_ps = {routed['take'] * 1e12:.1f}")
+    print(f"change_early_ps = {routed['change_early'] * 1e12:.1f}")
+    print(f"change_late_ps = {routed['change_late'] * 1e12:.1f}")
+    print(f"gate_en_early_ps = {routed['gate_en_early'] * 1e12:.1f}")
+    print(f"gate_en_late_ps = {routed['gate_en_late'] * 1e12:.1f}")
+    spare = margins(routed, window)
+    print(f"setup_margin_ps = {spare['setup'] * 1e12:.1f}")
+    print(f"hold_margin_ps = {spare['hold'] * 1e12:.1f}")
+    print(f"window_errors = {held['bit_errors'] + held['strobe_errors']}")
+    print(f"window_gate_slip_half_cycles = {held['gate_slip']}")
     print(f"cpu_minutes = {stimulus.cpu_minutes():.2f}")
     return 0
 

@@ -121,10 +121,12 @@ def schedule(timeline, data_bytes, gate_word, vdd):
 
 
 def strobe_start(found):
-    """The times at which the lane raises rx_en, tx_en and gate_en, its gate code, and slice A's
-    first strobe edge at the serialiser output, for the strobe path deck at the trained code."""
+    """The times at which the lane raises rx_en, slice A's drivers turn on (ser8's registered
+    tx_en) and gate_en rises, its gate code, its first word-clock edge and slice A's first
+    strobe edge at the serialiser output, for the strobe path deck at the trained code."""
     timeline = Timeline(found["wclk"], 4 * found["ck800"])
-    return {"rx_en": timeline.launch(RX_ON_WORD), "tx_en": timeline.launch(FIRST_WORD - 2),
+    return {"rx_en": timeline.launch(RX_ON_WORD), "tx_en": timeline.edge(FIRST_WORD - 2) + found["enable"],
+            "wclk": timeline.edge(0),
             "gate_en": timeline.launch(REQUEST_WORD + found["gate_word"]), "gate_delay": found["gate_delay"],
             # the lead byte leaves as the timing run's first strobed byte
             "first_edge": timeline.edge(FIRST_WORD - 1) + found["launch"] - found["dqs_skew"]}
@@ -333,12 +335,23 @@ def lane_strobe_error(table, lane):
     return {edge: max((segment[edge] - table[edge] for segment in lane), key=abs) for edge in ("rise", "fall")}
 
 
+def rxd_offsets(time, rxd, rclk, level, opened):
+    """rxd's changes after the latest rclk rising edge, from the gate's opening to the last rclk edge,
+    where the logic samples them."""
+    edges = measure.crossings(time, rclk, level)
+    edges = edges[edges > opened]
+    if edges.size < 2:
+        raise RuntimeError("rclk gives fewer than two edges after the gate opens")
+    window = (time <= edges[-1])
+    return np.concatenate([measure.change_offsets(time[window], line[window], level, edges) for line in rxd])
+
+
 def evaluate(vdd, vddq, found, results):
     """PRBS compare, eyes, sampling points and energy, summed over the segments."""
     ui = found["ck800"] / 2
     threshold = found["vref"] * vddq / 32
     figures = {"errors": 0, "bits": 0, "heights": [], "widths": [], "energy": 0.0, "energy_bits": 0,
-               "last_byte_ok": 1, "offsets": [], "strobe": [], "slips": []}
+               "last_byte_ok": 1, "offsets": [], "strobe": [], "slips": [], "rxd_after_rclk": []}
     eyes = []
     for stream, table, timeline in results:
         time = table["time"]
@@ -349,6 +362,7 @@ def evaluate(vdd, vddq, found, results):
         rxd = [table[f"v(rxd{i})"] for i in range(8)]
         words = measure.sample_bytes(time, rxd, table["v(rclk)"], vdd / 2, -RXD_SETUP, after=opened)[1:]
         received = [b for word in words for b in word]
+        figures["rxd_after_rclk"].append(rxd_offsets(time, rxd, table["v(rclk)"], vdd / 2, opened))
         # bits are compared at the latency that the logic locked on the model, so that a slip
         # between the model and the transistors counts as errors
         offset = -found["latency"]
@@ -444,7 +458,7 @@ def lane_codes(trained, characterised, speed):
             "dly": trained["dly_code"], "band": blocks.BAND[speed], "gate_word": trained["gate_word"],
             "latency": trained["latency"], "gate_delay": trained["gate_delay"], "ck800": CK800[speed],
             "wclk": timing["wclk"], "launch": timing["launch"], "dqs_skew": timing["dqs_skew"],
-            "pad_delay": timing["pad_delay"],
+            "enable": timing["enable"], "pad_delay": timing["pad_delay"],
             "edge_rise": timing["edge_rise"], "edge_fall": timing["edge_fall"],
             "aperture": {"rise": characterised["receiver"]["aperture_rise"],
                          "fall": characterised["receiver"]["aperture_fall"]}}
@@ -475,6 +489,11 @@ def lane_figures(figures, strobe_error, model_eye):
               "last_byte_ok": figures["last_byte_ok"],
               # bits by which the transistors' bytes arrive after the latency locked on the model
               "slip_bits": blocks.worst(figures["slips"])}
+    changes = np.concatenate(figures["rxd_after_rclk"])
+    if changes.size == 0:
+        raise RuntimeError("rxd never changes after an rclk edge")
+    result["rxd_after_rclk_early_ps"] = round(float(np.min(changes)) * 1e12, 1)
+    result["rxd_after_rclk_late_ps"] = round(float(np.max(changes)) * 1e12, 1)
     offsets = {slicer: blocks.worst(o[slicer] for o in figures["offsets"]) for slicer in ("rise", "fall")}
     for slicer in ("rise", "fall"):
         result[f"sample_offset_{slicer}_ps"] = round(offsets[slicer] * 1e12, 1)

@@ -46,6 +46,22 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def edge_offsets(times, edges):
+    """Each time after edges[0], as its time after the latest of the rising edges before it."""
+    times = np.asarray(times, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or np.any(np.diff(edges) <= 0):
+        raise ValueError("the clock edges must rise in time")
+    times = np.sort(times[times > edges[0]])
+    return times - edges[np.searchsorted(edges, times, side="right") - 1]
+
+
+def change_offsets(time, signal, level, edges):
+    """Each crossing of level after edges[0], either way, as its time after the latest edge before it."""
+    times = np.concatenate([crossings(time, signal, level, rising=rising) for rising in (True, False)])
+    return edge_offsets(times, edges)
+
+
 def edge_time(time, signal, low, high, rising, after, fraction=0.2):
     """Time from fraction to 1 - fraction of the swing low..high, on the first edge
     in one direction after a time (20 to 80 % by default)."""

@@ -247,7 +247,7 @@ def dqs_wake_deck(vddq):
         lines += [f"ven{k} en{k}_s 0 pwl(0 0 {at - EDGE / 2:.5e} 0 {at + EDGE / 2:.5e} {{vdd}})",
                   f"ren{k} en{k}_s en{k} {TIE_OHM}",
                   f"xrx{k} dqs_t{k} dqs_c{k} en{k} out{k} vdd 0 dqs_rx",
-                  f"xgate{k} out{k} tie0 tie0 tie0 tie0 tie0 gated{k} rx_rst{k} vdd 0 dqs_gate"]
+                  f"xgate{k} out{k} tie0 tie0 tie0 tie0 tie0 tie0 gated{k} rx_rst{k} vdd 0 dqs_gate"]
         probes += [f"v(dqs_t{k})", f"v(dqs_c{k})", f"v(en{k})", f"v(out{k})"]
     lines += ["", f".tran 10p {WAKE_STOP:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", "save " + " ".join(probes), "run",

@@ -34,9 +34,12 @@ DRIVE_EDGE = 60e-12
 DRIVE_OHM = 100
 RAMP = 1e-9
 GATE_ON = 2e-9
-# The gate opens within about 3.5 ck800 half cycles of gate_en. These are the predriver
-# inputs' first edges, and the driver and channel add about 1.2 ns to the pads.
+# The gate takes gate_en on the next falling edge of wclk and opens about 5 ns (full band)
+# and 10 ns (half band) after GATE_ON. These are the predriver inputs' first edges, and the
+# driver and channel add about 1.2 ns to the pads.
 FIRST_EDGE = {0: 8e-9, 1: 13e-9}
+# ser8's word clock follows its ck800 rising edges by about this much
+WCLK_LAG = 0.3e-9
 PERIODS = 5
 # periods of each path block left out of its means: the line's and the channel's start from rest
 START_PERIODS = 2
@@ -188,9 +191,13 @@ def enable_lines(band, vdd, lane):
     gate code: from the start, or at the lane's own times when lane gives them."""
     period = PERIOD[band]
     if lane is None:
+        # wclk falls on the first ck800 edge after gate_en rises
+        fall = np.ceil(GATE_ON / period) * period + WCLK_LAG
         return ({"tx_en": "tie1", "rx_en": "tie1", "gate_delay": "tie0 tie0 tie0"}, [
             f"vck ck 0 pulse(0 {{vdd}} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})",
             "rck ck ck800 100",
+            f"vwclk wclk_s 0 pulse({{vdd}} 0 {fall:.4e} 40p 40p {2 * period - 40e-12:.4e} {4 * period:.4e})",
+            "rwclk wclk_s wclk 100",
             f"vgate gate_src 0 pwl(0 0 {GATE_ON:g} 0 {GATE_ON + 50e-12:g} {{vdd}})",
             "rgate gate_src gate_en 100"])
     if not lane["rx_en"] < lane["first_edge"] or not lane["tx_en"] < lane["first_edge"]:
@@ -199,9 +206,17 @@ def enable_lines(band, vdd, lane):
     for name, wave in waves.items():
         wave.set(lane[name], 1)
     gate_delay = " ".join("tie1" if b else "tie0" for b in bits(lane["gate_delay"], 3))
+    word = 4 * period
+    rise = lane["wclk"] - stimulus.EDGE / 2
+    if rise < 0:
+        raise ValueError("the lane's first word-clock edge comes before the deck starts")
     return ({"tx_en": "tx_en", "rx_en": "rx_en", "gate_delay": gate_delay},
-            ["* the lane's ck800 and enables, so that the strobe idles and starts as in the lane",
-             *stimulus.clock_lines(period), *stimulus.source_lines(waves)])
+            ["* the lane's ck800, word clock and enables, so that the strobe idles and starts as in the lane",
+             *stimulus.clock_lines(period),
+             f"vwclk wclk_s 0 pulse(0 {{vdd}} {rise:.5e} {stimulus.EDGE:.3e} {stimulus.EDGE:.3e} "
+             f"{word / 2 - stimulus.EDGE:.5e} {word:.5e})",
+             f"rwclk wclk_s wclk {stimulus.SOURCE_OHM}",
+             *stimulus.source_lines(waves)])
 
 
 def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=None, lane=None):
@@ -285,7 +300,7 @@ def path_deck(band, vdd, nodes, drive, codes=(0, CODES - 1), step=None, lane=Non
         "* slicers, rx_div and both deser4 with their wires",
         "xpads_b dq dqs_t dqs_c vcore vio 0 slice_pads",
         *[f"xdrv_b_{pin} {pin} {off} vio 0 drv" for pin in ("dq", "dqs_t", "dqs_c")],
-        f"xb dq dqs_t dqs_c ck800 tie0 tie1 {vref} {ports['rx_en']} gate_en {ports['gate_delay']} band tie0",
+        f"xb dq dqs_t dqs_c ck800 wclk tie1 {vref} {ports['rx_en']} gate_en {ports['gate_delay']} band tie0",
         *thermometer_line(units.split(), CODES),
         "+ " + " ".join(f"rxd{i}" for i in range(8)) + " rclk q_r vcore vio 0 slice_rx",
         *[f"cl_rxd{i} rxd{i} 0 5f" for i in range(8)],

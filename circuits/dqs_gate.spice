@@ -5,7 +5,7 @@ XMN2 q on n vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48
 XMN1 n d vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ as XMP1
 .ends
 
-.subckt dqs_gate dqs gate_en ck800 gd0 gd1 gd2 out rx_rst vdd vss
+.subckt dqs_gate dqs gate_en ck800 wclk gd0 gd1 gd2 out rx_rst vdd vss
 
 * clock and code complements
 XMPC ckb ck800 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u $ twenty-seven latch clock gates
@@ -17,12 +17,22 @@ XMNG1 gd1b gd1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u 
 XMPG2 gd2b gd2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static code
 XMNG2 gd2b gd2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static code
 
-* gate_en is taken on the ck800 rising edge one period after the word-clock
-* edge. The gate opens (7 + gate_delay) half cycles after the ck800 edge of the
-* word-clock edge, plus 0.30 ns at typical (0.34 ns for odd codes, whose last
-* latch switches on ckb). The four half cycles of p1 to p4 put the middle of
-* the preamble near gate_delay 3 at full speed and 2 at half speed.
-xs1 gate_en s1 ckb ck800 vdd vss dqs_gate_latch
+* gate_en is taken on the falling edge of wclk, half a word after the logic
+* changes it, so that its settling time moves no gate edge, and then on the
+* ck800 rising edge that follows. The gate opens (11 + gate_delay) half cycles
+* after the ck800 edge of the word-clock edge, plus about 0.3 ns (more for odd
+* codes, whose last latch switches on ckb). The four half cycles of p1 to p4 put
+* the middle of the preamble near gate_delay 3 at full speed and 2 at half speed.
+XMPW wclkb wclk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two latch clock gates
+XMNW wclkb wclk vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two latch clock gates
+xw1 gate_en w1 wclk wclkb vdd vss dqs_gate_latch
+xw2 w1 w2 wclkb wclk vdd vss dqs_gate_latch
+* wclk stops high in reset, so w2 is held static
+XMPK2 w2k w2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeper input
+XMNK2 w2k w2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeper input
+XMPK3 w2 w2k vdd vdd sg13_lv_pmos w=0.2u l=1u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ weak against the latch stack
+XMNK3 w2 w2k vss vss sg13_lv_nmos w=0.2u l=1u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ weak against the latch stack
+xs1 w2 s1 ckb ck800 vdd vss dqs_gate_latch
 xs2 s1 s2 ck800 ckb vdd vss dqs_gate_latch
 xp1 s2 p1 ckb ck800 vdd vss dqs_gate_latch
 xp2 p1 p2 ck800 ckb vdd vss dqs_gate_latch
@@ -100,6 +110,7 @@ XMNR1 rx_rst late vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u
 XMNR2 rx_rst enq vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XMNR1
 
 cw_ck ck800 vss 6f
+cw_wclk wclk vss 3f
 cw_ckb ckb vss 6f
 cw_out out vss 2f
 cw_rst rx_rst vss 3f

@@ -40,7 +40,34 @@ XMP1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd
 XMP2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
 .ends ser8_nand2
 
-.subckt ser8 ck800 rst tx_en dqs_en d0 d1 d2 d3 d4 d5 d6 d7 wclk dq dqs dqsb vdd vss
+* weak inverter that holds a latch node against leakage, overdriven by the pass gate into it
+.subckt ser8_keep a y vdd vss
+XMN y a vss vss sg13_lv_nmos w=0.2u l=1u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XMP y a vdd vdd sg13_lv_pmos w=0.2u l=1u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+.ends ser8_keep
+
+* input register bit, taken on the rising edge of take
+.subckt ser8_reg d q take take_b vdd vss
+XM d m take_b take vdd vss ser8_tg
+XMI m mb vdd vss ser8_inv
+XMK mb m vdd vss ser8_keep
+XS mb s take take_b vdd vss ser8_tg
+* drives two 8:4 pass gates and the 4:2 node behind them
+XSI s q vdd vss ser8_inv wn=0.6u wp=1.2u
+XSK q s vdd vss ser8_keep
+.ends ser8_reg
+
+* the same, held low while rst is high
+.subckt ser8_reg_rst d q take take_b rst vdd vss
+XM d m take_b take vdd vss ser8_tg
+XMI m mb vdd vss ser8_inv
+XMK mb m vdd vss ser8_keep
+XS mb s take take_b vdd vss ser8_tg
+XSI s rst q vdd vss ser8_nor2 wn=0.3u wp=1.2u
+XSK q s vdd vss ser8_keep
+.ends ser8_reg_rst
+
+.subckt ser8 ck800 rst tx_en dqs_en d0 d1 d2 d3 d4 d5 d6 d7 wclk dq dqs dqsb tx_on vdd vss
 
 * clock buffer
 * sized with the gate stage so that ckg keeps the 50 % duty of ck800
@@ -51,6 +78,7 @@ XCK ckb ck vdd vss ser8_inv wn=1u wp=1.6u
 XRSTM rst rst_low ckb ck vdd vss ser8_cinv
 XRSTS rst_low rst_high ck ckb vdd vss ser8_cinv
 XRSTN rst rst_high rstb_sync vdd vss ser8_nor2 wn=0.3u wp=0.6u
+XRSTI rstb_sync rst_sync vdd vss ser8_inv
 
 * divide by two (ck400)
 XD2M ck400 div2_early ckb ck vdd vss ser8_cinv
@@ -71,8 +99,35 @@ XD4E div4_early_b div4_sel vdd vss ser8_inv
 * drives the logic clock tree input
 XWCLK div4_b wclk vdd vss ser8_inv wn=1u wp=2u
 
+* input register
+* The logic's outputs settle up to 1.6 ns after its clock edge, later than the first bits of a
+* byte leave the tree, so the byte is taken whole once a word. take is high for one ck800 period
+* from the falling edge after div4 falls, half a word after wclk rises and clear of the bytes'
+* changes, and the tree reads the register from the ckg edge after it.
+XTKN div4 ck400 take_next vdd vss ser8_nor2 wn=0.3u wp=1.2u
+XTKL take_next take_n ckb ck vdd vss ser8_cinv
+* the pass gate matches the extra inverter so that take and take_b cross together
+XTKP take_n take_pass vdd vss vdd vss ser8_tg
+XTK take_pass take vdd vss ser8_inv wn=0.8u wp=1.6u
+XTKI take_n take_c vdd vss ser8_inv
+XTKB take_c take_b vdd vss ser8_inv wn=0.8u wp=1.6u
+XR0 d0 q0 take take_b vdd vss ser8_reg
+XR1 d1 q1 take take_b vdd vss ser8_reg
+XR2 d2 q2 take take_b vdd vss ser8_reg
+XR3 d3 q3 take take_b vdd vss ser8_reg
+XR4 d4 q4 take take_b vdd vss ser8_reg
+XR5 d5 q5 take take_b vdd vss ser8_reg
+XR6 d6 q6 take take_b vdd vss ser8_reg
+XR7 d7 q7 take take_b vdd vss ser8_reg
+* the enables are low from reset, so no burst starts on their power-up state
+XRT tx_en tx_en_q take take_b rst_sync vdd vss ser8_reg_rst
+XRS dqs_en dqs_en_q take take_b rst_sync vdd vss ser8_reg_rst
+* drivers on, about 75 fF of predriver enable gates
+XTXI tx_en_q tx_on_b vdd vss ser8_inv wn=0.6u wp=1.2u
+XTXO tx_on_b tx_on vdd vss ser8_inv wn=2u wp=4u
+
 * bit clock gate
-XGATEL tx_en gate_hold ckb ck vdd vss ser8_tg
+XGATEL tx_en_q gate_hold ckb ck vdd vss ser8_tg
 XGATE ck gate_hold gate_b vdd vss ser8_nand2 wn=1.2u wp=1.4u
 * the pass gate matches the extra inverter so that ckg and ckgb cross together
 XGATEP gate_b gate_pass vdd vss vdd vss ser8_tg wn=0.6u wp=0.6u
@@ -82,15 +137,16 @@ XCKG gate_pass ckg vdd vss ser8_inv wn=1.6u wp=2.4u
 XCKGB gate_c ckgb vdd vss ser8_inv wn=1.6u wp=2.4u
 
 * 8:4 stage
-* the tree selects change half a ck800 period before the byte is sampled
-XE0 d0 even_a div4_sel div4_early_b vdd vss ser8_tg
-XE4 d4 even_a div4_early_b div4_sel vdd vss ser8_tg
-XE6 d6 even_b div4_sel div4_early_b vdd vss ser8_tg
-XE2 d2 even_b div4_early_b div4_sel vdd vss ser8_tg
-XO1 d1 odd_a div4_sel div4_early_b vdd vss ser8_tg
-XO5 d5 odd_a div4_early_b div4_sel vdd vss ser8_tg
-XO7 d7 odd_b div4_sel div4_early_b vdd vss ser8_tg
-XO3 d3 odd_b div4_early_b div4_sel vdd vss ser8_tg
+* the tree selects change half a ck800 period before the byte is sampled, and bits 0 to 3 are
+* read while div4_sel is low, in the half word after take
+XE0 q0 even_a div4_early_b div4_sel vdd vss ser8_tg
+XE4 q4 even_a div4_sel div4_early_b vdd vss ser8_tg
+XE6 q6 even_b div4_early_b div4_sel vdd vss ser8_tg
+XE2 q2 even_b div4_sel div4_early_b vdd vss ser8_tg
+XO1 q1 odd_a div4_early_b div4_sel vdd vss ser8_tg
+XO5 q5 odd_a div4_sel div4_early_b vdd vss ser8_tg
+XO7 q7 odd_b div4_early_b div4_sel vdd vss ser8_tg
+XO3 q3 odd_b div4_sel div4_early_b vdd vss ser8_tg
 
 * 4:2 stage
 XEA even_a even div2_sel div2_early_b vdd vss ser8_tg
@@ -104,7 +160,7 @@ XEL even even_hold ckgb ckg vdd vss ser8_tg
 XELI even_hold even_bit_b vdd vss ser8_inv wn=0.6u wp=1.6u
 XOL odd odd_hold ckgb ckg vdd vss ser8_tg
 XOLI odd_hold odd_hold_b vdd vss ser8_inv
-XSL dqs_en strobe_hold ckgb ckg vdd vss ser8_tg
+XSL dqs_en_q strobe_hold ckgb ckg vdd vss ser8_tg
 XSLI strobe_hold strobe_b vdd vss ser8_inv wn=0.6u wp=1.6u
 XSLJ strobe_b strobe vdd vss ser8_inv wn=0.6u wp=1.6u
 
@@ -143,6 +199,9 @@ cw_div4b div4_early_b vss 4f
 cw_even even vss 2f
 cw_odd odd vss 2f
 cw_wclk wclk vss 5f
+cw_take take vss 5f
+cw_take_b take_b vss 5f
+cw_tx_on tx_on vss 10f
 cw_dq dq vss 3f
 cw_dqs dqs vss 3f
 cw_dqsb dqsb vss 3f

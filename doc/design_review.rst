@@ -81,7 +81,7 @@ that holds it.
      - On the word-clock grid the DQS gate cannot land inside a 2.5 ns
        preamble.
      - serious
-     - gate_en is retimed by ck800 and the gate opens (7 + gate_delay) half
+     - gate_en is retimed by ck800 and the gate opens (11 + gate_delay) half
        cycles after the word-clock edge, one constant a speed: gate word 2
        with gate_delay 3 at full speed and 2 at half speed.
      - The blocks bench measures the opening against both ends of the

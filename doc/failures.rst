@@ -103,6 +103,31 @@ Word clocks already in phase before reset
    slices began in reset and the alignment test proved nothing. The bench
    sets the divider states apart with ``.ic``.
 
+Byte read before the routed logic had settled
+   The 8:4 and 4:2 stages were pass-gate muxes steered by the dividers, with
+   no register at the input, so each bit was read at its own moment: bits 0
+   and 1 of a byte about 0.8 ns after the word-clock edge that launched it,
+   bits 6 and 7 of the previous byte until just before that edge. The
+   benches changed every logic input a fixed 500 ps after the edge. Fed
+   through the routed logic's clock tree, flip-flops and output cells
+   (interface bench, ``signoff sim`` on f986b40), the byte reached ser8 0.96
+   to 1.02 ns after wclk at slow and 20 or 21 of 48 bits went out wrong at
+   1.14 V. dqs_gate took gate_en on the first ck800 edge after it settled,
+   one period late at every slow crossing, so the gate opened two half
+   cycles late. ser8 now takes the byte, tx_en and dqs_en into a register on
+   the ck800 falling edge half a word after wclk rises, the tree reads bits 0
+   to 3 in the half word after it, and the predrivers follow the registered
+   tx_en. dqs_gate takes gate_en on the falling edge of wclk ahead of its
+   ck800 latches. The data, the strobe and the gate's opening all move half a
+   word later, so the trained latency grows by four bits and the gate
+   constants stay. The model takes the byte on the falling edge of wclk.
+
+Eight gates on one word clock
+   With wclk into dqs_gate, the gate table's deck hung eight gates on ser8's
+   word clock, whose edges then moved 115 ps from the clock run that the
+   offsets are measured against. The eight gates take their word clock from
+   a source on the clock run's edges, and ser8's own wclk keeps its load.
+
 Driver and predriver
 --------------------
 

@@ -7,9 +7,23 @@ set io_fraction 0.2
 create_clock -name wclk -period $clk_period [get_ports wclk]
 create_clock -name rclk -period $clk_period [get_ports rclk]
 
+# the host's ports, cmp and the bench resistor's switches keep a fifth of the period outside
 set_input_delay [expr {$clk_period * $io_fraction}] -clock wclk [all_inputs -no_clocks]
-set_input_delay [expr {$clk_period * $io_fraction}] -clock rclk [get_ports {rxd[*]}]
 set_output_delay [expr {$clk_period * $io_fraction}] -clock wclk [all_outputs]
+
+# ser8's input register and the DQS gate take txd, tx_en, dqs_en and gate_en half a word after
+# the wclk edge that launches them. At the slice's pins each may change from -2.03 to 2.38 ns
+# after that edge at the three corners (benches/interface.py --scan), and the window below
+# keeps about 0.2 ns inside. The slice's other controls are held to the same window, though no
+# clock of the slice samples them.
+set window_early -1.8
+set window_late 2.0
+set slice_outputs [get_ports {txd[*] tx_en dqs_en gate_en pu_code[*] pd_code[*] odt_en vref_code[*] rx_en
+  gate_delay[*] dly_units[*] band cal}]
+set_output_delay -max [expr {$clk_period - $window_late}] -clock wclk $slice_outputs
+set_output_delay -min [expr {-$window_early}] -clock wclk $slice_outputs
+
+set_input_delay [expr {$clk_period * $io_fraction}] -clock rclk [get_ports {rxd[*]}]
 
 # rst is asserted asynchronously and released by the logic's own synchroniser
 set_false_path -from [get_ports rst]

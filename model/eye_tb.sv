@@ -71,7 +71,7 @@ module eye_tb;
         // bytes change at the wclk edge, as the logic sets them, and leave on that edge's word
         for (int k = 0; k < words; k++) begin
             if (k == 0)
-                t_first = $realtime * 1e-12 + a.tx_launch + 2.0 * ui - a.ck800_period;
+                t_first = $realtime * 1e-12 + a.tx_launch + 6.0 * ui - 3.0 * a.ck800_period;
             txd = victim[k];
             lines_txd[8 * 2 +: 8] = low_line[k];
             lines_txd[8 * 4 +: 8] = high_line[k];

@@ -61,7 +61,8 @@ POSITIVE = ("vdd", "vddq", "ck800", "line_dt", "rx_vref_step", "rx_vref_tau", "r
 NOT_NEGATIVE = ("line_t0", "tx_launch", "rx_dq_delay_rise", "rx_dq_delay_fall", "rx_wake", "dqs_wake",
                 "rx_pin_cap", "gate_first_rclk")
 MAX_SAMPLES = 20000
-TAKE = 0.4e-9
+# ser8 takes its byte two ck800 periods, half a word, after the wclk edge
+TAKE_PERIODS = 2
 
 
 class ParameterError(ValueError):
@@ -126,10 +127,11 @@ def scalars(p):
             raise ParameterError(f"{key} must not be negative, not {values[key]}")
     if not 2 <= samples <= MAX_SAMPLES:
         raise ParameterError(f"step responses need 2 to {MAX_SAMPLES} samples, not {samples}")
-    # the model takes the byte 0.4 ns after the wclk edge, as ser8 does, so bit 0 must leave later
-    if values["tx_launch"] - values["tx_dqs_skew"] <= TAKE:
+    # the model takes the byte half a word after the wclk edge, as ser8 does, so bit 0 must leave later
+    take = TAKE_PERIODS * values["ck800"]
+    if values["tx_launch"] - values["tx_dqs_skew"] <= take:
         raise ParameterError(f"tx launch {values['tx_launch']:.3g} s comes before ser8 takes its byte "
-                             f"{TAKE:.2g} s after the wclk edge; bit 0 of a byte set at an edge leaves later")
+                             f"{take:.3g} s after the wclk edge; bit 0 of a byte set at an edge leaves later")
     if values["line_t0"] > (samples - 2) * values["line_dt"]:
         raise ParameterError("line t0 lies past the end of the step responses")
     if values["line_level_high"] <= values["line_level_low"]:
@@ -305,8 +307,8 @@ def gate_choice(p, speed, strobe_words):
         raise ValueError(f"speed must be full or half, not {speed!r}")
     period = p["ck800"] * (2 if speed == "half" else 1)
     word = 4 * period
-    # bit 0 leaves two ck800 half periods after the edge, so half speed adds one full-speed period
-    first = strobe_words * word + strobe_arrival(p) + period - p["ck800"]
+    # bit 0 leaves six ck800 half periods after the edge, so half speed adds three full-speed periods
+    first = strobe_words * word + strobe_arrival(p) + 3 * (period - p["ck800"])
     offsets = p["gate"][f"open_offset_{speed}"]
     best = None
     for extra in range(-2, strobe_words + 1):

@@ -16,7 +16,6 @@ module souva_serialiser (
 );
 
     localparam int VICTIM = 3;
-    localparam real TAKE = 0.4e-9;
 
     real ck_period;
     real ck_last;
@@ -56,30 +55,30 @@ module souva_serialiser (
         ck_last = $realtime * 1e-12;
     end
 
-    // predrv takes tx_en straight, so the drivers follow it without retiming
-    always @(tx_en) begin
-        drive = (tx_en === 1'b1);
-        if ($realtime - edge_time > TAKE * 1e12)
-            $error("model: tx_en changed %g s after the wclk edge, where ser8's gate may cut a byte",
+    // ser8's register takes them half a word after the edge that launches them
+    always @(txd or tx_en or dqs_en)
+        if ($realtime - edge_time > 2.0 * ck_period * 1e12)
+            $error("model: a ser8 input changed %g s after the wclk edge, past the falling edge that takes it",
                    ($realtime - edge_time) * 1e-12);
-    end
 
-    // ser8 takes its byte 0.4 ns after the wclk edge at which the logic sets it, and its
-    // pass-gate tree lets later changes through, so the byte is read there and not on the edge.
-    // Bit 0 leaves two ck800 half periods after the edge plus gate delays, so the launch,
-    // measured at full speed, grows by the longer period at half speed. The bit clock gate
-    // latches tx_en while ck800 is low and opens on the rising edge that clocks bit 0, so a byte
-    // taken with tx_en high leaves whole, and with tx_en low nothing leaves and the mux holds
-    // its last bit.
-    always @(posedge wclk) begin
+    always @(posedge wclk)
         edge_time = $realtime;
-        #(TAKE * 1e12);
+
+    // ser8 takes tx_en, dqs_en and the byte into its register on the ck800 edge half a word after
+    // the wclk edge at which the logic sets them, and the drivers follow the registered tx_en.
+    // Bit 0 leaves six ck800 half periods after the edge plus gate delays, so the launch,
+    // measured at full speed, grows by three of the longer periods at half speed. The bit clock
+    // gate opens on the registered tx_en, so a byte taken with tx_en high leaves whole, and with
+    // tx_en low nothing leaves and the mux holds its last bit.
+    always @(negedge wclk) begin
+        drive = (tx_en === 1'b1);
         if (tx_en === 1'b0 && (txd !== 8'h00 || dqs_en !== 1'b0))
             $error("model: a byte or strobe given to ser8 while tx_en is low, whose gated clock drops it");
         if (tx_en === 1'b1) begin
             bits = launch_order;
             for (int j = 0; j < 8; j++) begin
-                bit_time = edge_time + (launch + ck_period - ck800_full + j * ck_period / 2.0) * 1e12 - $realtime;
+                bit_time = edge_time + (launch + 3.0 * (ck_period - ck800_full) + j * ck_period / 2.0) * 1e12
+                           - $realtime;
                 level = bits[8 * j +: 8];
                 if (level !== next_lines) begin
                     next_lines = level;

@@ -205,8 +205,8 @@ module souva_slice #(
             $fatal(1, "model parameters: %0d step samples, not 2 to %0d", samples, MAX_SAMPLES);
         if (ref_pu_code < 0 || ref_pu_code > 127 || ref_pd_code < 0 || ref_pd_code > 127)
             $fatal(1, "model parameters: reference codes out of range");
-        if (tx_launch - tx_dqs_skew <= 0.4e-9)
-            $fatal(1, "model parameters: tx_launch %g s lies before ser8 takes its byte, 0.4 ns after the wclk edge",
+        if (tx_launch - tx_dqs_skew <= 2.0 * ck800_period)
+            $fatal(1, "model parameters: tx_launch %g s lies before ser8 takes its byte, half a word after the wclk edge",
                    tx_launch);
         if (vddq <= 0.0 || line_dt <= 0.0 || vref_tau <= 0.0 || r_bench <= 0.0 || resolve <= 0.0
             || level_high <= level_low || ck800_period <= 0.0)
@@ -802,8 +802,8 @@ module souva_slice #(
     always @(gate_en) begin
         real offset;
         if (loaded && !unknown(gate_en)) begin
-            if (now() - last_wclk_edge > ck800_now() * 0.5) begin
-                $error("model: gate_en changed %g s after the wclk edge, past the ck800 edge that retimes it",
+            if (now() - last_wclk_edge > ck800_now() * 2.0) begin
+                $error("model: gate_en changed %g s after the wclk edge, past the falling edge that takes it",
                        now() - last_wclk_edge);
                 failures++;
             end

@@ -80,8 +80,8 @@ module regs (
             vref_code <= 5'd8;
             dly_code <= 7'd0;
             latency <= 8'd0;
-            // the gate opens (7 + gate_delay) ck800 half cycles after gate_en, in the middle of the
-            // preamble at typical: 6.5 ns after the preamble edge at full speed, 11.8 ns at half
+            // the gate opens (11 + gate_delay) ck800 half cycles after gate_en's word-clock edge,
+            // in the middle of the preamble at typical
             gate_word_full <= 4'd2;
             gate_delay_full <= 3'd3;
             gate_word_half <= 4'd2;

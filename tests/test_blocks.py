@@ -25,9 +25,11 @@ def clock_table(late=1e-12, count=8):
     return {"time": time, "v(wclk_a)": wclk["a"], "v(wclk_b)": wclk["b"]}
 
 
-def timing_table(edges, launch=1.36e-9, skew=5e-12, pad=280e-12, strobe_lead=40e-12, rise=50e-12, fall=50e-12,
-                 complement=0.0):
+def timing_table(edges, launch=3.86e-9, skew=5e-12, pad=280e-12, strobe_lead=40e-12, rise=50e-12, fall=50e-12,
+                 complement=0.0, enable=2.95e-9):
     time = np.arange(0.0, 45e-9, 2e-12)
+    # ser8 takes tx_en, set at edges[0], and turns the predrivers on
+    tx_on = ramp(time, edges[0] + enable, 0, 1.2)
     # bit 0 of the byte taken at edges[1], alone high; the strobe toggles from it on
     bit0 = edges[1] + launch
     ser_dq = ramp(time, bit0, 0, 1.2) - ramp(time, bit0 + PERIOD / 2, 0, 1.2)
@@ -42,7 +44,7 @@ def timing_table(edges, launch=1.36e-9, skew=5e-12, pad=280e-12, strobe_lead=40e
         first = bit0 + pad - strobe_lead + k * PERIOD
         dqs_t += ramp(time, first, 0, 0.2) - ramp(time, first + PERIOD / 2, 0, 0.2)
     return {"time": time, "v(xa.ser_dq)": ser_dq, "v(xa.ser_dqs)": ser_dqs, "v(xa.ser_dqsb)": ser_dqsb, "v(dq)": dq,
-            "v(dqs_t)": dqs_t, "v(dqs_c)": 0.2 - dqs_t}
+            "v(dqs_t)": dqs_t, "v(dqs_c)": 0.2 - dqs_t, "v(xa.tx_on)": tx_on}
 
 
 def test_clock_figures_known_skew_and_dead_clock():
@@ -58,7 +60,8 @@ def test_clock_figures_known_skew_and_dead_clock():
 def test_timing_figures_known_answer():
     edges = 5.6e-9 + WORD * np.arange(6)
     figures = blocks.timing_figures(timing_table(edges), 1.2, edges)
-    assert figures["launch"] == pytest.approx(1.36e-9, abs=2e-12)
+    assert figures["launch"] == pytest.approx(3.86e-9, abs=2e-12)
+    assert figures["enable"] == pytest.approx(2.95e-9, abs=2e-12)
     assert figures["dqs_skew"] == pytest.approx(5e-12, abs=2e-12)
     assert figures["pad_delay"] == pytest.approx(280e-12, abs=2e-12)
     assert figures["pad_skew"] == pytest.approx(40e-12, abs=3e-12)
@@ -99,6 +102,13 @@ def test_timing_figures_fail_on_a_dead_pad_or_a_lost_byte():
     # a byte that leaves two words late is not the byte that was sent
     with pytest.raises(RuntimeError):
         blocks.timing_figures(timing_table(edges, launch=2 * WORD + 0.2e-9), 1.2, edges)
+    # drivers that never turn on, or a word late
+    table = timing_table(edges)
+    table["v(xa.tx_on)"] = np.zeros_like(table["time"])
+    with pytest.raises(RuntimeError):
+        blocks.timing_figures(table, 1.2, edges)
+    with pytest.raises(RuntimeError):
+        blocks.timing_figures(timing_table(edges, enable=WORD + 0.2e-9), 1.2, edges)
 
 
 def test_drift_holds_timing_to_each_entry_in_picoseconds():
@@ -201,7 +211,7 @@ def characterised():
                      "dqs_wake": 164e-12,
                      "offset_r": 0.8e-3, "offset_f": -0.4e-3, "aperture_rise": 58e-12, "aperture_fall": 64e-12,
                      "vref_step": 12.5e-3, "vref_tau": 40e-9, "pin_cap": 443e-15, "deser_slack": 338e-12},
-        "timing": {"launch": 1.36e-9, "dqs_skew": 5e-12, "pad_delay": 280e-12},
+        "timing": {"launch": 3.86e-9, "dqs_skew": 5e-12, "pad_delay": 280e-12},
         "gate_full": {"open_offset": [1e-9 + 0.625e-9 * d for d in range(8)], "rx_rst_hold": 5.6e-9,
                       "first_rclk": 3.1e-9},
         "gate_half": {"open_offset": [2e-9 + 1.25e-9 * d for d in range(8)], "rx_rst_hold": 11e-9,
@@ -222,7 +232,7 @@ def test_model_parameters_known_answer(tmp_path):
             assert fresh == pytest.approx(made, rel=1e-9)
     assert result["line"]["dq_fall"] == found["steps"]["dq_fall"]
     assert result["line"]["ref_pu_code"] == 43 and result["line"]["ref_pd_code"] == 54
-    assert result["tx"] == {"launch": 1.36e-9, "dqs_skew": 5e-12}
+    assert result["tx"] == {"launch": 3.86e-9, "dqs_skew": 5e-12}
     assert result["rx"]["dq_delay_rise"] == 101e-12 and result["rx"]["dq_delay_fall"] == 82e-12
     assert result["rx"]["offset_r"] == 0.8e-3 and result["rx"]["offset_f"] == -0.4e-3
     assert result["rx"]["resolve"] == 287e-12

@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 import pytest
 
 import blocks
@@ -23,10 +25,24 @@ def test_worst_fails_on_nothing_or_a_number_that_is_not():
         blocks.worst([1.0, math.nan])
 
 
-def lane_result(offsets, heights=(0.1361, 0.1402), widths=(0.719, 0.75)):
+def lane_result(offsets, heights=(0.1361, 0.1402), widths=(0.719, 0.75), rxd=((0.9e-9, 1.5e-9), (1.2e-9, 0.4e-9))):
     return {"errors": 0, "bits": 132, "heights": list(heights), "widths": list(widths),
             "energy": 132 * 4.34e-12 * 2, "energy_bits": 264, "last_byte_ok": 1,
-            "offsets": offsets, "slips": [0, -1]}
+            "offsets": offsets, "slips": [0, -1], "rxd_after_rclk": [np.array(segment) for segment in rxd]}
+
+
+@pytest.mark.parametrize("rxd", [((0.9e-9, 1.5e-9), (1.2e-9, 0.4e-9)), ((1.2e-9, 0.4e-9), (0.9e-9, 1.5e-9))])
+def test_rxd_window_takes_the_earliest_and_latest_change_of_any_segment(rxd):
+    figures = lane.lane_figures(lane_result([{"rise": 0.0, "fall": 0.0}], rxd=rxd), {"rise": 0.0, "fall": 0.0},
+                                (0.137, 0.72))
+    assert figures["rxd_after_rclk_early_ps"] == pytest.approx(400.0)
+    assert figures["rxd_after_rclk_late_ps"] == pytest.approx(1500.0)
+
+
+def test_rxd_window_refuses_no_change():
+    with pytest.raises(RuntimeError):
+        lane.lane_figures(lane_result([{"rise": 0.0, "fall": 0.0}], rxd=((),)), {"rise": 0.0, "fall": 0.0},
+                          (0.137, 0.72))
 
 
 @pytest.mark.parametrize("offsets", [

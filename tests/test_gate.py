@@ -188,7 +188,8 @@ def test_open_deck_ties_every_code():
     assert len(instances) == 8
     for code, line in enumerate(instances):
         ports = line.split()
-        assert ports[4:7] == [gate.tie(code >> k & 1) for k in range(3)]
+        assert ports[4] == "wclk_g"
+        assert ports[5:8] == [gate.tie(code >> k & 1) for k in range(3)]
 
 
 def transfer_end(time, off=25e-9):

@@ -148,3 +148,81 @@ def test_reference_gate_launches_at_the_lane_time():
     edges = 4e-9 + interface.WORD * np.arange(4)
     wave = interface.reference_gate(plan, edges, VDD)
     assert wave.points[1][0] == pytest.approx(edges[interface.GATE_WORD] + stimulus.LAUNCH)
+
+
+def result(errors=0, slip=0, early=0.5e-9, late=0.7e-9, gate_early=0.6e-9, gate_late=0.65e-9):
+    return {"bit_errors": errors, "strobe_errors": 0, "gate_slip": slip, "change_early": early,
+            "change_late": late, "gate_en_early": gate_early, "gate_en_late": gate_late}
+
+
+def test_bisect_finds_a_known_edge_either_way():
+    for edge, start, stop in ((2.37e-9, 1.8e-9, 2.8e-9), (-2.03e-9, -1.6e-9, -2.8e-9)):
+        probes = []
+
+        def probe(offset, edge=edge, start=start):
+            probes.append(offset)
+            inside = offset < edge if start < edge else offset > edge
+            return dict(result(errors=0 if inside else 3), at=offset)
+
+        found = interface.bisect(probe, start, stop, 20e-12)
+        assert found["at"] == pytest.approx(edge, abs=20e-12)
+        assert (found["at"] < edge) == (start < edge)
+        assert len(probes) < 10
+
+
+def test_bisect_refuses_an_interval_without_its_edge():
+    with pytest.raises(RuntimeError):
+        interface.bisect(lambda offset: result(), 1.8e-9, 2.8e-9, 20e-12)
+    with pytest.raises(RuntimeError):
+        interface.bisect(lambda offset: result(slip=2), 1.8e-9, 2.8e-9, 20e-12)
+
+
+def test_pin_edge_takes_the_worse_input_each_side():
+    assert interface.pin_edge(result(late=0.7e-9, gate_late=0.9e-9), "late") == pytest.approx(0.9e-9)
+    assert interface.pin_edge(result(late=0.9e-9, gate_late=0.7e-9), "late") == pytest.approx(0.9e-9)
+    assert interface.pin_edge(result(early=2.9e-9, gate_early=3.1e-9), "early") == pytest.approx(2.9e-9 - interface.WORD)
+    assert interface.pin_edge(result(early=3.1e-9, gate_early=2.9e-9), "early") == pytest.approx(2.9e-9 - interface.WORD)
+
+
+def test_margins_against_the_window_in_both_orders():
+    window = (-1.8e-9, 2.0e-9)
+    spare = interface.margins(result(early=0.5e-9, late=1.04e-9, gate_early=0.6e-9, gate_late=1.1e-9), window)
+    assert spare["setup"] == pytest.approx(0.9e-9)
+    assert spare["hold"] == pytest.approx(2.3e-9)
+    spare = interface.margins(result(early=0.6e-9, late=1.1e-9, gate_early=0.5e-9, gate_late=1.04e-9), window)
+    assert spare["setup"] == pytest.approx(0.9e-9)
+    assert spare["hold"] == pytest.approx(2.3e-9)
+
+
+def test_sdc_window_known_answer_and_refusals():
+    text = "set clk_period 5.0\nset window_early -1.8\nset window_late 2.0\n"
+    assert interface.sdc_window(text) == (pytest.approx(-1.8e-9), pytest.approx(2.0e-9))
+    with pytest.raises(ValueError):
+        interface.sdc_window("set window_early -1.8\n")
+    with pytest.raises(ValueError):
+        interface.sdc_window(text + "set window_late 2.1\n")
+    with pytest.raises(ValueError):
+        interface.sdc_window("set window_early -1.8\nset window_late two\n")
+    with pytest.raises(ValueError):
+        interface.sdc_window("set window_early 0.5\nset window_late 2.0\n")
+
+
+def test_the_project_constraints_hold_a_window():
+    early, late = interface.sdc_window(interface.CONSTRAINTS.read_text())
+    assert early < 0 < late
+
+
+def test_alternate_gives_late_then_early_words():
+    offset = interface.alternate(-1.8e-9, 2.0e-9)
+    assert [offset(k) for k in range(4)] == [2.0e-9, -1.8e-9, 2.0e-9, -1.8e-9]
+
+
+def test_buffered_sources_follow_the_offsets():
+    plan = interface.levels(2)
+    edges = 4e-9 + interface.WORD * np.arange(len(plan["tx_en"]) + 1)
+    waves = interface.buffered(plan, edges, interface.alternate(-1.8e-9, 2.0e-9), VDD)
+    assert set(waves) == {f"src_{port}" for port in interface.LOGIC_OUTPUTS} | {"src_gate_en_ref"}
+    # tx_en rises for word 1, which changes early, before its own edge
+    assert waves["src_tx_en"].points[1][0] == pytest.approx(edges[interface.TX_ON_WORD] - 1.8e-9)
+    assert waves["src_dqs_en"].points[1][0] == pytest.approx(edges[interface.FIRST_WORD] + 2.0e-9)
+    assert waves["src_gate_en_ref"].points[1][0] == pytest.approx(edges[interface.GATE_WORD] + stimulus.LAUNCH)

@@ -35,16 +35,20 @@ def test_schedule_follows_the_logic_transfer():
 
 def test_strobe_start_follows_the_schedule():
     found = {"wclk": [5.76e-9 + 5e-9 * k for k in range(7)], "ck800": PERIOD, "gate_word": 2, "gate_delay": 3,
-             "launch": 1.397e-9, "dqs_skew": 6e-12}
+             "launch": 3.897e-9, "dqs_skew": 6e-12, "enable": 2.95e-9}
     start = lane.strobe_start(found)
     timeline = lane.Timeline(found["wclk"], 4 * PERIOD)
     waves, _ = lane.schedule(timeline, [0x5A], found["gate_word"], 1.14)
-    for name in ("rx_en", "tx_en", "gate_en"):
+    for name in ("rx_en", "gate_en"):
         assert start[name] == pytest.approx(waves[name].points[1][0])
+    # the drivers turn on when ser8 takes tx_en, enable after the edge of tx_en's word
+    assert waves["tx_en"].points[1][0] == pytest.approx(timeline.launch(lane.FIRST_WORD - 2))
+    assert start["tx_en"] == pytest.approx(5.76e-9 + 5e-9 * (lane.FIRST_WORD - 2) + 2.95e-9)
+    assert start["wclk"] == pytest.approx(5.76e-9)
     assert start["gate_delay"] == 3
     # the lead byte is sent from dqs_en's word, its first strobe edge dqs_skew ahead of its bit 0
     assert waves["dqs_en"].points[1][0] == pytest.approx(timeline.launch(lane.FIRST_WORD - 1))
-    assert start["first_edge"] == pytest.approx(5.76e-9 + 5e-9 * (lane.FIRST_WORD - 1) + 1.397e-9 - 6e-12)
+    assert start["first_edge"] == pytest.approx(5.76e-9 + 5e-9 * (lane.FIRST_WORD - 1) + 3.897e-9 - 6e-12)
     assert start["rx_en"] < start["gate_en"] <= start["tx_en"] < start["first_edge"]
 
 
@@ -272,6 +276,10 @@ def test_evaluate_known_lane(late):
     assert figures["energy"] == pytest.approx(232e-12, rel=1e-3)
     assert figures["energy_bits"] == 64
     assert lane.energy_per_bit(figures) == pytest.approx(3.625e-12, rel=1e-3)
+    # the bench's rxd changes half a word after each rclk rise
+    changes = np.concatenate(figures["rxd_after_rclk"])
+    assert changes.size > 0
+    assert changes == pytest.approx(WORD / 2, abs=10e-12)
 
 
 def test_evaluate_compares_at_the_locked_latency():

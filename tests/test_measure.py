@@ -254,3 +254,23 @@ def test_edge_time_fails_without_an_edge_or_a_swing():
     # a pulse that stops at half its swing never completes the edge
     with pytest.raises(ValueError):
         measure.edge_time(time, wave / 2, 0.0, 0.2, True, 0.0)
+
+
+def test_edge_offsets_known_answer():
+    edges = [1e-9, 6e-9, 11e-9]
+    offsets = measure.edge_offsets([0.5e-9, 2.2e-9, 6.0e-9 + 1e-12, 14e-9], edges)
+    assert offsets == pytest.approx([1.2e-9, 1e-12, 3e-9])
+
+
+def test_edge_offsets_refuses_edges_out_of_order():
+    with pytest.raises(ValueError):
+        measure.edge_offsets([2e-9], [6e-9, 1e-9])
+    with pytest.raises(ValueError):
+        measure.edge_offsets([2e-9], [])
+
+
+def test_change_offsets_sees_both_directions():
+    time = np.arange(0, 20e-9, 1e-12)
+    signal = np.where((time > 3.7e-9) & (time < 9.2e-9), 1.0, 0.0)
+    offsets = measure.change_offsets(time, signal, 0.5, [1e-9, 6e-9, 11e-9])
+    assert offsets == pytest.approx([2.7e-9, 3.2e-9], abs=2e-12)

@@ -67,14 +67,14 @@ def hand_params():
                  "xt_rise": xt_rise.tolist(), "xt_fall": xt_fall.tolist(),
                  "dqs_rise": (2 * rise - high).tolist(), "dqs_fall": (high - 2 * rise).tolist(),
                  "ref_pu_code": REF_CODE, "ref_pd_code": REF_CODE, "level_high": high, "level_low": 0.0},
-        "tx": {"launch": 1.0e-9, "dqs_skew": 0.0},
+        "tx": {"launch": 3.5e-9, "dqs_skew": 0.0},
         "rx": {"dq_delay_rise": 50e-12, "dq_delay_fall": 50e-12, "offset_r": 0.0, "offset_f": 0.0,
                "resolve": 200e-12, "wake": 10e-9, "dqs_wake": 10e-9,
                "vref_step": VDDQ / 32, "vref_tau": 10e-9, "pin_cap": 4e-13},
         "strobe": {"rise": [(500e-12 + 5e-12 * codes).tolist(), (900e-12 + 10e-12 * codes).tolist()],
                    "fall": [(500e-12 + 5e-12 * codes).tolist(), (900e-12 + 10e-12 * codes).tolist()]},
-        "gate": {"open_offset_full": [2.175e-9 + 0.625e-9 * g for g in range(8)],
-                 "open_offset_half": [4.05e-9 + 1.25e-9 * g for g in range(8)],
+        "gate": {"open_offset_full": [4.675e-9 + 0.625e-9 * g for g in range(8)],
+                 "open_offset_half": [9.05e-9 + 1.25e-9 * g for g in range(8)],
                  "rx_rst_hold": 2.5e-9, "first_rclk": 150e-12},
         "calibration": {"r_bench": R_BENCH},
     }
@@ -298,10 +298,13 @@ def test_strobe_edges_at_a_sleeping_strobe_receiver(bench):
     assert len([line for line in errors(log) if "reached dqs_rx" in line]) == 104
 
 
-def test_strobe_edges_inside_the_strobe_receiver_wake(bench):
-    # rx_en rises with the burst's first word; edge j crosses 5 + 1.6 + 0.625 j ns later, so
-    # edges 0 to 5 come inside the 10 ns wake, the last 0.275 ns before its end
-    code, log = run(bench, **BURST, wake="late")
+def test_strobe_edges_inside_the_strobe_receiver_wake(bench, tmp_path):
+    # rx_en rises with the burst's first word; edge j crosses 5 + 4.1 + 0.625 j ns later, so
+    # edges 0 to 5 come inside a 12.5 ns wake, the last 0.275 ns before its end
+    p = hand_params()
+    p["rx"]["dqs_wake"] = 12.5e-9
+    params.write(tmp_path, p, command="pytest")
+    code, log = run(bench, param_dir=tmp_path, **BURST, wake="late")
     assert code == 0
     early = [float(re.search(r"dqs_rx (\S+) s before", line).group(1)) for line in errors(log)
              if "reached dqs_rx" in line]
@@ -342,9 +345,9 @@ def test_deserialiser_bytes_lost_in_idle(bench):
 
 
 def test_gate_opening_on_a_strobe_edge(bench, tmp_path):
-    # gate_delay 7 opens 6.55 ns after the edge, where a 0.95 ns launch puts the first strobe edge
+    # gate_delay 7 opens 9.05 ns after the edge, where a 3.45 ns launch puts the first strobe edge
     p = hand_params()
-    p["tx"]["launch"] = 0.95e-9
+    p["tx"]["launch"] = 3.45e-9
     params.write(tmp_path, p, command="pytest")
     code, log = run(bench, param_dir=tmp_path, test="burst", words=4, gate_word=0, gate_delay=7, dly=97,
                     pu=REF_CODE, pd=REF_CODE)
@@ -413,23 +416,23 @@ def test_write_refuses_a_short_table(tmp_path):
 
 
 def test_strobe_arrival_and_gate_choice():
-    # launch 1.0 ns plus the strobe step's zero crossing, half-way up its ramp at 0.6 ns
+    # launch 3.5 ns plus the strobe step's zero crossing, half-way up its ramp at 0.6 ns
     p = hand_params()
-    assert params.strobe_arrival(p) == pytest.approx(1.6e-9, abs=1e-13)
+    assert params.strobe_arrival(p) == pytest.approx(4.1e-9, abs=1e-13)
     p["tx"]["dqs_skew"] = 20e-12
-    assert params.strobe_arrival(p) == pytest.approx(1.58e-9, abs=1e-13)
-    # preamble from 4.1 to 6.6 ns: gate_delay 5 opens at 5.3 ns, 1.2 ns from its start
+    assert params.strobe_arrival(p) == pytest.approx(4.08e-9, abs=1e-13)
+    # preamble from 6.6 to 9.1 ns: gate_delay 5 opens at 7.8 ns, 1.2 ns from its start
     extra, delay, margin = params.gate_choice(hand_params(), "full", 1)
     assert (extra, delay) == (0, 5)
     assert margin == pytest.approx(1.2e-9, abs=1e-13)
-    # half speed: first edge at 10 + 1.6 + 1.25 ns, preamble from 7.85 ns; 4.05 + 5 * 1.25 = 10.3 ns
+    # half speed: first edge at 10 + 4.1 + 3 * 1.25 ns, preamble from 12.85 ns; 9.05 + 5 * 1.25 = 15.3 ns
     extra, delay, margin = params.gate_choice(hand_params(), "half", 1)
     assert (extra, delay) == (0, 5)
     assert margin == pytest.approx(2.45e-9, abs=1e-13)
 
 
 def test_half_speed_pad_waveform(bench, tmp_path):
-    # at half speed bit 0 leaves one more full-speed period after the edge, and the grid follows it
+    # at half speed bit 0 leaves three more full-speed periods after the edge, and the grid follows it
     victim = [0, 0, 1, 1, 1, 0, 0, 0]
     quiet = [0] * 8
     high = hand_params()["line"]["level_high"]

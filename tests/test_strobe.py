@@ -539,7 +539,7 @@ def test_first_pulse_fails_without_a_sample_or_with_a_bad_resolve():
         strobe.first_pulse(pulses(10e-9 + 2.9 * UI), {"rise": np.nan, "fall": 95 * PS}, 469 * PS)
 
 
-LANE = {"rx_en": 7.6e-9, "tx_en": 30.5e-9, "gate_en": 25.5e-9, "gate_delay": 3, "first_edge": 37.1e-9}
+LANE = {"rx_en": 7.6e-9, "tx_en": 32.9e-9, "gate_en": 25.5e-9, "gate_delay": 3, "first_edge": 39.6e-9, "wclk": 5.6e-9}
 
 
 def test_path_deck_idles_as_the_lane():
@@ -554,6 +554,9 @@ def test_path_deck_idles_as_the_lane():
     assert " rx_en gate_en tie1 tie1 tie0 band tie0" in text
     assert text.count("predrv") == 3 and text.count(" ser_t tx_en ") == 1
     assert f"vck ck_s 0 pulse(0 {{vdd}} {PERIOD / 4:.4e} " in text
+    # the lane's word clock, which the gate takes gate_en on
+    assert f"vwclk wclk_s 0 pulse(0 {{vdd}} {LANE['wclk'] - 30e-12:.5e} " in text
+    assert " ck800 wclk tie1 " in text
     first = [line for line in text.splitlines() if line.startswith("vst ")][0]
     assert f"{LANE['first_edge'] - strobe.DRIVE_EDGE / 2:.5e} 0 " in first
 

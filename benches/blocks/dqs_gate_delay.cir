@@ -4,41 +4,44 @@ dqs_gate open time for every gate_delay
 
 vdd vdd 0 {vdd}
 
-* ck800 shared by eight gates, word-clock edge on its fifth rising edge
+* ck800 and the word clock shared by eight gates, the word clock 0.3 ns after ck800's rising
+* edges, its edge of interest on ck800's fifth
 vck ck 0 pulse(0 {vdd} 0 40p 40p 585p 1.25n)
 rck ck ck800 25
+vwclk wclk_src 0 pulse(0 {vdd} 0.3n 40p 40p 2.46n 5n)
+rwclk wclk_src wclk 25
 
 * gate_en 0.3 ns after the word-clock edge for one word clock
-vgate gate_src 0 pwl(0 0 5.3n 0 5.35n {vdd} 10.3n {vdd} 10.35n 0)
+vgate gate_src 0 pwl(0 0 5.6n 0 5.65n {vdd} 10.6n {vdd} 10.65n 0)
 rgate gate_src gate_en 25
 
 * static-low strobe, one gate for each gate_delay
-xgate0 0 gate_en ck800 0 0 0 out0 rst0 vdd 0 dqs_gate
+xgate0 0 gate_en ck800 wclk 0 0 0 out0 rst0 vdd 0 dqs_gate
 cout0 out0 0 10f
 crst0 rst0 0 8f
-xgate1 0 gate_en ck800 vdd 0 0 out1 rst1 vdd 0 dqs_gate
+xgate1 0 gate_en ck800 wclk vdd 0 0 out1 rst1 vdd 0 dqs_gate
 cout1 out1 0 10f
 crst1 rst1 0 8f
-xgate2 0 gate_en ck800 0 vdd 0 out2 rst2 vdd 0 dqs_gate
+xgate2 0 gate_en ck800 wclk 0 vdd 0 out2 rst2 vdd 0 dqs_gate
 cout2 out2 0 10f
 crst2 rst2 0 8f
-xgate3 0 gate_en ck800 vdd vdd 0 out3 rst3 vdd 0 dqs_gate
+xgate3 0 gate_en ck800 wclk vdd vdd 0 out3 rst3 vdd 0 dqs_gate
 cout3 out3 0 10f
 crst3 rst3 0 8f
-xgate4 0 gate_en ck800 0 0 vdd out4 rst4 vdd 0 dqs_gate
+xgate4 0 gate_en ck800 wclk 0 0 vdd out4 rst4 vdd 0 dqs_gate
 cout4 out4 0 10f
 crst4 rst4 0 8f
-xgate5 0 gate_en ck800 vdd 0 vdd out5 rst5 vdd 0 dqs_gate
+xgate5 0 gate_en ck800 wclk vdd 0 vdd out5 rst5 vdd 0 dqs_gate
 cout5 out5 0 10f
 crst5 rst5 0 8f
-xgate6 0 gate_en ck800 0 vdd vdd out6 rst6 vdd 0 dqs_gate
+xgate6 0 gate_en ck800 wclk 0 vdd vdd out6 rst6 vdd 0 dqs_gate
 cout6 out6 0 10f
 crst6 rst6 0 8f
-xgate7 0 gate_en ck800 vdd vdd vdd out7 rst7 vdd 0 dqs_gate
+xgate7 0 gate_en ck800 wclk vdd vdd vdd out7 rst7 vdd 0 dqs_gate
 cout7 out7 0 10f
 crst7 rst7 0 8f
 
-.tran 20p 28n
+.tran 20p 32n
 
 .meas tran wclk_edge when v(ck800)={vdd/2} rise=5
 .meas tran open0 when v(xgate0.enq)={vdd/2} rise=LAST

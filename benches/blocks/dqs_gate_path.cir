@@ -11,9 +11,11 @@ vcore vcore 0 pwl(0 0 1n {vdd})
 
 vck ck 0 pulse(0 {vdd} 0 40p 40p 585p 1.25n)
 rck ck ck800 100
-vgate gate_src 0 pwl(0 0 10.3n 0 10.35n {vdd} 25.3n {vdd} 25.35n 0)
+* the word clock 0.3 ns after ck800's rising edges, and gate_en 0.3 ns after its second edge
+vwclk wclk_src 0 pulse(0 {vdd} 0.3n 40p 40p 2.46n 5n)
+rwclk wclk_src wclk 100
+vgate gate_src 0 pwl(0 0 5.6n 0 5.65n {vdd} 20.6n {vdd} 20.65n 0)
 rgate gate_src gate_en 100
-vwclk wclk 0 0
 vcal cal 0 0
 ven en 0 pwl(0 0 1n {vdd})
 
@@ -37,7 +39,7 @@ cpt dqs_t 0 200f
 cpc dqs_c 0 200f
 
 xrx dqs_t dqs_c en dqs vcore 0 dqs_rx
-xgate dqs gate_en ck800 0 vcore 0 gated rx_rst vcore 0 dqs_gate
+xgate dqs gate_en ck800 wclk 0 vcore 0 gated rx_rst vcore 0 dqs_gate
 xdly gated delayed band
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
 + u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31

@@ -4,27 +4,30 @@ dqs_gate window and pulse count at gate_delay 2
 
 vdd vdd 0 {vdd}
 
-* ck800, word-clock edge on its fifth rising edge
+* ck800, and the word clock 0.3 ns after its rising edges, its edge of interest on ck800's fifth
 vck ck 0 pulse(0 {vdd} 0 40p 40p 585p 1.25n)
 rck ck ck800 100
+vwclk wclk_src 0 pulse(0 {vdd} 0.3n 40p 40p 2.46n 5n)
+rwclk wclk_src wclk 100
 
 * gate_en 0.3 ns after the word-clock edge, held three word clocks
-vgate gate_src 0 pwl(0 0 5.3n 0 5.35n {vdd} 20.3n {vdd} 20.35n 0)
+vgate gate_src 0 pwl(0 0 5.6n 0 5.65n {vdd} 20.6n {vdd} 20.65n 0)
 rgate gate_src gate_en 100
 
 * received strobe: spurious pulses while the driver is off, a static-low preamble
-* from 9.69 ns, eight periods from 12.19 ns, low until 28 ns, then spurious pulses
-vdqs dqs_src 0 pwl(0.000n 0 3.995n 0 4.045n {vdd} 5.495n {vdd} 5.545n 0 5.895n 0 5.945n {vdd} 6.045n {vdd}
-+ 6.095n 0 6.595n 0 6.645n {vdd} 6.745n {vdd} 6.795n 0 12.165n 0 12.215n {vdd} 12.790n {vdd}
-+ 12.840n 0 13.415n 0 13.465n {vdd} 14.040n {vdd} 14.090n 0 14.665n 0 14.715n {vdd} 15.290n {vdd}
+* from 12.19 ns, eight periods from 14.69 ns, low until 30.5 ns, then spurious pulses
+vdqs dqs_src 0 pwl(0.000n 0 6.495n 0 6.545n {vdd} 7.995n {vdd} 8.045n 0 8.395n 0 8.445n {vdd} 8.545n {vdd}
++ 8.595n 0 9.095n 0 9.145n {vdd} 9.245n {vdd} 9.295n 0 14.665n 0 14.715n {vdd} 15.290n {vdd}
 + 15.340n 0 15.915n 0 15.965n {vdd} 16.540n {vdd} 16.590n 0 17.165n 0 17.215n {vdd} 17.790n {vdd}
 + 17.840n 0 18.415n 0 18.465n {vdd} 19.040n {vdd} 19.090n 0 19.665n 0 19.715n {vdd} 20.290n {vdd}
-+ 20.340n 0 20.915n 0 20.965n {vdd} 21.540n {vdd} 21.590n 0 27.995n 0 28.045n {vdd} 28.145n {vdd}
-+ 28.195n 0 28.695n 0 28.745n {vdd} 29.995n {vdd} 30.045n 0)
++ 20.340n 0 20.915n 0 20.965n {vdd} 21.540n {vdd} 21.590n 0 22.165n 0 22.215n {vdd} 22.790n {vdd}
++ 22.840n 0 23.415n 0 23.465n {vdd} 24.040n {vdd} 24.090n 0 30.495n 0 30.545n {vdd} 30.645n {vdd}
++ 30.695n 0 31.195n 0 31.245n {vdd} 32.495n {vdd} 32.545n 0)
 rdqs dqs_src dqs 100
 
-xgate dqs gate_en ck800 0 vdd 0 out rx_rst vdd 0 dqs_gate
+xgate dqs gate_en ck800 wclk 0 vdd 0 out rx_rst vdd 0 dqs_gate
 * closed, as after a long idle; the latches that ck800 holds shut float at dc
+.ic v(xgate.w1)={vdd} v(xgate.w2)=0 v(xgate.w2k)={vdd}
 .ic v(xgate.s1)={vdd} v(xgate.s2)=0 v(xgate.p1)={vdd} v(xgate.p2)=0 v(xgate.p3)={vdd} v(xgate.p4)=0
 .ic v(xgate.a1)={vdd} v(xgate.a2)=0 v(xgate.m1)=0 v(xgate.b1)={vdd} v(xgate.b2)=0 v(xgate.b3)={vdd}
 .ic v(xgate.b4)=0 v(xgate.m2)=0 v(xgate.m2b)={vdd} v(xgate.c1)={vdd} v(xgate.late0)=0 v(xgate.odd)=0
@@ -35,15 +38,15 @@ xgate dqs gate_en ck800 0 vdd 0 out rx_rst vdd 0 dqs_gate
 cout out 0 10f
 crst rx_rst 0 8f
 
-.tran 5p 35n
+.tran 5p 37.5n
 
 .meas tran wclk_edge when v(ck800)={vdd/2} rise=5
 .meas tran open when v(xgate.enq)={vdd/2} rise=1 td=5n
 .meas tran close when v(xgate.enq)={vdd/2} fall=1 td=15n
 .meas tran release when v(rx_rst)={vdd/2} fall=1 td=5n
 .meas tran hold when v(rx_rst)={vdd/2} rise=1 td=15n
-.meas tran first_edge when v(dqs)={vdd/2} rise=1 td=9n
-.meas tran last_edge when v(dqs)={vdd/2} fall=1 td=21n
+.meas tran first_edge when v(dqs)={vdd/2} rise=1 td=11n
+.meas tran last_edge when v(dqs)={vdd/2} fall=1 td=23n
 .meas tran first_pass when v(out)={vdd/2} rise=1
 .meas tran last_pass when v(out)={vdd/2} fall=8
 .meas tran dqs_gate_open_ns param='(open-wclk_edge)*1e9'

@@ -12,7 +12,8 @@ vrst rst_src 0 pwl(0 0 6n 0 6.1n {vdd} 12.1n {vdd} 12.2n 0)
 rrst rst_src rst 1k
 
 * word k is bits 8k to 8k+7 of PRBS7 (x^7+x^6+1, seed all ones), d0 first
-* each word changes 0.3 ns after the wclk edge that launches it at typical, and ser8_launch_ps gives the offset at the corner run
+* each word changes 0.3 ns after the wclk edge that launches it at typical, and ser8_launch_ps gives the offset at the corner run;
+* ser8 takes it half a word later
 vd0 d0_src 0 pwl(0n 0 30.79n 0 30.85n {vdd} 35.79n {vdd} 35.85n 0 40.79n 0 40.85n {vdd} 45.79n {vdd} 45.85n 0 60.79n 0 60.85n {vdd} 80.79n {vdd} 80.85n 0)
 vd1 d1_src 0 pwl(0n 0 30.79n 0 30.85n {vdd} 35.79n {vdd} 35.85n 0 40.79n 0 40.85n {vdd} 50.79n {vdd} 50.85n 0 60.79n 0 60.85n {vdd} 75.79n {vdd} 75.85n 0 80.79n 0 80.85n {vdd})
 vd2 d2_src 0 pwl(0n 0 25.79n 0 25.85n {vdd} 50.79n {vdd} 50.85n 0 55.79n 0 55.85n {vdd} 60.79n {vdd} 60.85n 0 80.79n 0 80.85n {vdd})
@@ -35,11 +36,13 @@ rd6 d6_src d6 1k
 rd7 d7_src d7 1k
 
 * second instance shares clock and reset only
-xser1 ck800 rst tx_en dqs_en d0 d1 d2 d3 d4 d5 d6 d7 wclk1 dq1 dqs1 dqsb1 vdd 0 ser8
-xser2 ck800 rst 0 0 0 0 0 0 0 0 0 0 wclk2 dq2 dqs2 dqsb2 vdd 0 ser8
+xser1 ck800 rst tx_en dqs_en d0 d1 d2 d3 d4 d5 d6 d7 wclk1 dq1 dqs1 dqsb1 txon1 vdd 0 ser8
+xser2 ck800 rst 0 0 0 0 0 0 0 0 0 0 wclk2 dq2 dqs2 dqsb2 txon2 vdd 0 ser8
 
-* predriver inputs and the logic clock tree
+* predriver inputs, their enables and the logic clock tree
 cdq1 dq1 0 10f
+ctxon1 txon1 0 75f
+ctxon2 txon2 0 75f
 cdqs1 dqs1 0 10f
 cdqsb1 dqsb1 0 10f
 cwclk1 wclk1 0 20f
@@ -83,7 +86,7 @@ meas tran dqs_first when v(dqs1)=$&hv rise=1 td=20n
 let tref = dqs_first - 5n
 let tstart = dqs_first - 200p
 meas tran dq_first when v(dq1)=$&hv rise=1 td=$&tstart
-let tstart = dq_first - 2n
+let tstart = dq_first - 4.8n
 meas tran wclk_launch when v(wclk1)=$&hv rise=1 td=$&tstart
 meas tran d0_launch when v(d0)=$&hv rise=1 td=$&wclk_launch
 let latency = (dq_first - wclk_launch) / 1p

@@ -120,8 +120,8 @@ module link_tb;
 
     always @(posedge wclk) begin
         #0.01;
-        // dqs_gate opens (7 + gate_delay) ck800 half cycles and about 0.1 ns after the edge
-        if (b_gate && !gate_before) gate_open = $realtime + 0.1 + (7 + b_gate_delay) * ui;
+        // dqs_gate opens (11 + gate_delay) ck800 half cycles and about 0.1 ns after the edge
+        if (b_gate && !gate_before) gate_open = $realtime + 0.1 + (11 + b_gate_delay) * ui;
         if (!b_gate && gate_before && !(a_tx_en && !a_dqs_en)) gate_late++;
         gate_before = b_gate;
         if (a_tx_en && a_dqs_en) begin
@@ -173,9 +173,9 @@ module link_tb;
         int n = 0;
         logic good;
         real first_strobe;
-        // the first strobe edge reaches b's gate about 2.6 ns after its launch edge (3.8 ns at
+        // the first strobe edge reaches b's gate about 5.1 ns after its launch edge (8.8 ns at
         // half speed), and the gate must open in the two strobe periods before it
-        first_strobe = first_launch + (half ? 3.8 : 2.6);
+        first_strobe = first_launch + (half ? 8.8 : 5.1);
         good = (gate_open >= first_strobe - 4 * ui) && (gate_open <= first_strobe) && b_gate;
         bursts++;
         if (!good) gate_misses++;

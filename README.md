@@ -27,7 +27,7 @@ word clock running in idle while its pad holds still, and its idle current.
 ## Block diagram
 
 ```
- word[15:0] -> gearbox_tx (16:8, 200 MHz) -> ser8 (8:4, 4:2, DDR 2:1 on both ck800 edges) -> predrv -> drv
+ word[15:0] -> gearbox_tx (16:8, 200 MHz) -> ser8 (input register, 8:4, 4:2, DDR 2:1 on both ck800 edges) -> predrv -> drv
    -> pad -> package -> channel: 15 cm coupled microstrip, DQ between two switching neighbours,
       DQS_t and DQS_c on their own pair -> package -> pad -> odt + rxfe (preamp vs vref, slicer on
       DQS rise, slicer on DQS fall) -> deser4 x2 -> rxd[7:0], rclk -> rx_fifo -> gearbox_rx (rotation
@@ -43,8 +43,16 @@ lead byte, the data, one strobed flush byte and a driven-low postamble of two
 word clocks. The lead and flush bytes give the strobe, whose path is several
 UI longer than the data's, edges ahead of the first bit and behind the last.
 The receiver raises gate_en two word clocks after its request, the gate opens
-(7 + gate_delay) ck800 half cycles later, in the middle of the preamble, and
+(11 + gate_delay) ck800 half cycles later, in the middle of the preamble, and
 gate_en falls with the sender's dqs_en.
+
+ser8 takes txd, tx_en and dqs_en into an input register on the ck800 falling
+edge half a word after the wclk edge that launches them, and its pass-gate
+tree reads the first half of the byte in the half word after that. The
+predrivers turn on with the registered tx_en. dqs_gate takes gate_en on the
+falling edge of wclk and then on the next rising edge of ck800. The logic's
+outputs may therefore change anywhere in a window around the word-clock edge,
+which `flow/constraint.sdc` gives (Logic interface, below).
 
 ## Real-number model
 
@@ -77,9 +85,11 @@ and control inputs that are unknown after reset, and a calibration phase that
 runs past 6,208 word clocks. Calibration runs on line 3's pad, the one with
 the bench resistor, and its codes drive every line.
 
-ser8 gates its bit-rate clock with tx_en, so the model sends nothing while
-tx_en is low, and it reports a byte or a strobe given with tx_en low and a
-tx_en change away from the word-clock edge. rx_en turns off dqs_rx as well as
+ser8 takes the byte, tx_en and dqs_en into its register half a word after the
+word-clock edge, and gates its bit-rate clock with the registered tx_en. The
+model reads them on the falling edge of wclk and sends nothing while tx_en is
+low. It reports a byte or a strobe given with tx_en low, and a change of any
+of them, or of gate_en, after that falling edge. rx_en turns off dqs_rx as well as
 the preamplifier, and a strobe edge that reaches dqs_rx while rx_en is low or
 within dqs_wake after it rises is reported and lost. Every deser4 latch is a
 clocked inverter without a keeper, so the model makes the deserialisers'
@@ -566,7 +576,7 @@ ignored.
 | 0x08 | DLY_CODE | 6:0 | 0 | read/write | strobe delay code, units switched in |
 | 0x09 | RX_LATENCY | 7:0 | 0 | read/write | receive latency in bits (two's complement), whose bits 3:0 give the rotation within a word |
 | 0x0a | GATE_FULL | 3:0 | 2 | read/write | gate word at full speed, the word clocks from a burst's request to gate_en (a write of 0 gives 1) |
-| | | 6:4 | 3 | read/write | gate_delay at full speed: the gate opens (7 + gate_delay) ck800 half cycles after gate_en |
+| | | 6:4 | 3 | read/write | gate_delay at full speed: the gate opens (11 + gate_delay) ck800 half cycles after gate_en |
 | 0x0b | GATE_HALF | 3:0 | 2 | read/write | gate word at half speed (a write of 0 gives 1) |
 | | | 6:4 | 2 | read/write | gate_delay at half speed |
 | 0x0c | TRAIN_CYCLES | 15:0 | 0 | read only | word clocks of the last training, held at 65,535 |
