@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all lane lane-half blocks logic synth flow logic-paths unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch bathtub clean
+.PHONY: all lane lane-half blocks logic synth flow logic-paths interface-scan unit pending layout layout-png extract signoff test crossed typical-params channel steps zq-mismatch bathtub clean
 
 all: test
 
@@ -39,6 +39,13 @@ flow:
 
 logic-paths:
 	$(PYTHON) flow/paths.py --work build/flow --out benches/logic_paths.spice
+
+# the window around the word-clock edge in which the logic's outputs may change, found on
+# transistors at each corner; make -j3 runs the corners side by side
+interface-scan: $(addprefix interface-scan-,typical slow fast)
+
+interface-scan-%: extract
+	$(PYTHON) benches/interface.py --scan --corner $* --dir build/interface_scan/$*
 
 unit: extract
 	$(PYTHON) -m pytest -q tests

@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import idle  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 import stimulus  # noqa: E402
@@ -49,21 +50,13 @@ REFERENCE = stimulus.LAUNCH
 # the edges by a few picoseconds; the flip-flops' inputs move half a word from them.
 EDGE_TOLERANCE = 50e-12
 # the logic's root clock buffer and its wire, as routed
-ROOT_LOAD = "72f"
+ROOT_LOAD = "73f"
 # KLU gave the same figures as the default solver at slow, in less time
 OPTIONS = [".option klu"]
 SER8_INPUTS = [f"d{i}" for i in range(8)] + ["tx_en", "dqs_en"]
 LOGIC_OUTPUTS = [f"txd{i}" for i in range(8)] + ["tx_en", "dqs_en", "gate_en"]
 # the logic's output port of each planned signal
 PORTS = {f"d{i}": f"txd{i}" for i in range(8)} | {"tx_en": "tx_en", "dqs_en": "dqs_en", "gate_en": "gate_en"}
-
-
-def subckt_ports(text, name):
-    """Port names of a subcircuit, from its .subckt line and continuations."""
-    match = re.search(rf"^\.subckt\s+{name}\s+((?:.*\n\+.*)*.*)$", text, re.M | re.I)
-    if not match:
-        raise ValueError(f"no subcircuit {name}")
-    return match.group(1).replace("\n+", " ").split()
 
 
 def instance(name, cell, ports, nets):
@@ -114,8 +107,8 @@ def timed(plan, edges, offset, vdd, signals=None):
 
 def flop_inputs(plan, edges, vdd):
     """D of each launching flip-flop, set half a word before the edge that takes it."""
-    signals = SER8_INPUTS + ["gate_en"]
-    return {f"d_{PORTS[signal]}": wave for signal, wave in timed(plan, edges, lambda k: -D_CHANGE, vdd, signals).items()}
+    waves = timed(plan, edges, lambda k: -D_CHANGE, vdd, SER8_INPUTS + ["gate_en"])
+    return {f"d_{PORTS[signal]}": wave for signal, wave in waves.items()}
 
 
 def reference_gate(plan, edges, vdd):
@@ -124,12 +117,12 @@ def reference_gate(plan, edges, vdd):
 
 
 def deck(corner, vdd, stop, waves, name, drive="routed"):
-    """ser8 loaded by its predrivers and two DQS gates on ser8's wclk, with their inputs from
+    """ser8 with its predrivers' loads and two DQS gates on ser8's wclk.
 
-    routed: the routed logic on wclk, its flip-flops' inputs from waves,
-    held: every input low and a capacitor for the logic's root clock net,
-    buffered: the same capacitor and each input from its source in waves through a kit buffer.
-    The reference gate's gate_en comes from its source through a kit buffer in every deck."""
+    drive routed puts the routed logic on wclk, its flip-flops' inputs from waves. held and
+    buffered put a capacitor for the logic's root clock net there instead, and feed every input
+    low (held) or from its source in waves through a kit buffer (buffered). The reference gate's
+    gate_en comes from its source through a kit buffer in every deck."""
     if drive not in ("routed", "held", "buffered"):
         raise ValueError(f"no drive {drive!r}")
     pdk = os.environ.get("PDK_ROOT")
@@ -151,7 +144,7 @@ def deck(corner, vdd, stop, waves, name, drive="routed"):
         lines += ["", "* the logic's clock tree, launching flip-flops and output cells, as routed"]
         nets = {"wclk": "wclk", "vdd": "vdd", "vss": "0"} | {port: port for port in LOGIC_OUTPUTS}
         nets |= {f"d_{port}": f"d_{port}" for port in LOGIC_OUTPUTS}
-        lines.append(instance("xlogic", "logic_paths", subckt_ports(PATHS.read_text(), "logic_paths"), nets))
+        lines.append(instance("xlogic", "logic_paths", idle.subckt_ports(PATHS.read_text(), "logic_paths"), nets))
     else:
         lines += ["", "* the logic's root clock net", f"cl_wclk wclk 0 {ROOT_LOAD}", "* the logic's output cells"]
         lines += [f"xb_{port} {port} src_{port} vdd 0 sg13g2_buf_1" for port in LOGIC_OUTPUTS]
@@ -160,13 +153,13 @@ def deck(corner, vdd, stop, waves, name, drive="routed"):
     nets = {"ck800": "ck800", "rst": "rst", "tx_en": "tx_en", "dqs_en": "dqs_en", "wclk": "wclk", "dq": "ser_dq",
             "dqs": "ser_dqs", "dqsb": "ser_dqsb", "tx_on": "tx_on", "vdd": "vdd", "vss": "0"}
     nets |= {f"d{i}": f"txd{i}" for i in range(8)}
-    lines.append(instance("xser", "ser8", subckt_ports(SER8.read_text(), "ser8"), nets))
+    lines.append(instance("xser", "ser8", idle.subckt_ports(SER8.read_text(), "ser8"), nets))
     lines.append(".ic " + " ".join(f"v(xser.{node})={level * vdd}" for node, level in blocks.DIVIDER_STATES[0].items()))
     lines += [f"cl_{pin} {pin} 0 15f" for pin in ("ser_dq", "ser_dqs", "ser_dqsb")] + ["cl_tx_on tx_on 0 75f"]
 
     lines += ["", "* the routed gate and the reference gate at the logic's gate_delay, dqs_rx parked low",
               "vdqs dqs_s 0 0", f"rdqs dqs_s dqs {stimulus.SOURCE_OHM}"]
-    gate_ports = subckt_ports(GATE.read_text(), "dqs_gate")
+    gate_ports = idle.subckt_ports(GATE.read_text(), "dqs_gate")
     for label, enable in (("routed", "gate_en"), ("reference", "gate_en_ref")):
         nets = {"dqs": "dqs", "gate_en": enable, "ck800": "ck800", "wclk": "wclk", "out": f"out_{label}",
                 "rx_rst": f"rst_{label}", "vdd": "vdd", "vss": "0"}

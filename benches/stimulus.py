@@ -11,7 +11,8 @@ SOURCE_OHM = 50
 # costs a minute of gmin and source stepping, more than the first nanosecond
 RAMP = 1e-9
 RESET_RELEASE = 2.1e-9
-# the logic changes its outputs this long after a word-clock edge
+# the logic changes its outputs this long after a word-clock edge, inside the window of
+# flow/constraint.sdc, where the slice takes them half a word later
 LAUNCH = 500e-12
 
 

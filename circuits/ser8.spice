@@ -46,6 +46,15 @@ XMN y a vss vss sg13_lv_nmos w=0.2u l=1u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.
 XMP y a vdd vdd sg13_lv_pmos w=0.2u l=1u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 .ends ser8_keep
 
+* input register bit, held while take is high
+.subckt ser8_hold d q take take_b vdd vss
+XM d m take_b take vdd vss ser8_tg
+XMI m mb vdd vss ser8_inv
+XMK mb m vdd vss ser8_keep
+* drives two 8:4 pass gates and the 4:2 node behind them
+XQ mb q vdd vss ser8_inv wn=1u wp=2u
+.ends ser8_hold
+
 * input register bit, taken on the rising edge of take
 .subckt ser8_reg d q take take_b vdd vss
 XM d m take_b take vdd vss ser8_tg
@@ -53,7 +62,7 @@ XMI m mb vdd vss ser8_inv
 XMK mb m vdd vss ser8_keep
 XS mb s take take_b vdd vss ser8_tg
 * drives two 8:4 pass gates and the 4:2 node behind them
-XSI s q vdd vss ser8_inv wn=0.6u wp=1.2u
+XSI s q vdd vss ser8_inv wn=1u wp=2u
 XSK q s vdd vss ser8_keep
 .ends ser8_reg
 
@@ -101,26 +110,32 @@ XWCLK div4_b wclk vdd vss ser8_inv wn=1u wp=2u
 
 * input register
 * The logic's outputs settle up to 1.6 ns after its clock edge, later than the first bits of a
-* byte leave the tree, so the byte is taken whole once a word. take is high for one ck800 period
-* from the falling edge after div4 falls, half a word after wclk rises and clear of the bytes'
-* changes, and the tree reads the register from the ckg edge after it.
-XTKN div4 ck400 take_next vdd vss ser8_nor2 wn=0.3u wp=1.2u
-XTKL take_next take_n ckb ck vdd vss ser8_cinv
-* the pass gate matches the extra inverter so that take and take_b cross together
-XTKP take_n take_pass vdd vss vdd vss ser8_tg
-XTK take_pass take vdd vss ser8_inv wn=0.8u wp=1.6u
-XTKI take_n take_c vdd vss ser8_inv
-XTKB take_c take_b vdd vss ser8_inv wn=0.8u wp=1.6u
-XR0 d0 q0 take take_b vdd vss ser8_reg
-XR1 d1 q1 take take_b vdd vss ser8_reg
-XR2 d2 q2 take take_b vdd vss ser8_reg
-XR3 d3 q3 take take_b vdd vss ser8_reg
+* byte leave the tree, so the byte is taken whole once a word. take rises on the ck800 falling
+* edge half a word after wclk rises, clear of the bytes' changes, and stays high for two ck800
+* periods. Bits 0 to 3 are read from the next ckg edge until take falls, so they are held in
+* latches that pass the logic's byte while take is low; bits 4 to 7 are read later and change
+* only when take rises.
+* take's latch has a clock buffer of its own, because its switching on ck and ckb moved the
+* strobe's edges by up to 4 ps from word to word
+XTKCB ck800 ckb_t vdd vss ser8_inv wn=0.6u wp=1.2u
+XTKC ckb_t ck_t vdd vss ser8_inv wn=0.6u wp=1.2u
+XTKL div4_b take_n ckb_t ck_t vdd vss ser8_cinv wn=0.8u wp=1.6u
+* take_b lags take by an inverter, which no input change meets
+XTK take_n take vdd vss ser8_inv wn=1.2u wp=2.4u
+XTKB take take_b vdd vss ser8_inv wn=1.2u wp=2.4u
+XR0 d0 q0 take take_b vdd vss ser8_hold
+XR1 d1 q1 take take_b vdd vss ser8_hold
+XR2 d2 q2 take take_b vdd vss ser8_hold
+XR3 d3 q3 take take_b vdd vss ser8_hold
 XR4 d4 q4 take take_b vdd vss ser8_reg
 XR5 d5 q5 take take_b vdd vss ser8_reg
 XR6 d6 q6 take take_b vdd vss ser8_reg
 XR7 d7 q7 take take_b vdd vss ser8_reg
-* the enables are low from reset, so no burst starts on their power-up state
-XRT tx_en tx_en_q take take_b rst_sync vdd vss ser8_reg_rst
+* The enables are low from reset, so no burst starts on their power-up state. tx_en is taken on
+* the falling edge of wclk, as dqs_gate takes gate_en, so that it settles while ck is high, ahead
+* of the bit clock gate's latch.
+XWCB wclk wclk_b vdd vss ser8_inv
+XRT tx_en tx_en_q wclk_b wclk rst_sync vdd vss ser8_reg_rst
 XRS dqs_en dqs_en_q take take_b rst_sync vdd vss ser8_reg_rst
 * drivers on, about 75 fF of predriver enable gates
 XTXI tx_en_q tx_on_b vdd vss ser8_inv wn=0.6u wp=1.2u
@@ -189,6 +204,8 @@ XDQSB dqsb_mux dqsb vdd vss ser8_inv wn=1u wp=2.4u
 * wire loads
 cw_ck ck vss 5f
 cw_ckb ckb vss 5f
+cw_ck_t ck_t vss 2f
+cw_ckb_t ckb_t vss 2f
 cw_ckg ckg vss 8f
 cw_ckgb ckgb vss 8f
 cw_ck400 ck400 vss 2f

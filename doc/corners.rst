@@ -181,14 +181,19 @@ Results
 -------
 
 The table gives every figure at every crossing, schematics with estimated
-wire loads. The rows of vref, rxfe, dly and clkbuf come from
+wire loads. The rows of ser8 come from
+``python3 benches/crossed.py --blocks ser8 --jobs 2`` on this tree
+(2026-12-23, 11 runs, 1,484 CPU seconds of ngspice), after ser8 took its
+inputs into a register half a word after the word clock rises. The rows of
+vref, rxfe, dly and clkbuf come from
 ``python3 benches/crossed.py --blocks rxfe vref dly clkbuf --jobs 1`` on the
 tree at commit 728cf26 (2026-12-21, 77 runs, 1,521 CPU seconds of
 ngspice), after the VREF ladder, the clkbuf select and the delay deck's stop
 time changed. The other rows come from the whole pass
 ``python3 benches/crossed.py --jobs 2`` of 2026-12-20 07:00 UTC on the tree
 at commit b07b035 (3,056 CPU seconds of ngspice), whose blocks have not
-changed since. Times are in ps unless the budget says otherwise, and
+changed since but for dqs_gate, whose deck gives no figure at any crossing
+(below). Times are in ps unless the budget says otherwise, and
 "(fail)" marks a figure outside its budget. An empty cell with "no run" is a
 run that did not finish or whose log could not be read. Figures without a
 budget are listed for reference.
@@ -213,31 +218,31 @@ budget are listed for reference.
    * - ser8
      - mux_setup
      - >= 100 ps
-     - 195
-     - 195
-     - 205
-     - 305
-     - 290
-     - 385
+     - 180
+     - 180
+     - 210
+     - 310
+     - 295
+     - 380
      - 390
+     - 435
      - 430
-     - 430
-     - 205
-     - 430
+     - 210
+     - 435
    * - ser8
      - dq_dqs_skew
      - <= 20 ps
-     - 9.63
-     - 9.63
-     - 5.85
-     - 9.14
-     - 5.88
-     - 3.56
-     - 2.29
-     - 3.31
-     - 1.08
-     - 5.85
-     - 3.31
+     - 9.59
+     - 9.59
+     - 5.81
+     - 9.13
+     - 5.86
+     - 3.55
+     - 2.25
+     - 3.3
+     - 1.07
+     - 5.81
+     - 3.3
    * - ser8
      - bit_errors
      - <= 0
@@ -269,31 +274,31 @@ budget are listed for reference.
    * - ser8
      - dqs_dqsb_skew
      -  ps
-     - 13.79
-     - 13.79
-     - 9.38
-     - 12.1
-     - 8.53
+     - 13.77
+     - 13.77
+     - 9.36
+     - 12.09
+     - 8.6
      - 5.82
-     - 2.85
-     - 4.97
-     - 3.21
-     - 9.38
-     - 4.97
+     - 2.84
+     - 4.98
+     - 3.25
+     - 9.36
+     - 4.98
    * - ser8
      - launch
      -  ps
-     - 188.6
-     - 188.6
-     - 179.4
-     - 276.4
-     - 254
-     - 337.1
-     - 331.6
-     - 382.1
-     - 369.6
-     - 179.4
-     - 382.1
+     - 113.8
+     - 113.8
+     - 99.54
+     - 216.1
+     - 186.9
+     - 288.9
+     - 279.3
+     - 341.4
+     - 323.9
+     - 99.54
+     - 341.4
    * - predrv
      - leg_gate_edge
      - <= 80 ps

@@ -15,8 +15,8 @@ benches again, findings 43 and 44 from the half-speed lane and the estimated
 eye built after it, and findings 45 to 51 from runs of the logic through the
 kit's OpenROAD flow and on the model. Findings 52 to 56 come from a second
 review of the byte-wide lane, which probed the trainer's error paths and the
-strobe path after a pause, and findings 57 to 60 from the idle state built
-after it. Where
+strobe path after a pause, findings 57 to 60 from the idle state built
+after it, and finding 61 from the routed logic driving the serialiser. Where
 the part is not built yet, the row names the key of ``signoff/pending``
 that holds it.
 
@@ -763,3 +763,10 @@ schematic runs named in each row.
      - ``tests/test_model.py`` and ``tests/test_receiver.py`` (the wake deck
        against known answers); row ``params_timing_drift`` compares the
        fresh ``dqs_wake`` with the committed set.
+   * - 61
+     - ser8 read bits before the routed logic's byte settled: 20 of 48 bits
+       wrong, the gate two half cycles late, at slow.
+     - serious
+     - Input register half a word after wclk, gate_en taken on wclk's falling
+       edge.
+     - Interface bench rows.

@@ -114,13 +114,32 @@ Byte read before the routed logic had settled
    to 1.02 ns after wclk at slow and 20 or 21 of 48 bits went out wrong at
    1.14 V. dqs_gate took gate_en on the first ck800 edge after it settled,
    one period late at every slow crossing, so the gate opened two half
-   cycles late. ser8 now takes the byte, tx_en and dqs_en into a register on
-   the ck800 falling edge half a word after wclk rises, the tree reads bits 0
+   cycles late. ser8 now takes the byte and dqs_en into a register on the
+   ck800 falling edge half a word after wclk rises, the tree reads bits 0
    to 3 in the half word after it, and the predrivers follow the registered
    tx_en. dqs_gate takes gate_en on the falling edge of wclk ahead of its
-   ck800 latches. The data, the strobe and the gate's opening all move half a
-   word later, so the trained latency grows by four bits and the gate
-   constants stay. The model takes the byte on the falling edge of wclk.
+   ck800 latches. The data, the strobe and the gate's opening all move half
+   a word later, so the gate constants and the trained latency stay. The
+   model takes the byte on the falling edge of wclk.
+
+Register too slow for the first bit at slow and cold
+   The first register was eight flip-flops, with tx_en and dqs_en, on a
+   take pulse one ck800 period long made through a NOR, a latch and a pass
+   gate. Bit 0 then reached the DQ mux 80 ps before its ckg edge at slow
+   and 57 ps at ss, -40 C, 1.14 V (the crossed deck on 750a286), against the
+   mux setup budget of 100 ps, and its DQ edge came 55 to 121 ps after
+   DQS. The registered tx_en also reached the bit clock gate's latch as it
+   closed at ss, -40 C, which cut the first gated pulse to 270 ps. take now
+   comes straight off its latch and stays high for two ck800 periods, bits 0
+   to 3 sit in latches that pass the logic's byte while take is low, so they
+   are ready long before the tree reads them, and tx_en is taken on the
+   falling edge of wclk, so it settles while ck is high, ahead of the gate's
+   latch. A latch open in the high phase of ck in front of the gate's latch
+   was tried first. It started and stopped the gated clock a ck800 period
+   later, so the block deck lost two bits at fast and sent bits 0 and 1 of
+   the word in which tx_en fell, which left DQ high after the burst. The
+   mux setup is now 215 ps at slow and 180 ps at ss, -40 C, 1.14 V
+   (``ser8_stream.cir`` by hand).
 
 Eight gates on one word clock
    With wclk into dqs_gate, the gate table's deck hung eight gates on ser8's

@@ -12,9 +12,9 @@ set_input_delay [expr {$clk_period * $io_fraction}] -clock wclk [all_inputs -no_
 set_output_delay [expr {$clk_period * $io_fraction}] -clock wclk [all_outputs]
 
 # ser8's input register and the DQS gate take txd, tx_en, dqs_en and gate_en half a word after
-# the wclk edge that launches them. At the slice's pins each may change from -2.03 to 2.38 ns
+# the wclk edge that launches them. At the slice's pins each may change from -2.09 to 2.33 ns
 # after that edge at the three corners (benches/interface.py --scan), and the window below
-# keeps about 0.2 ns inside. The slice's other controls are held to the same window, though no
+# keeps about 0.3 ns inside. The slice's other controls are held to the same window, though no
 # clock of the slice samples them.
 set window_early -1.8
 set window_late 2.0
@@ -23,7 +23,9 @@ set slice_outputs [get_ports {txd[*] tx_en dqs_en gate_en pu_code[*] pd_code[*] 
 set_output_delay -max [expr {$clk_period - $window_late}] -clock wclk $slice_outputs
 set_output_delay -min [expr {-$window_early}] -clock wclk $slice_outputs
 
-set_input_delay [expr {$clk_period * $io_fraction}] -clock rclk [get_ports {rxd[*]}]
+# rxd changes 0.76 to 1.54 ns after rclk rises at full speed (lane bench, three corners)
+set_input_delay -max 1.6 -clock rclk [get_ports {rxd[*]}]
+set_input_delay -min 0.7 -clock rclk [get_ports {rxd[*]}]
 
 # rst is asserted asynchronously and released by the logic's own synchroniser
 set_false_path -from [get_ports rst]

@@ -136,13 +136,6 @@ def test_instance_connects_by_name_and_refuses_a_missing_port():
         interface.instance("xa", "cell", ["a", "c"], {"a": "n1"})
 
 
-def test_subckt_ports_reads_continuations():
-    text = ".subckt thing a b\n+ c d\nx1 a b res\n.ends\n"
-    assert interface.subckt_ports(text, "thing") == ["a", "b", "c", "d"]
-    with pytest.raises(ValueError):
-        interface.subckt_ports(text, "other")
-
-
 def test_reference_gate_launches_at_the_lane_time():
     plan = interface.levels(2)
     edges = 4e-9 + interface.WORD * np.arange(4)

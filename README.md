@@ -98,9 +98,12 @@ out of the unknown-byte check, because rx_fifo never reads that byte.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit
-7c9c003 on 2026-12-22, whose `signoff run signoff/souva.toml` runs the lane
-bench once a corner and the half-speed lane at typical. Every block is
+The figures below come from `signoff sim signoff/souva.toml` of each bench
+at each corner on this tree (2026-12-23): the lane bench once a corner, the
+half-speed lane at typical, the interface bench at each corner's supply and
+temperature ends, and the logic bench, with the flow by hand. The driver,
+offset, VREF ripple and dqs_rx benches, whose blocks this tree did not
+change, are quoted from the clean-clone run of 7c9c003. Every block is
 simulated from its schematic but the receiver front end (rxfe), which is
 simulated from its extracted layout, capacitance only. The eye, resolve and
 offset figures are therefore those of the extracted receiver.
@@ -125,14 +128,14 @@ lane.
 |---|---|---|---|---|
 | PRBS7 bits compared | 132 | 133 | 131 | at least 127 |
 | PRBS7 errors | 0 | 0 | 0 | 0 |
-| eye height at slice B's pad, middle of the eye width, extracted receiver (mV) | 136.1 | 138.9 | 135.5 | at least 60 |
+| eye height at slice B's pad, middle of the eye width, extracted receiver (mV) | 135.8 | 138.8 | 135.6 | at least 60 |
 | eye width at slice B's pad, extracted receiver (UI) | 0.719 | 0.672 | 0.781 | at least 0.5 |
 | estimated eye width at 1e-12, model, 5 ps rms random jitter (UI) | 0.585 | 0.546 | 0.585 | at least 0.3 (stretch) |
 | latency locked on the model / the transistors' best offset from it (bits) | 4 / 0 | 3 / 0 | 5 / 0 | |
-| model eye height / width against the lane (%) | 0.90 / 0.00 | 0.86 / 2.33 | 1.40 / 8.00 | at most 20 |
-| energy, both slices' supplies, data words (pJ/bit) | 4.34 | 3.55 | 5.18 | at most 14 (typical) |
-| trained decision instant after the middle of the eye at the slicer input, rise / fall slicer (ps) | 14.5 / 0.1 | 15.8 / -15.6 | 3.4 / -21.7 | 20 either way (project), not met at fast |
-| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, worse edge (ps) | 1.09 | 4.83 | 4.21 | 5 either way (project) |
+| model eye height / width against the lane (%) | 1.06 / 0.00 | 0.93 / 2.33 | 1.45 / 8.00 | at most 20 |
+| energy, both slices' supplies, data words (pJ/bit) | 4.33 | 3.55 | 5.18 | at most 14 (typical) |
+| trained decision instant after the middle of the eye at the slicer input, rise / fall slicer (ps) | 14.7 / 0.3 | 15.4 / -15.7 | 3.3 / -21.8 | 20 either way (project), not met at fast |
+| lane's strobe, DQS pads to clk_r, against the model's table at the trained code, worse edge (ps) | 1.13 | 4.91 | 4.31 | 5 either way (project) |
 | word-clock skew between slices after reset (ps) | 0.00 | 0.00 | 0.00 | |
 
 The eye is measured at slice B's DQ pad against the trained VREF over every
@@ -151,7 +154,7 @@ rise and fall delays differ by 17, 38 and 21 ps at the trained codes
 (typical, slow, fast), so even a perfectly placed code leaves each slicer 9,
 19 and 10 ps from the middle of its own eye. The code step (10, 15 and 6 ps)
 and the model's error take the rest, and at fast the fall slicer decides
-21.7 ps early (20.8 ps with the schematic receiver, `doc/failures.rst`,
+21.8 ps early (20.8 ps with the schematic receiver, `doc/failures.rst`,
 third attempt). The decision instant also moves with the bit pattern: in
 `make lane` at typical on commit 1e5cc2a, whose four lane runs carry four
 other stretches of the PRBS7 stream (144 bits compared, no error), the rise
@@ -181,10 +184,10 @@ band in this bench, and training at half speed reads only the half band.
 |---|---|---|
 | PRBS7 bits compared / errors | 134 / 0 | at least 127 / 0 |
 | eye height / width at slice B's pad, extracted receiver | 159.4 mV / 0.875 UI | |
-| model eye height / width against the lane | 0.11 / 0.00 % | |
-| trained decision instant after the middle of the eye, rise / fall slicer | 8.1 / 15.4 ps | |
-| lane's strobe against the model's half-band table at the trained code, worse edge | 0.13 ps | |
-| energy, both slices' supplies, data words | 7.38 pJ/bit | |
+| model eye height / width against the lane | 0.13 / 0.00 % | |
+| trained decision instant after the middle of the eye, rise / fall slicer | 6.8 / 14.3 ps | |
+| lane's strobe against the model's half-band table at the trained code, worse edge | 0.16 ps | |
+| energy, both slices' supplies, data words | 7.32 pJ/bit | |
 | codes: pu / pd, VREF, delay (half band), gate_delay, latency | 43 / 55, 7, 85, 2, 5 bits | |
 | training at half speed on the model | 27,485 word clocks | at most 50,000 |
 
@@ -225,20 +228,20 @@ the energy figure.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| idle exit to the first correct word, worse speed (model) | 22 | 23 | 22 | at most 32 word clocks |
+| idle exit to the first correct word, worse speed (model) | 23 | 23 | 23 | at most 32 word clocks |
 | codes changed by idle entry and exit, both speeds (model) | 0 | 0 | 0 | 0 |
 | rising word-clock edges over six word periods of idle (one slice, extracted receiver) | 6 | 6 | 6 | exactly 6 (project) |
-| dq peak to peak in idle | 0.07 mV | 0.05 mV | 0.06 mV | at most 10 mV (project) |
-| idle current, vdd + vddq | 690 (363 + 327) uA | 587 (281 + 306) uA | 800 (418 + 382) uA | |
-| current while sending, vdd + vddq | 8,159 (2,547 + 5,612) uA | 6,979 (2,246 + 4,733) uA | 9,437 (2,946 + 6,490) uA | |
+| dq peak to peak in idle | 0.04 mV | 0.03 mV | 0.03 mV | at most 10 mV (project) |
+| idle current, vdd + vddq | 728 (401 + 327) uA | 623 (317 + 306) uA | 842 (460 + 382) uA | |
+| current while sending, vdd + vddq | 8,206 (2,594 + 5,612) uA | 7,022 (2,290 + 4,732) uA | 9,487 (2,997 + 6,490) uA | |
 | dqs_rx wake, rx_en to the first strobe edge passed within 5 ps of its settled delay | 111 ps | 164 ps | 111 ps | |
 
-The exit count at typical is the same at both speeds (1 word clock to
-rx_en, 10 of wake, the burst taken on the next edge, 10 more to the first
-word), and the slow corner's longer receive path adds one. Most of the idle vddq current is the VREF ladder (0.33
-mA). The vdd current is the running ck800 buffers, dividers and word clock
-(ser8 70 uA), the gate's ck800 latches (32 uA) and the static current of the
-code inputs. The wake deck runs 12 copies of dqs_rx whose rx_en rises 52 ps
+The exit count is the same at both speeds and every corner (1 word clock to
+rx_en, 10 of wake, the burst taken on the next edge, 11 more to the first
+word), since ser8's register sends each byte half a word later. Most of the
+idle vddq current is the VREF ladder (0.33 mA). The vdd current is the
+running ck800 buffers, dividers, take clock and word clock of ser8, the
+gate's ck800 latches and the static current of the code inputs. The wake deck runs 12 copies of dqs_rx whose rx_en rises 52 ps
 apart against the strobe, so dqs_wake is an upper bound within 52 ps.
 
 ### Estimated eye at 1e-12
@@ -305,20 +308,19 @@ middle. The delay-line rows cover all 128 codes of both bands.
 | full band: largest step / range (ps) | 11.7 / 1274 | 19.4 / 2010 | 8.0 / 791 | at most 20 / at least 700 |
 | half band: largest step / range (ps) | 21.7 / 2400 | 35.9 / 3879 | 13.5 / 1477 | at most 40 / at least 1400 |
 | strobe rise against fall, worst code, full / half band (ps) | 28.9 / 41.6 | 81.4 / 49.9 | 32.4 / 46.4 | 20 (project), not met |
-| table against the 5 ps path deck at the trained code, worse edge (ps) | 1.06 | 1.68 | 2.46 | 3 either way (project) |
+| table against the 5 ps path deck at the trained code, worse edge (ps) | 1.05 | 1.69 | 2.43 | 3 either way (project) |
 | slicer aperture, rise / fall slicer (ps) | 79.3 / 85.2 | 100.3 / 108.7 | 67.0 / 70.4 | |
 | slicer resolve, 20 mV either side of VREF, extracted receiver (ps) | 330 | 469 | 242 | at most 625 (500 project) |
-| gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1026 / 1107 | 837 / 1205 | 1157 / 1041 | at least 600 (project) |
-| the same at half speed (ps) | 2235 / 2398 | 2031 / 2513 | 2376 / 2322 | at least 600 (project) |
-| rx_rst release after the longest strobe path, full / half speed (ps) | 3713 / 9562 | 1896 / 6782 | 4880 / 11352 | at least 0 (project) |
+| gate opening after the preamble window's start / before the first strobe edge, full speed (ps) | 1027 / 1105 | 839 / 1204 | 1158 / 1040 | at least 600 (project) |
+| the same at half speed (ps) | 2236 / 2396 | 2033 / 2511 | 2377 / 2321 | at least 600 (project) |
+| rx_rst release after the longest strobe path, full / half speed (ps) | 3712 / 9563 | 1899 / 6784 | 4882 / 11354 | at least 0 (project) |
 | slowest slicer decision to the deser4 edge (ps) | 292 | 154 | 375 | at least 100 (project) |
 | DQ pin (fF) / DQ path, pad to slicer input behind the driver and channel, middle of the PRBS7 edges (ps) | 434 / 98.0 | 441 / 115.7 | 429 / 74.6 | |
-| model parameters against the committed typical set: timing entries (ps) / driver entries (%) / other arrays (%) | 1.13 / 0.00 / 0.00 | | | at most 10 / 5 / 5 (project) |
+| model parameters against the committed typical set: timing entries (ps) / driver entries (%) / other arrays (%) | 0.00 / 0.00 / 0.00 | | | at most 10 / 5 / 5 (project) |
 | training on the model, full / half speed (word clocks) | 27,485 / 27,485 | 27,965 / 27,965 | 28,517 / 28,517 | at most 50,000 |
 
-The committed typical parameter set was taken from the extracted receiver
-before the full band's table moved to its 5 ps anchor, which moves the
-strobe table by up to 1.13 ps at typical. The slicer's aperture and the DQ
+The committed typical parameter set was taken by `make typical-params` on
+this tree, so it equals the fresh set at typical. The slicer's aperture and the DQ
 path grew by 10 to 30 ps against the schematic receiver, whose preamplifier
 outputs carried 5 fF of estimated wiring instead of the drawn 27 to 30 fF.
 
@@ -548,10 +550,10 @@ first one sent, on an even and on an odd word-clock count, and the worse
 exit at the worse speed is kept. `lane.idle_codes_changed` counts both
 slices' pu and pd and slice B's VREF, delay, gate delay and latency that idle
 moved, summed over both exits and both speeds. On the committed typical set
-`python3 benches/icarus.py train` gives 22 word clocks and 0 codes at both
+`python3 benches/icarus.py train` gives 23 word clocks and 0 codes at both
 speeds. rx_en rises one word clock after the exit edge, the wake takes 10,
 slice B takes the burst on the next edge, and gearbox_rx delivers the first
-word 10 word clocks after that.
+word 11 word clocks after that.
 
 ### Registers
 
@@ -656,21 +658,27 @@ from the flow's own reports. The flow repairs the slow and fast corners in
 one run, and a step after its final report writes each corner's worst setup
 and hold slack. wclk and rclk are 5 ns clocks, and the rclk to wclk crossing
 of the receive FIFO is bounded to one period each way with the clock trees
-left out and no hold check. Every delay carries the 5 % derate. The wire RC
-is the platform's nominal extraction alone, so the two corners differ only
-in their Liberty. The flow runs on two threads, and the figures are those of
-the CI run named under Results. With the synchronous resets of commit
-656a163 the same configuration gave 9,115 cells with 966 tie cells, and
-setup at slow was +0.063 ns (`flow/flow.py` by hand).
+left out and no hold check. The slice's outputs are held to the window of
+Logic interface (below) and rxd to its delay after rclk, and the host's
+ports keep a fifth of the period outside the logic. Every delay carries the
+5 % derate. The wire RC is the platform's nominal extraction alone, so the
+two corners differ only in their Liberty. The flow runs on two threads, and
+the figures are those of `flow/flow.py` by hand on this tree. With the
+synchronous resets of commit 656a163 the same configuration gave 9,115
+cells with 966 tie cells, and setup at slow was +0.063 ns.
 
 | Figure | Value | Limit |
 |---|---|---|
-| cells after the flow, fill left out | 7,450 | |
-| flip-flops / tie cells | 1,001 / 168 | |
-| worst setup slack, slow corner, 5 % derate (ns) | +0.297 (fast +2.065) | at least 0 |
-| worst hold slack, fast corner, 5 % derate (ns) | +0.121 (slow +0.286) | at least 0 |
+| cells after the flow, fill left out | 7,753 | |
+| flip-flops / tie cells | 1,048 / 168 | |
+| worst setup slack, slow corner, 5 % derate (ns) | +0.344 (fast +0.817) | at least 0 |
+| worst hold slack, fast corner, 5 % derate (ns) | +0.116 (slow +0.277) | at least 0 |
 | router violations | 0 | 0 |
-| flow's own CPU minutes | 20.5 | |
+| flow's own CPU minutes | 26.4 | |
+
+The worst setup path at slow is the eye scan's start register, as before.
+The fast corner's setup slack is that of the static control `band` against
+the window's end.
 
 Every flip-flop that needs a reset takes it on the kit's reset pin, asserted
 asynchronously and released by a synchroniser in each clock domain
@@ -681,6 +689,62 @@ written before they are read and have no reset, and their 165 flip-flops are
 the ones whose reset pins the flow still ties off. The logic bench and
 training at both speeds print the same checks, codes and word clocks as the
 logic before the change.
+
+### Logic interface
+
+The logic launches every output on the rising edge of wclk through its clock
+tree, and the slice takes the ones that it samples half a word later. ser8's
+register takes txd and dqs_en when take rises, on the ck800 falling edge
+after div4 falls (2.67 to 2.90 ns after wclk in the interface bench), and
+tx_en on the falling edge of wclk, as dqs_gate takes gate_en. The window in
+which the logic's outputs may change at the slice's pins was found on
+transistors by `make -j3 interface-scan` on this tree, which moves every
+input of every word together from the kit's buffers and halves the interval
+down to 20 ps, and `flow/constraint.sdc` keeps about 0.3 ns inside it.
+
+| Change after the wclk edge that launches it (ns) | typical | slow | fast | constraints |
+|---|---|---|---|---|
+| earliest | -2.19 | -2.33 | -2.09 | -1.8 |
+| latest | 2.39 | 2.33 | 2.44 | 2.0 |
+
+The constraints hold txd, tx_en, dqs_en, gate_en and the slice's static
+controls to that window (output delays of 3.0 ns late and 1.8 ns early
+against wclk), since no clock of the slice samples the controls, and hold
+rxd to its change 0.76 to 1.54 ns after rclk rises at full speed (input
+delays of 1.6 and 0.7 ns), which the lane bench prints at the three corners
+(`rxd_after_rclk_early_ps`, `rxd_after_rclk_late_ps`). In the routed logic
+the four sampled outputs change 0.47 ns (fast) to 1.22 ns (slow) after wclk
+with the Liberty and the 5 % derate, 0.78 ns inside the window's end, and
+the static controls by 1.46 ns (`band`, slow).
+
+The interface bench (`benches/interface.py`) drives ser8's wclk into the
+routed logic's clock tree as `flow/paths.py` reads it from the flow's final
+database and parasitics (`benches/logic_paths.spice`: the eleven launching
+flip-flops, their output buffers and the thirteen clock buffers on their
+paths, each net lumped), sends 48 PRBS7 bits through the flip-flops into
+ser8, and raises gate_en of one DQS gate through the routed path and of
+another at the lane bench's launch time. A second transfer comes from the
+kit's buffers, whose inputs change at the window's end in one word and at
+its start in the next, so that every second word stands for the window's
+width alone. The figures below are the worst of each corner's four runs at
+1.14 and 1.26 V and -40 and 105 C (`signoff sim signoff/souva.toml interface`
+on this tree, schematics). The kit's cell netlists carry no layout
+parasitics. In a check by hand of the routed paths at typical, with an ideal
+wclk edge, txd[2] changed 0.63 ns after it on transistors against 0.72 ns in
+the typical Liberty without the derate.
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| routed outputs' change at the slice's pins after wclk (ns) | 0.63 to 0.85 | 0.75 to 1.05 | 0.51 to 0.67 | |
+| end of the window less the latest change (ps) | 1154 | 945 | 1329 | at least 500 (project) |
+| earliest change less the start of the window (ps) | 2425 | 2552 | 2309 | at least 500 (project) |
+| wrong bits and strobe slots of 48, routed / at the window's ends | 0 / 0 | 0 / 0 | 0 / 0 | 0 (project) |
+| gate's slip against the lane bench's launch, routed / at the window's ends (half cycles) | 0 / 0 | 0 / 0 | 0 / 0 | 0 (project) |
+
+Before ser8 had its register and dqs_gate took gate_en on wclk's falling
+edge, the same bench gave 20 or 21 wrong bits of 48 at slow with VDD at
+1.14 V and a gate two half cycles late at every slow crossing (Design
+failures, Serialiser).
 
 ### Rows judged in CI
 
@@ -769,7 +833,7 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 |---|---|
 | strobe rise against fall | 81.4 ps at slow, full band, code 127, and 49.9 ps in the half band, after three attempts (`doc/failures.rst`), against 20 ps |
 | first strobe pulse at slow | at slow, full band and code 127, the first strobe pulse after 100 ns of pause is 589 ps wide at slice B's pads, 35 ps short of the later pulses because the channel has settled low, and the delay line multiplies that to 288 ps at clk_r against 541 ps (path deck, extracted receiver, Design failures, The first strobe pulse). The row `first_pulse_margin` holds the first pulse that samples a data bit at the trained code, 203 ps over the resolve time at slow. Slicer clocks from edges of one polarity would remove the dependence on pulse width. |
-| sampling point | one delay code serves both slicers, so the strobe path's rise against fall (17 to 38 ps at the trained codes) puts the fall slicer 21.7 ps early at fast, after three attempts (`doc/failures.rst`), and other stretches of PRBS7 put the rise slicer 20.8 ps late at typical (`make lane`, four runs) |
+| sampling point | one delay code serves both slicers, so the strobe path's rise against fall (17 to 38 ps at the trained codes) puts the fall slicer 21.8 ps early at fast, after three attempts (`doc/failures.rst`), and other stretches of PRBS7 put the rise slicer 20.8 ps late at typical (`make lane`, four runs) |
 | training budget | 27,485 word clocks at typical and 28,517 at fast with the eye scan's two bursts a point of ten words, against about 28,200 planned and 50,000 allowed |
 | calibration at mismatch | sample 19 of `make zq-mismatch` stops on a too small time step with both integration methods and gives no figure (`doc/zq_mismatch.rst`) |
 | strobe table at fast | the strobe table and the lane's strobe at fast are 2.46 and 4.21 ps from their references (3 and 5 allowed) |
@@ -819,6 +883,8 @@ On a fresh machine, from the project's root:
 | `make blocks` | the characterisation, training and block figures alone at `CORNER`, without the lane deck |
 | `make bathtub` | the estimated bathtub at 1e-12 on the committed typical parameters, `doc/bathtub_typical.png` |
 | `make flow` | the logic through the kit's OpenROAD flow to a routed design, with its slack and violations |
+| `make logic-paths` | `benches/logic_paths.spice`, the routed clock tree and output paths that the interface bench drives, from the flow's run in `build/flow` |
+| `make -j3 interface-scan` | the window around the word-clock edge in which the logic's outputs may change, on transistors at each corner |
 | `make logic` | the logic bench closed around the model at the committed typical parameters |
 | `make typical-params` | the committed typical parameter set `tests/cases/model_typical`, from the characterisation at typical |
 | `make layout`, `make extract` | the receiver front end's GDS in `build/layout/` from `layout/rxfe.py`, and its extracted netlist in `build/extracted/`, which the benches take when run by hand |
@@ -839,7 +905,8 @@ runs three of the slots are kept for it.
 
 The project needs `signoff`, the sign-off command installed on the machine.
 `signoff run signoff/souva.toml` runs the lane bench and the short block
-benches at the typical, slow and fast corners, `lane_half` at typical, and
+benches at the typical, slow and fast corners, the interface bench at each
+supply end and temperature end of every corner, `lane_half` at typical, and
 the logic bench and the flow once, and holds each figure to the
 specification's limits in `signoff/souva.limits.toml`, and to the project's
 own rows in `signoff/souva.toml`. `signoff run signoff/rxfe.toml` judges the drawn
@@ -857,10 +924,10 @@ the three corners, and the planted layout slip. Only the last line
 | `rtl/` | the training logic, one module a file |
 | `model/` | the real-number model and its parameter files |
 | `tb/` | the logic bench, the training bench and the calibration bench, on the model |
-| `benches/` | the lane, driver, offset and logic benches, the characterisation scripts, block decks, the channel and packages |
+| `benches/` | the lane, driver, interface, offset and logic benches, the characterisation scripts, block decks, the channel, packages and the routed logic's paths |
 | `layout/` | the receiver front end's layout script |
 | `budget/` | the line's geometry, RLGC and S21, and the model's bathtub |
-| `flow/` | the logic's OpenROAD configuration, constraints and flow script |
+| `flow/` | the logic's OpenROAD configuration, constraints, flow script and the script that reads its routed paths |
 | `signoff/` | the sign-off configurations of the slice and of the drawn receiver, their locked limits and the pending list |
 | `doc/` | channel, crossed corners, design review, design failures and plots |
 | `tests/` | unit tests, their cases, the committed typical model parameters and the planted faults |
