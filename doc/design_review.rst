@@ -16,9 +16,10 @@ eye built after it, and findings 45 to 51 from runs of the logic through the
 kit's OpenROAD flow and on the model. Findings 52 to 56 come from a second
 review of the byte-wide lane, which probed the trainer's error paths and the
 strobe path after a pause, findings 57 to 60 from the idle state built
-after it, and finding 61 from the routed logic driving the serialiser. Where
-the part is not built yet, the row names the key of ``signoff/pending``
-that holds it.
+after it, finding 61 from the routed logic driving the serialiser, and
+finding 62 from dqs_gate at power-up and from driver codes held over
+temperature and supply. Where the part is not built yet, the row names the
+key of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -770,3 +771,10 @@ schematic runs named in each row.
      - Input register half a word after wclk, gate_en taken on wclk's falling
        edge.
      - Interface bench rows.
+   * - 62
+     - dqs_gate's hold latch can power up open, leaving rx_div out of reset
+       until the first preamble; calibrated codes can miss 44 to 56 ohm after
+       temperature or supply moves.
+     - minor
+     - README states both; MODE bit 2 recalibrates.
+     - No bench.

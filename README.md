@@ -33,7 +33,8 @@ word clock running in idle while its pad holds still, and its idle current.
       DQS rise, slicer on DQS fall) -> deser4 x2 -> rxd[7:0], rclk -> rx_fifo -> gearbox_rx (rotation
       0 to 15 bits) -> word[15:0]
  DQS: ser8 DQS mux -> predrv -> drv (true and complement) -> ... -> dqs_rx -> dqs_gate -> dly
-   -> clkbuf -> slicer clocks clk_r, clk_f, and rx_div (divide by 4, reset while the gate is shut)
+   -> clkbuf -> slicer clocks clk_r, clk_f, and rx_div (divide by 4, reset while the gate is shut,
+      from the first strobe preamble after power-up)
  logic: regs, zqcal, eyescan, trainer, prbs_gen, prbs_check, rx_burst, vref_settle
 ```
 
@@ -346,6 +347,11 @@ Results.
 | model's pull-up / pull-down at VDDQ/2 at those codes (ohm) | 50.38 / 49.78 | 50.23 / 49.59 | 50.54 / 50.01 | 44 to 56 (project) |
 | code steps of the model's summed legs that do not lower the impedance, worse side | 0 | 0 | 0 | 0 (project) |
 
+The calibrated impedance holds at the temperature and supplies of its
+calibration, each corner's own here, since the logic holds the codes
+between calibrations. A calibrate-only start (MODE bit 2) renews the codes
+after the temperature or a supply moves.
+
 With `fault_circuit_model` applied to a copy of commit d19c551, the runs
 give one such step at every corner, the pull-up's from code 63 to code 64
 (40.2 to 55.6 ohm at typical), while calibration on the faulted model still
@@ -521,10 +527,13 @@ during a burst takes effect after the postamble. The partner registers quiet
 and then asks the quiet slice for no burst, and entry waits three word clocks
 with no request arriving, so that a burst which the partner accepted just
 before is sent whole. In idle rx_en is low, which turns off the
-preamplifier tail and dqs_rx, gate_en stays low, so the gate is shut and
-rx_div is held in reset, and gearbox_tx starts no burst, so tx_en stays low
-and ser8's bit-rate clock stays gated. The word clock, VREF, the registers
-and every code keep running. Clearing MODE bit 0 raises rx_en and drops
+preamplifier tail and dqs_rx, gate_en stays low, so from the first strobe
+preamble after power-up the gate is shut and rx_div held in reset, and
+gearbox_tx starts no burst, so tx_en stays low and ser8's bit-rate clock
+stays gated. Before that preamble the gate's hold latch may keep the state
+that it powered up in, since it follows gate_en only while dqs is low and
+the idle strobe pads leave dqs at one level. The word clock, VREF, the
+registers and every code keep running. Clearing MODE bit 0 raises rx_en and drops
 quiet on the next word clock, and the slice takes bursts again once rx_en
 has been high for 10 word clocks. An exit asked for during the entry returns
 at once, since the receiver never slept.
@@ -567,7 +576,7 @@ ignored.
 |---|---|---|---|---|---|
 | 0x00 | MODE | 0 | 0 | read/write | idle request, cleared by the logic when it refuses the request |
 | | | 1 | 0 | read/write | termination off during the slice's own receive bursts (odt_off) |
-| | | 2 | 0 | read/write | a training start calibrates the driver alone (calibrate_only) |
+| | | 2 | 0 | read/write | a training start calibrates the driver alone (calibrate_only); the calibrated impedance holds at the temperature and supplies of its calibration, and such a start renews the codes after either moves |
 | 0x01 | STATUS | 15:0 | | read only | state of the slice, below |
 | 0x02 | ERROR_FLAGS | 15:0 | 0 | read only | bit n is set for every error code n raised in the last training |
 | 0x03 | CHECK_ERRORS | 15:0 | 0 | read only | bit errors counted in the final check of the last training, held at 65,535 |
