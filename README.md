@@ -100,11 +100,14 @@ out of the unknown-byte check, because rx_fifo never reads that byte.
 ## Results
 
 The figures below come from `signoff sim signoff/souva.toml` of each bench
-at each corner on this tree (2026-12-23): the lane bench once a corner, the
-half-speed lane at typical, the interface bench at each corner's supply and
-temperature ends, and the logic bench, with the flow by hand. The driver,
-offset, VREF ripple and dqs_rx benches, whose blocks this tree did not
-change, are quoted from the clean-clone run of 7c9c003. Every block is
+at each corner on d2f353a (2026-12-23), whose circuits and benches this tree
+keeps: the lane bench once a corner, the half-speed lane at typical, the
+interface bench at each corner's supply and temperature ends, and the logic
+bench, with the flow by hand. The driver, offset, VREF ripple and dqs_rx
+benches, whose blocks d2f353a did not change, are quoted from the
+clean-clone run of 7c9c003, and the clean-clone run of 25bf1fc printed the
+same worst, least and greatest figures for their rows (Rows judged in CI).
+Every block is
 simulated from its schematic but the receiver front end (rxfe), which is
 simulated from its extracted layout, capacitance only. The eye, resolve and
 offset figures are therefore those of the extracted receiver.
@@ -758,10 +761,10 @@ failures, Serialiser).
 ### Rows judged in CI
 
 Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
-of commit 7c9c003 on a clean clone printed it (its own table, worst figure
+of commit 25bf1fc on a clean clone printed it (its own table, worst figure
 over the corners). signoff calls a row "on the schematic" when any block of
 its bench is a schematic, and rxfe is the extracted one in every bench. The
-spec check passed 58 of 61 rows, the three rows that missed are those of
+spec check passed 64 of 67 rows, the three rows that missed are those of
 `signoff/pending`, and the faults `fault_circuit_model`, `fault_circuit` and
 `fault_logic` were caught (3 of 3). The run's last line was:
 
@@ -777,51 +780,57 @@ SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic
 | PRBS7 bits compared at 1.6 Gb/s | at least 127 | 131 | bits | fast | 131 | 133 | met on the schematic |
 | PRBS7 errors at 0.8 Gb/s, every data-path block in transistors | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | PRBS7 bits compared at 0.8 Gb/s | at least 127 | 134 | bits | typical | 134 | 134 | met on the schematic |
-| eye height at the receiver pad, neighbours switching | at least 60 | 135.47 | mV | fast | 135.47 | 138.89 | met on the schematic |
+| eye height at the receiver pad, neighbours switching | at least 60 | 135.55 | mV | fast | 135.55 | 138.8 | met on the schematic |
 | eye width at the receiver pad, neighbours switching | at least 0.5 | 0.672 | UI | slow | 0.672 | 0.781 | met on the schematic |
-| energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.336 | pJ/bit | typical | 4.336 | 4.336 | met on the schematic |
-| model eye height against the transistor lane | at most 20 | 1.4 | % | fast | 0.86 | 1.4 | met on the schematic |
+| energy of all blocks with their clock buffers, bench aggressors excluded | at most 14 | 4.332 | pJ/bit | typical | 4.332 | 4.332 | met on the schematic |
+| model eye height against the transistor lane | at most 20 | 1.45 | % | fast | 0.93 | 1.45 | met on the schematic |
 | model eye width against the transistor lane | at most 20 | 8 | % | fast | 0 | 8 | met on the schematic |
 | pull-up impedance at VDDQ/2 after calibration | at least 44, at most 56 | 49.39 | ohm | slow | 49.39 | 50.54 | met on the schematic |
 | pull-down impedance at VDDQ/2 after calibration | at least 44, at most 56 | 49.78 | ohm | typical | 49.78 | 50.01 | met on the schematic |
 | DQS delay code steps that do not add delay, both bands | at most 0 | 0 | steps | typical | 0 | 0 | met on the schematic |
 | largest DQS delay step, full-speed band | at most 20 | 19.38 | ps | slow | 7.95 | 19.38 | met on the schematic |
-| DQS delay range, full-speed band | at least 700 | 790.5 | ps | fast | 790.5 | 2010.4 | met on the schematic |
+| DQS delay range, full-speed band | at least 700 | 790.5 | ps | fast | 790.5 | 2010.5 | met on the schematic |
 | largest DQS delay step, half-speed band | at most 40 | 35.93 | ps | slow | 13.47 | 35.93 | met on the schematic |
 | DQS delay range, half-speed band | at least 1400 | 1477.2 | ps | fast | 1477.2 | 3879.2 | met on the schematic |
 | both slicers resolve 20 mV either side of VREF, from the strobe edge | at most 625 | 469 | ps | slow | 242.3 | 469 | met on the schematic |
 | receiver offset after VREF training, worse slicer | at most 20 | 10.572 | mV | typical sample 13 | 7.0206 | 10.572 | met on the schematic |
 | training at 1.6 Gb/s, on the model | at most 50000 | 28517 | word clocks | fast | 27485 | 28517 | met on the schematic |
 | training at 0.8 Gb/s, on the model | at most 50000 | 28517 | word clocks | fast | 27485 | 28517 | met on the schematic |
-| idle exit to the first correct word, worse speed, on the model | at most 32 | 23 | word clocks | slow | 22 | 23 | met on the schematic |
+| idle exit to the first correct word, worse speed, on the model | at most 32 | 23 | word clocks | typical | 23 | 23 | met on the schematic |
 | trained codes changed by idle entry and exit, on the model | at most 0 | 0 | codes | typical | 0 | 0 | met on the schematic |
 | estimated eye width at 1e-12 with 5 ps rms random jitter, on the model | at least 0.3 | 0.546 | UI | slow | 0.546 | 0.585 | met on the schematic (stretch) |
 | failed checks of the logic bench closed around the model | at most 0 | 0 | checks | typical | 0 | 0 | met |
 | logic bench cases run to the end | at least 6 | 26 | cases | typical | 26 | 26 | met |
 | logic outputs unknown after reset in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.3327 | ns | typical | 0.3327 | 0.3327 | met |
-| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.1211 | ns | typical | 0.1211 | 0.1211 | met |
+| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.3436 | ns | typical | 0.3436 | 0.3436 | met |
+| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.116 | ns | typical | 0.116 | 0.116 | met |
 | router violations of the routed logic | at most 0 | 0 | violations | typical | 0 | 0 | met |
-| largest difference of any timing entry (strobe and gate tables, DQ delay, launch, resolve) between the model's fresh parameters and the committed typical set | at most 10 | 1.13 | ps | typical | 1.13 | 1.13 | met on the schematic |
+| largest difference of any timing entry (strobe and gate tables, DQ delay, launch, resolve) between the model's fresh parameters and the committed typical set | at most 10 | 0 | ps | typical | 0 | 0 | met on the schematic |
 | largest difference of a driver table entry from the committed typical set, in percent of that entry (1 nA at least) | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | assertion errors of the logic and the model in the reset run in Icarus | at most 0 | 0 | errors | typical | 0 | 0 | met |
 | largest difference of the model's other fresh parameters (step responses, receiver levels) from the committed typical set, in percent of each array's largest entry | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
-| gate opening after the start of the last two strobe periods before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 837.3 | ps | slow | 837.3 | 1156.6 | met on the schematic |
-| gate opening before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 1040.5 | ps | fast | 1040.5 | 1205.2 | met on the schematic |
-| gate opening after the start of the last two strobe periods before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2030.9 | ps | slow | 2030.9 | 2376 | met on the schematic |
-| gate opening before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2322.2 | ps | fast | 2322.2 | 2512.6 | met on the schematic |
+| gate opening after the start of the last two strobe periods before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 839 | ps | slow | 839 | 1157.6 | met on the schematic |
+| gate opening before the first strobe edge, full speed, at the logic's gate constant | at least 600 | 1039.7 | ps | fast | 1039.7 | 1203.5 | met on the schematic |
+| gate opening after the start of the last two strobe periods before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2032.8 | ps | slow | 2032.8 | 2377.2 | met on the schematic |
+| gate opening before the first strobe edge, half speed, at the logic's gate constant | at least 600 | 2321 | ps | fast | 2321 | 2510.6 | met on the schematic |
 | strobe rise and fall delays from the pad to the slicer clock apart, worst code, full-speed band | at most 20 | 81.4 | ps | slow | 28.9 | 81.4 | missed on the schematic |
 | strobe rise and fall delays from the pad to the slicer clock apart, worst code, half-speed band | at most 20 | 49.9 | ps | slow | 41.6 | 49.9 | missed on the schematic |
 | both slicers resolve 20 mV either side of VREF inside the shortest evaluation phase | at most 500 | 469 | ps | slow | 242.3 | 469 | met on the schematic |
 | time from the slowest slicer decision to the deser4 edge that captures it | at least 100 | 154.1 | ps | slow | 154.1 | 374.9 | met on the schematic |
-| rx_div's reset after the gate closes, less the longest strobe path at code 127, full speed | at least 0 | 1896.3 | ps | slow | 1896.3 | 4880.4 | met on the schematic |
-| rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6781.7 | ps | slow | 6781.7 | 11352 | met on the schematic |
-| trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 21.7 | ps | fast | 14.5 | 21.7 | missed on the schematic |
-| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.83 | ps | slow | 1.09 | 4.83 | met on the schematic |
-| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 2.46 | ps | fast | 1.06 | 2.46 | met on the schematic |
+| rx_div's reset after the gate closes, less the longest strobe path at code 127, full speed | at least 0 | 1899 | ps | slow | 1899 | 4881.9 | met on the schematic |
+| rx_div's reset after the gate closes, less the longest strobe path at code 127, half speed | at least 0 | 6784.2 | ps | slow | 6784.2 | 11354 | met on the schematic |
+| trained sampling point from the middle of the eye at the slicer input, either way, worse slicer | at most 20 | 21.8 | ps | fast | 14.7 | 21.8 | missed on the schematic |
+| lane's strobe delay from the DQS pads to the slicer clock against the model's table at the trained code, worse edge | at most 5 | 4.91 | ps | slow | 1.13 | 4.91 | met on the schematic |
+| model's strobe table at the trained code against the lane-driven path deck at a 5 ps step, worse edge | at most 3 | 2.43 | ps | fast | 1.05 | 2.43 | met on the schematic |
 | evaluation window of the slicer on the first strobe edge that samples a data bit after the lane's pause, less the slicer's resolve time (lane.rx_resolve_ps), path deck at the trained code | at least 0 | 203 | ps | slow | 203 | 203 | met on the schematic |
 | rising word-clock edges over six word periods of idle, exactly the count that ck800/4 gives | at least 6, at most 6 | 6 | edges | typical | 6 | 6 | met on the schematic |
-| dq's peak-to-peak excursion at the slice's pad over the same six word periods of idle | at most 10 | 0.07 | mV | typical | 0.05 | 0.07 | met on the schematic |
+| dq's peak-to-peak excursion at the slice's pad over the same six word periods of idle | at most 10 | 0.04 | mV | typical | 0.03 | 0.04 | met on the schematic |
+| ser8's data bits and strobe slots sent wrong, 48 PRBS7 bits, when the routed logic's clock tree and output cells drive it, each supply end and both temperature ends | at most 0 | 0 | bits | typical temp=-40 vdd=1.14 | 0 | 0 | met on the schematic |
+| ck800 half cycles between the gate's opening or closing on the routed logic's gate_en and on a gate_en launched at the lane bench's time, each supply end and both temperature ends | at most 0 | 0 | half cycles | typical temp=-40 vdd=1.14 | 0 | 0 | met on the schematic |
+| ser8's data bits and strobe slots sent wrong when its inputs change at the end of the constraints' output window in every second word and at its start in the next, each supply end and both temperature ends | at most 0 | 0 | bits | typical temp=-40 vdd=1.14 | 0 | 0 | met on the schematic |
+| ck800 half cycles that the gate slips when gate_en changes at the ends of the constraints' output window, each supply end and both temperature ends | at most 0 | 0 | half cycles | typical temp=-40 vdd=1.14 | 0 | 0 | met on the schematic |
+| end of the constraints' output window less the latest change of the routed logic's txd, tx_en, dqs_en and gate_en at the slice's pins, each supply end and both temperature ends | at least 500 | 945.4 | ps | slow temp=105 vdd=1.14 | 945.4 | 1459.9 | met on the schematic |
+| earliest change of the routed logic's txd, tx_en, dqs_en and gate_en at the slice's pins less the start of the constraints' output window, each supply end and both temperature ends | at least 500 | 2309.2 | ps | fast temp=-40 vdd=1.26 | 2309.2 | 2784.9 | met on the schematic |
 | largest difference between the driver's fresh leg tables, the model's driver, and the committed typical set, in percent of each entry (1 nA at least) | at most 5 | 0 | % | typical | 0 | 0 | met on the schematic |
 | code range left beyond the codes nearest 50 ohm, worse side, at crossed supplies and both temperature ends | at least 10 | 11.81 | % | slow temp=-40 vdd=1.14 vddq=0.42 | 11.81 | 45.67 | met on the schematic |
 | largest code step next to the code nearest 50 ohm, as a share of 50 ohm, worse side | at most 2 | 1.971 | % | fast temp=-40 vdd=1.26 vddq=0.38 | 1.172 | 1.971 | met on the schematic |
@@ -854,32 +863,37 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 
 Each bench's CPU minutes are its own count of its CPU time and its
 simulators' (`cpu_minutes`, Icarus CPU seconds for the logic bench). Each
-bench at typical was run by `signoff sim` on this tree (1e7f1d8, whose
-benches are those of 5c13ca5) and on 249090c, the six runs started together
-on one machine, so each ratio compares two runs that met the same load.
-The plan is the cost table of the architecture (section Verification).
+bench at typical was run by `signoff sim` on 1e7f1d8 (whose benches are
+those of 5c13ca5) and on 249090c, the six runs started together on one
+machine, so each ratio compares two runs that met the same load. ser8 and
+dqs_gate have changed since (the input register and the word-clock
+latches), and no bench was run side by side after that change. The plan is
+the cost table of the architecture (section Verification).
 
-| Bench (typical) | 249090c | this tree | ratio | planned |
+| Bench (typical) | 249090c | 1e7f1d8 | ratio | planned |
 |---|---|---|---|---|
 | lane (CPU minutes) | 42.6 | 49.6 | 1.16 | 140 over three corners, 47 a corner |
 | lane_half (CPU minutes) | 44.8 | 46.4 | 1.04 | 50 |
 | logic (Icarus CPU seconds) | 235.0 | 634.9 | 2.70 | about 3 times (idle and error-code cases) |
-| flow (CPU minutes, its own logs, CI run of 7c9c003) | | 27.7 | not run side by side | 30 |
+| flow (CPU minutes, its own logs, CI run of 25bf1fc) | | 23.1 | not run side by side | 30 |
 
 The lane bench gains the idle deck (190 CPU seconds at typical), dqs_rx's
 wake deck (47) and a path deck at the trained code that idles and starts as
-the lane does (339 against about 125), all beside the lane deck. The logic
-bench with its fault is planned at 15 CPU minutes and took 12.8 and 11.4
-(768 and 682 Icarus CPU seconds in the CI run of 7c9c003), 1.6 times the
-plan, because retrain_vref trains slice B four times (126 s), each of the
-error cases trains slice B from its reset codes up to its phase, and
-idle_training trains once more after idle. The whole of `.ci/run` on a clean
-clone of 7c9c003 took 305 CPU minutes (`/usr/bin/time`, 18,317 s user and
-169 s system) and 45.5 minutes on 8 cores, against about 270 planned. The
-lane bench took 59.4, 55.6 and 58.5 CPU minutes at typical, slow and fast in
-that run, lane_half 52.4 and the flow 27.7. An earlier run of 5c13ca5 beside
-the six benches above took 269 CPU minutes and 67 minutes, and 6 of the
-offset bench's 60 samples timed out there waiting for simulator slots.
+the lane does (339 against about 125), all beside the lane deck.
+
+The figures that follow come from the CI run of 25bf1fc on a clean clone.
+The interface bench, which the plan does not list, took 2.1 to 2.4 CPU
+minutes a run, 27.3 over its twelve runs. The logic bench with its fault is
+planned at 15 CPU minutes and took 9.6 and 9.3 (575.8 and 556.0 Icarus CPU
+seconds), 1.26 times the plan, because retrain_vref trains slice B four
+times, each of the error cases trains slice B from its reset codes up to
+its phase, and idle_training trains once more after idle. The lane bench
+took 45.9, 45.5 and 46.5 CPU minutes at typical, slow and fast, lane_half
+42.8 and the flow 23.1. The whole of `.ci/run` took 273 CPU minutes
+(`/usr/bin/time`, 16,258 s user and 138 s system) and 37.7 minutes on 8
+cores, against about 270 planned. The clean-clone run of 7c9c003 took 305
+CPU minutes and 45.5 minutes, on other benches and another day, so the two
+totals measure no change.
 
 ## Running
 
