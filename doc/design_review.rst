@@ -772,9 +772,9 @@ schematic runs named in each row.
        edge.
      - Interface bench rows.
    * - 62
-     - dqs_gate's hold latch can power up open, leaving rx_div out of reset
-       until the first preamble; calibrated codes can miss 44 to 56 ohm after
-       temperature or supply moves.
+     - dqs_gate's hold latch can power up open, leaving rx_div unreset until
+       the first preamble; held codes can miss 44 to 56 ohm after temperature
+       or supply moves.
      - minor
-     - README states both; MODE bit 2 recalibrates.
-     - No bench.
+     - Documented; MODE bit 2 recalibrates.
+     - Logic case ``calibrate_only``; no power-up bench.

@@ -760,9 +760,9 @@ failures, Serialiser).
 
 ### Rows judged in CI
 
-Every row of `signoff/souva.toml` and its locked limits, as the sign-off run
-of commit 25bf1fc on a clean clone printed it (its own table, worst figure
-over the corners). signoff calls a row "on the schematic" when any block of
+Every row of `signoff/souva.toml` and its locked limits, as the sign-off runs
+of commits 25bf1fc and 05d130a on clean clones printed it, the same table
+in both (its own table, worst figure over the corners). signoff calls a row "on the schematic" when any block of
 its bench is a schematic, and rxfe is the extracted one in every bench. The
 spec check passed 64 of 67 rows, the three rows that missed are those of
 `signoff/pending`, and the faults `fault_circuit_model`, `fault_circuit` and
@@ -863,37 +863,37 @@ Besides the rows in `signoff/pending`, these are known and not mended yet.
 
 Each bench's CPU minutes are its own count of its CPU time and its
 simulators' (`cpu_minutes`, Icarus CPU seconds for the logic bench). Each
-bench at typical was run by `signoff sim` on 1e7f1d8 (whose benches are
-those of 5c13ca5) and on 249090c, the six runs started together on one
-machine, so each ratio compares two runs that met the same load. ser8 and
-dqs_gate have changed since (the input register and the word-clock
-latches), and no bench was run side by side after that change. The plan is
+bench at typical was run by `signoff sim` on 05d130a, whose benches and
+circuits are this tree's, and on a949ee0, before ser8 had its input register
+and dqs_gate its word-clock latches, the six runs started together on one
+machine, so each ratio compares two runs that met the same load. The plan is
 the cost table of the architecture (section Verification).
 
-| Bench (typical) | 249090c | 1e7f1d8 | ratio | planned |
+| Bench (typical) | a949ee0 | 05d130a | ratio | planned |
 |---|---|---|---|---|
-| lane (CPU minutes) | 42.6 | 49.6 | 1.16 | 140 over three corners, 47 a corner |
-| lane_half (CPU minutes) | 44.8 | 46.4 | 1.04 | 50 |
-| logic (Icarus CPU seconds) | 235.0 | 634.9 | 2.70 | about 3 times (idle and error-code cases) |
-| flow (CPU minutes, its own logs, CI run of 25bf1fc) | | 23.1 | not run side by side | 30 |
+| lane (CPU minutes) | 38.5 | 40.5 | 1.05 | 140 over three corners, 47 a corner |
+| lane_half (CPU minutes) | 35.6 | 37.5 | 1.05 | 50 |
+| logic (Icarus CPU seconds) | 573.3 | 575.9 | 1.00 | 900 with its fault, 15 CPU minutes |
+| interface (CPU minutes, twelve runs, CI run of 05d130a) | | 27.3 | no such bench on a949ee0 | not in the plan |
+| flow (CPU minutes, its own logs, CI run of 05d130a) | | 22.8 | not run side by side | 30 |
 
-The lane bench gains the idle deck (190 CPU seconds at typical), dqs_rx's
-wake deck (47) and a path deck at the trained code that idles and starts as
-the lane does (339 against about 125), all beside the lane deck.
+ser8's register, take clock and tx_en flip-flop and dqs_gate's two latches
+and keeper are in every lane deck that holds ser8 or the gate. Between the
+two commits the logic changes in a comment alone, and the model's
+serialiser takes the byte and the gate's timing from the falling
+word-clock edge.
 
-The figures that follow come from the CI run of 25bf1fc on a clean clone.
-The interface bench, which the plan does not list, took 2.1 to 2.4 CPU
-minutes a run, 27.3 over its twelve runs. The logic bench with its fault is
-planned at 15 CPU minutes and took 9.6 and 9.3 (575.8 and 556.0 Icarus CPU
-seconds), 1.26 times the plan, because retrain_vref trains slice B four
-times, each of the error cases trains slice B from its reset codes up to
-its phase, and idle_training trains once more after idle. The lane bench
-took 45.9, 45.5 and 46.5 CPU minutes at typical, slow and fast, lane_half
-42.8 and the flow 23.1. The whole of `.ci/run` took 273 CPU minutes
-(`/usr/bin/time`, 16,258 s user and 138 s system) and 37.7 minutes on 8
-cores, against about 270 planned. The clean-clone run of 7c9c003 took 305
-CPU minutes and 45.5 minutes, on other benches and another day, so the two
-totals measure no change.
+The figures that follow come from the CI run of 05d130a on a clean clone.
+The interface bench took 2.2 to 2.4 CPU minutes a run. The logic bench and
+its fault took 570.4 and 572.7 Icarus CPU seconds, 1.27 times the plan,
+because retrain_vref trains slice B four times, each of the error cases
+trains slice B from its reset codes up to its phase, and idle_training
+trains once more after idle. The lane bench took 41.7, 41.6 and 42.6 CPU
+minutes at typical, slow and fast, lane_half 39.0 and the flow 22.8. The
+whole of `.ci/run` took 256 CPU minutes (`/usr/bin/time`, 15,264 s user and
+119 s system) and 36.4 minutes on 8 cores, against about 270 planned. The
+run of 25bf1fc, whose benches are the same, took 273 CPU minutes and 37.7
+minutes, so these totals are recorded and not compared.
 
 ## Running
 
