@@ -527,19 +527,19 @@ MODE bit 0 asks for idle, and the power module (`rtl/power.sv`) sequences
 it. The slice raises quiet to its partner at once, and waits until neither
 its transmit nor its receive side has a transfer under way, so a request
 during a burst takes effect after the postamble. The partner registers quiet
-and then asks the quiet slice for no burst, and entry waits three word clocks
-with no request arriving, so that a burst which the partner accepted just
-before is sent whole. In idle rx_en is low, which turns off the
+and then asks the quiet slice for no burst, and entry waits three word
+clocks with no request arriving, so that a burst which the partner accepted
+just before is sent whole. In idle rx_en is low, which turns off the
 preamplifier tail and dqs_rx, gate_en stays low, so from the first strobe
 preamble after power-up the gate is shut and rx_div held in reset, and
 gearbox_tx starts no burst, so tx_en stays low and ser8's bit-rate clock
 stays gated. Before that preamble the gate's hold latch may keep the state
 that it powered up in, since it follows gate_en only while dqs is low and
 the idle strobe pads leave dqs at one level. The word clock, VREF, the
-registers and every code keep running. Clearing MODE bit 0 raises rx_en and drops
-quiet on the next word clock, and the slice takes bursts again once rx_en
-has been high for 10 word clocks. An exit asked for during the entry returns
-at once, since the receiver never slept.
+registers and every code keep running. Clearing MODE bit 0 raises rx_en and
+drops quiet on the next word clock, and the slice takes bursts again once
+rx_en has been high for 10 word clocks. An exit asked for during the entry
+returns at once, since the receiver never slept.
 
 An idle request while the slice trains (trainer, calibration or eye scan) is
 refused, and MODE bit 0 reads 0 again. A training start in idle or during
@@ -760,13 +760,14 @@ failures, Serialiser).
 
 ### Rows judged in CI
 
-Every row of `signoff/souva.toml` and its locked limits, as the sign-off runs
-of commits 25bf1fc and 05d130a on clean clones printed it, the same table
-in both (its own table, worst figure over the corners). signoff calls a row "on the schematic" when any block of
-its bench is a schematic, and rxfe is the extracted one in every bench. The
-spec check passed 64 of 67 rows, the three rows that missed are those of
-`signoff/pending`, and the faults `fault_circuit_model`, `fault_circuit` and
-`fault_logic` were caught (3 of 3). The run's last line was:
+Every row of `signoff/souva.toml` and its locked limits, as the sign-off
+runs of commits 25bf1fc and 05d130a on clean clones printed it, the same
+table in both (its own table, worst figure over the corners). signoff calls
+a row "on the schematic" when any block of its bench is a schematic, and
+rxfe is the extracted one in every bench. The spec check passed 64 of 67
+rows, the three rows that missed are those of `signoff/pending`, and the
+faults `fault_circuit_model`, `fault_circuit` and `fault_logic` were caught
+(3 of 3). The run's last line was:
 
 ```
 SIGNOFF OPEN souva (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -880,8 +881,8 @@ the cost table of the architecture (section Verification).
 ser8's register, take clock and tx_en flip-flop and dqs_gate's two latches
 and keeper are in every lane deck that holds ser8 or the gate. Between the
 two commits the logic changes in a comment alone, and the model's
-serialiser takes the byte and the gate's timing from the falling
-word-clock edge.
+serialiser takes the byte on the falling word-clock edge and its gate
+opens (11 + gate_delay) half cycles after the word-clock edge.
 
 The figures that follow come from the CI run of 05d130a on a clean clone.
 The interface bench took 2.2 to 2.4 CPU minutes a run. The logic bench and
